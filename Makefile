@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+CORNER ?= typ
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR ?= /tmp
+
+.PHONY: all netlist sim lane test signoff check clean
+
+all: netlist
+
+$(VENV)/bin/python: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+netlist: $(NETLISTS)
+
+# Each cell is netlisted alone as a subcircuit. xschem needs its own HOME folder,
+# and runs started together need the undo buffer in memory.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o $(CURDIR)/build/xschem $<
+	@test -s $@
+
+sim: netlist $(VENV)/bin/python
+	bench/sim.sh $(DECK) $(CORNER)
+
+lane: netlist $(VENV)/bin/python
+	signoff sim signoff/klorx.toml lane --corner $(CORNER)
+
+test: netlist $(VENV)/bin/python
+	python3 -m pytest -q tests
+
+# Every configuration in signoff/ runs whole; the included limits file is not one.
+signoff: netlist $(VENV)/bin/python
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,78 @@
+# klorx
+
+klorx is a 10 GBd PAM4 receiver slice (20 Gb/s) in IHP SG13G2 for mesochronous chip-to-chip links, where
+both chips take their clock from one board reference and only phase and slow wander are unknown. The slice
+runs from the pad to sixteen 1.25 Gb/s CML outputs and a CMOS 1:4. A delay-locked loop around a triwave
+phase detector moves the 10 GHz reference clock onto the data, so nothing oscillates and jitter does not
+accumulate. The CML is npn13G2 at 2.5 V and the CMOS is sg13_lv at 1.2 V.
+
+```
+ bench TX - channel - RXP/RXN - term - CTLE -+- slicer x3 - therm2gray - CML 1:8 x2 - cml2cmos x16 - CMOS 1:4
+             (pads)                          |                 ^ thresholds (8-bit DAC each)
+                                             +- limiter - triwave PD - pump, integrator, 2 poles, buffer -+
+ CLKP/CLKN 10 GHz - clk_in - phase shifter (6 cells) <-------------------------------------------------+
+                                  +- clock tree - slicers, PD, /2 /2 /2 - demultiplexers
+```
+
+## Results
+
+Every figure below comes from the transistor schematics (no layout is drawn yet) in ngspice, with kit
+devices, junction areas and estimated wire loads. Runs are `signoff run signoff/klorx.toml`, bench `lane`.
+
+| Row | Limit | Typical | Run and source |
+|---|---|---|---|
+| bit errors, PRBS7 PAM4 | 0 | pending | lane, transistor schematic |
+| bits compared | at least 128 | pending | lane, transistor schematic |
+| smallest eye at the slicers | at least 60 mV (slow corners) | pending | lane, transistor schematic |
+| energy | at most 28 pJ/bit | pending | lane, transistor schematic |
+| sampling phase against eye centre | | pending | lane, transistor schematic |
+
+The lane run proves no low error rate. It compares a stated number of bits, and ngspice's devices are
+silent in transient. Every row that is not met or not built yet is listed in `signoff/pending` with its
+reason, and CI prints that list.
+
+## Use
+
+Two commands do all the set-up on a fresh machine of the project's kind:
+
+```
+bash .ci/run       # installs what the project needs, builds, runs the tests and sign-off
+make lane          # runs the lane at the typical corner (CORNER=slow, fast or slow_cold for others)
+```
+
+`make check` is the test command that `.ci/run` calls. It netlists every xschem cell, runs the pytest
+tests and runs `signoff run` on every configuration in `signoff/`.
+
+The project needs `signoff`, the sign-off tool installed on the machine, together with ngspice, xschem
+and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one xschem schematic a cell |
+| `spice/` | hand-written SPICE levels above the leaves, and the slice as the lane runs it |
+| `bench/` | block testbenches (ngspice decks), `bench/sim.sh` to run one at a corner |
+| `bench/behavioural/` | behavioural stand-ins of every block, for testbenches only |
+| `channel/` | the channel model, its generator and plot |
+| `klorx/` | PRBS, bench transmitter, measurements and the lane bench |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes and plots |
+
+## Lane bench
+
+The lane bench (`python3 -m klorx.lane`, run by signoff at every corner) carries Gray-coded PRBS7 PAM4
+from the bench transmitter (1.6 Vppd open circuit behind 50 ohm a side, 25 ps edges, DC blocks) through the
+channel model and pads into the transistor slice. The reference is 10 GHz from 50 ohm a side, 600 mVppd
+into the clock input's terminations, with 20 ps edges, and IREF is 100 uA.
+
+Until the model and the logic exist, the lane takes its settings from short transistor runs at the same
+corner, made by the same script before the lane:
+
+- the thresholds come from the CTLE output levels at the eye centre of a front-end run,
+- the integrator's start voltage comes from the measured delay of the clock path against the control,
+  so that the slicers start at that eye centre, and from the pump's measured control transfer,
+- the termination code comes from `bench/fe_rl.sp`.
+
+These are not yet the codes that the logic finds on the model, which `signoff/pending` records.
