@@ -2,9 +2,11 @@
 
 * Bits are sampled on the falling edge of ck, and the four latest are loaded on the rising edge
 * of ck divided by 4. There is no reset, so the word boundary is set by the divider's start state.
-.subckt cmos_demux4 d ck q0 q1 q2 q3 vdd vss
+.subckt cmos_demux4 d ck clk312 q0 q1 q2 q3 vdd vss
 Cd d vss 5f
 Cck ck vss 5f
+* clk312 is only a load here, the stand-in keeps its own divider
+Cclk312 clk312 vss 5f
 
 * INPUTS AT HALF VDD
 Rupper vdd middle 100k
