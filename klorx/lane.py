@@ -27,7 +27,8 @@ DAC_STEP = 2.5e-3       # threshold DAC step at the slicer input
 STEP = 0.5e-12
 # Termination code for 50 ohm per corner from bench/fe_rl.sp, until the logic trims it
 TERM_CODES = {"typ": 12, "slow": 18, "fast": 8, "slow_cold": 17}
-REFERENCE_DELAY = 0.2e-9   # bench phase of the reference clock
+REFERENCE_DELAY = 0.2e-9   # reference phase in the clock path run
+RESET_RELEASE = 0.3e-9     # the integrator is held at its centre until then
 
 # Blocks that a behavioural stand-in can replace, and the subcircuits each one brings
 BLOCKS = {
@@ -75,8 +76,8 @@ class Setup:
 
     def write_spiceinit(self):
         osdi = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ngbehavior=hsa",
-                 f"osdi '{osdi}/psp103.osdi'", f"osdi '{osdi}/r3_cmc.osdi'"]
+        lines = ["set num_threads=1", "set ngbehavior=hsa"]
+        lines += [f"osdi '{osdi}/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc")]
         (self.run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
 
     def write_cells(self):
@@ -292,72 +293,43 @@ def clock_delays(setup, controls):
     return np.unwrap(np.array(delays) * 2 * np.pi / UI) * UI / (2 * np.pi)
 
 
-def start_control(path, controls, wanted):
-    """Control whose clock path delay equals the wanted delay modulo one UI, nearest the centre."""
+# CHARGE PUMP: CONTROL AT THE INTEGRATOR'S CENTRE
+def centre_control(setup):
+    """Buffered control (ctlp - ctln) with the integrator reset, loaded by a phase shifter."""
+    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
+            "vhi hi 0 {vcc}", "vlo lo 0 {vcc - 0.3}",
+            f"xcp lo hi lo hi lo hi vdd vdd {tie([0] * 5)} ctlp ctln vcc vdd 0 vbn cp",
+            "xload hi lo outp outn ctlp ctln 0 vcc vcc 0 vbn ps",
+            ".control", "op", "print v(ctlp) - v(ctln)", "quit", ".endc"]
+    log = setup.run("centre", setup.deck("control at the integrator centre", "\n".join(body)))
+    found = re.findall(r"^v\(ctlp\) - v\(ctln\)\s*=\s*(\S+)", log, re.M)
+    if len(found) != 1:
+        raise SimulationError("centre: control voltage not printed")
+    return float(found[0])
+
+
+def reference_phase(path, controls, control, wanted):
+    """Delay of the reference clock that puts the slicers' instant at the wanted time, modulo one UI."""
     if np.any(np.diff(path) <= 0):
         raise SimulationError("clock: delay does not rise with the control")
-    best = None
-    for turns in range(-30, 30):
-        delay = wanted + turns * UI
-        if path[0] <= delay <= path[-1]:
-            control = float(np.interp(delay, path, controls))
-            if best is None or abs(control) < abs(best):
-                best = control
-    if best is None:
-        raise SimulationError("clock: the phase shifter cannot reach the eye centre")
-    return best
-
-
-# CHARGE PUMP: CONTROL AGAINST INTEGRATOR
-def held_pump(setup, name, reset):
-    """A charge pump with its detector inputs low, loaded by a phase shifter's control inputs."""
-    rst = "vdd" if reset else "0"
-    return [f"x{name} lo hi lo hi lo hi {rst} vdd {tie([0] * 5)} {name}p {name}n vcc vdd 0 vbn cp",
-            f"x{name}load hi lo {name}op {name}on {name}p {name}n 0 vcc vcc 0 vbn ps"]
-
-
-def integrator_centre(setup):
-    """Integrator common mode with the reset switch closed, from an operating point."""
-    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            "vhi hi 0 {vcc}", "vlo lo 0 {vcc - 0.3}"] + held_pump(setup, "cp", reset=True)
-    body += [".control", "op", "print v(xcp.intp) v(xcp.intn)", "quit", ".endc"]
-    log = setup.run("centre", setup.deck("integrator centre", "\n".join(body)))
-    values = dict(re.findall(r"^v\(xcp\.(intp|intn)\)\s*=\s*(\S+)", log, re.M))
-    if set(values) != {"intp", "intn"}:
-        raise SimulationError("centre: integrator voltages not printed")
-    return (float(values["intp"]) + float(values["intn"])) / 2
-
-
-def control_transfer(setup, differences, centre):
-    """Buffered control (ctlp - ctln) at each integrator difference, pump held."""
-    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            "vhi hi 0 {vcc}", "vlo lo 0 {vcc - 0.3}"]
-    initial = []
-    for k, difference in enumerate(differences):
-        body += held_pump(setup, f"cp{k}", reset=False)
-        initial.append(f"v(xcp{k}.intp)={centre + difference / 2:.6f} "
-                       f"v(xcp{k}.intn)={centre - difference / 2:.6f}")
-    body.append(".ic " + " ".join(initial))
-    probes = " ".join(f"v(cp{k}p,cp{k}n)" for k in range(len(differences)))
-    body += [".control", f"tran {STEP} 10p", f"wrdata control.dat {probes}", "quit", ".endc"]
-    setup.run("control", setup.deck("control against integrator", "\n".join(body)))
-    _, waves = measure.read_wrdata(setup.run_dir / "control.dat",
-                                   [f"c{k}" for k in range(len(differences))])
-    return np.array([waves[f"c{k}"][0] for k in range(len(differences))])
+    if not controls[0] <= control <= controls[-1]:
+        raise SimulationError("clock: the control at the integrator centre is outside the measured range")
+    delay = float(np.interp(control, controls, path))
+    return (wanted - delay) % UI + 2 * UI
 
 
 # THE LANE
-def lane_deck(setup, symbols, t_start, clock_delay, codes, integrator, stop):
+def lane_deck(setup, symbols, t_start, clock_delay, codes, stop):
     thr_lo, thr_mid, thr_hi = (tie(code_bits(code, 8)) for code in codes)
     outputs = " ".join(f"m{k}p m{k}n" for k in range(WORD)) + " " + \
         " ".join(f"l{k}p l{k}n" for k in range(WORD))
     body = [supplies(setup), tx_netlist(symbols, "txp", "txn", t_start),
             "xch txp txn rxp rxn channel", clock_source("ck", "clkp", "clkn", clock_delay, stop),
             f"vrst rst_n 0 pwl(0 0 0.3n 0 0.32n {setup.vdd})",
-            f"xdut rxp rxn clkp clkn iref rst_n {tie(term_bits(setup.corner))} {tie([0] * 5)} 0 0",
+            f"vcprst cprst 0 pwl(0 {setup.vdd} {RESET_RELEASE} {setup.vdd} {RESET_RELEASE + 20e-12} 0)",
+            f"xdut rxp rxn clkp clkn iref rst_n {tie(term_bits(setup.corner))} {tie([0] * 5)} cprst 0",
             f"+ {thr_lo}", f"+ {thr_mid}", f"+ {thr_hi}",
-            f"+ {outputs}", "+ d0 d1 d2 d3 clk312 vcc vdd vdd4 0 klorx_lane",
-            f".ic v(xdut.xcp.intp)={integrator[0]} v(xdut.xcp.intn)={integrator[1]}"]
+            f"+ {outputs}", "+ d0 d1 d2 d3 clk312 vcc vdd vdd4 0 klorx_lane"]
     probes = ["v(xdut.ctp,xdut.ctn)", "v(xdut.s2p,xdut.s2n)", "v(xdut.c1p,xdut.c1n)",
               "v(xdut.ctlp,xdut.ctln)", "i(vvcc)", "i(vvdd)", "i(vvdd4)"]
     probes += [f"v(m{k}p,m{k}n)" for k in range(WORD)] + [f"v(l{k}p,l{k}n)" for k in range(WORD)]
@@ -436,23 +408,16 @@ def prepare(setup):
     centre_delay = float(delays[int(np.argmax(heights))])
     levels = level_means(t_fe, waves_fe["ctle"], short, t_start, 12, centre_delay)
 
-    # control that puts the slicers' sampling instant on the eye centre
+    # reference phase that puts the slicers' instant on the eye centre with the integrator centred
     controls = np.linspace(-0.35, 0.35, 8)
     path = clock_delays(setup, controls)
-    wanted = t_start + centre_delay - aperture - REFERENCE_DELAY
-    control = start_control(path, controls, wanted)
-    centre = integrator_centre(setup)
-    differences = np.linspace(-0.4, 0.4, 5)
-    transfer = control_transfer(setup, differences, centre)
-    if np.any(np.diff(transfer) <= 0):
-        raise SimulationError("control: the buffer is not monotonic in the integrator voltage")
-    difference = float(np.interp(control, transfer, differences))
+    control = centre_control(setup)
+    reference = reference_phase(path, controls, control, t_start + centre_delay - aperture)
 
     return {"symbols": symbols.tolist(), "t_start": t_start, "aperture": aperture,
             "centre_delay": centre_delay, "levels": {str(k): v for k, v in levels.items()},
             "codes": threshold_codes(levels), "clock_delays": path.tolist(),
-            "controls": controls.tolist(), "control": control, "transfer": transfer.tolist(),
-            "integrator": [centre + difference / 2, centre - difference / 2]}
+            "controls": controls.tolist(), "control": control, "reference_delay": reference}
 
 
 def analyse(setup, settings, t, waves):
@@ -535,7 +500,7 @@ def main(argv=None):
             settings_path.write_text(json.dumps(settings, indent=1))
             stop = settings["t_start"] + len(settings["symbols"]) * UI + 1.0e-9
             t, waves = lane_deck(setup, np.array(settings["symbols"]), settings["t_start"],
-                                 REFERENCE_DELAY, settings["codes"], settings["integrator"], stop)
+                                 settings["reference_delay"], settings["codes"], stop)
         result = analyse(setup, settings, t, waves)
     except (SimulationError, ValueError) as failure:
         print(f"lane: {failure}", file=sys.stderr)

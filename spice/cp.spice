@@ -1,0 +1,18 @@
+.subckt cp u1p u1n u2p u2n u3p u3n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn
+* Differential pump after Bulzacchelli, section 5.1, with the idle current dumped
+
+* PUMP
+* U1, U3 high: control down, clock earlier. U2 high: control up.
+xpump u1p u1n u2p u2n u3p u3n hold intp intn vcc vdd vss vbn cp_pump
+
+* INTEGRATOR
+* intp and intn keep these names because the lane sets them by .ic.
+xint rst intp intn vcc vss cp_int
+
+* POLES AND BUFFER
+xpoles intp intn polep polen vcc vss cp_poles
+xbuf polep polen ctlp ctln vcc vss vbn cp_buf
+
+* The trim DAC is not built yet, so trim0 to trim4 are not connected inside.
+
+.ends cp

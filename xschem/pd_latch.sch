@@ -1,0 +1,115 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -760 0 0 {name=p1 lab=dp}
+C {ipin.sym} -600 -720 0 0 {name=p2 lab=dn}
+C {ipin.sym} -600 -680 0 0 {name=p3 lab=clkp}
+C {ipin.sym} -600 -640 0 0 {name=p4 lab=clkn}
+C {opin.sym} -600 -600 0 0 {name=p5 lab=qp}
+C {opin.sym} -600 -560 0 0 {name=p6 lab=qn}
+C {iopin.sym} -600 -520 0 0 {name=p7 lab=vcc}
+C {iopin.sym} -600 -480 0 0 {name=p8 lab=vss}
+C {iopin.sym} -600 -440 0 0 {name=p9 lab=vbn}
+T {Transparent while clkp is high, holds while it is low} -600 -900 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vcc}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clkp}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ckp}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {clock shifted down one Vbe for the lower pair} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=Q1t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=ckp}
+C {lab_pin.sym} 260 0 0 0 {name=l6 lab=vbn}
+C {lab_pin.sym} 300 30 0 1 {name=l7 lab=ckp_e}
+C {lab_pin.sym} 300 0 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=R1t w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=ckp_e}
+C {lab_pin.sym} 560 30 0 1 {name=l10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 860 -30 0 1 {name=l11 lab=vcc}
+C {lab_pin.sym} 820 0 0 0 {name=l12 lab=clkn}
+C {lab_pin.sym} 860 30 0 1 {name=l13 lab=ckn}
+C {lab_pin.sym} 860 0 0 1 {name=l14 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1120 0 0 0 {name=Q2t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1140 -30 0 1 {name=l15 lab=ckn}
+C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vbn}
+C {lab_pin.sym} 1140 30 0 1 {name=l17 lab=ckn_e}
+C {lab_pin.sym} 1140 0 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2t w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -30 0 1 {name=l19 lab=ckn_e}
+C {lab_pin.sym} 1400 30 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 170 0 1 {name=l21 lab=track}
+C {lab_pin.sym} -20 200 0 0 {name=l22 lab=ckp}
+C {lab_pin.sym} 20 230 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vss}
+T {clock pair} 40 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 280 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 300 170 0 1 {name=l25 lab=hold}
+C {lab_pin.sym} 260 200 0 0 {name=l26 lab=ckn}
+C {lab_pin.sym} 300 230 0 1 {name=l27 lab=tail}
+C {lab_pin.sym} 300 200 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 560 200 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 580 170 0 1 {name=l29 lab=qn}
+C {lab_pin.sym} 540 200 0 0 {name=l30 lab=dp}
+C {lab_pin.sym} 580 230 0 1 {name=l31 lab=track}
+C {lab_pin.sym} 580 200 0 1 {name=l32 lab=vss}
+T {track pair} 600 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 840 200 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 860 170 0 1 {name=l33 lab=qp}
+C {lab_pin.sym} 820 200 0 0 {name=l34 lab=dn}
+C {lab_pin.sym} 860 230 0 1 {name=l35 lab=track}
+C {lab_pin.sym} 860 200 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1120 200 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1140 170 0 1 {name=l37 lab=qn}
+C {lab_pin.sym} 1100 200 0 0 {name=l38 lab=qp}
+C {lab_pin.sym} 1140 230 0 1 {name=l39 lab=hold}
+C {lab_pin.sym} 1140 200 0 1 {name=l40 lab=vss}
+T {hold pair} 1160 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1400 200 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1420 170 0 1 {name=l41 lab=qp}
+C {lab_pin.sym} 1380 200 0 0 {name=l42 lab=qn}
+C {lab_pin.sym} 1420 230 0 1 {name=l43 lab=hold}
+C {lab_pin.sym} 1420 200 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=2}
+C {lab_pin.sym} 20 370 0 1 {name=l45 lab=tail}
+C {lab_pin.sym} -20 400 0 0 {name=l46 lab=vbn}
+C {lab_pin.sym} 20 430 0 1 {name=l47 lab=tail_e}
+C {lab_pin.sym} 20 400 0 1 {name=l48 lab=vss}
+T {two units, 1 mA} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 280 400 0 0 {name=R9 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 370 0 1 {name=l49 lab=tail_e}
+C {lab_pin.sym} 280 430 0 1 {name=l50 lab=vss}
+C {sg13g2_pr/rppd.sym} 560 400 0 0 {name=R1 w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 370 0 1 {name=l51 lab=vcc}
+C {lab_pin.sym} 560 430 0 1 {name=l52 lab=qp}
+T {294 ohm, 1 mA tail gives 0.29 V a side} 600 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 400 0 0 {name=R2 w=2e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 840 370 0 1 {name=l53 lab=vcc}
+C {lab_pin.sym} 840 430 0 1 {name=l54 lab=qn}
+C {sg13g2_pr/cap_cpara.sym} 1120 400 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1120 370 0 1 {name=l55 lab=qp}
+C {lab_pin.sym} 1120 430 0 1 {name=l56 lab=vss}
+T {collectors and loads, about 5 fF} 1160 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1400 370 0 1 {name=l57 lab=qn}
+C {lab_pin.sym} 1400 430 0 1 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 570 0 1 {name=l59 lab=ckp}
+C {lab_pin.sym} 0 630 0 1 {name=l60 lab=vss}
+T {follower to clock pair} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 280 600 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 280 570 0 1 {name=l61 lab=ckn}
+C {lab_pin.sym} 280 630 0 1 {name=l62 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 560 600 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 560 570 0 1 {name=l63 lab=track}
+C {lab_pin.sym} 560 630 0 1 {name=l64 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 840 600 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 840 570 0 1 {name=l65 lab=hold}
+C {lab_pin.sym} 840 630 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1120 600 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 1 {name=l67 lab=tail}
+C {lab_pin.sym} 1120 630 0 1 {name=l68 lab=vss}
