@@ -19,3 +19,19 @@ The first block decks included ``corner.spice`` and ``cells.spice`` themselves. 
 models and cells to a deck bench and refused the include of a file that it does not know, so the return
 loss deck could not serve the ``rx`` bench. ``bench/sim.sh`` now adds both includes to a copy of the deck
 in its run folder, and decks carry neither.
+
+Termination switches over the pad capacitance budget
+----------------------------------------------------
+
+The 5-bit trim over +-30 % uses sg13_hv switches behind each leg. Their off capacitance adds to the cell's own
+10 fF at the pad, so the pad sees about 102 fF at 5 GHz with the code for 50 ohm, against 60 fF planned.
+Narrower switches (6 um) did not help at typical and were worse at slow. The return loss still meets
+-10 dB at every corner in ``bench/fe_rl.sp`` (-11.7 to -12.8 dB), but the -13 dB stretch is missed. A trim
+range of about +-15 % would reach it, which is a change of plan and is not made.
+
+Hold margin of the CMOS 1:4
+---------------------------
+
+With the 1.25 GHz clock converted in the same polarity as the data outputs, the CML-to-CMOS delay (about
+190 ps) left the 1:4 only about 77 ps of hold margin. The clock converter now takes c1 inverted, which
+gives 247 ps of setup and 526 ps of hold at typical in ``bench/cdm_tran.sp``.

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from klorx import measure
-from klorx.prbs import gray_symbols, msb_lsb, prbs7
+from klorx.prbs import check_symbols, gray_symbols, prbs7
 from klorx.txsource import tx_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,7 +28,8 @@ STEP = 0.5e-12
 # Termination code for 50 ohm per corner from bench/fe_rl.sp, until the logic trims it
 TERM_CODES = {"typ": 12, "slow": 18, "fast": 8, "slow_cold": 17}
 REFERENCE_DELAY = 0.2e-9   # reference phase in the clock path run
-RESET_RELEASE = 0.3e-9     # the integrator is held at its centre until then
+POWER_UP = 0.2e-9          # supply ramp
+READY = 2.0e-9             # resets released, bias settled
 
 # Blocks that a behavioural stand-in can replace, and the subcircuits each one brings
 BLOCKS = {
@@ -51,11 +52,15 @@ def split_subckts(text):
     for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
+            if len(words) < 2 or current:
+                raise ValueError(f"bad .subckt line: {line}")
             current = words[1].lower()
             parts[current] = []
         parts[current].append(line)
         if words and words[0].lower() == ".ends":
             current = ""
+    if current:
+        raise ValueError(f"subcircuit {current} has no .ends")
     return {name: "\n".join(lines) + "\n" for name, lines in parts.items()}
 
 
@@ -118,19 +123,34 @@ class Setup:
 
 # BENCH SOURCES
 def supplies(setup, separate_vdd4=True):
-    lines = [f"vvcc vcc 0 {setup.vcc}", f"vvdd vdd 0 {setup.vdd}"]
+    """Supplies and IREF ramped from zero.
+
+    Every deck starts from zero with ramped supplies (uic), because the operating
+    point of the HBT stacks does not converge: the self-heating node goes to NaN.
+    """
+    def ramp(value):
+        return f"pwl(0 0 {POWER_UP} {value})"
+
+    lines = [f"vvcc vcc 0 {ramp(setup.vcc)}", f"vvdd vdd 0 {ramp(setup.vdd)}"]
     if separate_vdd4:
-        lines.append(f"vvdd4 vdd4 0 {setup.vdd}")
-    lines += [f"vbench bench 0 {setup.vcc}", f"iiref bench iref {IREF}"]
+        lines.append(f"vvdd4 vdd4 0 {ramp(setup.vdd)}")
+    lines += [f"vbench bench 0 {ramp(setup.vcc)}", f"iiref bench iref {ramp(IREF)}"]
     return "\n".join(lines) + "\n"
 
 
-def clock_source(name, node_p, node_n, delay, stop):
+def input_common_mode(setup):
+    """Common mode that the data and clock inputs' terminations settle to, for the DC blocks."""
+    return setup.vcc - 0.5
+
+
+def clock_source(name, node_p, node_n, delay, stop, common_mode):
     """10 GHz reference from 50 ohm a side through the bench's DC blocks.
 
-    It rests at its mid level until the first edge, so the DC blocks charge to the
-    input's own common mode. Rising crossings fall at delay + n UI.
+    It rests at its mid level until the first edge, and the DC blocks start charged
+    to the input's common mode. Rising crossings fall at delay + n UI.
     """
+    if not 0 <= delay < stop - UI:
+        raise ValueError("the reference must start at or after 0 and toggle before the stop time")
     half = CLOCK_VPPD / 4
     points = [(0.0, 0.0), (delay, 0.0), (delay + CLOCK_RAMP / 2, half)]
     edge = delay + UI / 2
@@ -144,7 +164,7 @@ def clock_source(name, node_p, node_n, delay, stop):
         pairs = " ".join(f"{t:.6g} {sign * v + 0.0:.6g}" for t, v in points)
         lines += [f"v{name}{side} {name}_v{side} 0 pwl({pairs})",
                   f"r{name}{side} {name}_v{side} {name}_r{side} 50",
-                  f"c{name}{side} {name}_r{side} {node} 10n"]
+                  f"c{name}{side} {name}_r{side} {node} 10n ic={-common_mode:g}"]
     return "\n".join(lines) + "\n"
 
 
@@ -156,6 +176,8 @@ def code_bits(code, width):
 
 
 def term_bits(corner):
+    if corner not in TERM_CODES:
+        raise ValueError(f"no termination code for corner {corner}")
     return [(TERM_CODES[corner] >> bit) & 1 for bit in range(5)]
 
 
@@ -170,19 +192,22 @@ def slicer_aperture(setup, offsets_ps=tuple(range(-20, 101, 5))):
     Each copy gets an input step at another time against the same clock edge; the
     latest step that is still caught marks the sampling instant.
     """
-    edge = 1.0e-9
+    edge = READY + 5 * UI
+    stop = edge + 2.5 * UI
     body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            clock_source("ck", "ckp", "ckn", 0.1e-9, 1.25e-9), "xck ckp ckn cip cin vcc 0 vbn clk_in"]
+            clock_source("ck", "ckp", "ckn", 0.1e-9, stop, input_common_mode(setup)),
+            "xck ckp ckn cip cin vcc 0 vbn clk_in"]
     zero = tie(code_bits(0, 8))
     for k, offset in enumerate(offsets_ps):
         start = edge + offset * 1e-12 - 10e-12
-        body += [f"vs{k}p s{k}p 0 pwl(0 {setup.vcc - 0.45} {start} {setup.vcc - 0.45} "
+        body += [f"vs{k}p a{k}p 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.45} {start} {setup.vcc - 0.45} "
                  f"{start + 20e-12} {setup.vcc - 0.35})",
-                 f"vs{k}n s{k}n 0 pwl(0 {setup.vcc - 0.35} {start} {setup.vcc - 0.35} "
+                 f"vs{k}n a{k}n 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.35} {start} {setup.vcc - 0.35} "
                  f"{start + 20e-12} {setup.vcc - 0.45})",
+                 f"rs{k}p a{k}p s{k}p 100", f"rs{k}n a{k}n s{k}n 100",
                  f"xs{k} s{k}p s{k}n cip cin {zero} o{k}p o{k}n vcc vdd 0 vbn slicer"]
     probes = " ".join(f"v(o{k}p,o{k}n)" for k in range(len(offsets_ps)))
-    body += [".control", f"tran {STEP} 1.25n", "wrdata aperture.dat v(cip,cin) " + probes,
+    body += [".control", f"tran {STEP} {stop} uic", "wrdata aperture.dat v(cip,cin) " + probes,
              "quit", ".endc"]
     setup.run("aperture", setup.deck("slicer aperture", "\n".join(body)))
     columns = ["clock"] + [f"o{k}" for k in range(len(offsets_ps))]
@@ -210,21 +235,23 @@ def front_end(setup, symbols, t_start, stop):
     """CTLE output for the symbols sent, loaded by the slicer and limiter inputs."""
     zero = tie(code_bits(0, 8))
     body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            tx_netlist(symbols, "txp", "txn", t_start), "xch txp txn rxp rxn channel",
+            tx_netlist(symbols, "txp", "txn", t_start, block_ic=input_common_mode(setup)),
+            "xch txp txn rxp rxn channel",
             f"xterm rxp rxn {tie(term_bits(setup.corner))} vcc vdd 0 term",
             "xctle rxp rxn ctp ctn vcc 0 vbn ctle", "xlim ctp ctn limp limn vcc 0 vbn limiter",
             "xwlimp limp 0 cparasitic c=10f", "xwlimn limn 0 cparasitic c=10f",
             "xwctp ctp 0 cparasitic c=30f", "xwctn ctn 0 cparasitic c=30f",
-            "vhold ckp 0 {vcc}", "vholdn ckn 0 {vcc - 0.3}"]
+            "rhold ckp vcc 1k", "rholdn ckn vcc 1k", "iholdn ckn 0 0.3m"]
     for k in range(3):
         body.append(f"xs{k} ctp ctn ckp ckn {zero} o{k}p o{k}n vcc vdd 0 vbn slicer")
-    body += [".control", f"tran {STEP} {stop}", "wrdata front_end.dat v(ctp,ctn)", "quit", ".endc"]
+    body += [".control", f"tran {STEP} {stop} uic", "wrdata front_end.dat v(ctp,ctn)", "quit", ".endc"]
     setup.run("front_end", setup.deck("front end eye", "\n".join(body)))
     return measure.read_wrdata(setup.run_dir / "front_end.dat", ["ctle"])
 
 
 def eye_scan(t, v, symbols, t_start, first, delays):
     """Smallest eye height against the delay from a symbol's start at the transmitter."""
+    symbols = check_symbols(symbols)
     heights = []
     index = np.arange(first, len(symbols))
     for delay in delays:
@@ -247,30 +274,42 @@ def level_means(t, v, symbols, t_start, first, delay):
     keep = times < t[-1]
     samples = measure.sample(t, v, times[keep])
     sent = symbols[index[keep]]
-    return {level: float(samples[sent == level].mean()) for level in (-3, -1, 1, 3)}
+    means = {}
+    for level in (-3, -1, 1, 3):
+        if not np.any(sent == level):
+            raise ValueError(f"no sample at level {level}")
+        means[level] = float(samples[sent == level].mean())
+    return means
 
 
 def threshold_codes(levels):
     """Slicer codes halfway between neighbouring levels."""
+    if not levels[-3] < levels[-1] < levels[1] < levels[3]:
+        raise ValueError("levels must rise from -3 to +3")
     thresholds = [(levels[-3] + levels[-1]) / 2, (levels[-1] + levels[1]) / 2,
                   (levels[1] + levels[3]) / 2]
     return [int(round(th / DAC_STEP)) for th in thresholds]
 
 
 # CLOCK PATH: DELAY AGAINST CONTROL
+CLOCK_STOP = READY + 6 * UI
+
+
 def clock_delays(setup, controls):
     """Delay modulo one UI, unwrapped over the controls, from a reference edge to a slicer clock.
 
     Every copy has its own reference source and input, and its tree drives three
     slicer clock inputs as in the lane.
     """
-    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias", "vrst rst_n 0 {vdd}",
-            "vlo lo 0 {vcc - 0.4}"]
+    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
+            f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
+            f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.4})"]
     zero = tie(code_bits(0, 8))
     for k, control in enumerate(controls):
-        body += [clock_source(f"ck{k}", f"k{k}p", f"k{k}n", REFERENCE_DELAY, 1.5e-9),
-                 f"vc{k}p c{k}p 0 {{vcc - 1.1 + {control / 2:.6f}}}",
-                 f"vc{k}n c{k}n 0 {{vcc - 1.1 - {control / 2:.6f}}}",
+        body += [clock_source(f"ck{k}", f"k{k}p", f"k{k}n", REFERENCE_DELAY, CLOCK_STOP,
+                              input_common_mode(setup)),
+                 f"vc{k}p c{k}p 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 + control / 2:.6f})",
+                 f"vc{k}n c{k}n 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 - control / 2:.6f})",
                  f"xin{k} k{k}p k{k}n i{k}p i{k}n vcc 0 vbn clk_in",
                  f"xps{k} i{k}p i{k}n p{k}p p{k}n c{k}p c{k}n 0 vcc vcc 0 vbn ps",
                  f"xtr{k} p{k}p p{k}n rst_n a{k}p a{k}n b{k}p b{k}n d{k}p d{k}n q{k}p q{k}n "
@@ -279,10 +318,10 @@ def clock_delays(setup, controls):
             body.append(f"xl{k}_{slot} lo lo {clock}p {clock}n {zero} y{k}_{slot}p y{k}_{slot}n "
                         f"vcc vdd 0 vbn slicer")
     probes = " ".join(f"v(b{k}p,b{k}n)" for k in range(len(controls)))
-    body += [".control", f"tran {STEP} 1.5n", f"wrdata clock.dat {probes}", "quit", ".endc"]
+    body += [".control", f"tran {STEP} {CLOCK_STOP} uic", f"wrdata clock.dat {probes}", "quit", ".endc"]
     setup.run("clock", setup.deck("clock path delay", "\n".join(body)))
     t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", [f"c{k}" for k in range(len(controls))])
-    reference = REFERENCE_DELAY + 10 * UI
+    reference = REFERENCE_DELAY + int(READY / UI) * UI
     delays = []
     for k in range(len(controls)):
         edges = measure.crossing_times(t, waves[f"c{k}"], 0.0, rising=True)
@@ -296,16 +335,16 @@ def clock_delays(setup, controls):
 # CHARGE PUMP: CONTROL AT THE INTEGRATOR'S CENTRE
 def centre_control(setup):
     """Buffered control (ctlp - ctln) with the integrator reset, loaded by a phase shifter."""
+    stop = READY + 10 * UI
     body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            "vhi hi 0 {vcc}", "vlo lo 0 {vcc - 0.3}",
-            f"xcp lo hi lo hi lo hi vdd vdd {tie([0] * 5)} ctlp ctln vcc vdd 0 vbn cp",
+            f"vhi hi 0 pwl(0 0 {POWER_UP} {setup.vcc})",
+            f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.3})",
+            f"xcp lo hi lo hi lo hi vdd 0 {tie([0] * 5)} ctlp ctln vcc vdd 0 vbn cp",
             "xload hi lo outp outn ctlp ctln 0 vcc vcc 0 vbn ps",
-            ".control", "op", "print v(ctlp) - v(ctln)", "quit", ".endc"]
-    log = setup.run("centre", setup.deck("control at the integrator centre", "\n".join(body)))
-    found = re.findall(r"^v\(ctlp\) - v\(ctln\)\s*=\s*(\S+)", log, re.M)
-    if len(found) != 1:
-        raise SimulationError("centre: control voltage not printed")
-    return float(found[0])
+            ".control", f"tran {STEP} {stop} uic", "wrdata centre.dat v(ctlp,ctln)", "quit", ".endc"]
+    setup.run("centre", setup.deck("control at the integrator centre", "\n".join(body)))
+    t, waves = measure.read_wrdata(setup.run_dir / "centre.dat", ["control"])
+    return measure.time_average(t, waves["control"], READY, stop)
 
 
 def reference_phase(path, controls, control, wanted):
@@ -323,17 +362,19 @@ def lane_deck(setup, symbols, t_start, clock_delay, codes, stop):
     thr_lo, thr_mid, thr_hi = (tie(code_bits(code, 8)) for code in codes)
     outputs = " ".join(f"m{k}p m{k}n" for k in range(WORD)) + " " + \
         " ".join(f"l{k}p l{k}n" for k in range(WORD))
-    body = [supplies(setup), tx_netlist(symbols, "txp", "txn", t_start),
-            "xch txp txn rxp rxn channel", clock_source("ck", "clkp", "clkn", clock_delay, stop),
-            f"vrst rst_n 0 pwl(0 0 0.3n 0 0.32n {setup.vdd})",
-            f"vcprst cprst 0 pwl(0 {setup.vdd} {RESET_RELEASE} {setup.vdd} {RESET_RELEASE + 20e-12} 0)",
+    common_mode = input_common_mode(setup)
+    body = [supplies(setup), tx_netlist(symbols, "txp", "txn", t_start, block_ic=common_mode),
+            "xch txp txn rxp rxn channel",
+            clock_source("ck", "clkp", "clkn", clock_delay, stop, common_mode),
+            f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
+            f"vcprst cprst 0 pwl(0 0 {POWER_UP} {setup.vdd} {READY} {setup.vdd} {READY + 20e-12} 0)",
             f"xdut rxp rxn clkp clkn iref rst_n {tie(term_bits(setup.corner))} {tie([0] * 5)} cprst 0",
             f"+ {thr_lo}", f"+ {thr_mid}", f"+ {thr_hi}",
             f"+ {outputs}", "+ d0 d1 d2 d3 clk312 vcc vdd vdd4 0 klorx_lane"]
     probes = ["v(xdut.ctp,xdut.ctn)", "v(xdut.s2p,xdut.s2n)", "v(xdut.c1p,xdut.c1n)",
               "v(xdut.ctlp,xdut.ctln)", "i(vvcc)", "i(vvdd)", "i(vvdd4)"]
     probes += [f"v(m{k}p,m{k}n)" for k in range(WORD)] + [f"v(l{k}p,l{k}n)" for k in range(WORD)]
-    body += [".control", f"tran {STEP} {stop}", "wrdata lane.dat " + " ".join(probes),
+    body += [".control", f"tran {STEP} {stop} uic", "wrdata lane.dat " + " ".join(probes),
              "quit", ".endc"]
     setup.run("lane", setup.deck("klorx lane", "\n".join(body)))
     return measure.read_wrdata(setup.run_dir / "lane.dat", LANE_COLUMNS)
@@ -365,10 +406,10 @@ def words_in_order(t, waves, start, stop):
     """
     sampled = {name: decided_bits(t, waves[name], start, stop)
                for name in [f"{bit}{k}" for bit in "ml" for k in range(WORD)]}
-    frame = sampled["m0"][0][0]
+    frame = sampled["m0"][0][1]
     streams = {}
     for name, (times, bits) in sampled.items():
-        streams[name] = bits[int(np.searchsorted(times, frame - 1e-12)):]
+        streams[name] = bits[int(np.searchsorted(times, frame - UI / 2)):]
     count = min(len(bits) for bits in streams.values())
     msb = [streams[f"m{k}"][:count] for k in range(WORD)]
     lsb = [streams[f"l{k}"][:count] for k in range(WORD)]
@@ -397,7 +438,7 @@ def sampled_eye(samples, edges, symbols, t_start, centre_delay):
 def prepare(setup):
     """Settings of the lane from short runs at the same corner."""
     symbols = gray_symbols(prbs7(2 * (SETTLE_UI + COMPARED_SYMBOLS + 4 * WORD)))
-    t_start = 0.5e-9
+    t_start = READY
     aperture = slicer_aperture(setup)
 
     # eye centre and levels at the CTLE output, front end alone

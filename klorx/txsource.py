@@ -41,11 +41,13 @@ def pwl_text(points, sign, per_line=8):
 
 
 def tx_netlist(symbols, node_p, node_n, t_start, name="tx", ui=UI, ramp=RAMP,
-               swing=OPEN_VPPD, source_r=SOURCE_R, dc_block=DC_BLOCK):
+               swing=OPEN_VPPD, source_r=SOURCE_R, dc_block=DC_BLOCK, block_ic=None):
     """Bench transmitter lines: two PWL halves, 50 ohm a side and the DC blocks.
 
     Each half carries half the differential voltage around 0 V, and the DC
-    blocks let the channel and receiver set the common mode.
+    blocks let the channel and receiver set the common mode. block_ic starts
+    the DC blocks charged to the receiver's common mode in a run that skips
+    the operating point.
     """
     points = pwl_points(symbols, t_start, ui, ramp, swing)
     points[:, 1] /= 2
@@ -54,6 +56,7 @@ def tx_netlist(symbols, node_p, node_n, t_start, name="tx", ui=UI, ramp=RAMP,
         lines += [
             f"V{name}{side} {name}_v{side} 0 DC 0 {pwl_text(points, sign)}",
             f"R{name}{side} {name}_v{side} {name}_r{side} {source_r:g}",
-            f"C{name}{side} {name}_r{side} {node} {dc_block:g}",
+            f"C{name}{side} {name}_r{side} {node} {dc_block:g}"
+            + ("" if block_ic is None else f" ic={-block_ic:g}"),
         ]
     return "\n".join(lines) + "\n"
