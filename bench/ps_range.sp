@@ -1,6 +1,4 @@
 ps_range: delay of the six-cell phase shifter against control
-.include corner.spice
-.include cells.spice
 .include ../spice/ps.spice
 
 * SUPPLIES AND BIAS

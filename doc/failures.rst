@@ -35,3 +35,21 @@ Hold margin of the CMOS 1:4
 With the 1.25 GHz clock converted in the same polarity as the data outputs, the CML-to-CMOS delay (about
 190 ps) left the 1:4 only about 77 ps of hold margin. The clock converter now takes c1 inverted, which
 gives 247 ps of setup and 526 ps of hold at typical in ``bench/cdm_tran.sp``.
+
+Operating point of the HBT stacks
+---------------------------------
+
+ngspice's operating point of decks with many npn13G2 stacks fails in the direct Newton step, because the
+self-heating node of the kit's VBIC model goes to NaN. Gmin stepping then took 90 s for thirteen slicers and
+did not converge at all for the phase-shifter chain. Every lane deck now skips the operating point (uic)
+and ramps the supplies and IREF from zero in 0.2 ns, with the DC blocks started at the inputs' common mode.
+
+Slow start of the bias cell
+---------------------------
+
+From ramped supplies the bias cell took over 20 ns to reach its operating point. Its PMOS mirror gates
+(about 2 pF) were slewed by the 100 uA reference, and its 2.4 pF and 3.7 pF compensation and decoupling
+capacitors are charged by the 0.5 mA mirror output and the beta helper. The mirror was made smaller
+(10 um by 0.5 um a device), so its gates settle within 1 ns, and vbn now settles about 10 ns after power-up
+at typical. The lane measures nothing before 11 ns. A start-up circuit that shortens the rest was not
+designed, because it would have to be timed against the supply ramp.

@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,13 +24,15 @@ CLOCK_VPPD = 1.2        # open circuit, so 600 mVppd into 50 ohm a side
 CLOCK_RAMP = 20e-12
 SETTLE_UI = 40
 COMPARED_SYMBOLS = 64
-DAC_STEP = 2.5e-3       # threshold DAC step at the slicer input
-STEP = 0.5e-12
+# Threshold DAC step at the slicer input per corner, from bench/slc_thr.sp
+DAC_STEPS = {"typ": 2.501e-3, "slow": 2.726e-3, "fast": 2.234e-3, "slow_cold": 2.679e-3}
+STEP = 1e-12
+MAX_STEP = 2e-12        # well under the 20 ps edges
 # Termination code for 50 ohm per corner from bench/fe_rl.sp, until the logic trims it
 TERM_CODES = {"typ": 12, "slow": 18, "fast": 8, "slow_cold": 17}
 REFERENCE_DELAY = 0.2e-9   # reference phase in the clock path run
 POWER_UP = 0.2e-9          # supply ramp
-READY = 2.0e-9             # resets released, bias settled
+READY = 11e-9              # resets released, bias settled
 
 # Blocks that a behavioural stand-in can replace, and the subcircuits each one brings
 BLOCKS = {
@@ -127,6 +130,8 @@ def supplies(setup, separate_vdd4=True):
 
     Every deck starts from zero with ramped supplies (uic), because the operating
     point of the HBT stacks does not converge: the self-heating node goes to NaN.
+    The bias cell then needs about 10 ns to charge its compensation capacitors,
+    so nothing is measured before READY.
     """
     def ramp(value):
         return f"pwl(0 0 {POWER_UP} {value})"
@@ -186,7 +191,7 @@ def tie(bits):
 
 
 # APERTURE OF THE SLICER
-def slicer_aperture(setup, offsets_ps=tuple(range(-20, 101, 5))):
+def slicer_aperture(setup, offsets_ps=tuple(range(-16, 81, 8))):
     """Time at which a slicer samples its input, from its clock port's rising crossing.
 
     Each copy gets an input step at another time against the same clock edge; the
@@ -207,7 +212,7 @@ def slicer_aperture(setup, offsets_ps=tuple(range(-20, 101, 5))):
                  f"rs{k}p a{k}p s{k}p 100", f"rs{k}n a{k}n s{k}n 100",
                  f"xs{k} s{k}p s{k}n cip cin {zero} o{k}p o{k}n vcc vdd 0 vbn slicer"]
     probes = " ".join(f"v(o{k}p,o{k}n)" for k in range(len(offsets_ps)))
-    body += [".control", f"tran {STEP} {stop} uic", "wrdata aperture.dat v(cip,cin) " + probes,
+    body += [".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata aperture.dat v(cip,cin) " + probes,
              "quit", ".endc"]
     setup.run("aperture", setup.deck("slicer aperture", "\n".join(body)))
     columns = ["clock"] + [f"o{k}" for k in range(len(offsets_ps))]
@@ -244,7 +249,7 @@ def front_end(setup, symbols, t_start, stop):
             "rhold ckp vcc 1k", "rholdn ckn vcc 1k", "iholdn ckn 0 0.3m"]
     for k in range(3):
         body.append(f"xs{k} ctp ctn ckp ckn {zero} o{k}p o{k}n vcc vdd 0 vbn slicer")
-    body += [".control", f"tran {STEP} {stop} uic", "wrdata front_end.dat v(ctp,ctn)", "quit", ".endc"]
+    body += [".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata front_end.dat v(ctp,ctn)", "quit", ".endc"]
     setup.run("front_end", setup.deck("front end eye", "\n".join(body)))
     return measure.read_wrdata(setup.run_dir / "front_end.dat", ["ctle"])
 
@@ -282,13 +287,13 @@ def level_means(t, v, symbols, t_start, first, delay):
     return means
 
 
-def threshold_codes(levels):
+def threshold_codes(levels, step):
     """Slicer codes halfway between neighbouring levels."""
     if not levels[-3] < levels[-1] < levels[1] < levels[3]:
         raise ValueError("levels must rise from -3 to +3")
     thresholds = [(levels[-3] + levels[-1]) / 2, (levels[-1] + levels[1]) / 2,
                   (levels[1] + levels[3]) / 2]
-    return [int(round(th / DAC_STEP)) for th in thresholds]
+    return [int(round(th / step)) for th in thresholds]
 
 
 # CLOCK PATH: DELAY AGAINST CONTROL
@@ -318,7 +323,7 @@ def clock_delays(setup, controls):
             body.append(f"xl{k}_{slot} lo lo {clock}p {clock}n {zero} y{k}_{slot}p y{k}_{slot}n "
                         f"vcc vdd 0 vbn slicer")
     probes = " ".join(f"v(b{k}p,b{k}n)" for k in range(len(controls)))
-    body += [".control", f"tran {STEP} {CLOCK_STOP} uic", f"wrdata clock.dat {probes}", "quit", ".endc"]
+    body += [".control", f"tran {STEP} {CLOCK_STOP} 0 {MAX_STEP} uic", f"wrdata clock.dat {probes}", "quit", ".endc"]
     setup.run("clock", setup.deck("clock path delay", "\n".join(body)))
     t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", [f"c{k}" for k in range(len(controls))])
     reference = REFERENCE_DELAY + int(READY / UI) * UI
@@ -341,7 +346,7 @@ def centre_control(setup):
             f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.3})",
             f"xcp lo hi lo hi lo hi vdd 0 {tie([0] * 5)} ctlp ctln vcc vdd 0 vbn cp",
             "xload hi lo outp outn ctlp ctln 0 vcc vcc 0 vbn ps",
-            ".control", f"tran {STEP} {stop} uic", "wrdata centre.dat v(ctlp,ctln)", "quit", ".endc"]
+            ".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata centre.dat v(ctlp,ctln)", "quit", ".endc"]
     setup.run("centre", setup.deck("control at the integrator centre", "\n".join(body)))
     t, waves = measure.read_wrdata(setup.run_dir / "centre.dat", ["control"])
     return measure.time_average(t, waves["control"], READY, stop)
@@ -374,7 +379,7 @@ def lane_deck(setup, symbols, t_start, clock_delay, codes, stop):
     probes = ["v(xdut.ctp,xdut.ctn)", "v(xdut.s2p,xdut.s2n)", "v(xdut.c1p,xdut.c1n)",
               "v(xdut.ctlp,xdut.ctln)", "i(vvcc)", "i(vvdd)", "i(vvdd4)"]
     probes += [f"v(m{k}p,m{k}n)" for k in range(WORD)] + [f"v(l{k}p,l{k}n)" for k in range(WORD)]
-    body += [".control", f"tran {STEP} {stop} uic", "wrdata lane.dat " + " ".join(probes),
+    body += [".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata lane.dat " + " ".join(probes),
              "quit", ".endc"]
     setup.run("lane", setup.deck("klorx lane", "\n".join(body)))
     return measure.read_wrdata(setup.run_dir / "lane.dat", LANE_COLUMNS)
@@ -436,28 +441,37 @@ def sampled_eye(samples, edges, symbols, t_start, centre_delay):
 
 
 def prepare(setup):
-    """Settings of the lane from short runs at the same corner."""
+    """Settings of the lane from short runs at the same corner.
+
+    The four runs are independent, so they go in parallel, each its own ngspice
+    process on one thread.
+    """
     symbols = gray_symbols(prbs7(2 * (SETTLE_UI + COMPARED_SYMBOLS + 4 * WORD)))
     t_start = READY
-    aperture = slicer_aperture(setup)
+    short = symbols[:48]
+    controls = np.linspace(-0.1, 0.1, 5)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        aperture_run = pool.submit(slicer_aperture, setup)
+        front_end_run = pool.submit(front_end, setup, short, t_start, t_start + 48 * UI + 1.5e-9)
+        clock_run = pool.submit(clock_delays, setup, controls)
+        centre_run = pool.submit(centre_control, setup)
+        aperture = aperture_run.result()
+        t_fe, waves_fe = front_end_run.result()
+        path = clock_run.result()
+        control = centre_run.result()
 
     # eye centre and levels at the CTLE output, front end alone
-    short = symbols[:48]
-    t_fe, waves_fe = front_end(setup, short, t_start, t_start + 48 * UI + 1.5e-9)
     delays = np.arange(0.3e-9, 1.6e-9, 1e-12)
     heights = eye_scan(t_fe, waves_fe["ctle"], short, t_start, 12, delays)
     centre_delay = float(delays[int(np.argmax(heights))])
     levels = level_means(t_fe, waves_fe["ctle"], short, t_start, 12, centre_delay)
 
     # reference phase that puts the slicers' instant on the eye centre with the integrator centred
-    controls = np.linspace(-0.35, 0.35, 8)
-    path = clock_delays(setup, controls)
-    control = centre_control(setup)
     reference = reference_phase(path, controls, control, t_start + centre_delay - aperture)
 
     return {"symbols": symbols.tolist(), "t_start": t_start, "aperture": aperture,
             "centre_delay": centre_delay, "levels": {str(k): v for k, v in levels.items()},
-            "codes": threshold_codes(levels), "clock_delays": path.tolist(),
+            "codes": threshold_codes(levels, DAC_STEPS[setup.corner]), "clock_delays": path.tolist(),
             "controls": controls.tolist(), "control": control, "reference_delay": reference}
 
 

@@ -298,19 +298,21 @@ def test_level_means_missing_level():
 
 
 def test_threshold_codes():
-    assert threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}) == [-80, 0, 80]
+    assert threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}, 2.5e-3) == [-80, 0, 80]
     # (-0.31 - 0.09) / 2, (-0.09 + 0.12) / 2 and (0.12 + 0.29) / 2 in 2.5 mV steps
-    assert threshold_codes(VALUES) == [-80, 6, 82]
+    assert threshold_codes(VALUES, 2.5e-3) == [-80, 6, 82]
+    # a step twice as large halves every code
+    assert threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}, 5e-3) == [-40, 0, 40]
 
 
 def test_threshold_codes_nan_level():
     with pytest.raises(ValueError):
-        threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: float("nan")})
+        threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: float("nan")}, 2.5e-3)
 
 
 def test_threshold_codes_levels_out_of_order():
     with pytest.raises(ValueError):
-        threshold_codes({-3: -0.3, -1: 0.1, 1: -0.1, 3: 0.3})
+        threshold_codes({-3: -0.3, -1: 0.1, 1: -0.1, 3: 0.3}, 2.5e-3)
 
 
 # SAMPLED EYE

@@ -27,18 +27,18 @@ C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=vss spi
 C {lab_pin.sym} 1500 -30 0 1 {name=l11 lab=copy_e}
 C {lab_pin.sym} 1500 30 0 1 {name=l12 lab=vss}
 T {PMOS GAIN OF FIVE} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M1 l=1u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=copy}
 C {lab_pin.sym} -20 200 0 0 {name=l14 lab=copy}
 C {lab_pin.sym} 20 170 0 1 {name=l15 lab=vcc}
 C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vcc}
-T {long and wide, about 0.25 V overdrive} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 200 0 0 {name=M2 l=1u w=41u ng=8 m=5 model=sg13_hv_pmos spiceprefix=X}
+T {short and small: the gates must slew within a few ns at power-up} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 200 0 0 {name=M2 l=0.5u w=10.55u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 230 0 1 {name=l17 lab=unit_c}
 C {lab_pin.sym} 480 200 0 0 {name=l18 lab=copy}
 C {lab_pin.sym} 520 170 0 1 {name=l19 lab=vcc}
 C {lab_pin.sym} 520 200 0 1 {name=l20 lab=vcc}
-T {ratio 5.1 makes up for the Early effect, the unit tail sits 0.8 V higher than a CML tail} 560 190 0 0 0.2 0.2 {}
+T {ratio 5.3 makes up for the Early effect, the unit tail sits 0.8 V higher than a CML tail} 560 190 0 0 0.2 0.2 {}
 T {UNIT TAIL AND BETA HELPER} 0 340 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 370 0 1 {name=l21 lab=unit_c}
