@@ -45,13 +45,15 @@ case the item also stands in ``signoff/pending``.
        20 ns against 500 ns.
      - high
      - A buffer with MOS inputs between the poles and the cells. Every DC load on the control is counted.
-     - ``bench/cp_dc.sp``: the integrator's DC load current with six cells at the centre and at 0.5 UI of
-       control either way.
+     - ``bench/cp_dc.sp`` at typical, schematic: 0.15 uA of integrator load at 0.5 UI of control either
+       way, which moves the lock by 0.0024 UI, with six npn steering pairs as the load. The phase-shifter
+       cell as built steers with MOS gates, so its control input draws under 0.1 uA.
    * - 6
      - Input followers leave 0.2 to 0.33 V for the CTLE tail at slow_cold, and the outer levels compress.
      - medium
      - No input followers, VTT near VCC - 0.5 V, compression under 5 %.
-     - ``bench/fe_ctle_slowcold.sp``: tail headroom and outer-level compression at slow_cold.
+     - ``bench/fe_ctle_slowcold.sp`` at slow_cold, schematic: tail Vce at least 0.66 V on the -3 level and
+       the outer levels within 0.2 % of linear.
    * - 7
      - Pump, idle-current and duty-cycle mismatch give about 0.05 UI sigma of static phase error, so five
        seeds rarely all hold 0.08 UI.

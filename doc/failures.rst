@@ -53,3 +53,11 @@ capacitors are charged by the 0.5 mA mirror output and the beta helper. The mirr
 (10 um by 0.5 um a device), so its gates settle within 1 ns, and vbn now settles about 10 ns after power-up
 at typical. The lane measures nothing before 11 ns. A start-up circuit that shortens the rest was not
 designed, because it would have to be timed against the supply ramp.
+
+Time step collapse at a transmitter corner
+------------------------------------------
+
+With a 2 ps largest step, the front-end deck stopped at 15.625 ns with "timestep too small" in a slicer
+preamp, right after a corner of the transmitter's PWL. Gear integration, rshunt and a looser reltol did not
+help, and the same deck without the slicers ran through. With a 1 ps largest step (0.5 ps print step) it
+runs through, so every lane deck now uses that.

@@ -26,8 +26,8 @@ SETTLE_UI = 40
 COMPARED_SYMBOLS = 64
 # Threshold DAC step at the slicer input per corner, from bench/slc_thr.sp
 DAC_STEPS = {"typ": 2.501e-3, "slow": 2.726e-3, "fast": 2.234e-3, "slow_cold": 2.679e-3}
-STEP = 1e-12
-MAX_STEP = 2e-12        # well under the 20 ps edges
+STEP = 0.5e-12
+MAX_STEP = 1e-12        # 2 ps steps failed to converge after some PWL corners
 # Termination code for 50 ohm per corner from bench/fe_rl.sp, until the logic trims it
 TERM_CODES = {"typ": 12, "slow": 18, "fast": 8, "slow_cold": 17}
 REFERENCE_DELAY = 0.2e-9   # reference phase in the clock path run
@@ -300,41 +300,34 @@ def threshold_codes(levels, step):
 CLOCK_STOP = READY + 6 * UI
 
 
-def clock_delays(setup, controls):
-    """Delay modulo one UI, unwrapped over the controls, from a reference edge to a slicer clock.
+def clock_delay(setup, control):
+    """Delay modulo one UI from a reference rising crossing to a slicer's clock port.
 
-    Every copy has its own reference source and input, and its tree drives three
-    slicer clock inputs as in the lane.
+    The tree drives three slicer clock inputs as in the lane, and the control is
+    held where the reset integrator leaves it.
     """
+    zero = tie(code_bits(0, 8))
     body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
             f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
-            f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.4})"]
-    zero = tie(code_bits(0, 8))
-    for k, control in enumerate(controls):
-        body += [clock_source(f"ck{k}", f"k{k}p", f"k{k}n", REFERENCE_DELAY, CLOCK_STOP,
-                              input_common_mode(setup)),
-                 f"vc{k}p c{k}p 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 + control / 2:.6f})",
-                 f"vc{k}n c{k}n 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 - control / 2:.6f})",
-                 f"xin{k} k{k}p k{k}n i{k}p i{k}n vcc 0 vbn clk_in",
-                 f"xps{k} i{k}p i{k}n p{k}p p{k}n c{k}p c{k}n 0 vcc vcc 0 vbn ps",
-                 f"xtr{k} p{k}p p{k}n rst_n a{k}p a{k}n b{k}p b{k}n d{k}p d{k}n q{k}p q{k}n "
-                 f"f{k}p f{k}n g{k}p g{k}n h{k}p h{k}n vcc vdd 0 vbn clktree"]
-        for slot, clock in enumerate((f"a{k}", f"b{k}", f"d{k}")):
-            body.append(f"xl{k}_{slot} lo lo {clock}p {clock}n {zero} y{k}_{slot}p y{k}_{slot}n "
-                        f"vcc vdd 0 vbn slicer")
-    probes = " ".join(f"v(b{k}p,b{k}n)" for k in range(len(controls)))
-    body += [".control", f"tran {STEP} {CLOCK_STOP} 0 {MAX_STEP} uic", f"wrdata clock.dat {probes}", "quit", ".endc"]
+            f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.4})",
+            clock_source("ck", "kp", "kn", REFERENCE_DELAY, CLOCK_STOP, input_common_mode(setup)),
+            f"vcp cp 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 + control / 2:.6f})",
+            f"vcn cn 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 - control / 2:.6f})",
+            "xin kp kn ip in vcc 0 vbn clk_in",
+            "xps ip in pp pn cp cn 0 vcc vcc 0 vbn ps",
+            "xtree pp pn rst_n ap an bp bn dp dn qp qn fp fn gp gn hp hn vcc vdd 0 vbn clktree"]
+    for slot, clock in enumerate("abd"):
+        body.append(f"xl{slot} lo lo {clock}p {clock}n {zero} y{slot}p y{slot}n vcc vdd 0 vbn slicer")
+    body += [".control", f"tran {STEP} {CLOCK_STOP} 0 {MAX_STEP} uic", "wrdata clock.dat v(bp,bn)",
+             "quit", ".endc"]
     setup.run("clock", setup.deck("clock path delay", "\n".join(body)))
-    t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", [f"c{k}" for k in range(len(controls))])
+    t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", ["clock"])
     reference = REFERENCE_DELAY + int(READY / UI) * UI
-    delays = []
-    for k in range(len(controls)):
-        edges = measure.crossing_times(t, waves[f"c{k}"], 0.0, rising=True)
-        edges = edges[edges > reference]
-        if len(edges) == 0:
-            raise SimulationError("clock: no slicer clock edge after the reference")
-        delays.append(edges[0] - reference)
-    return np.unwrap(np.array(delays) * 2 * np.pi / UI) * UI / (2 * np.pi)
+    edges = measure.crossing_times(t, waves["clock"], 0.0, rising=True)
+    edges = edges[edges > reference]
+    if len(edges) == 0:
+        raise SimulationError("clock: no slicer clock edge after the reference")
+    return float(edges[0] - reference)
 
 
 # CHARGE PUMP: CONTROL AT THE INTEGRATOR'S CENTRE
@@ -352,14 +345,11 @@ def centre_control(setup):
     return measure.time_average(t, waves["control"], READY, stop)
 
 
-def reference_phase(path, controls, control, wanted):
+def reference_phase(path_delay, wanted):
     """Delay of the reference clock that puts the slicers' instant at the wanted time, modulo one UI."""
-    if np.any(np.diff(path) <= 0):
-        raise SimulationError("clock: delay does not rise with the control")
-    if not controls[0] <= control <= controls[-1]:
-        raise SimulationError("clock: the control at the integrator centre is outside the measured range")
-    delay = float(np.interp(control, controls, path))
-    return (wanted - delay) % UI + 2 * UI
+    if not np.isfinite(path_delay) or path_delay <= 0:
+        raise SimulationError(f"clock: path delay {path_delay} is not a delay")
+    return (wanted - path_delay) % UI + 2 * UI
 
 
 # THE LANE
@@ -443,22 +433,19 @@ def sampled_eye(samples, edges, symbols, t_start, centre_delay):
 def prepare(setup):
     """Settings of the lane from short runs at the same corner.
 
-    The four runs are independent, so they go in parallel, each its own ngspice
-    process on one thread.
+    The aperture and front-end runs go in parallel with the two clock runs, each
+    its own ngspice process on one thread.
     """
     symbols = gray_symbols(prbs7(2 * (SETTLE_UI + COMPARED_SYMBOLS + 4 * WORD)))
     t_start = READY
     short = symbols[:48]
-    controls = np.linspace(-0.1, 0.1, 5)
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         aperture_run = pool.submit(slicer_aperture, setup)
         front_end_run = pool.submit(front_end, setup, short, t_start, t_start + 48 * UI + 1.5e-9)
-        clock_run = pool.submit(clock_delays, setup, controls)
-        centre_run = pool.submit(centre_control, setup)
+        control = centre_control(setup)
+        path = clock_delay(setup, control)
         aperture = aperture_run.result()
         t_fe, waves_fe = front_end_run.result()
-        path = clock_run.result()
-        control = centre_run.result()
 
     # eye centre and levels at the CTLE output, front end alone
     delays = np.arange(0.3e-9, 1.6e-9, 1e-12)
@@ -467,12 +454,12 @@ def prepare(setup):
     levels = level_means(t_fe, waves_fe["ctle"], short, t_start, 12, centre_delay)
 
     # reference phase that puts the slicers' instant on the eye centre with the integrator centred
-    reference = reference_phase(path, controls, control, t_start + centre_delay - aperture)
+    reference = reference_phase(path, t_start + centre_delay - aperture)
 
     return {"symbols": symbols.tolist(), "t_start": t_start, "aperture": aperture,
             "centre_delay": centre_delay, "levels": {str(k): v for k, v in levels.items()},
-            "codes": threshold_codes(levels, DAC_STEPS[setup.corner]), "clock_delays": path.tolist(),
-            "controls": controls.tolist(), "control": control, "reference_delay": reference}
+            "codes": threshold_codes(levels, DAC_STEPS[setup.corner]), "clock_delay": path,
+            "control": control, "reference_delay": reference}
 
 
 def analyse(setup, settings, t, waves):

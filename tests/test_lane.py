@@ -342,30 +342,19 @@ def test_sampled_eye_no_alignment():
 
 
 # REFERENCE PHASE
-CONTROLS = np.linspace(-0.35, 0.35, 8)
-PATH = 30e-12 + (CONTROLS + 0.35) / 0.7 * 60e-12     # 30 to 90 ps, 60 ps at zero control
+PATH_DELAY = 60e-12
 
 
 @pytest.mark.parametrize("wanted, expected", [(1.055e-9, 295e-12), (1.065e-9, 205e-12)])
 def test_reference_phase_wraps(wanted, expected):
-    reference = reference_phase(PATH, CONTROLS, 0.0, wanted)
+    reference = reference_phase(PATH_DELAY, wanted)
     assert reference == pytest.approx(expected, abs=1e-16)
+    # the slicers' instant lands on the wanted time modulo one UI
+    assert ((reference + PATH_DELAY - wanted) / UI) == pytest.approx(
+        round((reference + PATH_DELAY - wanted) / UI), abs=1e-6)
 
 
-def test_reference_phase_interpolates():
-    reference = reference_phase(PATH, CONTROLS, 0.1, 1.2e-9)
-    delay = 30e-12 + 0.45 / 0.7 * 60e-12
-    assert 2 * UI <= reference < 3 * UI
-    assert (reference + delay - 1.2e-9) / UI == pytest.approx(round((reference + delay - 1.2e-9) / UI),
-                                                              abs=1e-6)
-
-
-@pytest.mark.parametrize("path, control", [
-    (PATH[::-1], 0.0),
-    (np.where(CONTROLS > 0.1, PATH[4], PATH), 0.0),
-    (PATH, 0.4),
-    (PATH, -0.36),
-])
-def test_reference_phase_rejects(path, control):
+@pytest.mark.parametrize("path_delay", [-1e-12, float("nan"), 0.0])
+def test_reference_phase_rejects(path_delay):
     with pytest.raises(SimulationError):
-        reference_phase(path, CONTROLS, control, 1.2e-9)
+        reference_phase(path_delay, 1.2e-9)
