@@ -7,7 +7,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist sim lane test signoff check clean
+.PHONY: all netlist sim lane eye test signoff check clean
 
 all: netlist
 
@@ -31,6 +31,10 @@ sim: netlist $(VENV)/bin/python
 
 lane: netlist $(VENV)/bin/python
 	signoff sim signoff/klorx.toml lane --corner $(CORNER)
+
+# The lane's eye at typical, from the run that `make lane` leaves
+eye: $(VENV)/bin/python
+	python3 -m klorx.plot_lane build/signoff/klorx.sim.lane/spec/lane/typ doc/img/lane_eye_typ.png
 
 test: netlist $(VENV)/bin/python
 	python3 -m pytest -q tests

@@ -1,4 +1,3 @@
-"""The lane bench: PRBS7 PAM4 through bench transmitter, channel and pads into the transistor slice."""
 import argparse
 import json
 import os
@@ -508,7 +507,7 @@ FIGURES = ("errors", "bits", "eye_mv", "pj_per_bit", "phase_err_ui")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="the lane bench: PRBS7 PAM4 through channel and pads into the transistor slice")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks replaced by their stand-ins (testbench use only)")
     parser.add_argument("--analyse", action="store_true",

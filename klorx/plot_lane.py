@@ -1,4 +1,3 @@
-"""Draws the eye at the slicer inputs from a finished lane run folder."""
 import argparse
 import json
 from pathlib import Path
@@ -25,7 +24,7 @@ def eye_traces(t, v, instants, span=UI):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="draws the eye at the slicer inputs from a finished lane run folder")
     parser.add_argument("run_dir", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--title", default="CTLE output at the slicers, typical corner")

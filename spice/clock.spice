@@ -1,5 +1,3 @@
-* Clock tree: matched 10 GHz buffers and the divide-by-2 chain with a retimed reset
-
 .subckt clktree ckp ckn rst_n s1p s1n s2p s2n s3p s3n pdp pdn c5p c5n c2p c2n c1p c1n vcc vdd vss vbn
 
 * ROOT BUFFER

@@ -1,5 +1,3 @@
-* CMOS 1:4 deserializer and its 312.5 MHz clock
-
 * 1:4
 * d is shifted in on ck. clk312 loads the word half a ck period after the
 * shift, so q0 is the earliest of four bits.

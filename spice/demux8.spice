@@ -1,5 +1,3 @@
-* CML 1:8 demultiplexer, one Gray bit
-
 * 1:2 STAGES
 * Both outputs change on the rising edge of ck. q0 carries the bit taken on the
 * falling edge before it (the earlier bit), q1 the bit taken on the rising edge.

@@ -1,5 +1,3 @@
-* Phase shifter: six ps_cell in series
-
 .subckt ps inp inn outp outn ctlp ctln kickp kickn vcc vss vbn
 x1 inp inn d1p d1n ctlp ctln kickp kickn vcc vss vbn ps_cell
 x2 d1p d1n d2p d2n ctlp ctln kickp kickn vcc vss vbn ps_cell

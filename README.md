@@ -16,20 +16,16 @@ accumulate. The CML is npn13G2 at 2.5 V and the CMOS is sg13_lv at 1.2 V.
 
 ## Results
 
-Every figure below comes from the transistor schematics (no layout is drawn yet) in ngspice, with kit
-devices, junction areas and estimated wire loads. Runs are `signoff run signoff/klorx.toml`, bench `lane`.
+Every figure below comes from the transistor schematics in ngspice, with kit devices, junction areas and
+estimated wire loads. No block is drawn yet, so nothing is extracted.
 
-| Row | Limit | Typical | Run and source |
-|---|---|---|---|
-| bit errors, PRBS7 PAM4 | 0 | pending | lane, transistor schematic |
-| bits compared | at least 128 | pending | lane, transistor schematic |
-| smallest eye at the slicers | at least 60 mV (slow corners) | pending | lane, transistor schematic |
-| energy | at most 28 pJ/bit | pending | lane, transistor schematic |
-| sampling phase against eye centre | | pending | lane, transistor schematic |
+RESULTS_TABLE
 
-The lane run proves no low error rate. It compares a stated number of bits, and ngspice's devices are
+The lane run proves no low error rate. It compares the stated number of bits, and ngspice's devices are
 silent in transient. Every row that is not met or not built yet is listed in `signoff/pending` with its
-reason, and CI prints that list.
+reason, and CI prints that list. `doc/img/lane_eye_typ.png` is the eye at the slicer inputs of the lane
+run at typical, drawn by `make eye` (`klorx/plot_lane.py`), and `doc/img/channel_loss.png` is drawn by
+`channel/plot_channel.py`.
 
 ## Use
 
@@ -58,7 +54,7 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF
 | `channel/` | the channel model, its generator and plot |
 | `klorx/` | PRBS, bench transmitter, measurements and the lane bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design failures, the logic's rules and plots |
 
 ## Lane bench
 
@@ -67,12 +63,25 @@ from the bench transmitter (1.6 Vppd open circuit behind 50 ohm a side, 25 ps ed
 channel model and pads into the transistor slice. The reference is 10 GHz from 50 ohm a side, 600 mVppd
 into the clock input's terminations, with 20 ps edges, and IREF is 100 uA.
 
+Every deck starts from zero with ramped supplies, because ngspice finds no operating point for the HBT
+stacks. The bias needs about 10 ns to settle, so the resets are released and the data starts at 11 ns.
+The integrator is held at its centre by the pump's reset until then. The run then gives 40 UI of settling
+and compares 64 symbols (128 bits) at the sixteen CML outputs on whole 8-symbol words in their fixed slot
+order, about 150 UI in all.
+
 Until the model and the logic exist, the lane takes its settings from short transistor runs at the same
 corner, made by the same script before the lane:
 
-- the thresholds come from the CTLE output levels at the eye centre of a front-end run,
-- the integrator's start voltage comes from the measured delay of the clock path against the control,
-  so that the slicers start at that eye centre, and from the pump's measured control transfer,
+- the thresholds come from the CTLE output levels at the eye centre of a front-end run, with the DAC
+  step per corner from `bench/slc_thr.sp`,
+- the slicers' sampling instant comes from an aperture run, in which thirteen slicers see input steps at
+  8 ps spacing around one clock edge,
+- the reference clock's phase is set from the measured clock-path delay at the control that the reset
+  integrator gives, so that the slicers start at the eye centre,
 - the termination code comes from `bench/fe_rl.sp`.
 
 These are not yet the codes that the logic finds on the model, which `signoff/pending` records.
+
+The lane prints `errors`, `bits`, `eye_mv` (the smallest of the three eyes at the slicer inputs at the
+recovered sampling instants), `pj_per_bit` (both supplies, the CMOS 1:4 counted sixteen times) and
+`phase_err_ui`, the slicers' mean sampling instant against the eye centre of the same CTLE waveform.
