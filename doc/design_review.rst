@@ -20,8 +20,10 @@ case the item also stands in ``signoff/pending``.
        2 t_lim - t_pre after the eye centre (0.16 to 0.5 UI).
      - high
      - The replica of t_lim - t_pre sits in the detector's own clock, inside ``pd``.
-     - Lane run at typical: ``phase_err_ui`` of the lane bench, the slicers' sampling instant against the eye
-       centre of the same CTLE waveform. The ``static_phase`` row is not built yet.
+     - Lane runs, transistor schematic: ``phase_err_ui`` of the lane bench, the slicers' mean sampling instant
+       against the eye centre of the same CTLE waveform, is 0.13 UI at typical and 0.19 UI at slow. The
+       replica is in the detector's clock, but it is still too long (``doc/failures.rst``), and the
+       ``static_phase`` rows are not built yet.
    * - 2
      - Rail trips at 0.5 UI with a one-UI move land on the opposite trip and ping-pong. Trips fixed in volts
        move with the phase-shifter gain.
@@ -66,7 +68,7 @@ case the item also stands in ``signoff/pending``.
      - 94 UI of transient leaves about 40 compared symbols, and 30 UI of settling is 0.75 tau_L.
      - medium
      - 40 UI of settling, then 64 symbols on whole 8-symbol words, about 150 UI plus the channel delay.
-     - ``prbs_bits`` row of the lane bench, at every corner.
+     - ``prbs_bits`` row of the lane bench: 128 bits compared at every corner, transistor schematic.
    * - R1
      - After a recentring in live traffic the sequencer consults the PRBS checker, sees errors and shifts a
        correctly aligned word.

@@ -61,3 +61,15 @@ With a 2 ps largest step, the front-end deck stopped at 15.625 ns with "timestep
 preamp, right after a corner of the transmitter's PWL. Gear integration, rshunt and a looser reltol did not
 help, and the same deck without the slicers ran through. With a 1 ps largest step (0.5 ps print step) it
 runs through, so every lane deck now uses that.
+
+Sampling instant late against the eye centre
+--------------------------------------------
+
+In the lane runs the slicers' mean sampling instant sits 0.13 UI after the eye centre of the same CTLE
+waveform at typical, 0.19 UI at slow and 0.075 UI at slow_cold (``phase_err_ui`` of the lane bench,
+transistor schematic, 64 compared symbols). The cause has not been traced. The detector's clock replica was
+sized for t_lim - t_pre = 15 ps before the limiter and slicer existed, and the blocks as built give
+16.5 - 8.3 = 8.2 ps at typical. That error, and the 0.04 UI null of ``bench/pd_tran.sp``, both move the
+sampling instant earlier, not later. The candidates left are the spread of PAM4 crossings that the detector
+averages and the slicer aperture that the lane bench measures with 8 ps steps. A shorter replica and the
+detector trim are not made yet, so the ``static_phase`` rows stay pending.

@@ -19,7 +19,21 @@ accumulate. The CML is npn13G2 at 2.5 V and the CMOS is sg13_lv at 1.2 V.
 Every figure below comes from the transistor schematics in ngspice, with kit devices, junction areas and
 estimated wire loads. No block is drawn yet, so nothing is extracted.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast | slow_cold | Run |
+|---|---|---|---|---|---|---|
+| bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane |
+| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 102.0 | 82.3 | 100.3 | 101.2 | lane |
+| energy (pJ/bit) | at most 28 at typ | 22.8 | 21.1 | 24.6 | 20.4 | lane |
+| sampling instant after the eye centre (UI) | none of its own | 0.13 | 0.19 | 0.14 | 0.075 | lane |
+| differential return loss to 5 GHz (dB) | at most -10 | -12.2 | -11.7 | -12.8 | -11.9 | rx |
+| phase-shifter range (ps) | at least 120 | 144.6 | 160.4 | 127.0 | 161.4 | ps |
+
+The lane and rx figures come from `signoff run signoff/klorx.toml` as `.ci/run` calls it. The ps figures
+come from `signoff sim signoff/klorx.toml ps` at each corner, because `signoff run` refuses that deck (see
+`signoff/pending`). The last lane row is not the `static_phase` row, which needs the extracted detector and
+is not built. It shows that the detector still locks late of the eye centre (`doc/failures.rst`). The
+-13 dB return-loss stretch is missed at every corner. At fast the lane takes about 95 minutes of one core,
+the longest of the four corners.
 
 The lane run proves no low error rate. It compares the stated number of bits, and ngspice's devices are
 silent in transient. Every row that is not met or not built yet is listed in `signoff/pending` with its
