@@ -108,7 +108,7 @@ class Setup:
     def deck(self, title, body):
         return f"* {title}\n.include {self.header}\n.include {self.cells}\n{body}\n.end\n"
 
-    def run(self, name, text, timeout_steps=None):
+    def run(self, name, text):
         path = self.run_dir / f"{name}.sp"
         path.write_text(text)
         log = self.run_dir / f"{name}.log"

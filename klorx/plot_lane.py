@@ -6,14 +6,10 @@ import matplotlib
 import numpy as np
 
 from klorx import measure
-from klorx.lane import UI, WORD
+from klorx.lane import LANE_COLUMNS, UI
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
-
-COLUMNS = ["ctle", "clock", "c1", "control", "ivcc", "ivdd", "ivdd4"] + \
-    [f"m{k}" for k in range(WORD)] + [f"l{k}" for k in range(WORD)]
-
 
 def eye_traces(t, v, instants, span=UI):
     """Pieces of v from one UI before to one UI after each sampling instant."""
@@ -31,7 +27,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     summary = json.loads((args.run_dir / "lane.json").read_text())
-    t, waves = measure.read_wrdata(args.run_dir / "lane.dat", COLUMNS)
+    t, waves = measure.read_wrdata(args.run_dir / "lane.dat", LANE_COLUMNS)
     aperture = summary["aperture_ps"] * 1e-12
     settled = summary["settled_ps"] * 1e-12
     edges = measure.crossing_times(t, waves["clock"], 0.0, rising=True) + aperture
