@@ -7,7 +7,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist sim lane eye test signoff check clean
+.PHONY: all netlist sim lane eye crossed test signoff check clean
 
 all: netlist
 
@@ -35,6 +35,15 @@ lane: netlist $(VENV)/bin/python
 # The lane's eye at typical, from the run that `make lane` leaves
 eye: $(VENV)/bin/python
 	python3 -m klorx.plot_lane build/signoff/klorx.sim.lane/spec/lane/typ doc/img/lane_eye_typ.png
+
+# Block decks at the crossed corners of bench/crossed_corners.toml, outside CI
+CROSSED_DECKS := bench/fe_bias.sp bench/fe_rl.sp bench/fe_term_trim.sp bench/fe_ctle_ac.sp \
+	bench/fe_ctle_slowcold.sp bench/fe_limiter.sp bench/slc_thr.sp bench/slc_tran.sp bench/slc_t2g.sp \
+	bench/pd_tran.sp bench/cp_dc.sp bench/ps_range.sp bench/clk_tree.sp bench/dmx_tran.sp \
+	bench/c2c_tran.sp bench/cdm_tran.sp
+crossed: netlist $(VENV)/bin/python
+	rm -f build/crossed/summary.txt
+	bench/crossed.sh $(CROSSED_DECKS)
 
 test: netlist $(VENV)/bin/python
 	python3 -m pytest -q tests

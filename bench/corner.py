@@ -1,4 +1,4 @@
-"""Writes the model and condition lines of one locked corner for block decks."""
+"""Writes the model and condition lines of one corner for block decks."""
 import os
 import sys
 import tomllib
@@ -8,8 +8,15 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
 
 
-def corner_lines(name, limits=ROOT / "signoff/klorx.limits.toml"):
-    corners = {c["name"]: c for c in tomllib.loads(limits.read_text())["corner"]}
+CORNER_FILES = (ROOT / "signoff/klorx.limits.toml", ROOT / "bench/crossed_corners.toml")
+
+
+def corner_lines(name, files=CORNER_FILES):
+    corners = {}
+    for path in files:
+        corners.update({c["name"]: c for c in tomllib.loads(path.read_text())["corner"]})
+    if name not in corners:
+        raise SystemExit(f"corner.py: no corner named {name}")
     corner = corners[name]
     process = corner["process"]
     res = corner.get("res", "typ")

@@ -30,6 +30,8 @@ btrim4 trim4 0 v=v(bit4)*v(vdd)
 
 * DEVICE UNDER TEST
 xterm rxp rxn trim0 trim1 trim2 trim3 trim4 vcc vdd 0 term
+xrep trim0 trim1 trim2 trim3 trim4 iref rtop rbot vcc vdd 0 term_rep
+xcmp rtop rbot term_cmp vcc vdd 0 vbn term_cmp
 xctle rxp rxn outp outn vcc 0 vbn ctle
 
 * OUTPUT LOAD
@@ -47,32 +49,41 @@ xload3 outp outn vcc 0 vbn loadpair
 xload4 outp outn vcc 0 vbn loadpair
 
 .control
-* TRIM SEARCH
-* Stands in for the replica loop, which does not exist yet: the code nearest 50 ohm at 50 MHz is kept.
-let best = 0
-let best_err = 1e9
+* BINARY SEARCH ON TERM_CMP
+* Each bit from the top is set and kept while TERM_CMP stays high. As in the logic, the code then
+* rises by one if TERM_CMP is still high, so the first code below the target is kept.
 let code = 0
-while code < 32
-  alter vbit0 dc = floor(code/1) - 2*floor(code/2)
-  alter vbit1 dc = floor(code/2) - 2*floor(code/4)
-  alter vbit2 dc = floor(code/4) - 2*floor(code/8)
-  alter vbit3 dc = floor(code/8) - 2*floor(code/16)
-  alter vbit4 dc = floor(code/16) - 2*floor(code/32)
-  ac lin 1 50meg 50meg
-  let zlow = real((v(rxp) - v(rxn))/((v(srcp) - v(blkp))/50))
-  let err = abs(zlow/2 - 50)
-  if err < best_err
-    let best_err = err
-    let best = code
+let step = 16
+while step >= 1
+  let trial = code + step
+  alter vbit0 dc = floor(trial/1) - 2*floor(trial/2)
+  alter vbit1 dc = floor(trial/2) - 2*floor(trial/4)
+  alter vbit2 dc = floor(trial/4) - 2*floor(trial/8)
+  alter vbit3 dc = floor(trial/8) - 2*floor(trial/16)
+  alter vbit4 dc = floor(trial/16) - 2*floor(trial/32)
+  op
+  if v(term_cmp) gt 0.5*v(vdd)
+    let code = trial
   end
-  let code = code + 1
+  let step = floor(step/2)
 end
-alter vbit0 dc = floor(best/1) - 2*floor(best/2)
-alter vbit1 dc = floor(best/2) - 2*floor(best/4)
-alter vbit2 dc = floor(best/4) - 2*floor(best/8)
-alter vbit3 dc = floor(best/8) - 2*floor(best/16)
-alter vbit4 dc = floor(best/16) - 2*floor(best/32)
-echo "trim_code = $&best"
+alter vbit0 dc = floor(code/1) - 2*floor(code/2)
+alter vbit1 dc = floor(code/2) - 2*floor(code/4)
+alter vbit2 dc = floor(code/4) - 2*floor(code/8)
+alter vbit3 dc = floor(code/8) - 2*floor(code/16)
+alter vbit4 dc = floor(code/16) - 2*floor(code/32)
+op
+if v(term_cmp) gt 0.5*v(vdd)
+  if code lt 31
+    let code = code + 1
+  end
+end
+alter vbit0 dc = floor(code/1) - 2*floor(code/2)
+alter vbit1 dc = floor(code/2) - 2*floor(code/4)
+alter vbit2 dc = floor(code/4) - 2*floor(code/8)
+alter vbit3 dc = floor(code/8) - 2*floor(code/16)
+alter vbit4 dc = floor(code/16) - 2*floor(code/32)
+echo "trim_code = $&code"
 
 * RETURN LOSS
 ac dec 100 50meg 5g

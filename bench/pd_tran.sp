@@ -3,7 +3,7 @@ pd_tran: triwave detector charge per transition against data phase
 .include cells.spice
 .include ../spice/pd.spice
 
-.param tshift=75p
+.param tshift=63p
 
 * SUPPLIES AND BIAS
 * vbn comes from a diode-connected unit tail at 0.5 mA, copied by an ideal
@@ -24,8 +24,7 @@ xclkdrv clksp clksn clkp clkn vcc vss vbn pd_buf
 
 * DATA
 * PRBS7 (x^7 + x^6 + 1, seeded all ones), bits 0 to 69, 20 ps ramps.
-* Bit k starts at k UI + tshift. tshift = 75 ps puts the crossings 15 ps after
-* the falling clock edge, where the replica moves the detector clock edge.
+* Bit k starts at k UI + tshift.
 vdat dat 0 pwl(
 + 0 1 690p 1 710p -1 1290p -1 1310p 1 1390p 1 1410p -1 1890p -1 1910p 1 2090p 1 2110p -1 2490p -1
 + 2510p 1 2590p 1 2610p -1 2690p -1 2710p 1 2790p 1 2810p -1 3090p -1 3110p 1 3490p 1 3510p -1
@@ -70,10 +69,17 @@ xw10 u3n vss cparasitic C=5f
 * pulls the control down.
 let transitions = 24
 let ui = 100e-12
-let shifts = (vector(11) - 5) * 10e-12 + 75e-12
-let charge = vector(11)
+* Two phases either side of each null. guess is the stable null; the unstable one
+* lies half a UI later. A point that no longer brackets its null gives no null.
+let guess = 63e-12
+let shifts = vector(4)
+let shifts[0] = guess - 8e-12
+let shifts[1] = guess + 8e-12
+let shifts[2] = guess + 42e-12
+let shifts[3] = guess + 58e-12
+let charge = vector(4)
 let index = 0
-while index < 11
+while index < 4
   let shift = shifts[index]
   alterparam tshift = $&shift
   reset
@@ -87,18 +93,14 @@ while index < 11
   let charge_fc = charge[index] * 1e15
   echo "phase_ui_$&index = $&phase"
   echo "charge_fc_$&index = $&charge_fc"
-  if index = 5
-    meas tran clk_fall when v(clkp)=v(clkn) fall=20
-    meas tran det_fall when v(xpd.ckp)=v(xpd.ckn) fall=20
+  if index = 0
     meas tran dat_cross when v(dp)=v(dn) cross=10
     meas tran dat_src when v(dat)=0 cross=10
     meas tran pd_supply avg i(vccpd) from=$&start to=$&stop
     meas tran pump_supply avg i(vccpump) from=$&start to=$&stop
-    let replica_ps = (det_fall - clk_fall) * 1e12
     let driver_ps = (dat_cross - dat_src) * 1e12
     let pd_ma = -pd_supply * 1e3
     let pump_ma = -pump_supply * 1e3
-    set replica_ps = "$&replica_ps"
     set driver_ps = "$&driver_ps"
     set pd_ma = "$&pd_ma"
     set pump_ma = "$&pump_ma"
@@ -106,26 +108,36 @@ while index < 11
   let index = index + 1
 end
 
-* Stable null: the sign change from positive to negative charge. The change
-* the other way is the unstable null half a UI further on.
-let index = 0
+* Stable null: the sign change from positive to negative charge. The change the
+* other way is the unstable null.
 let null = 0
-while index < 10
-  if charge[index] > 0
-    if charge[index + 1] <= 0
-      let null = shifts[index] + (shifts[index + 1] - shifts[index]) * charge[index] / (charge[index] - charge[index + 1])
-      let gain = (charge[index] - charge[index + 1]) / 0.1 * 1e15
-    end
+let gain = 0
+let unstable = 0
+if charge[0] > 0
+  if charge[1] <= 0
+    let null = shifts[0] + (shifts[1] - shifts[0]) * charge[0] / (charge[0] - charge[1])
+    let gain = (charge[0] - charge[1]) / ((shifts[1] - shifts[0]) / ui) * 1e15
   end
-  let index = index + 1
 end
+if charge[2] <= 0
+  if charge[3] > 0
+    let unstable = shifts[2] + (shifts[3] - shifts[2]) * charge[2] / (charge[2] - charge[3])
+  end
+end
+if null = 0
+  echo "pd_tran: the stable null is not between the first two phases"
+  quit 1
+end
+if unstable = 0
+  echo "pd_tran: the unstable null is not between the last two phases"
+  quit 1
+end
+let unstable_after_null_ui = (unstable - null) / ui
 let null_vs_input_ui = (null - 60e-12) / ui
-let null_vs_detector_ui = null_vs_input_ui - $replica_ps * 1e-12 / ui
-echo "replica_delay_ps = $replica_ps"
 echo "driver_delay_ps = $driver_ps"
 echo "null_vs_input_clock_ui = $&null_vs_input_ui"
-echo "null_vs_detector_clock_ui = $&null_vs_detector_ui"
 echo "gain_fc_per_ui = $&gain"
+echo "unstable_after_null_ui = $&unstable_after_null_ui"
 echo "pd_supply_ma = $pd_ma"
 echo "pump_supply_ma = $pump_ma"
 .endc

@@ -94,5 +94,42 @@ let kphi = (delays[5] - delays[3]) / (volts[5] - volts[3]) / 100
 echo "range_ps = $&range"
 echo "kphi_ui_per_v = $&kphi"
 echo "duty_pct = $&centreduty"
+let supply = -icc * 1000
+echo "supply_ma = $&supply"
+
+* RANGE ABOUT THE CENTRE
+* The integrator's reset gives control 0, the fifth window.
+let offset = delays[4] - (delays[0] + delays[8]) / 2
+let above = (delays[8] - delays[4]) / 100
+let below = (delays[4] - delays[0]) / 100
+echo "centre_offset_ps = $&offset"
+echo "above_centre_ui = $&above"
+echo "below_centre_ui = $&below"
+
+* GAIN AT THE TRIPS
+* The rail comparators trip at 0.6 UI either side of the centre. Kphi there is the slope
+* of the control step that holds the trip, and a trip beyond the range prints no figure.
+let late = delays[4] + 60
+let early = delays[4] - 60
+let j = 0
+while j < 8
+  let next = j + 1
+  let lower = delays[j]
+  let upper = delays[next]
+  let step = volts[next] - volts[j]
+  if (j >= 4) & (lower <= late) & (upper >= late)
+    let kphitrip = (upper - lower) / step / 100
+    let vtrip = volts[j] + (late - lower) / (upper - lower) * step
+    echo "trip_late_v = $&vtrip"
+    echo "kphi_late_ui_per_v = $&kphitrip"
+  end
+  if (j < 4) & (lower <= early) & (upper >= early)
+    let kphitrip = (upper - lower) / step / 100
+    let vtrip = volts[j] + (early - lower) / (upper - lower) * step
+    echo "trip_early_v = $&vtrip"
+    echo "kphi_early_ui_per_v = $&kphitrip"
+  end
+  let j = j + 1
+end
 .endc
 .end

@@ -3,7 +3,8 @@ slicer at 10 GBd
 .include cells.spice
 .include ../spice/slicer.spice
 
-.param amp=0.2 vth=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
+* The aperture runs hold the input at -apre until 110 ps and then step it by 2 astep at tstep.
+.param amp=0.2 vth=0 astep=0 tstep=150p apre=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
 
 * SUPPLIES AND BIAS
 Vcc vcc 0 {vcc}
@@ -18,8 +19,10 @@ Vd d 0 pwl(0 1 687.5p 1 712.5p -1 1287.5p -1 1312.5p 1 1387.5p 1 1412.5p -1 1887
 + 2087.5p 1 2112.5p -1 2487.5p -1 2512.5p 1 2587.5p 1 2612.5p -1 2687.5p -1 2712.5p 1 2787.5p 1
 + 2812.5p -1 3087.5p -1 3112.5p 1 3487.5p 1 3512.5p -1 3687.5p -1 3712.5p 1 3787.5p 1 3812.5p -1)
 Ep sp 0 vcc 0 1
-Ep2 srcp sp value={(vth + amp * v(d)) / 2 - 0.4}
-En2 srcn sp value={-(vth + amp * v(d)) / 2 - 0.4}
+Vst st 0 pwl(0 -1 {tstep - 1p} -1 {tstep + 1p} 1)
+Vpre pre 0 pwl(0 -1 110p -1 120p 0)
+Ep2 srcp sp value={(vth + amp * v(d) + astep * v(st) + apre * v(pre)) / 2 - 0.4}
+En2 srcn sp value={-(vth + amp * v(d) + astep * v(st) + apre * v(pre)) / 2 - 0.4}
 Rp srcp inp 150
 Rn srcn inn 150
 
@@ -78,6 +81,125 @@ echo "t_pre_ps = $&t_pre_ps"
 echo "ctq_ps = $&ctq_ps"
 echo "icc_ma = $&icc_ma"
 echo "idd_ua = $&idd_ua"
+
+* clock pairs near saturation
+* Vbc of the conducting clock transistor in each latch, and the Vce left for the tails.
+let vbc_mtrack = v(xs.xff.ckn) - v(xs.xff.mt)
+let vbc_mhold = v(xs.xff.ckp) - v(xs.xff.mh)
+let vbc_strack = v(xs.xff.ckp) - v(xs.xff.st)
+let vce_mtail = v(xs.xff.mc) - v(xs.xff.te_tm)
+meas tran vbc_mt max vbc_mtrack from=1n to=4n
+meas tran vbc_mh max vbc_mhold from=1n to=4n
+meas tran vbc_st max vbc_strack from=1n to=4n
+meas tran vce_mt min vce_mtail from=1n to=4n
+meas tran pre_cm avg v(xs.prep) from=1n to=4n
+let vbc_master_mv = 1000 * vbc_mt
+let vbc_hold_mv = 1000 * vbc_mh
+let vbc_slave_mv = 1000 * vbc_st
+let tail_vce_mv = 1000 * vce_mt
+let pre_drop_mv = 1000 * (v(vcc)[0] - pre_cm)
+echo "vbc_master_mv = $&vbc_master_mv"
+echo "vbc_hold_mv = $&vbc_hold_mv"
+echo "vbc_slave_mv = $&vbc_slave_mv"
+echo "tail_vce_mv = $&tail_vce_mv"
+echo "pre_drop_mv = $&pre_drop_mv"
+
+* APERTURE
+* The master first decides a 20 mV low input. A 0.4 mV step about the slicer's own threshold then
+* moves across the clock's second rising crossing (165 ps). The master's differential 12 ps after that
+* crossing, still below its full swing, is normalised between its values for early and late steps
+* and falls from +1 to -1. Its zero is the sampling instant and its span from +0.8 to -0.8 is the
+* aperture. What is left of the first decision at the mid-point is the latch's memory.
+alterparam amp = 1
+reset
+set low = -0.01
+set step = 0.02
+foreach pass 1 2
+  let high = $low + $step
+  dc vd $low $&high $step
+  let f = v(xs.prep) - v(xs.pren)
+  let x = v(d)
+  let root = x[0] - f[0] * (x[1] - x[0]) / (f[1] - f[0])
+  let low = root - 0.5e-3
+  set low = "$&low"
+  set step = 1e-3
+end
+alterparam vth = $&root
+alterparam amp = 0
+alterparam astep = 0.2m
+alterparam apre = 20m
+* Offsets and held values are stored shifted up by 100 ps and 10 V, because compose reads a list
+* with minus signs as one difference.
+set offsets = ( 64 70 76 80 84 88 92 94 96 98 100 102 104 106 108 110 112 114 116 120 124 130 136 144 )
+set held = ( )
+foreach offset $offsets
+  let when = 165e-12 + ($offset - 100) * 1e-12
+  alterparam tstep = $&when
+  reset
+  tran 0.2p 195p
+  let vclk = v(clkp) - v(clkn)
+  meas tran edge when vclk=0 rise=2
+  let vm = v(xs.xff.mp) - v(xs.xff.mn)
+  let probe = edge + 12e-12
+  set probe = "$&probe"
+  meas tran y find vm at=$probe
+  let shifted = y + 10
+  set held = ( $held "$&shifted" )
+  let edge_ps = edge * 1e12
+  set edge_ps = "$&edge_ps"
+end
+compose delta values $offsets
+let delta = delta - 100
+compose vheld values $held
+let vheld = vheld - 10
+let early = vheld[0]
+let late = vheld[length(vheld) - 1]
+let frac = (vheld - (early + late) / 2) / ((early - late) / 2)
+set found = 1
+foreach target 0.8 0 -0.8
+  let cross = -1e9
+  let k = 0
+  while k lt length(frac) - 1
+    if frac[k] ge $target
+      if frac[k + 1] lt $target
+        let cross = delta[k] + (delta[k + 1] - delta[k]) * (frac[k] - $target) / (frac[k] - frac[k + 1])
+      end
+    end
+    let k = k + 1
+  end
+  if cross = -1e9
+    set found = 0
+  end
+  if $target = 0.8
+    let t_start = cross
+  end
+  if $target = 0
+    let t_mid = cross
+  end
+  if $target = -0.8
+    let t_stop = cross
+  end
+end
+let step_at = t_mid + 165 - $edge_ps
+let aperture_ps = t_stop - t_start
+let held_mv = 1000 * (early - late) / 2
+let memory_mv = 1000 * (early + late) / 2
+let memory_in_mv = 0.2 * memory_mv / held_mv
+* A sweep that never crosses a level prints none of these, so no figure comes from it.
+if $found = 1
+  echo "sample_ps = $&step_at"
+  echo "aperture_ps = $&aperture_ps"
+  echo "held_mv = $&held_mv"
+  echo "memory_mv = $&memory_mv"
+  echo "memory_in_mv = $&memory_in_mv"
+else
+  echo "aperture: the step sweep does not cross every level"
+end
+alterparam astep = 0
+alterparam apre = 0
+alterparam vth = 0
+alterparam amp = 0.2
+alterparam tstep = 150p
 
 * smallest input that resolves, at code 0 and around the threshold of code 107
 foreach code 0 107

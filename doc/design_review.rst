@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases
-through it by hand. A second reading of the plan added cases R1 to R5. Each case below is one that held for the
-plan. The last column names the run or test that covers it, or says plainly that nothing covers it yet, in which
-case the item also stands in ``signoff/pending``.
+through it by hand. A second reading of the plan added cases R1 to R5, and a reading of the first lane (its
+leaf netlists, SPICE levels, benches and one typical lane run) added cases L1 to L9. Cases N1 onwards were
+found while the model, the logic and the new cells were built. The last column names the run or test that
+covers each case, or says plainly that nothing covers it yet, in which case the item also stands in
+``signoff/pending``. Every run named here is a transistor-schematic run in ngspice unless it says model.
 
 .. list-table::
    :header-rows: 1
@@ -19,91 +21,208 @@ case the item also stands in ``signoff/pending``.
      - The limiter's delay was replicated in the slicers' clock, so the slicers sampled about
        2 t_lim - t_pre after the eye centre (0.16 to 0.5 UI).
      - high
-     - The replica of t_lim - t_pre sits in the detector's own clock, inside ``pd``.
-     - Lane runs, transistor schematic: ``phase_err_ui`` of the lane bench, the slicers' mean sampling instant
-       against the eye centre of the same CTLE waveform, is 0.13 UI at typical and 0.19 UI at slow. The
-       replica is in the detector's clock, but it is still too long (``doc/failures.rst``), and the
-       ``static_phase`` rows are not built yet.
+     - No replica in the slicers' clock. The detector's own replica was also removed once the CTLE was
+       retuned (L2).
+     - ``pd`` bench (``pd.static_err_ui``) and the lane's ``phase_err_ui``. The ``static_phase`` rows are
+       not met yet.
    * - 2
      - Rail trips at 0.5 UI with a one-UI move land on the opposite trip and ping-pong. Trips fixed in volts
        move with the phase-shifter gain.
      - high
      - Trips at 0.6 UI set from the cells' steering range, range at least 1.35 UI at the narrowest corner,
        comparators ignored from the kick to the end of the hand-back.
-     - Not covered yet. The rail comparators and the drift rows are not built.
+     - Model: ``drift_late`` and ``drift_early`` rows, with trips at the measured 0.6 UI controls. The
+       ps bench prints the controls at the trips (``trip_late_v``, ``trip_early_v``). The rail comparators
+       are not built.
    * - 3
      - A one-UI kick merges or removes a clock edge inside the chain, so a symbol is lost or sampled twice.
      - high
      - Two half-UI steps, each a kick timed cell by cell plus a polarity swap. Pulses are only stretched.
-     - Not covered yet. The kick latches, the swaps and the drift rows are not built.
+     - Model: ``test_recentring_keeps_every_symbol`` and ``test_kicks_without_swaps_lose_the_word``, and
+       the drift rows. The kick latches and swaps are not built (``cell_kick``, ``cell_swaps``).
    * - 4
      - A kick sized at typical is 0.22 to 0.28 UI wrong at the other corners, and a 5-bit hand-back DAC has
        32 codes for 33 levels.
      - medium
      - The kick is calibrated in UI at bring-up against a phase sampler. The hand-back DAC has 6 bits.
-     - Not covered yet. The phase sampler, the kick DAC and the logic are not built.
+     - Logic: ``units.kick_calibration`` (cocotb, both sweep directions) and the calibration in every
+       closed-loop case. The phase sampler and the kick DAC are not built.
    * - 5
      - The steering pairs' base currents load the integrator with 27 to 59 uA at 0.5 UI, a leak near 10 to
        20 ns against 500 ns.
      - high
      - A buffer with MOS inputs between the poles and the cells. Every DC load on the control is counted.
-     - ``bench/cp_dc.sp`` at typical, schematic: 0.15 uA of integrator load at 0.5 UI of control either
-       way, which moves the lock by 0.0024 UI, with six npn steering pairs as the load. The phase-shifter
-       cell as built steers with MOS gates, so its control input draws under 0.1 uA.
+     - ``bench/cp_dc.sp`` on the real path (L4). The model takes the measured leak
+       (``test_leak_moves_the_lock_as_predicted``).
    * - 6
      - Input followers leave 0.2 to 0.33 V for the CTLE tail at slow_cold, and the outer levels compress.
      - medium
      - No input followers, VTT near VCC - 0.5 V, compression under 5 %.
-     - ``bench/fe_ctle_slowcold.sp`` at slow_cold, schematic: tail Vce at least 0.66 V on the -3 level and
-       the outer levels within 0.2 % of linear.
+     - ``bench/fe_ctle_slowcold.sp`` at slow_cold after the CTLE retune: compression -0.18 %, tail Vce at
+       least 0.663 V. The block decks give 0.03 to 0.26 % at the four corners.
    * - 7
      - Pump, idle-current and duty-cycle mismatch give about 0.05 UI sigma of static phase error, so five
        seeds rarely all hold 0.08 UI.
      - high
-     - A 5-bit detector trim set by the logic, idle pump current steered to a dump, matched devices from
-       parallel instances.
-     - Partly. The pump dumps its idle current. The trim DAC, its logic and the ``static_phase_mismatch`` row
-       are not built.
+     - A 5-bit detector trim (``cp_trim``) set by the logic on the middle eye's plateau, idle pump current
+       steered to a dump, matched devices from parallel instances.
+     - ``bench/cp_dc.sp`` (trim monotonic at typ, slow and fast). The ``static_phase_mismatch`` row of the
+       ``pd`` bench is not met yet.
    * - 8
      - 94 UI of transient leaves about 40 compared symbols, and 30 UI of settling is 0.75 tau_L.
      - medium
-     - 40 UI of settling, then 64 symbols on whole 8-symbol words, about 150 UI plus the channel delay.
-     - ``prbs_bits`` row of the lane bench: 128 bits compared at every corner, transistor schematic.
+     - 40 UI of settling, then 64 symbols on whole 8-symbol words.
+     - ``prbs_bits`` row of the lane bench: 128 bits compared at every corner.
    * - R1
      - After a recentring in live traffic the sequencer consults the PRBS checker, sees errors and shifts a
        correctly aligned word.
      - high
-     - The checker may trigger realignment only while a register bit says that the link carries PRBS. In
-       traffic the alignment that the recentring preserves is kept.
-     - Not covered yet. The logic is not built. The rule is in ``doc/logic.rst``.
+     - The checker may realign only while ``PRBS_MODE`` is set. In traffic the alignment that the
+       recentring preserves is kept.
+     - Logic: ``units.traffic_keeps_alignment``, ``units.slip_is_taken_back`` and the closed-loop
+       ``recentring`` case around the model.
    * - R2
      - The detector trim sweep or drift during adaptation takes the control past a rail trip, and the
-       sequencer either consults an unaligned checker mid-sweep or lets the control saturate, keeping a trim
-       code up to 0.15 UI wrong.
+       sequencer either consults an unaligned checker mid-sweep or lets the control saturate.
      - high
      - Trips are served in every phase after lock: the sweep pauses, the loop recentres, that count is
        discarded and the sweep resumes. The checker is skipped until the word is aligned.
-     - Not covered yet. The logic is not built. The rule and a cocotb bring-up from 0.5 UI with drift are in
-       ``doc/logic.rst``.
+     - Logic: closed-loop ``bringup_drift`` around the model, which starts 0.35 UI early with 1 ps/us of
+       drift so that a trip falls inside a sweep (``doc/logic.rst`` says why not 0.5 UI).
    * - R3
      - No port carries the calibrated kick code except HANDBACK[5:0], which the circuit can read as each
        kick's size and the logic as the total offset, giving one-UI kicks.
      - high
      - HANDBACK[5:0] is the size of each half-UI kick. Two kick enables per direction. Every control signal is
-       tabulated through both recentrings.
-     - Not covered yet. The kick latches and the logic are not built. The port definition is in
-       ``doc/logic.rst``.
+       tabulated through both recentrings in ``doc/logic.rst``.
+     - Logic: closed-loop ``recentring`` case. The kick latches and hand-back DAC are not built.
    * - R4
-     - No row fails when the transistor clock path loses or adds an edge during a recentring, because the ps
-       bench's only row is its range and the model takes no kick timing.
+     - No row fails when the transistor clock path loses or adds an edge during a recentring.
      - high
-     - The ps bench prints no range figure at a corner where a recentring from either trip loses or adds a
-       rising edge, makes a runt, or moves an edge by more than 0.1 UI.
+     - The ps bench prints no range figure where a recentring from either trip loses or adds a rising edge,
+       makes a runt, or moves an edge by more than 0.1 UI.
      - Not covered yet. The kick path and the ps bench's recentring runs are not built.
    * - R5
      - D312 launched on CLK312's rising edge and captured on the same edge after the logic's clock tree is a
        hold failure that a 20 % input delay hides.
      - high
-     - D312 is launched on CLK312's falling edge and captured on its rising edge. The flow is constrained with
-       the output delays simulated on the transistor 1:4.
-     - Partly. ``bench/cdm_tran.sp`` gives the 1:4's output delay at typical. The flow is not built.
+     - D312 is launched on CLK312's falling edge and captured on its rising edge, in the slice and in
+       ``rtl/klorx_deser.sv``.
+     - Partly. ``bench/cdm_tran.sp`` gives the 1:4's output delay. The flow and its constraints are not
+       built.
+   * - L1
+     - The lane cost 60 to 95 CPU minutes a corner against 5 planned, and CI took about 95 of its 120
+       minutes with only the lane, rx and ps benches.
+     - high
+     - KLU in transient decks, a 2.5 ps largest step off the transmitter's corner ladder, a start-up in the
+       bias cell with the resets at 4 ns, and a run that ends 1.5 words after the last compared one.
+     - CPU minutes of every bench in the README, from the CI run: the lane takes 24 to 30 CPU minutes a
+       corner, over the 20 budgeted (``lane_cost`` in ``signoff/pending``), and the whole ``.ci/run`` took
+       44 minutes on 8 cores.
+   * - L2
+     - The slicers sampled 0.13 UI (typ) to 0.19 UI (slow) after the eye centre. The CTLE over-equalised,
+       so the eye was largest 25 ps before the pulse peak, where the detector centres.
+     - high
+     - CTLE degeneration capacitor 340 to 220 fF, detector clock replica removed, 5-bit detector trim.
+     - ``bench/fe_pulse.sp`` with ``klorx/pulse_fit.py`` at four corners: first post-cursor -3.1 % to
+       +5.3 % of the main cursor, eye centre within -12.4 to +9.6 ps of the detector's point. The ``pd``
+       bench and the lane's ``phase_err_ui``.
+   * - L3
+     - signoff refused the ps deck, which never uses {vdd}, and the locked row gave no reason.
+     - low
+     - The locked ps_range row now gives its reason.
+     - ``ps_range`` row in CI.
+   * - L4
+     - The integrator's leak was measured with two npn pairs as its load, not the six phase-shifter cells.
+     - high
+     - ``bench/cp_dc.sp`` now loads the control with cp_int's own feedback, cp_poles, cp_buf, the trim DAC
+       and six cells. No circuit change was needed for the leak.
+     - ``bench/cp_dc.sp``: leak time constant 630 ns (typ), 529 ns (slow), 669 ns (fast), 832 ns
+       (slow_cold), locked common mode 0.77 to 0.82 V below vcc, lock shift at the trip 0.0030 to 0.0057 UI.
+   * - L5
+     - The slicer's master clock pair runs with Vbc near +0.4 V, and the lane sampled later at 105 C.
+     - medium
+     - No change. A level shift in the clock follower slowed clock-to-Q by 1.3 to 4.8 ps and gained nothing.
+     - ``bench/slc_tran.sp`` at four corners: Vbc +0.35 to +0.44 V, sampling instant -9.7 to -11.9 ps from
+       the clock crossing, within 1.2 ps of typical at 105 C.
+   * - L6
+     - Every tail hangs on one degenerated vbn line, so 10 mV of ground drop cuts a tail by 7 %.
+     - high
+     - Not made yet.
+     - Not covered yet (``review_L6`` in ``signoff/pending``).
+   * - L7
+     - The phase-shifter range left 3.5 ps beyond each trip at fast, where the steering flattens.
+     - medium
+     - Range re-centred on the integrator's centre with at least 0.70 UI each side at every corner.
+     - ps bench: ``kphi_late_ui_per_v`` and ``kphi_early_ui_per_v`` (1.0 to 3.6 UI/V against 5.0 to 5.7 at
+       the centre). The model takes the measured delay table.
+   * - L8
+     - The lane held termination codes and DAC steps keyed by corner name.
+     - medium
+     - The lane takes every code from the logic's bring-up on the model at its own corner, and its
+       integrator starts at the model's locked voltage.
+     - Lane at four corners: 0 errors in 128 bits on the logic's codes, model agreement 0.16 to 5.4 %.
+       A condition outside the four was not run.
+   * - L9
+     - Leaf cells drawn as grids of devices joined only by labels.
+     - medium
+     - Cells redrawn with their topology when touched: bias, ctle, cp_int, ps_cell, and the new cp_trim,
+       term_rep and term_cmp.
+     - Reading the schematics. The other cells are still grids (``review_L9`` in ``signoff/pending``).
+   * - N1
+     - The phase shifter's range sat off the integrator's centre: 0.495 UI above it and 1.08 UI below at
+       typical, so the late trip could never be reached and lock from the unstable null took 442 UI.
+     - high
+     - Unequal steering widths put the range's middle at the integrator's centre at every corner.
+     - ps bench: ``centre_offset_ps`` 0.3 to 3.7 ps, ``above_centre_ui`` and ``below_centre_ui`` at least
+       0.70. Model ``lock`` row.
+   * - N2
+     - The kick's delay depends on the control: 20 ps at the late trip, 72 ps at the centre and 119 ps at
+       the early trip (typ), so a kick calibrated at the centre is about 0.3 UI wrong at either trip, and it
+       can only add delay.
+     - high
+     - Not made yet. It needs a kick whose delay does not depend on the control.
+     - Kick runs at the trip controls (typ and fast, outside CI). The model takes the kick measured at the
+       centre, so its drift rows do not show this (``ps_kick_at_trips`` in ``signoff/pending``).
+   * - N3
+     - The loop time constant from the block figures is 15 to 19 UI, not 40, and the second pole sits near
+       0.45 tau_L instead of 0.14, which is a damping risk.
+     - high
+     - Not made yet. The pump current or the integrator capacitance must follow the re-centred Kphi.
+     - Model ``lock`` row, which takes the measured figures (``loop_damping`` in ``signoff/pending``).
+   * - N4
+     - The trimmed termination spreads about 6 % sigma over mismatch (codes 7 to 16 in five samples at
+       typical), mostly from the replica's IREF copies.
+     - medium
+     - Not made yet. The bias cell's IREF diode needs more emitter degeneration.
+     - rx bench with five mismatch samples at typical, outside CI: return loss -12.66 to -11.63 dB.
+   * - N5
+     - The integrator's common mode needs 25 to 30 ns to settle after power-up.
+     - medium
+     - Not made in the circuit. Benches start the integrator at its locked common mode or hold CP_RST.
+     - ``pd`` bench (CP_RST held until 22 ns).
+   * - N6
+     - The slicer's master keeps 3.7 to 8.6 mV (input-referred) of its previous decision.
+     - medium
+     - Not made yet. A 1.5 mA master with 200 ohm loads halved it in a trial.
+     - ``bench/slc_tran.sp`` at four corners. Not in the model (``slicer_memory`` in ``signoff/pending``).
+   * - N7
+     - ngspice draws mismatch per deck in netlist order, so a block deck's sample is not the lane's sample
+       of the same devices.
+     - medium
+     - None in ngspice. The model and the lane are compared at the nominal corners.
+     - ``model_agree`` row at the four corners.
+   * - N8
+     - The kick calibration ran with the pump held but the integrator's reset released, so the control
+       path's 0.1 to 0.33 uA load walked the control during the sweep and the logic found K = 16.
+     - high
+     - CP_RST stays asserted through the whole sweep, in the RTL and in the model bench.
+     - Logic: ``units.kick_calibration_with_leak`` and ``test_kick_fault_fails_the_calibration``. Model bench
+       at four corners: K from 37 to 48.
+   * - N9
+     - A lane source corner off the 2.5 ps step grid (the CP_HOLD release at 4.8665 ns) stopped the fast
+       lane with 'Timestep too small'.
+     - high
+     - The reference phase and the release are snapped to the grid, and the lane checks every source corner
+       against the step ladder before it runs.
+     - ``tests/test_lane.py`` (grid and ladder cases) and the fast lane run.

@@ -1,395 +1,233 @@
 import argparse
 import json
 import os
-import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from klorx import measure
+from klorx import blocks, logic_run, measure, model
+from klorx.deck import (BLOCKS, CLOCK_RAMP, POWER_UP, READY, UI, Setup, SimulationError, check_corners, clock_source,
+                        code_bits, input_common_mode, on_grid, supplies, tie, transient)
 from klorx.prbs import check_symbols, gray_symbols, prbs7
-from klorx.txsource import tx_netlist
+from klorx.txsource import RAMP, pwl_points, tx_netlist
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-UI = 100e-12
 WORD = 8
 BIT_RATE = 20e9
-IREF = 100e-6
-CLOCK_VPPD = 1.2        # open circuit, so 600 mVppd into 50 ohm a side
-CLOCK_RAMP = 20e-12
 SETTLE_UI = 40
 COMPARED_SYMBOLS = 64
-# Threshold DAC step at the slicer input per corner, from bench/slc_thr.sp
-DAC_STEPS = {"typ": 2.501e-3, "slow": 2.726e-3, "fast": 2.234e-3, "slow_cold": 2.679e-3}
-STEP = 0.5e-12
-MAX_STEP = 1e-12        # 2 ps steps failed to converge after some PWL corners
-# Termination code for 50 ohm per corner from bench/fe_rl.sp, until the logic trims it
-TERM_CODES = {"typ": 12, "slow": 18, "fast": 8, "slow_cold": 17}
-REFERENCE_DELAY = 0.2e-9   # reference phase in the clock path run
-POWER_UP = 0.2e-9          # supply ramp
-READY = 11e-9              # resets released, bias settled
-
-# Blocks that a behavioural stand-in can replace, and the subcircuits each one brings
-BLOCKS = {
-    "bias": ["bias"], "term": ["term"], "ctle": ["ctle"], "limiter": ["limiter"],
-    "slicer": ["slicer"], "therm2gray": ["therm2gray"], "pd": ["pd"], "cp": ["cp"],
-    "ps": ["ps"], "clk_in": ["clk_in"], "clktree": ["clktree"], "demux8": ["demux8"],
-    "cml2cmos": ["cml2cmos"], "cmos_demux4": ["cmos_demux4", "cmos_demux4_load"],
-}
+LEAD_SYMBOLS = 12          # channel delay and the first symbols' tail, never compared
+TRAILING_SYMBOLS = 20      # demultiplexer latency and word alignment
+# The reference starts a whole number of UI before READY, so the slice does not switch while
+# its bias settles, and the clock tree and dividers have a nanosecond to run before the reset ends.
+CLOCK_START = READY - 10 * UI
 
 
-class SimulationError(RuntimeError):
-    pass
+def term_bits(code):
+    if not 0 <= code < 32:
+        raise ValueError(f"termination code {code} is not a 5-bit code")
+    return [(code >> bit) & 1 for bit in range(5)]
 
 
-# NETLIST PIECES
-def split_subckts(text):
-    """Maps subcircuit names to their text; lines outside subcircuits go under ''."""
-    parts = {"": []}
-    current = ""
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2 or current:
-                raise ValueError(f"bad .subckt line: {line}")
-            current = words[1].lower()
-            parts[current] = []
-        parts[current].append(line)
-        if words and words[0].lower() == ".ends":
-            current = ""
-    if current:
-        raise ValueError(f"subcircuit {current} has no .ends")
-    return {name: "\n".join(lines) + "\n" for name, lines in parts.items()}
+# MODEL AND LOGIC
+def model_codes(setup, params_file=None):
+    """Model parameters from the block decks at the setup's corner and the codes that the logic finds on them.
 
-
-class Setup:
-    """Corner, includes and run folder shared by every deck of one lane run."""
-
-    def __init__(self, run_dir, header, netlist, vcc, vdd, corner, behavioural=()):
-        self.run_dir = Path(run_dir)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.vcc = vcc
-        self.vdd = vdd
-        self.corner = corner
-        self.behavioural = set(behavioural)
-        self.run_dir.mkdir(parents=True, exist_ok=True)
-        self.write_spiceinit()
-        self.cells = self.write_cells()
-
-    def write_spiceinit(self):
-        osdi = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ngbehavior=hsa"]
-        lines += [f"osdi '{osdi}/{name}.osdi'" for name in ("psp103", "psp103_nqs", "r3_cmc")]
-        (self.run_dir / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-    def write_cells(self):
-        """One file with the leaf cells, the SPICE levels and any stand-ins."""
-        replaced = {name for block in self.behavioural for name in BLOCKS[block]}
-        text = self.netlist.read_text()
-        leaves = split_subckts(text)
-        pieces = [body for name, body in leaves.items() if name not in replaced]
-        for path in sorted((ROOT / "spice").glob("*.spice")):
-            levels = split_subckts(path.read_text())
-            pieces += [body for name, body in levels.items() if name and name not in replaced]
-        for block in sorted(self.behavioural):
-            pieces.append((ROOT / "bench/behavioural" / f"{block}.spice").read_text())
-            if block == "cmos_demux4":
-                pieces.append((ROOT / "bench/behavioural/cmos_demux4_load.spice").read_text())
-        pieces.append((ROOT / "channel/channel.spice").read_text())
-        path = self.run_dir / "lane_cells.spice"
-        path.write_text("\n".join(pieces))
-        return path
-
-    def deck(self, title, body):
-        return f"* {title}\n.include {self.header}\n.include {self.cells}\n{body}\n.end\n"
-
-    def run(self, name, text):
-        path = self.run_dir / f"{name}.sp"
-        path.write_text(text)
-        log = self.run_dir / f"{name}.log"
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.run_dir,
-                                    stdout=out, stderr=subprocess.STDOUT)
-        content = log.read_text(errors="replace")
-        if result.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|"
-                                               r"Timestep too small|doAnalyses: .*failed",
-                                               content, re.M):
-            raise SimulationError(f"{name}: ngspice failed, see {log}")
-        return content
-
-
-# BENCH SOURCES
-def supplies(setup, separate_vdd4=True):
-    """Supplies and IREF ramped from zero.
-
-    Every deck starts from zero with ramped supplies (uic), because the operating
-    point of the HBT stacks does not converge: the self-heating node goes to NaN.
-    The bias cell then needs about 10 ns to charge its compensation capacitors,
-    so nothing is measured before READY.
+    A failed bring-up is an error of the lane, never a reason to run it on other codes.
     """
-    def ramp(value):
-        return f"pwl(0 0 {POWER_UP} {value})"
+    path = setup.run_dir / "blocks.json"
+    if params_file is None:
+        params = blocks.measure_blocks(setup)
+    else:
+        params = blocks.load(params_file)
+    blocks.save(params, path)
 
-    lines = [f"vvcc vcc 0 {ramp(setup.vcc)}", f"vvdd vdd 0 {ramp(setup.vdd)}"]
-    if separate_vdd4:
-        lines.append(f"vvdd4 vdd4 0 {ramp(setup.vdd)}")
-    lines += [f"vbench bench 0 {ramp(setup.vcc)}", f"iiref bench iref {ramp(IREF)}"]
-    return "\n".join(lines) + "\n"
+    try:
+        bringup = logic_run.run_bringup(path, setup.run_dir / "logic")
+    except logic_run.LogicError as failure:
+        raise SimulationError(f"bring-up: {failure}") from None
+    if bringup.get("status") != "ok":
+        raise SimulationError(f"bring-up on the model failed: {bringup.get('status')} "
+                              f"(error code {bringup.get('error_code')})")
+    for key in ("thr_codes", "term_code", "pd_trim"):
+        if key not in bringup:
+            raise SimulationError(f"bring-up: no {key} in its result")
+    return params, bringup
 
 
-def input_common_mode(setup):
-    """Common mode that the data and clock inputs' terminations settle to, for the DC blocks."""
-    return setup.vcc - 0.5
+# INTEGRATOR PRESET
+# Both plates of every integrator and pole capacitor are set, because cap_cmim hides its
+# capacitor behind a series resistor, and a plate left at 0 V shares its charge at t = 0.
+PRESET_NODES = ("int{side}", "xint.{cap}.1", "pole{side}", "xpoles.mid{side}", "xpoles.{cap}.1")
+PRESET_STEPS = ((0.0, 0.0), (0.1, 0.0), (0.0, 0.05))   # common and differential offsets, V
+PRESET_WINDOW = 0.5e-9
 
 
-def clock_source(name, node_p, node_n, delay, stop, common_mode):
-    """10 GHz reference from 50 ohm a side through the bench's DC blocks.
+def preset_lines(prefix, common, differential):
+    values = []
+    for side, cap, sign in (("p", "xc1", 1), ("n", "xc2", -1)):
+        level = common + sign * differential / 2
+        values += [f"v({prefix}.{node.format(side=side, cap=cap)})={level:.6f}" for node in PRESET_NODES]
+    return ".ic " + " ".join(values)
 
-    It rests at its mid level until the first edge, and the DC blocks start charged
-    to the input's common mode. Rising crossings fall at delay + n UI.
+
+def integrator_preset(setup, common, differential, pd_trim):
+    """Initial voltages of the integrator that give the wanted common and differential voltage at READY.
+
+    The supplies ramp from zero, and the capacitors hang from vcc, so the nodes rise
+    with vcc by less than the full ramp. Three copies of the pump and integrator,
+    each loaded by a phase shifter, start at three presets, and a linear fit gives
+    the one that lands on the target. The pump is held, as in the lane before the
+    first symbols arrive, and the detector trim runs at its code.
     """
-    if not 0 <= delay < stop - UI:
-        raise ValueError("the reference must start at or after 0 and toggle before the stop time")
-    half = CLOCK_VPPD / 4
-    points = [(0.0, 0.0), (delay, 0.0), (delay + CLOCK_RAMP / 2, half)]
-    edge = delay + UI / 2
-    level = half
-    while edge < stop:
-        points += [(edge - CLOCK_RAMP / 2, level), (edge + CLOCK_RAMP / 2, -level)]
-        level = -level
-        edge += UI / 2
-    lines = []
-    for side, sign, node in (("p", 1, node_p), ("n", -1, node_n)):
-        pairs = " ".join(f"{t:.6g} {sign * v + 0.0:.6g}" for t, v in points)
-        lines += [f"v{name}{side} {name}_v{side} 0 pwl({pairs})",
-                  f"r{name}{side} {name}_v{side} {name}_r{side} 50",
-                  f"c{name}{side} {name}_r{side} {node} 10n ic={-common_mode:g}"]
-    return "\n".join(lines) + "\n"
-
-
-def code_bits(code, width):
-    """Two's complement bits, least significant first."""
-    if not -(1 << (width - 1)) <= code < (1 << (width - 1)):
-        raise ValueError(f"code {code} does not fit {width} bits")
-    return [(code >> bit) & 1 for bit in range(width)]
-
-
-def term_bits(corner):
-    if corner not in TERM_CODES:
-        raise ValueError(f"no termination code for corner {corner}")
-    return [(TERM_CODES[corner] >> bit) & 1 for bit in range(5)]
-
-
-def tie(bits):
-    return " ".join("vdd" if bit else "0" for bit in bits)
-
-
-# APERTURE OF THE SLICER
-def slicer_aperture(setup, offsets_ps=tuple(range(-16, 81, 8))):
-    """Time at which a slicer samples its input, from its clock port's rising crossing.
-
-    Each copy gets an input step at another time against the same clock edge; the
-    latest step that is still caught marks the sampling instant.
-    """
-    edge = READY + 5 * UI
-    stop = edge + 2.5 * UI
-    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            clock_source("ck", "ckp", "ckn", 0.1e-9, stop, input_common_mode(setup)),
-            "xck ckp ckn cip cin vcc 0 vbn clk_in"]
-    zero = tie(code_bits(0, 8))
-    for k, offset in enumerate(offsets_ps):
-        start = edge + offset * 1e-12 - 10e-12
-        body += [f"vs{k}p a{k}p 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.45} {start} {setup.vcc - 0.45} "
-                 f"{start + 20e-12} {setup.vcc - 0.35})",
-                 f"vs{k}n a{k}n 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.35} {start} {setup.vcc - 0.35} "
-                 f"{start + 20e-12} {setup.vcc - 0.45})",
-                 f"rs{k}p a{k}p s{k}p 100", f"rs{k}n a{k}n s{k}n 100",
-                 f"xs{k} s{k}p s{k}n cip cin {zero} o{k}p o{k}n vcc vdd 0 vbn slicer"]
-    probes = " ".join(f"v(o{k}p,o{k}n)" for k in range(len(offsets_ps)))
-    body += [".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata aperture.dat v(cip,cin) " + probes,
-             "quit", ".endc"]
-    setup.run("aperture", setup.deck("slicer aperture", "\n".join(body)))
-    columns = ["clock"] + [f"o{k}" for k in range(len(offsets_ps))]
-    t, waves = measure.read_wrdata(setup.run_dir / "aperture.dat", columns)
-    rising = measure.crossing_times(t, waves["clock"], 0.0, rising=True)
-    clock_edge = rising[(rising > edge) & (rising < edge + UI)]
-    if len(clock_edge) != 1:
-        raise SimulationError("aperture: no single clock edge at the slicers")
-    caught = []
-    for k, offset in enumerate(offsets_ps):
-        decided = measure.sample(t, waves[f"o{k}"], [clock_edge[0] + 60e-12])[0]
-        caught.append(decided > 0)
-    caught = np.array(caught)
-    if caught.all() or not caught.any():
-        raise SimulationError("aperture: the step sweep did not bracket the sampling instant")
-    last = np.nonzero(caught)[0].max()
-    if not caught[:last + 1].all():
-        raise SimulationError("aperture: caught steps are not contiguous")
-    step_mid = edge + offsets_ps[last] * 1e-12
-    return step_mid - clock_edge[0]
-
-
-# FRONT END: EYE CENTRE AND LEVELS
-def front_end(setup, symbols, t_start, stop):
-    """CTLE output for the symbols sent, loaded by the slicer and limiter inputs."""
-    zero = tie(code_bits(0, 8))
-    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            tx_netlist(symbols, "txp", "txn", t_start, block_ic=input_common_mode(setup)),
-            "xch txp txn rxp rxn channel",
-            f"xterm rxp rxn {tie(term_bits(setup.corner))} vcc vdd 0 term",
-            "xctle rxp rxn ctp ctn vcc 0 vbn ctle", "xlim ctp ctn limp limn vcc 0 vbn limiter",
-            "xwlimp limp 0 cparasitic c=10f", "xwlimn limn 0 cparasitic c=10f",
-            "xwctp ctp 0 cparasitic c=30f", "xwctn ctn 0 cparasitic c=30f",
-            "rhold ckp vcc 1k", "rholdn ckn vcc 1k", "iholdn ckn 0 0.3m"]
-    for k in range(3):
-        body.append(f"xs{k} ctp ctn ckp ckn {zero} o{k}p o{k}n vcc vdd 0 vbn slicer")
-    body += [".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata front_end.dat v(ctp,ctn)", "quit", ".endc"]
-    setup.run("front_end", setup.deck("front end eye", "\n".join(body)))
-    return measure.read_wrdata(setup.run_dir / "front_end.dat", ["ctle"])
-
-
-def eye_scan(t, v, symbols, t_start, first, delays):
-    """Smallest eye height against the delay from a symbol's start at the transmitter."""
-    symbols = check_symbols(symbols)
-    heights = []
-    index = np.arange(first, len(symbols))
-    for delay in delays:
-        times = t_start + index * UI + delay
-        keep = times < t[-1]
-        if keep.sum() < 16:
-            heights.append(-np.inf)
-            continue
-        samples = measure.sample(t, v, times[keep])
-        try:
-            heights.append(measure.eye_heights(samples, symbols[index[keep]])[1])
-        except ValueError:
-            heights.append(-np.inf)
-    return np.array(heights)
-
-
-def level_means(t, v, symbols, t_start, first, delay):
-    index = np.arange(first, len(symbols))
-    times = t_start + index * UI + delay
-    keep = times < t[-1]
-    samples = measure.sample(t, v, times[keep])
-    sent = symbols[index[keep]]
-    means = {}
-    for level in (-3, -1, 1, 3):
-        if not np.any(sent == level):
-            raise ValueError(f"no sample at level {level}")
-        means[level] = float(samples[sent == level].mean())
-    return means
-
-
-def threshold_codes(levels, step):
-    """Slicer codes halfway between neighbouring levels."""
-    if not levels[-3] < levels[-1] < levels[1] < levels[3]:
-        raise ValueError("levels must rise from -3 to +3")
-    thresholds = [(levels[-3] + levels[-1]) / 2, (levels[-1] + levels[1]) / 2,
-                  (levels[1] + levels[3]) / 2]
-    return [int(round(th / step)) for th in thresholds]
-
-
-# CLOCK PATH: DELAY AGAINST CONTROL
-CLOCK_STOP = READY + 6 * UI
-
-
-def clock_delay(setup, control):
-    """Delay modulo one UI from a reference rising crossing to a slicer's clock port.
-
-    The tree drives three slicer clock inputs as in the lane, and the control is
-    held where the reset integrator leaves it.
-    """
-    zero = tie(code_bits(0, 8))
-    body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
-            f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
-            f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.4})",
-            clock_source("ck", "kp", "kn", REFERENCE_DELAY, CLOCK_STOP, input_common_mode(setup)),
-            f"vcp cp 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 + control / 2:.6f})",
-            f"vcn cn 0 pwl(0 0 {POWER_UP} {setup.vcc - 1.1 - control / 2:.6f})",
-            "xin kp kn ip in vcc 0 vbn clk_in",
-            "xps ip in pp pn cp cn 0 vcc vcc 0 vbn ps",
-            "xtree pp pn rst_n ap an bp bn dp dn qp qn fp fn gp gn hp hn vcc vdd 0 vbn clktree"]
-    for slot, clock in enumerate("abd"):
-        body.append(f"xl{slot} lo lo {clock}p {clock}n {zero} y{slot}p y{slot}n vcc vdd 0 vbn slicer")
-    body += [".control", f"tran {STEP} {CLOCK_STOP} 0 {MAX_STEP} uic", "wrdata clock.dat v(bp,bn)",
-             "quit", ".endc"]
-    setup.run("clock", setup.deck("clock path delay", "\n".join(body)))
-    t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", ["clock"])
-    reference = REFERENCE_DELAY + int(READY / UI) * UI
-    edges = measure.crossing_times(t, waves["clock"], 0.0, rising=True)
-    edges = edges[edges > reference]
-    if len(edges) == 0:
-        raise SimulationError("clock: no slicer clock edge after the reference")
-    return float(edges[0] - reference)
-
-
-# CHARGE PUMP: CONTROL AT THE INTEGRATOR'S CENTRE
-def centre_control(setup):
-    """Buffered control (ctlp - ctln) with the integrator reset, loaded by a phase shifter."""
-    stop = READY + 10 * UI
     body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
             f"vhi hi 0 pwl(0 0 {POWER_UP} {setup.vcc})",
-            f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.3})",
-            f"xcp lo hi lo hi lo hi vdd 0 {tie([0] * 5)} ctlp ctln vcc vdd 0 vbn cp",
-            "xload hi lo outp outn ctlp ctln 0 vcc vcc 0 vbn ps",
-            ".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata centre.dat v(ctlp,ctln)", "quit", ".endc"]
-    setup.run("centre", setup.deck("control at the integrator centre", "\n".join(body)))
-    t, waves = measure.read_wrdata(setup.run_dir / "centre.dat", ["control"])
-    return measure.time_average(t, waves["control"], READY, stop)
+            f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.3})"]
+    probes = []
+    start = np.array([common - setup.vcc, differential])
+    for k, step in enumerate(PRESET_STEPS):
+        body += [f"xcp{k} lo hi lo hi lo hi 0 vdd {tie(code_bits(pd_trim, 5))} c{k}p c{k}n vcc vdd 0 vbn cp",
+                 f"xload{k} hi lo o{k}p o{k}n c{k}p c{k}n 0 vcc vcc 0 vbn ps",
+                 preset_lines(f"xcp{k}", *(start + step))]
+        probes += [f"v(xcp{k}.intp)", f"v(xcp{k}.intn)"]
+    body.append(transient(READY, "preset.dat", probes))
+    setup.run("preset", setup.deck("integrator preset", "\n".join(body)))
+
+    columns = [f"{side}{k}" for k in range(len(PRESET_STEPS)) for side in "pn"]
+    t, waves = measure.read_wrdata(setup.run_dir / "preset.dat", columns)
+    reached = []
+    for k in range(len(PRESET_STEPS)):
+        p = measure.time_average(t, waves[f"p{k}"], READY - PRESET_WINDOW, READY)
+        n = measure.time_average(t, waves[f"n{k}"], READY - PRESET_WINDOW, READY)
+        reached.append([(p + n) / 2, p - n])
+    return solve_preset(start, PRESET_STEPS, reached, [common, differential])
+
+
+def solve_preset(start, steps, reached, target):
+    """Preset (common, differential) that reaches the target, from the copies' responses."""
+    start, steps, reached, target = (np.asarray(x, dtype=float) for x in (start, steps, reached, target))
+    if reached.shape != (3, 2) or not np.all(np.isfinite(reached)):
+        raise SimulationError("preset: need the common and differential voltage of three copies")
+    slope = np.column_stack([(reached[1] - reached[0]) / steps[1][0], (reached[2] - reached[0]) / steps[2][1]])
+    if slope[0, 0] < 0.5 or slope[1, 1] < 0.5 or abs(np.linalg.det(slope)) < 0.1:
+        raise SimulationError(f"preset: the integrator barely follows its preset (slopes {slope.tolist()})")
+    preset = start + np.linalg.solve(slope, target - reached[0])
+    return {"common": float(preset[0]), "differential": float(preset[1]),
+            "reached": reached[0].tolist(), "slope": slope.tolist()}
+
+
+# TIMING FROM THE MODEL
+def lane_timing(params, pd_trim, t_start):
+    """Reference phase and the integrator voltage at lock for it.
+
+    The reference is placed so that the centred integrator would sample at the
+    model's eye centre, which keeps the locked integrator voltage small.
+    """
+    aperture = params["slicer_aperture_s"][1]
+    centre_delay = model.eye_centre(params)
+    reference = reference_phase(params["clk_slicer_delay_s"][1], t_start + centre_delay - aperture)
+    try:
+        lock = model.locked_state(params, reference_delay_s=reference, t_start_s=t_start, pd_trim=pd_trim)
+    except ValueError as failure:
+        raise SimulationError(f"model: {failure}") from None
+    return {"aperture": aperture, "centre_delay": centre_delay, "reference_delay": reference,
+            "int_v": lock["int_v"], "control_v": lock["control_v"], "model_phase_ui": lock["phase_ui"],
+            "model_sampling_delay": lock["sampling_delay_s"]}
 
 
 def reference_phase(path_delay, wanted):
     """Delay of the reference clock that puts the slicers' instant at the wanted time, modulo one UI."""
     if not np.isfinite(path_delay) or path_delay <= 0:
         raise SimulationError(f"clock: path delay {path_delay} is not a delay")
-    return (wanted - path_delay) % UI + 2 * UI
+    return on_grid((wanted - path_delay) % UI + CLOCK_START)
 
 
 # THE LANE
-def lane_deck(setup, symbols, t_start, clock_delay, codes, stop):
-    thr_lo, thr_mid, thr_hi = (tie(code_bits(code, 8)) for code in codes)
+def lane_deck(setup, settings, stop):
+    """The transistor lane on the logic's codes, its integrator preset to the model's lock.
+
+    CP_RST stays low throughout, because the reset would short the preset integrator.
+    CP_HOLD is asserted until the first symbols reach the detector, because before
+    them its static state drives the pump to one side.
+    """
+    symbols = np.array(settings["symbols"])
+    thr_lo, thr_mid, thr_hi = (tie(code_bits(code, 8)) for code in settings["codes"])
     outputs = " ".join(f"m{k}p m{k}n" for k in range(WORD)) + " " + \
         " ".join(f"l{k}p l{k}n" for k in range(WORD))
     common_mode = input_common_mode(setup)
-    body = [supplies(setup), tx_netlist(symbols, "txp", "txn", t_start, block_ic=common_mode),
+    preset = settings["preset"]
+    release = hold_release(settings)
+    check_corners(source_corners(settings, stop))
+    body = [supplies(setup), tx_netlist(symbols, "txp", "txn", settings["t_start"], block_ic=common_mode),
             "xch txp txn rxp rxn channel",
-            clock_source("ck", "clkp", "clkn", clock_delay, stop, common_mode),
+            clock_source("ck", "clkp", "clkn", settings["reference_delay"], stop, common_mode),
             f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
-            f"vcprst cprst 0 pwl(0 0 {POWER_UP} {setup.vdd} {READY} {setup.vdd} {READY + 20e-12} 0)",
-            f"xdut rxp rxn clkp clkn iref rst_n {tie(term_bits(setup.corner))} {tie([0] * 5)} cprst 0",
+            f"vhold cphold 0 pwl(0 0 {POWER_UP} {setup.vdd} {release} {setup.vdd} {release + 20e-12} 0)",
+            f"xdut rxp rxn clkp clkn iref rst_n {tie(term_bits(settings['term_code']))}",
+            f"+ {tie(code_bits(settings['pd_trim'], 5))} 0 cphold",
             f"+ {thr_lo}", f"+ {thr_mid}", f"+ {thr_hi}",
-            f"+ {outputs}", "+ d0 d1 d2 d3 clk312 vcc vdd vdd4 0 klorx_lane"]
+            f"+ {outputs}", "+ d0 d1 d2 d3 clk312 vcc vdd vdd4 0 klorx_lane",
+            preset_lines("xdut.xcp", preset["common"], preset["differential"])]
     probes = ["v(xdut.ctp,xdut.ctn)", "v(xdut.s2p,xdut.s2n)", "v(xdut.c1p,xdut.c1n)",
-              "v(xdut.ctlp,xdut.ctln)", "i(vvcc)", "i(vvdd)", "i(vvdd4)"]
+              "v(xdut.ctlp,xdut.ctln)", "i(vvcc)", "i(vvdd)", "i(vvdd4)",
+              "v(xdut.xcp.intp,xdut.xcp.intn)", "v(xdut.xcp.intp)", "v(xdut.xcp.intn)"]
     probes += [f"v(m{k}p,m{k}n)" for k in range(WORD)] + [f"v(l{k}p,l{k}n)" for k in range(WORD)]
-    body += [".control", f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata lane.dat " + " ".join(probes),
-             "quit", ".endc"]
+    body.append(transient(stop, "lane.dat", probes))
     setup.run("lane", setup.deck("klorx lane", "\n".join(body)))
     return measure.read_wrdata(setup.run_dir / "lane.dat", LANE_COLUMNS)
 
 
-LANE_COLUMNS = ["ctle", "clock", "c1", "control", "ivcc", "ivdd", "ivdd4"] + \
+def hold_release(settings):
+    """End of CP_HOLD: two UI after the first symbol's eye centre at the slicers, on the step grid."""
+    return on_grid(settings["t_start"] + settings["centre_delay"] + 2 * UI)
+
+
+def source_corners(settings, stop):
+    """Every PWL corner of the lane's sources, for check_corners."""
+    symbols = np.array(settings["symbols"])
+    corners = list(pwl_points(symbols, settings["t_start"], UI, RAMP, 1.0)[:, 0])
+    reference = settings["reference_delay"]
+    edges = reference + UI / 2 * np.arange(int((stop - reference) / (UI / 2)) + 1)
+    corners += [reference, reference + CLOCK_RAMP / 2] + list(edges - CLOCK_RAMP / 2) + list(edges + CLOCK_RAMP / 2)
+    release = hold_release(settings)
+    return corners + [POWER_UP, READY, READY + 20e-12, release, release + 20e-12]
+
+
+def lane_stop(settings):
+    """End of the lane run: the compared words after settling, one word for alignment, then half a
+    word and one UI, so that decided_bits finds the last sample inside its window."""
+    settled = settings["t_start"] + (LEAD_SYMBOLS + SETTLE_UI) * UI + settings["centre_delay"]
+    return settled + (COMPARED_SYMBOLS + WORD) * UI + WORD * UI / 2 + UI
+
+
+LANE_COLUMNS = ["ctle", "clock", "c1", "control", "ivcc", "ivdd", "ivdd4", "int", "intp", "intn"] + \
     [f"m{k}" for k in range(WORD)] + [f"l{k}" for k in range(WORD)]
 
 
-def decided_bits(t, v, start, stop, period=WORD * UI):
-    """Bits of one demultiplexer output, sampled mid-bit from its own crossings."""
+def output_crossings(t, v, start, stop):
     crossings = np.concatenate([measure.crossing_times(t, v, 0.0, True),
                                 measure.crossing_times(t, v, 0.0, False)])
-    crossings = crossings[(crossings > start) & (crossings < stop)]
-    if len(crossings) < 2:
-        raise SimulationError("a demultiplexer output hardly toggles")
-    angle = 2 * np.pi * (crossings % period) / period
-    phase = (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi) * period
+    return crossings[(crossings > start) & (crossings < stop)]
+
+
+def crossing_phase(crossings, period=WORD * UI):
+    """Mean position of the crossings within the period, averaged on the circle."""
+    angle = 2 * np.pi * (np.asarray(crossings) % period) / period
+    return (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) / (2 * np.pi) * period
+
+
+def decided_bits(t, v, start, stop, period=WORD * UI, phase=None):
+    """Bits of one demultiplexer output, sampled mid-bit from its own crossings or a given phase."""
+    if phase is None:
+        crossings = output_crossings(t, v, start, stop)
+        if len(crossings) < 2:
+            raise SimulationError("a demultiplexer output hardly toggles")
+        phase = crossing_phase(crossings, period)
     first = start - start % period + phase + period / 2
     times = np.arange(first, stop, period)
     return times, (measure.sample(t, v, times) > 0).astype(int)
+
+
+SHARED_PHASE_SPREAD = 0.1   # of a word period
 
 
 def words_in_order(t, waves, start, stop):
@@ -397,9 +235,24 @@ def words_in_order(t, waves, start, stop):
 
     Slot 0 frames the words. Every other slot takes its samples from the first one
     at or after slot 0's first sample, so slot k of word j follows slot k - 1.
+    Over 64 compared symbols a slot can hold one level throughout. Such a slot takes
+    the phase of all the others, which is allowed only while they switch together.
     """
-    sampled = {name: decided_bits(t, waves[name], start, stop)
-               for name in [f"{bit}{k}" for bit in "ml" for k in range(WORD)]}
+    names = [f"{bit}{k}" for bit in "ml" for k in range(WORD)]
+    crossings = {name: output_crossings(t, waves[name], start, stop) for name in names}
+    toggling = [name for name in names if len(crossings[name]) >= 2]
+    shared = None
+    if len(toggling) < len(names):
+        if not toggling:
+            raise SimulationError("no demultiplexer output toggles")
+        phases = np.array([crossing_phase(crossings[name]) for name in toggling])
+        shared = crossing_phase(np.concatenate([crossings[name] for name in toggling]))
+        spread = np.abs((phases - shared + WORD * UI / 2) % (WORD * UI) - WORD * UI / 2)
+        if spread.max() > SHARED_PHASE_SPREAD * WORD * UI:
+            raise SimulationError("a demultiplexer output hardly toggles, and the others do not switch together")
+    sampled = {name: decided_bits(t, waves[name], start, stop,
+                                  phase=None if name in toggling else shared)
+               for name in names}
     frame = sampled["m0"][0][1]
     streams = {}
     for name, (times, bits) in sampled.items():
@@ -429,47 +282,73 @@ def sampled_eye(samples, edges, symbols, t_start, centre_delay):
     return best
 
 
-def prepare(setup):
-    """Settings of the lane from short runs at the same corner.
-
-    The aperture and front-end runs go in parallel with the two clock runs, each
-    its own ngspice process on one thread.
-    """
-    symbols = gray_symbols(prbs7(2 * (SETTLE_UI + COMPARED_SYMBOLS + 4 * WORD)))
+def prepare(setup, params_file=None):
+    """Settings of the lane from the block decks, the model and the logic at the setup's corner."""
+    params, bringup = model_codes(setup, params_file)
+    symbols = gray_symbols(prbs7(2 * (LEAD_SYMBOLS + SETTLE_UI + COMPARED_SYMBOLS + TRAILING_SYMBOLS)))
     t_start = READY
-    short = symbols[:48]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        aperture_run = pool.submit(slicer_aperture, setup)
-        front_end_run = pool.submit(front_end, setup, short, t_start, t_start + 48 * UI + 1.5e-9)
-        control = centre_control(setup)
-        path = clock_delay(setup, control)
-        aperture = aperture_run.result()
-        t_fe, waves_fe = front_end_run.result()
+    pd_trim = int(bringup["pd_trim"])
+    timing = lane_timing(params, pd_trim, t_start)
 
-    # eye centre and levels at the CTLE output, front end alone
-    delays = np.arange(0.3e-9, 1.6e-9, 1e-12)
-    heights = eye_scan(t_fe, waves_fe["ctle"], short, t_start, 12, delays)
-    centre_delay = float(delays[int(np.argmax(heights))])
-    levels = level_means(t_fe, waves_fe["ctle"], short, t_start, 12, centre_delay)
+    notes = params.get("notes", {})
+    if "int_cm_v" not in notes:
+        raise SimulationError("blocks: the integrator's locked common mode is missing from the notes")
+    preset = integrator_preset(setup, notes["int_cm_v"], timing["int_v"], pd_trim)
 
-    # reference phase that puts the slicers' instant on the eye centre with the integrator centred
-    reference = reference_phase(path, t_start + centre_delay - aperture)
-
-    return {"symbols": symbols.tolist(), "t_start": t_start, "aperture": aperture,
-            "centre_delay": centre_delay, "levels": {str(k): v for k, v in levels.items()},
-            "codes": threshold_codes(levels, DAC_STEPS[setup.corner]), "clock_delay": path,
-            "control": control, "reference_delay": reference}
+    settings = {"symbols": symbols.tolist(), "t_start": t_start, "codes": [int(c) for c in bringup["thr_codes"]],
+                "term_code": int(bringup["term_code"]), "pd_trim": pd_trim, "kick_code": bringup.get("kick_code"),
+                "bringup_cycles": bringup.get("cycles"), "int_cm_v": notes["int_cm_v"], "preset": preset}
+    settings.update(timing)
+    return settings
 
 
-def analyse(setup, settings, t, waves):
-    """Errors, compared bits, eye, energy and sampling phase of a finished lane run."""
+def eye_scan(t, v, symbols, t_start, first, delays):
+    """Smallest eye height against the delay from a symbol's start at the transmitter."""
+    symbols = check_symbols(symbols)
+    heights = []
+    index = np.arange(first, len(symbols))
+    for delay in delays:
+        times = t_start + index * UI + delay
+        keep = times < t[-1]
+        if keep.sum() < 16:
+            heights.append(-np.inf)
+            continue
+        samples = measure.sample(t, v, times[keep])
+        try:
+            heights.append(measure.eye_heights(samples, symbols[index[keep]])[1])
+        except ValueError:
+            heights.append(-np.inf)
+    return np.array(heights)
+
+
+def model_agreement(model_mv, lane_mv):
+    """|model - lane| / lane of the smallest eye, in percent."""
+    if not np.isfinite(model_mv) or not np.isfinite(lane_mv) or lane_mv <= 0:
+        raise SimulationError(f"model_agree: eyes of {model_mv} and {lane_mv} mV cannot be compared")
+    return abs(model_mv - lane_mv) / lane_mv * 100
+
+
+CONTROL_STEADY_UI = 0.05   # largest move of the sampling phase over the compared symbols
+
+
+def control_drift_ui(t, control, start, stop, gain_ui_per_v, span=WORD * UI):
+    """Move of the sampling phase from the first to the last word of the window, from the control."""
+    if stop - start < 2 * span:
+        raise SimulationError("control: window shorter than two words")
+    first = measure.time_average(t, control, start, start + span)
+    last = measure.time_average(t, control, stop - span, stop)
+    return (last - first) * gain_ui_per_v
+
+
+def analyse(setup, settings, params, t, waves):
+    """Errors, compared bits, eye, energy, sampling phase and model agreement of a finished lane run."""
     symbols = np.array(settings["symbols"])
     t_start = settings["t_start"]
     aperture = settings["aperture"]
     centre_delay = settings["centre_delay"]
 
     # bits at the CML outputs after settling
-    settled = t_start + (SETTLE_UI + 12) * UI + centre_delay
+    settled = t_start + (SETTLE_UI + LEAD_SYMBOLS) * UI + centre_delay
     msb, lsb = words_in_order(t, waves, settled, t[-1] - WORD * UI / 2)
     words = COMPARED_SYMBOLS // WORD
     msb = [s[:words] for s in msb]
@@ -483,6 +362,12 @@ def analyse(setup, settings, t, waves):
     samples = measure.sample(t, waves["ctle"], edges)
     eye, shift = sampled_eye(samples, edges, symbols, t_start, centre_delay)
 
+    # the model's eye on the same symbols at the same instants
+    try:
+        model_eye = model.smallest_eye_mv(params, symbols, edges - t_start)
+    except ValueError as failure:
+        raise SimulationError(f"model: {failure}") from None
+
     # sampling phase against the eye centre of the same waveform
     index = np.arange(len(edges)) + shift
     sampled_delay = float(np.mean(edges - (t_start + index * UI)))
@@ -490,26 +375,38 @@ def analyse(setup, settings, t, waves):
     heights = eye_scan(t, waves["ctle"], symbols[:int(index[-1]) + 1], t_start, int(index[0]), delays)
     eye_centre = float(delays[int(np.argmax(heights))])
 
+    # the control must hold still, or the run did not start at lock
+    drift = control_drift_ui(t, waves["control"], settled, edges[-1], params["ps_gain_ui_per_v"])
+    if abs(drift) > CONTROL_STEADY_UI:
+        raise SimulationError(f"control: the sampling phase moves {drift:+.3f} UI over the compared symbols")
+
     window = (settled, t[-1])
     powers = [(measure.time_average(t, waves["ivcc"], *window), setup.vcc, 1),
               (measure.time_average(t, waves["ivdd"], *window), setup.vdd, 1),
               (measure.time_average(t, waves["ivdd4"], *window), setup.vdd, 16)]
+    integrator = [measure.time_average(t, waves[name], *window) for name in ("int", "intp", "intn")]
 
     return {"errors": errors, "bits": bits, "eye_mv": eye * 1e3,
             "pj_per_bit": measure.energy_pj_per_bit(powers, BIT_RATE),
-            "phase_err_ui": (sampled_delay - eye_centre) / UI, "settled_ps": settled * 1e12,
-            "eye_centre_delay_ps": eye_centre * 1e12, "sampled_delay_ps": sampled_delay * 1e12,
-            "aperture_ps": aperture * 1e12, "word_offset": offset,
+            "phase_err_ui": (sampled_delay - eye_centre) / UI,
+            "model_agree_pct": model_agreement(model_eye, eye * 1e3), "model_eye_mv": model_eye,
+            "sampled_symbols": len(edges), "control_drift_ui": drift,
+            "int_v": integrator[0], "int_cm_v": (integrator[1] + integrator[2]) / 2,
+            "settled_ps": settled * 1e12, "eye_centre_delay_ps": eye_centre * 1e12,
+            "sampled_delay_ps": sampled_delay * 1e12, "aperture_ps": aperture * 1e12, "word_offset": offset,
             "supply_currents_ma": [abs(current) * 1e3 for current, _, _ in powers]}
 
 
-FIGURES = ("errors", "bits", "eye_mv", "pj_per_bit", "phase_err_ui")
+FIGURES = ("errors", "bits", "eye_mv", "pj_per_bit", "phase_err_ui", "model_agree_pct")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="the lane bench: PRBS7 PAM4 through channel and pads into the transistor slice")
+    parser = argparse.ArgumentParser(description="the lane bench: PRBS7 PAM4 through channel and pads into the "
+                                                 "transistor slice, on the codes the logic finds on the model")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks replaced by their stand-ins (testbench use only)")
+    parser.add_argument("--params", help="model parameters from this file instead of the block decks "
+                                         "(testbench use only)")
     parser.add_argument("--analyse", action="store_true",
                         help="measure the lane run already in the run folder again")
     args = parser.parse_args(argv)
@@ -527,8 +424,8 @@ def main(argv=None):
     except KeyError as missing:
         print(f"lane: {missing} is not set", file=sys.stderr)
         return 2
-    if behavioural and "SIGNOFF_SEED" in os.environ:
-        print("lane: stand-ins are for testbench runs outside sign-off", file=sys.stderr)
+    if (behavioural or args.params) and "SIGNOFF_SEED" in os.environ:
+        print("lane: stand-ins and parameter files are for testbench runs outside sign-off", file=sys.stderr)
         return 2
     setup = Setup(run_dir, header, netlist, vcc, vdd, corner, behavioural)
     settings_path = setup.run_dir / "lane_settings.json"
@@ -537,16 +434,19 @@ def main(argv=None):
             settings = json.loads(settings_path.read_text())
             t, waves = measure.read_wrdata(setup.run_dir / "lane.dat", LANE_COLUMNS)
         else:
-            settings = prepare(setup)
+            settings = prepare(setup, args.params)
             settings_path.write_text(json.dumps(settings, indent=1))
-            stop = settings["t_start"] + len(settings["symbols"]) * UI + 1.0e-9
-            t, waves = lane_deck(setup, np.array(settings["symbols"]), settings["t_start"],
-                                 settings["reference_delay"], settings["codes"], stop)
-        result = analyse(setup, settings, t, waves)
+            t, waves = lane_deck(setup, settings, lane_stop(settings))
+        params = blocks.load(setup.run_dir / "blocks.json")
+        result = analyse(setup, settings, params, t, waves)
     except (SimulationError, ValueError) as failure:
         print(f"lane: {failure}", file=sys.stderr)
         return 1
+    result["cpu_s"] = setup.cpu_seconds
     (setup.run_dir / "lane.json").write_text(json.dumps(result, indent=1))
+    print("lane: ngspice CPU seconds " + ", ".join(f"{name} {seconds:.0f}"
+                                                 for name, seconds in setup.cpu_seconds.items()),
+          file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")
     return 0

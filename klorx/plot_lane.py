@@ -41,8 +41,10 @@ def main(argv=None):
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("differential (mV)")
     axes.set_title(args.title, fontsize=9)
-    axes.text(0.02, 0.02, f"smallest eye {summary['eye_mv']:.0f} mV, {len(traces)} symbols",
-              transform=axes.transAxes, fontsize=8)
+    label = f"smallest eye {summary['eye_mv']:.0f} mV, {len(traces)} symbols"
+    if "model_eye_mv" in summary:
+        label += f", model {summary['model_eye_mv']:.0f} mV"
+    axes.text(0.02, 0.02, label, transform=axes.transAxes, fontsize=8)
     figure.tight_layout()
     figure.savefig(args.output)
 

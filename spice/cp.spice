@@ -13,6 +13,9 @@ xint rst intp intn vcc vss cp_int
 xpoles intp intn polep polen vcc vss cp_poles
 xbuf polep polen ctlp ctln vcc vss vbn cp_buf
 
-* The trim DAC is not built yet, so trim0 to trim4 are not connected inside.
+* DETECTOR TRIM
+* A higher PD_TRIM code sinks more from intn, which moves the lock later. It runs
+* whether or not the pump is held, so the logic holds the pump only at code 0.
+xtrim trim0 trim1 trim2 trim3 trim4 vcc vdd vss vbn intp intn cp_trim
 
 .ends cp

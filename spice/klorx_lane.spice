@@ -10,6 +10,8 @@
 * BIAS AND FRONT END
 xbias iref vbn vcc vss bias
 xterm rxp rxn term_trim0 term_trim1 term_trim2 term_trim3 term_trim4 vcc vdd vss term
+xtrep term_trim0 term_trim1 term_trim2 term_trim3 term_trim4 iref term_rtop term_rbot vcc vdd vss term_rep
+xtcmp term_rtop term_rbot term_cmp vcc vdd vss vbn term_cmp
 xctle rxp rxn ctp ctn vcc vss vbn ctle
 xlim ctp ctn limp limn vcc vss vbn limiter
 

@@ -1,21 +1,19 @@
 .subckt pd dp dn clkp clkn u1p u1n u2p u2n u3p u3n vcc vss vbn
 * Triwave detector after Bulzacchelli, sections 4.3 and 5.2
 
-* CLOCK REPLICA
-* Stands in for t_lim - t_pre = 25 ps - 10 ps until the limiter and the slicer
-* preamp exist. Each pd_buf stage adds about 5 ps, so add or drop stages to
-* follow their real delays.
-xrep1 clkp clkn rep1p rep1n vcc vss vbn pd_buf
-xrep2 rep1p rep1n rep2p rep2n vcc vss vbn pd_buf
-xrep3 rep2p rep2n ckp ckn vcc vss vbn pd_buf
+* CLOCK
+* The latches take the tree's clock with no replica of t_lim - t_pre. The largest eye
+* opening sits before the crossings' mid-point plus half a UI, and a three-stage
+* replica (13.6 ps) left the slicers sampling too early at typical. The detector trim
+* takes out what remains over corners and mismatch.
 
 * U4 MASTER AND SLAVE
-xu4m dp dn ckn ckp m4p m4n vcc vss vbn pd_latch
-xu4s m4p m4n ckp ckn q4p q4n vcc vss vbn pd_latch
+xu4m dp dn clkn clkp m4p m4n vcc vss vbn pd_latch
+xu4s m4p m4n clkp clkn q4p q4n vcc vss vbn pd_latch
 
 * U5 FALLING EDGE, U6 RISING EDGE
-xu5 q4p q4n ckn ckp q5p q5n vcc vss vbn pd_latch
-xu6 q5p q5n ckp ckn q6p q6n vcc vss vbn pd_latch
+xu5 q4p q4n clkn clkp q5p q5n vcc vss vbn pd_latch
+xu6 q5p q5n clkp clkn q6p q6n vcc vss vbn pd_latch
 
 * DATA DELAY
 xdel dp dn ddp ddn vcc vss vbn pd_delay
@@ -33,12 +31,8 @@ xcq6p q6p vss cap_cmim w=2.45e-6 l=2.45e-6 m=1
 xcq6n q6n vss cap_cmim w=2.45e-6 l=2.45e-6 m=1
 
 * WIRES
-xwc1 ckp vss cparasitic C=5f
-xwc2 ckn vss cparasitic C=5f
-xwc3 rep1p vss cparasitic C=2f
-xwc4 rep1n vss cparasitic C=2f
-xwc5 rep2p vss cparasitic C=2f
-xwc6 rep2n vss cparasitic C=2f
+xwc1 clkp vss cparasitic C=5f
+xwc2 clkn vss cparasitic C=5f
 xwm1 m4p vss cparasitic C=2f
 xwm2 m4n vss cparasitic C=2f
 xwq1 q4p vss cparasitic C=4f

@@ -3,10 +3,12 @@ import re
 import numpy as np
 import pytest
 
-from klorx import lane
-from klorx.lane import (UI, WORD, SimulationError, clock_source, code_bits, decided_bits, eye_scan,
-                        level_means, reference_phase, sampled_eye, split_subckts, term_bits,
-                        threshold_codes, words_in_order)
+from klorx import deck, lane
+from klorx.deck import SimulationError, check_corners, clock_source, code_bits, split_subckts
+from klorx.lane import (CLOCK_START, UI, WORD, control_drift_ui, decided_bits, eye_scan, hold_release, lane_stop,
+                        model_agreement, preset_lines, reference_phase, sampled_eye, solve_preset, source_corners,
+                        term_bits,
+                        words_in_order)
 from klorx.measure import compare_words, crossing_times
 from klorx.prbs import gray_symbols, msb_lsb, prbs7
 
@@ -81,15 +83,160 @@ def test_code_bits_out_of_range(code):
 
 
 def test_term_bits():
-    assert term_bits("typ") == [0, 0, 1, 1, 0]
-    assert term_bits("slow") == [0, 1, 0, 0, 1]
-    assert term_bits("fast") == [0, 0, 0, 1, 0]
-    assert term_bits("slow_cold") == [1, 0, 0, 0, 1]
+    assert term_bits(12) == [0, 0, 1, 1, 0]
+    assert term_bits(18) == [0, 1, 0, 0, 1]
+    assert term_bits(0) == [0] * 5
+    assert term_bits(31) == [1] * 5
 
 
-def test_term_bits_unknown_corner():
-    with pytest.raises((ValueError, SimulationError)):
-        term_bits("ff")
+@pytest.mark.parametrize("code", [-1, 32])
+def test_term_bits_out_of_range(code):
+    with pytest.raises(ValueError):
+        term_bits(code)
+
+
+# MODEL AND LOGIC
+PARAMS = "tests/cases/model_params.json"
+GOOD_BRINGUP = {"status": "ok", "error_code": 0, "term_code": 12, "thr_codes": [-65, -2, 61], "pd_trim": -3,
+                "kick_code": 61, "cycles": 5135}
+
+
+def fake_setup(tmp_path):
+    class Fake:
+        run_dir = tmp_path
+    return Fake()
+
+
+def test_model_codes_passes_the_logic_codes(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.logic_run, "run_bringup", lambda path, work: dict(GOOD_BRINGUP))
+    params, bringup = lane.model_codes(fake_setup(tmp_path), PARAMS)
+    assert bringup["thr_codes"] == [-65, -2, 61]
+    assert bringup["pd_trim"] == -3
+    assert (tmp_path / "blocks.json").is_file()
+    assert params["term_code"] == 12
+
+
+@pytest.mark.parametrize("change", [{"status": "kick_calibration", "error_code": 3}, {"status": None},
+                                    {"pd_trim": None}])
+def test_model_codes_failed_bringup(tmp_path, monkeypatch, change):
+    result = dict(GOOD_BRINGUP, **change)
+    result = {key: value for key, value in result.items() if value is not None}
+    monkeypatch.setattr(lane.logic_run, "run_bringup", lambda path, work: result)
+    with pytest.raises(SimulationError):
+        lane.model_codes(fake_setup(tmp_path), PARAMS)
+
+
+def test_model_codes_logic_error(tmp_path, monkeypatch):
+    def broken(path, work):
+        raise lane.logic_run.LogicError("the bring-up run did not finish")
+    monkeypatch.setattr(lane.logic_run, "run_bringup", broken)
+    with pytest.raises(SimulationError):
+        lane.model_codes(fake_setup(tmp_path), PARAMS)
+
+
+def test_model_codes_garbled_params(tmp_path, monkeypatch):
+    monkeypatch.setattr(lane.logic_run, "run_bringup", lambda path, work: dict(GOOD_BRINGUP))
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"corner": "typ"')
+    with pytest.raises(ValueError):
+        lane.model_codes(fake_setup(tmp_path), bad)
+
+
+# INTEGRATOR PRESET
+def test_preset_lines():
+    line = preset_lines("xdut.xcp", 1.7, 0.1)
+    values = dict(re.findall(r"v\(([^)]+)\)=(\S+)", line))
+    assert line.startswith(".ic ")
+    assert float(values["xdut.xcp.intp"]) == pytest.approx(1.75)
+    assert float(values["xdut.xcp.intn"]) == pytest.approx(1.65)
+    # both plates of each capacitor, the p side on xc1
+    assert float(values["xdut.xcp.xint.xc1.1"]) == pytest.approx(1.75)
+    assert float(values["xdut.xcp.xint.xc2.1"]) == pytest.approx(1.65)
+    assert float(values["xdut.xcp.xpoles.midn"]) == pytest.approx(1.65)
+    assert float(values["xdut.xcp.polen"]) == pytest.approx(1.65)
+    assert len(values) == 10
+
+
+def responses(start, steps, gain, offset):
+    """Common and differential voltage reached by each copy of a linear integrator."""
+    return [list(gain @ (np.asarray(start) + step) + offset) for step in steps]
+
+
+@pytest.mark.parametrize("gain", [np.eye(2), np.array([[0.97, 0.002], [-0.005, 0.85]]),
+                                  np.array([[0.85, -0.01], [0.02, 0.97]])])
+def test_solve_preset(gain):
+    start = [-0.8, 0.02]
+    steps = lane.PRESET_STEPS
+    offset = np.array([2.3, -0.004])
+    found = solve_preset(start, steps, responses(start, steps, gain, offset), [1.71, 0.05])
+    assert gain @ [found["common"], found["differential"]] + offset == pytest.approx([1.71, 0.05], abs=1e-9)
+
+
+def test_solve_preset_swapped_copies():
+    # the copies' results in the wrong order give a negative slope, which must not pass
+    start = [-0.8, 0.02]
+    reached = responses(start, lane.PRESET_STEPS, np.eye(2), np.array([2.3, 0.0]))
+    with pytest.raises(SimulationError):
+        solve_preset(start, lane.PRESET_STEPS, [reached[1], reached[0], reached[2]], [1.71, 0.05])
+
+
+@pytest.mark.parametrize("reached", [[[2.2, 0.0], [2.21, 0.0], [2.2, 0.01]], [[2.2, 0.0], [2.3, 0.0]],
+                                     [[2.2, 0.0], [float("nan"), 0.0], [2.2, 0.05]]])
+def test_solve_preset_garbled(reached):
+    with pytest.raises(SimulationError):
+        solve_preset([-0.8, 0.0], lane.PRESET_STEPS, reached, [1.71, 0.0])
+
+
+def test_hold_release():
+    settings = {"t_start": 4e-9, "centre_delay": 660e-12}
+    assert hold_release(settings) == pytest.approx(4e-9 + 660e-12 + 2 * UI, abs=1e-15)
+
+
+def test_hold_release_lands_on_the_step_grid():
+    # 4.8665 ns, off the grid, stopped the fast lane with 'Timestep too small'
+    settings = {"t_start": 4e-9, "centre_delay": 666.5e-12}
+    assert hold_release(settings) == pytest.approx(4.8675e-9, abs=1e-16)
+
+
+def test_source_corners_stay_off_the_step_ladder():
+    settings = {"symbols": gray_symbols(prbs7(40)).tolist(), "t_start": 4e-9, "centre_delay": 666.5e-12,
+                "reference_delay": reference_phase(PATH_DELAY, 4.6613e-9)}
+    check_corners(source_corners(settings, 9e-9))
+    settings["reference_delay"] += 0.7e-12
+    with pytest.raises(ValueError):
+        check_corners(source_corners(settings, 9e-9))
+
+
+# MODEL AGREEMENT AND CONTROL
+def test_model_agreement():
+    assert model_agreement(120.0, 100.0) == pytest.approx(20.0)
+    assert model_agreement(80.0, 100.0) == pytest.approx(20.0)
+    # the lane's eye is the reference, so the two orders differ
+    assert model_agreement(100.0, 120.0) == pytest.approx(100 * 20 / 120)
+    assert model_agreement(100.0, 50.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model_mv, lane_mv", [(100.0, 0.0), (100.0, -5.0), (float("nan"), 100.0),
+                                               (100.0, float("inf"))])
+def test_model_agreement_rejects(model_mv, lane_mv):
+    with pytest.raises(SimulationError):
+        model_agreement(model_mv, lane_mv)
+
+
+def test_control_drift_ui():
+    t = np.linspace(0, 8e-9, 8001)
+    # 10 mV over the window at 4 UI per volt, first word centred 0.4 ns, last 7.6 ns
+    control = 0.02 + 10e-3 * t / 8e-9
+    drift = control_drift_ui(t, control, 0.0, 8e-9, 4.0)
+    assert drift == pytest.approx(4.0 * 10e-3 * 7.2 / 8, rel=1e-3)
+    assert control_drift_ui(t, control[::-1], 0.0, 8e-9, 4.0) == pytest.approx(-drift, rel=1e-3)
+    assert control_drift_ui(t, np.full_like(t, 0.3), 0.0, 8e-9, 4.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_control_drift_ui_short_window():
+    t = np.linspace(0, 8e-9, 8001)
+    with pytest.raises(SimulationError):
+        control_drift_ui(t, np.zeros_like(t), 0.0, 1e-9, 4.0)
 
 
 # REFERENCE CLOCK
@@ -113,8 +260,8 @@ def test_clock_source():
 
     # mid level until the delay, then up
     assert np.all(vp[t <= delay] == 0)
-    assert np.interp(delay + lane.CLOCK_RAMP / 2, t, vp) == pytest.approx(0.3)
-    assert np.ptp(vp - vn) == pytest.approx(lane.CLOCK_VPPD)
+    assert np.interp(delay + deck.CLOCK_RAMP / 2, t, vp) == pytest.approx(0.3)
+    assert np.ptp(vp - vn) == pytest.approx(deck.CLOCK_VPPD)
 
     rising = crossing_times(t, vp, 0.0, rising=True)
     falling = crossing_times(t, vp, 0.0, rising=False)
@@ -216,13 +363,42 @@ def test_words_in_order(first_boundary, stagger, lsb_skew):
 
 
 def test_words_in_order_stuck_slot():
+    # staggered slots give no shared phase to fall back on
     t, waves = demux_waves(300e-12, UI)
     waves["l5"] = np.full_like(t, -0.2)
     with pytest.raises(SimulationError):
         words_in_order(t, waves, 1e-9, t[-1] - PERIOD / 2)
 
 
-# EYE CENTRE AND LEVELS
+def test_words_in_order_quiet_slot_together():
+    # slots that switch together lend their phase to one that holds a level, as in a short run
+    t, waves = demux_waves(120e-12, 0.0)
+    msb_sent, lsb_sent = msb_lsb(SYMBOLS)
+    quiet = waves["l5"].copy()
+    waves["l5"] = np.full_like(t, 0.2)
+    msb, lsb = words_in_order(t, waves, 1e-9, t[-1] - PERIOD / 2)
+    assert np.all(lsb[5] == 1)
+    errors, bits, offset = compare_words(msb, lsb, SYMBOLS)
+    assert errors == int(np.sum(lsb_sent[offset + 5::WORD][:len(lsb[5])] == 0))
+
+    # one crossing in the window is no phase of its own either
+    waves["l5"] = np.where(t < 6e-9, -0.2, 0.2)
+    msb, lsb = words_in_order(t, waves, 1e-9, t[-1] - PERIOD / 2)
+    assert lsb[5][0] == 0 and lsb[5][-1] == 1 and np.all(np.diff(lsb[5]) >= 0)
+    waves["l5"] = quiet
+    reference, _ = words_in_order(t, waves, 1e-9, t[-1] - PERIOD / 2)
+    assert all(np.array_equal(a, b) for a, b in zip(reference, msb))
+
+
+def test_words_in_order_nothing_toggles():
+    t, waves = demux_waves(120e-12, 0.0)
+    for name in waves:
+        waves[name] = np.full_like(t, 0.2)
+    with pytest.raises(SimulationError):
+        words_in_order(t, waves, 1e-9, t[-1] - PERIOD / 2)
+
+
+# EYE SCAN
 T_START = 0.5e-9
 ARRIVAL = 370e-12       # transmitter symbol start to receiver symbol start
 EYE_SYMBOLS = SYMBOLS[:60]
@@ -275,46 +451,6 @@ def test_eye_scan_garbled_symbols():
         eye_scan(t, v, bits, T_START, 12, [ARRIVAL + UI / 2, ARRIVAL])
 
 
-def test_level_means():
-    t, v = pam4_wave()
-    levels = level_means(t, v, EYE_SYMBOLS, T_START, 12, ARRIVAL + UI / 2)
-    assert set(levels) == {-3, -1, 1, 3}
-    for level, value in VALUES.items():
-        assert levels[level] == pytest.approx(value, abs=1e-9)
-
-
-def test_level_means_mismatched_waveform():
-    t, v = pam4_wave()
-    with pytest.raises(ValueError):
-        level_means(t[:-1], v, EYE_SYMBOLS, T_START, 12, ARRIVAL + UI / 2)
-
-
-@pytest.mark.filterwarnings("ignore::RuntimeWarning")
-def test_level_means_missing_level():
-    symbols = np.where(EYE_SYMBOLS == 3, 1, EYE_SYMBOLS)
-    t, v = pam4_wave(symbols)
-    with pytest.raises(ValueError):
-        level_means(t, v, symbols, T_START, 12, ARRIVAL + UI / 2)
-
-
-def test_threshold_codes():
-    assert threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}, 2.5e-3) == [-80, 0, 80]
-    # (-0.31 - 0.09) / 2, (-0.09 + 0.12) / 2 and (0.12 + 0.29) / 2 in 2.5 mV steps
-    assert threshold_codes(VALUES, 2.5e-3) == [-80, 6, 82]
-    # a step twice as large halves every code
-    assert threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: 0.3}, 5e-3) == [-40, 0, 40]
-
-
-def test_threshold_codes_nan_level():
-    with pytest.raises(ValueError):
-        threshold_codes({-3: -0.3, -1: -0.1, 1: 0.1, 3: float("nan")}, 2.5e-3)
-
-
-def test_threshold_codes_levels_out_of_order():
-    with pytest.raises(ValueError):
-        threshold_codes({-3: -0.3, -1: 0.1, 1: -0.1, 3: 0.3}, 2.5e-3)
-
-
 # SAMPLED EYE
 CENTRE_DELAY = 420e-12
 
@@ -345,16 +481,34 @@ def test_sampled_eye_no_alignment():
 PATH_DELAY = 60e-12
 
 
-@pytest.mark.parametrize("wanted, expected", [(1.055e-9, 295e-12), (1.065e-9, 205e-12)])
+@pytest.mark.parametrize("wanted, expected", [(1.055e-9, 95e-12), (1.065e-9, 5e-12)])
 def test_reference_phase_wraps(wanted, expected):
     reference = reference_phase(PATH_DELAY, wanted)
-    assert reference == pytest.approx(expected, abs=1e-16)
+    assert reference == pytest.approx(CLOCK_START + expected, abs=1e-16)
     # the slicers' instant lands on the wanted time modulo one UI
     assert ((reference + PATH_DELAY - wanted) / UI) == pytest.approx(
         round((reference + PATH_DELAY - wanted) / UI), abs=1e-6)
+
+
+def test_reference_phase_lands_on_the_step_grid():
+    reference = reference_phase(PATH_DELAY, 1.0561e-9)
+    assert reference == pytest.approx(CLOCK_START + 95e-12, abs=1e-16)
+
+
+def test_reference_starts_on_a_whole_ui():
+    assert CLOCK_START / UI == pytest.approx(round(CLOCK_START / UI), abs=1e-9)
 
 
 @pytest.mark.parametrize("path_delay", [-1e-12, float("nan"), 0.0])
 def test_reference_phase_rejects(path_delay):
     with pytest.raises(SimulationError):
         reference_phase(path_delay, 1.2e-9)
+
+
+# LENGTH OF THE RUN
+def test_lane_stop():
+    # 12 lead and 40 settling UI, 64 compared symbols and one word, then half a word and one UI
+    settings = {"t_start": 4e-9, "centre_delay": 640e-12}
+    assert lane_stop(settings) == pytest.approx(4e-9 + 640e-12 + (52 + 72 + 4 + 1) * UI, abs=1e-15)
+    later = dict(settings, centre_delay=740e-12)
+    assert lane_stop(later) - lane_stop(settings) == pytest.approx(UI, abs=1e-15)

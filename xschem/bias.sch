@@ -4,71 +4,126 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=iref}
-C {opin.sym} -400 -360 0 0 {name=p2 lab=vbn}
-C {iopin.sym} -400 -320 0 0 {name=p3 lab=vcc}
-C {iopin.sym} -400 -280 0 0 {name=p4 lab=vss}
-T {REFERENCE MIRROR} 0 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=ref_e}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {IREF 100 uA diode, same geometry as Q2} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 -30 0 1 {name=l5 lab=ref_e}
-C {lab_pin.sym} 500 30 0 1 {name=l6 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 -30 0 1 {name=l7 lab=copy}
-C {lab_pin.sym} 980 0 0 0 {name=l8 lab=iref}
-C {lab_pin.sym} 1020 30 0 1 {name=l9 lab=copy_e}
-C {lab_pin.sym} 1020 0 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 0 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 -30 0 1 {name=l11 lab=copy_e}
-C {lab_pin.sym} 1500 30 0 1 {name=l12 lab=vss}
-T {PMOS GAIN OF FIVE} 0 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 200 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l13 lab=copy}
-C {lab_pin.sym} -20 200 0 0 {name=l14 lab=copy}
-C {lab_pin.sym} 20 170 0 1 {name=l15 lab=vcc}
-C {lab_pin.sym} 20 200 0 1 {name=l16 lab=vcc}
-T {short and small: the gates must slew within a few ns at power-up} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 200 0 0 {name=M2 l=0.5u w=10.55u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 230 0 1 {name=l17 lab=unit_c}
-C {lab_pin.sym} 480 200 0 0 {name=l18 lab=copy}
-C {lab_pin.sym} 520 170 0 1 {name=l19 lab=vcc}
-C {lab_pin.sym} 520 200 0 1 {name=l20 lab=vcc}
-T {ratio 5.3 makes up for the Early effect, the unit tail sits 0.8 V higher than a CML tail} 560 190 0 0 0.2 0.2 {}
-T {UNIT TAIL AND BETA HELPER} 0 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 370 0 1 {name=l21 lab=unit_c}
-C {lab_pin.sym} -20 400 0 0 {name=l22 lab=vbn}
-C {lab_pin.sym} 20 430 0 1 {name=l23 lab=unit_e}
-C {lab_pin.sym} 20 400 0 1 {name=l24 lab=vss}
-T {the unit tail itself, sets vbn} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 500 400 0 0 {name=R3 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 500 370 0 1 {name=l25 lab=unit_e}
-C {lab_pin.sym} 500 430 0 1 {name=l26 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1020 370 0 1 {name=l27 lab=vcc}
-C {lab_pin.sym} 980 400 0 0 {name=l28 lab=unit_c}
-C {lab_pin.sym} 1020 430 0 1 {name=l29 lab=vbn}
-C {lab_pin.sym} 1020 400 0 1 {name=l30 lab=vss}
-T {supplies the base current of every tail} 1060 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 400 0 0 {name=R4 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 370 0 1 {name=l31 lab=vbn}
-C {lab_pin.sym} 1500 430 0 1 {name=l32 lab=vss}
-T {about 3 kohm, keeps the helper on} 1560 390 0 0 0.2 0.2 {}
-T {COMPENSATION} 0 540 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 570 0 1 {name=l33 lab=unit_c}
-C {lab_pin.sym} 0 630 0 1 {name=l34 lab=vss}
-T {dominant pole on the helper base, about 2.4 pF. The vbn pole stays above the loop crossover even with 10 pF of tails} 60 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 600 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 570 0 1 {name=l35 lab=vbn}
-C {lab_pin.sym} 500 630 0 1 {name=l36 lab=vss}
-T {vbn decoupling, about 3.7 pF} 560 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 600 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 1 {name=l37 lab=unit_c}
-C {lab_pin.sym} 1000 630 0 1 {name=l38 lab=vss}
-T {50 um of Metal2} 1060 590 0 0 0.2 0.2 {}
+N -100 140 -40 140 {}
+N 20 170 20 140 {}
+N 20 140 -40 140 {}
+N -40 140 -40 200 {}
+N -40 200 -20 200 {}
+N 20 140 120 140 {}
+N 120 140 120 200 {}
+N 120 200 180 200 {}
+N 20 230 20 270 {}
+N 20 330 20 420 {}
+N 220 230 220 270 {}
+N 220 330 220 420 {}
+N 220 -30 220 -120 {}
+N 420 -30 420 -120 {}
+N 220 30 220 60 {}
+N 220 60 220 170 {}
+N 180 0 160 0 {}
+N 160 0 160 60 {}
+N 160 60 220 60 {}
+N 220 60 300 60 {}
+N 300 60 300 0 {}
+N 300 0 380 0 {}
+N 420 30 420 100 {}
+N 420 100 420 170 {}
+N 420 230 420 270 {}
+N 420 330 420 420 {}
+N 420 100 340 100 {}
+N 340 100 340 240 {}
+N 340 240 340 270 {}
+N 340 240 280 240 {}
+N 280 240 280 270 {}
+N 340 330 340 420 {}
+N 280 330 280 420 {}
+N 420 100 560 100 {}
+N 560 100 760 100 {}
+N 800 70 800 -120 {}
+N 800 130 800 260 {}
+N 800 260 800 270 {}
+N 800 330 800 420 {}
+N 460 200 460 260 {}
+N 460 260 640 260 {}
+N 640 260 800 260 {}
+N 800 260 980 260 {}
+N 980 260 980 270 {}
+N 980 260 1060 260 {}
+N 980 330 980 420 {}
+N 560 -50 560 -120 {}
+N 560 10 560 100 {}
+N 700 -100 700 -120 {}
+N 700 -40 700 -20 {}
+N 700 -20 700 10 {}
+N 700 -20 640 -20 {}
+N 640 -20 600 -20 {}
+N 660 40 640 40 {}
+N 640 40 640 -20 {}
+N 700 70 700 140 {}
+N 660 170 640 170 {}
+N 640 170 640 260 {}
+N 700 200 700 300 {}
+N 700 360 700 420 {}
+N -60 -120 220 -120 {}
+N 220 -120 420 -120 {}
+N 420 -120 560 -120 {}
+N 560 -120 700 -120 {}
+N 700 -120 800 -120 {}
+N -60 420 20 420 {}
+N 20 420 220 420 {}
+N 220 420 280 420 {}
+N 280 420 340 420 {}
+N 340 420 420 420 {}
+N 420 420 700 420 {}
+N 700 420 800 420 {}
+N 800 420 980 420 {}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M2 l=0.5u w=10.55u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 440 200 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R3 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 340 300 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 280 300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 780 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R4 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 980 300 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 580 -20 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rhigh.sym} 700 -70 0 0 {name=R5 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 680 40 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 680 170 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 700 330 0 0 {name=R6 w=1e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 200 0 1 {name=l1 lab=vss}
+C {lab_pin.sym} 220 200 0 1 {name=l2 lab=vss}
+C {lab_pin.sym} 220 0 0 1 {name=l3 lab=vcc}
+C {lab_pin.sym} 420 0 0 1 {name=l4 lab=vcc}
+C {lab_pin.sym} 420 200 0 0 {name=l5 lab=vss}
+C {lab_pin.sym} 800 100 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 560 -20 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 700 40 0 1 {name=l8 lab=vss}
+C {lab_pin.sym} 700 170 0 1 {name=l9 lab=vss}
+C {lab_wire.sym} 300 60 0 0 {name=w1 lab=copy}
+C {lab_wire.sym} 340 100 0 0 {name=w2 lab=unit_c}
+C {ipin.sym} -100 140 0 0 {name=p1 lab=iref}
+C {opin.sym} 1060 260 0 0 {name=p2 lab=vbn}
+C {iopin.sym} -60 -120 0 1 {name=p3 lab=vcc}
+C {iopin.sym} -60 420 0 1 {name=p4 lab=vss}
+T {IREF 100 uA diode, same geometry as Q2} 60 190 0 0 0.2 0.2 {}
+T {short and small: the gates must slew within a few ns at power-up} 240 -60 0 0 0.2 0.2 {}
+T {ratio 5.3 makes up for the Early effect, the unit tail sits 0.8 V higher than a CML tail} 440 -90 0 0 0.2 0.2 {}
+T {the unit tail itself, sets vbn} 470 300 0 0 0.2 0.2 {}
+T {supplies the base current of every tail} 820 60 0 0 0.2 0.2 {}
+T {about 3 kohm, keeps the helper on} 820 300 0 0 0.2 0.2 {}
+T {C1: dominant pole on the helper base, about 2.4 pF. The vbn pole stays above the loop crossover even with 10 pF of tails} 120 470 0 0 0.2 0.2 {}
+T {C3: 50 um of Metal2} 120 500 0 0 0.2 0.2 {}
+T {vbn decoupling, about 3.7 pF} 1000 300 0 0 0.2 0.2 {}
+T {REFERENCE MIRROR AND PMOS GAIN OF FIVE} -60 -200 0 0 0.3 0.3 {}
+T {UNIT TAIL, BETA HELPER AND COMPENSATION} 440 440 0 0 0.3 0.3 {}
+T {START-UP} 560 -170 0 0 0.3 0.3 {}
+T {27 kohm, 55 uA once started} 720 -90 0 0 0.2 0.2 {}
+T {lifts unit_c to VCC - Vbe at power-up, off once started} 600 -60 0 0 0.2 0.2 {}
+T {floor on su, keeps Q5's reverse Vbe under 1 V} 720 30 0 0 0.2 0.2 {}
+T {pulls su down as vbn nears its value} 720 160 0 0 0.2 0.2 {}
+T {1.7 kohm} 720 330 0 0 0.2 0.2 {}

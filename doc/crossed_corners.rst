@@ -1,0 +1,140 @@
+Crossed corners
+===============
+
+The locked corners pair slow silicon with the hot end and the low supply, fast silicon with the cold end
+and the high supply, and add slow silicon cold. We ran each block's shortest deck once, outside CI, at the
+three crossings in ``bench/crossed_corners.toml`` (``make crossed``, one ngspice process at a time, transistor
+schematics with estimated wire loads):
+
+- ``fast_hot_low``: fast MOS, HBT and passives at 105 C with VCC 2.375 V and VDD 1.14 V,
+- ``slow_devices_fast_passives``: slow MOS and HBT with fast resistors and capacitors at -20 C on the low
+  supplies,
+- ``fast_devices_slow_passives``: fast MOS and HBT with slow resistors and capacitors at 105 C on the high
+  supplies.
+
+Every one of the 54 runs finished, and every block worked. One budget of the plan is missed: the
+integrator's leak time constant falls below 500 ns when fast devices run hot. It stays listed in
+``signoff/pending`` as ``crossed_cp_leak``.
+
+Results
+-------
+
+The runs were made on the cells as committed with this note. The phase shifter, detector and pump decks
+were run after their last changes, the others on cells that have not changed since.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - Plan or row
+     - fast_hot_low
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - ``fe_bias``
+     - vbn (V), droop (mV)
+     - settles
+     - 0.858, 5.0
+     - 0.982, 4.4
+     - 0.875, 5.4
+   * - ``fe_rl``
+     - return loss after trim (dB)
+     - at most -10
+     - -12.96
+     - -12.87
+     - -11.82
+   * - ``fe_term_trim``
+     - code, resistance error (%)
+     - within 7 %
+     - 11, -5.0
+     - 12, -4.9
+     - 13, +4.7
+   * - ``fe_ctle_ac``
+     - peaking at 5 GHz (dB), current (mA)
+     - about 8 mA
+     - 3.75, 8.1
+     - 3.69, 7.7
+     - 5.25, 8.4
+   * - ``fe_ctle_slowcold``
+     - compression (%), least tail Vce (V)
+     - under 5 %
+     - 0.15, 0.82
+     - -0.04, 0.69
+     - -0.02, 0.98
+   * - ``fe_limiter``
+     - first crossing delay (ps)
+     -
+     - 11.2
+     - 12.5
+     - 12.4
+   * - ``slc_thr``
+     - DAC step (mV)
+     - ratiometric
+     - 2.32
+     - 2.22
+     - 2.83
+   * - ``slc_tran``
+     - clock-to-Q (ps), master Vbc (mV), tail Vce (mV)
+     -
+     - 11.1, 363, 611
+     - 11.9, 362, 356
+     - 12.5, 446, 846
+   * - ``slc_t2g``
+     - supply current (mA)
+     - 4 mA
+     - 3.91
+     - 3.80
+     - 4.00
+   * - ``pd_tran``
+     - null against the input clock (UI), gain (fC/UI)
+     -
+     - 0.036, 27.3
+     - 0.049, 26.3
+     - 0.044, 25.9
+   * - ``cp_dc``
+     - leak time constant (ns), trim (UI/code)
+     - at least 500 ns
+     - **342**, 0.0184
+     - 724, 0.0162
+     - **426**, 0.0171
+   * - ``ps_range``
+     - range (ps), UI above / below the centre, kick (ps)
+     - at least 120 ps, 0.6 UI each side
+     - 137.2, 0.68 / 0.69, 65.4
+     - 144.6, 0.68 / 0.76, 62.6
+     - 172.8, 0.88 / 0.85, 84.3
+   * - ``clk_tree``
+     - slicer clock delay (ps), duty (%)
+     - 50 +- 0.5 %
+     - 7.5, 49.94
+     - 8.4, 49.94
+     - 8.7, 49.92
+   * - ``dmx_tran``
+     - errors in 104 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``c2c_tran``
+     - rise and fall delay at 200 uA (ps)
+     -
+     - 252, 185
+     - 317, 290
+     - 240, 179
+   * - ``cdm_tran``
+     - errors in 36 bits, setup and hold (ps)
+     - 0
+     - 0, 273 / 522
+     - 0, 230 / 544
+     - 0, 268 / 516
+
+Notes
+-----
+
+- The leak comes from the control path's DC load, which grows hot on fast silicon. At the rail trip it moves
+  the lock by 0.0068 UI (fast_hot_low) and 0.0056 UI (fast_devices_slow_passives), against the plan's
+  0.005 UI line. The static phase budget keeps most of its margin, but the plan's line is missed.
+- ``bench/clk_tree.sp`` measures the 1.25 GHz clock's period from 3.5 ns in a 5 ns run. At fast_hot_low and
+  slow_devices_fast_passives the second rising edge falls after the run, so that figure is not measured
+  there. The dividers' first edges after reset are in the same order at every crossing.
+- The phase shifter's range at fast_hot_low (137 ps) meets the row but is the narrowest seen.

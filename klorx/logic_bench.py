@@ -1,0 +1,53 @@
+import os
+import sys
+import time
+from pathlib import Path
+
+from klorx import blocks, logic_run
+from klorx.deck import Setup, SimulationError
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ.get("SIGNOFF_CORNER", "typ")
+        vcc = float(os.environ["SIGNOFF_VCC"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as missing:
+        print(f"logic: {missing} is not set or not a number", file=sys.stderr)
+        return 2
+
+    try:
+        # MODEL PARAMETERS AT THE BENCH'S CORNER
+        started = time.process_time()
+        setup = Setup(run_dir / "blocks", header, netlist, vcc, vdd, corner)
+        params_path = run_dir / "model_params.json"
+        blocks.save(blocks.measure_blocks(setup), params_path)
+        blocks.load(params_path)
+        print(f"logic: block decks at {corner}, {time.process_time() - started:.1f} CPU s in Python",
+              file=sys.stderr)
+
+        # CLOSED-LOOP CASES
+        started = time.time()
+        outcome = logic_run.run_cocotb(run_dir / "cocotb", "closed_loop",
+                                       environment={"KLORX_PARAMS": str(params_path.resolve())})
+        for name, passed in outcome.items():
+            print(f"logic: {name} {'passed' if passed else 'FAILED'}", file=sys.stderr)
+        print(f"logic: cocotb cases took {time.time() - started:.0f} s", file=sys.stderr)
+
+        # RESET TEST
+        unknown = logic_run.run_reset_test(run_dir / "reset")
+    except (SimulationError, ValueError, logic_run.LogicError, OSError) as failure:
+        print(f"logic: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {sum(not passed for passed in outcome.values())}")
+    print(f"cases = {len(outcome)}")
+    print(f"reset_unknown = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,296 @@
+import argparse
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from klorx import measure
+from klorx.deck import (MAX_STEP, POWER_UP, READY, UI, Setup, SimulationError, clock_source, code_bits, input_common_mode,
+                        supplies, tie, transient)
+from klorx.prbs import gray_symbols, prbs7
+from klorx.txsource import tx_netlist
+
+SETTLE_UI = 64
+WINDOW_UI = 32
+# The integrator's common mode swings below its locked level after power-up and needs
+# about 25 ns to return, so the reset is held well past READY.
+RELEASE = READY + 16e-9
+CHANNEL_MARGIN = 1.5e-9     # transmitter to the limiter output, with room to spare
+OFFSETS_UI = {"plus": 0.5, "minus": -0.5}
+RETRY_STEP = 2e-12
+DRIFT_LIMIT_UI = 0.02       # change of the mean phase across the window that still counts as locked
+COLUMNS = ["ctle", "slicer_clock", "control"]
+
+
+# PHASES
+def wrapped(phase_ui):
+    """Phase folded into [-0.5, 0.5) UI."""
+    return (np.asarray(phase_ui, dtype=float) + 0.5) % 1.0 - 0.5
+
+
+def circular_mean_ui(phases_ui):
+    phases = np.asarray(phases_ui, dtype=float)
+    if phases.size == 0:
+        raise ValueError("no phases to average")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phases)))
+    return float(wrapped(angle / (2 * np.pi)))
+
+
+def sampling_phases(edges, aperture, t_start, eye_centre):
+    """Middle slicer's sampling instants against the eye centre of their own symbols (UI)."""
+    return wrapped((np.asarray(edges) + aperture - t_start - eye_centre) / UI)
+
+
+def locked_error(edges, aperture, t_start, eye_centre):
+    """Mean phase error over the edges and its change from the first half to the second (UI)."""
+    phases = sampling_phases(edges, aperture, t_start, eye_centre)
+    if not np.all(np.isfinite(phases)):
+        raise SimulationError("a slicer clock edge is not a number")
+    if len(phases) < 8:
+        raise SimulationError(f"only {len(phases)} slicer clock edges in the window")
+    half = len(phases) // 2
+    drift = circular_mean_ui(phases[half:]) - circular_mean_ui(phases[:half])
+    return circular_mean_ui(phases), float(wrapped(drift))
+
+
+def worst(errors):
+    """The error of largest magnitude, keeping its sign."""
+    values = list(errors)
+    if not values or not all(np.isfinite(values)):
+        raise ValueError("no finite error to judge")
+    return max(values, key=abs)
+
+
+# STARTING POINT AND CONTROL OFFSETS FROM THE MODEL
+EXTRAPOLATION = 1.3     # of the model's integrator span, searched for the control offsets
+
+
+def extrapolated(x, xs, ys):
+    """Table lookup that continues the end segments straight beyond the table."""
+    xs = np.asarray(xs, dtype=float)
+    ys = np.asarray(ys, dtype=float)
+    if len(xs) < 2 or np.any(np.diff(xs) <= 0):
+        raise ValueError("a table needs two or more rising points")
+    if x < xs[0]:
+        return float(ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0]))
+    if x > xs[-1]:
+        return float(ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]))
+    return float(np.interp(x, xs, ys))
+
+
+def reference_delay(params, pd_trim, t_start):
+    """Reference delay that puts the model's lock at the integrator's centre."""
+    from klorx import model
+
+    centre = model.eye_centre(params)
+    phase = model.locked_phase_ui(params, pd_trim, model.leak_current(params, 0.0))
+    path = params["clk_slicer_delay_s"][1] + params["slicer_aperture_s"][1]
+    base = (t_start + centre + phase * UI - path) % UI
+    return float(base + np.ceil((READY - base) / UI) * UI)
+
+
+def offset_integrator(params, offset_ui):
+    """intp - intn at which the phase shifter has added offset_ui to its delay at the centre."""
+    control_centre = extrapolated(0.0, params["ctl_int_v"], params["ctl_control_v"])
+    delay_centre = extrapolated(control_centre, params["ps_control_v"], params["ps_delay_s"])
+    ints = np.asarray(params["ctl_int_v"], dtype=float)
+    reach = EXTRAPOLATION * (ints[-1] - ints[0]) / 2
+
+    def extra(int_v):
+        control = extrapolated(int_v, params["ctl_int_v"], params["ctl_control_v"])
+        return extrapolated(control, params["ps_control_v"], params["ps_delay_s"]) - delay_centre - offset_ui * UI
+
+    if extra(-reach) * extra(reach) >= 0:
+        raise ValueError(f"the phase shifter does not reach {offset_ui:+} UI within {reach:.2f} V of the integrator")
+    return float(brentq(extra, -reach, reach, xtol=1e-6))
+
+
+def leak_shift_ui(params, int_v):
+    """Move of the locked phase when the integrator sits at int_v instead of its centre.
+
+    The pump must supply the control path's extra leak, which the detector does by
+    locking off its null by leak / gain, as in the model's own lock.
+    """
+    leak = extrapolated(int_v, params["ctl_int_v"], params["ctl_leak_a"])
+    centre = extrapolated(0.0, params["ctl_int_v"], params["ctl_leak_a"])
+    gain = params["pd_gain_a_per_ui"]
+    if not np.isfinite(gain) or gain == 0:
+        raise ValueError("the detector gain is zero or not a number")
+    return float((leak - centre) / gain)
+
+
+# CLOSED LOOP ON TRANSISTORS
+def term_bits(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"TERM_TRIM code {code} is not 0 to 31")
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def loop_deck(setup, symbols, t_start, reference, codes, stop, max_step=MAX_STEP):
+    """Front end, detector, pump and control path, phase shifter and clock tree, the loop closed.
+
+    The integrator is held at its centre by CP_RST until RELEASE.
+    """
+    common_mode = input_common_mode(setup)
+    thresholds = [tie(code_bits(code, 8)) for code in codes["thr_codes"]]
+    body = [supplies(setup, separate_vdd4=False),
+            "xbias iref vbn vcc 0 bias",
+            tx_netlist(symbols, "txp", "txn", t_start, block_ic=common_mode),
+            "xch txp txn rxp rxn channel",
+            clock_source("ck", "clkp", "clkn", reference, stop, common_mode),
+            f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
+            f"vcprst cprst 0 pwl(0 0 {POWER_UP} {setup.vdd} {RELEASE} {setup.vdd} {RELEASE + 20e-12} 0)",
+            f"xterm rxp rxn {tie(term_bits(codes['term_code']))} vcc vdd 0 term",
+            "xctle rxp rxn ctp ctn vcc 0 vbn ctle",
+            "xlim ctp ctn limp limn vcc 0 vbn limiter",
+            f"xslo ctp ctn s1p s1n {thresholds[0]} t1p t1n vcc vdd 0 vbn slicer",
+            f"xsmid ctp ctn s2p s2n {thresholds[1]} t2p t2n vcc vdd 0 vbn slicer",
+            f"xshi ctp ctn s3p s3n {thresholds[2]} t3p t3n vcc vdd 0 vbn slicer",
+            "xt2g t1p t1n t2p t2n t3p t3n msbp msbn lsbp lsbn vcc 0 vbn therm2gray",
+            "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc 0 vbn pd",
+            f"xcp u1p u1n u2p u2n u3p u3n cprst 0 {tie(code_bits(codes['pd_trim'], 5))} ctlp ctln vcc vdd 0 vbn cp",
+            "xclkin clkp clkn cinp cinn vcc 0 vbn clk_in",
+            "xps cinp cinn psp psn ctlp ctln 0 vcc vcc 0 vbn ps",
+            "xtree psp psn rst_n s1p s1n s2p s2n s3p s3n pdp pdn c5p c5n c2p c2n c1p c1n vcc vdd 0 vbn clktree"]
+
+    # wires as the lane has them; the demultiplexers' clock and data inputs are left as wire only
+    wires = {"ctp": 30, "ctn": 30, "limp": 10, "limn": 10, "psp": 10, "psn": 10, "ctlp": 20, "ctln": 20,
+             "msbp": 15, "msbn": 15, "lsbp": 15, "lsbn": 15, "c5p": 20, "c5n": 20, "c2p": 20, "c2n": 20,
+             "c1p": 30, "c1n": 30, "t1p": 10, "t1n": 10, "t2p": 10, "t2n": 10, "t3p": 10, "t3n": 10,
+             "s1p": 15, "s1n": 15, "s2p": 15, "s2n": 15, "s3p": 15, "s3n": 15, "pdp": 15, "pdn": 15}
+    body += [f"xw{net} {net} 0 cparasitic c={femto}f" for net, femto in wires.items()]
+    body.append(transient(stop, "loop.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)"], max_step=max_step))
+    return "\n".join(body)
+
+
+def transistor_eye_centre(t, ctle, symbols, t_start, first):
+    """Eye centre of the CTLE waveform itself, the smallest of the three eyes at its largest."""
+    from klorx.lane import eye_scan
+
+    delays = np.arange(0.3e-9, 3.5e-9, 0.5e-12)
+    heights = eye_scan(t, ctle, symbols, t_start, first, delays)
+    if not np.any(np.isfinite(heights)) or np.max(heights) <= 0:
+        raise SimulationError("the CTLE eye is closed at every delay")
+    return float(delays[int(np.argmax(heights))])
+
+
+# CODES AND PARAMETERS
+def model_params(setup, path):
+    from klorx import blocks
+
+    if path:
+        return blocks.load(path), Path(path)
+    params = blocks.measure_blocks(setup)
+    saved = setup.run_dir / "params.json"
+    blocks.save(params, saved)
+    return params, saved
+
+
+def logic_codes(params_path, work_dir):
+    from klorx.logic_run import run_bringup
+
+    result = run_bringup(params_path, work_dir)
+    if result.get("status") != "ok":
+        raise SimulationError(f"the bring-up on the model ended in {result.get('status')}")
+    return {"pd_trim": int(result["pd_trim"]), "term_code": int(result["term_code"]),
+            "thr_codes": [int(code) for code in result["thr_codes"]]}
+
+
+def measure_static_phase(setup, params, codes, eye="model"):
+    """Static phase error at the slicers, locked at the centre and moved by the leak at +-0.5 UI."""
+    from klorx import model
+
+    t_start = RELEASE - CHANNEL_MARGIN
+    stop = RELEASE + (SETTLE_UI + WINDOW_UI) * UI
+    count = int(np.ceil((stop - t_start) / UI)) + 4
+    symbols = gray_symbols(prbs7(2 * count))
+    reference = reference_delay(params, codes["pd_trim"], t_start)
+    # The bias start-up stopped once at slow_cold with 'Timestep too small' at the
+    # largest step, so a failed run is repeated once with a shorter one.
+    try:
+        setup.run("loop", setup.deck("detector loop at the centre",
+                                     loop_deck(setup, symbols, t_start, reference, codes, stop)))
+    except SimulationError:
+        setup.run("loop_retry", setup.deck("detector loop at the centre",
+                                           loop_deck(setup, symbols, t_start, reference, codes, stop,
+                                                     RETRY_STEP)))
+    t, wave = measure.read_wrdata(setup.run_dir / "loop.dat", COLUMNS)
+
+    window_start = stop - WINDOW_UI * UI
+    edges = measure.crossing_times(t, wave["slicer_clock"], 0.0, rising=True)
+    edges = edges[edges >= window_start]
+    if eye == "model":
+        centre = model.eye_centre(params)
+    else:
+        first = int((window_start - t_start - 2e-9) / UI)
+        centre = transistor_eye_centre(t, wave["ctle"], symbols, t_start, first)
+    error, drift = locked_error(edges, params["slicer_aperture_s"][1], t_start, centre)
+    if abs(drift) > DRIFT_LIMIT_UI:
+        raise SimulationError(f"the loop still moves {drift:+.3f} UI across the window")
+
+    results = {"centre": {"error_ui": error, "drift_ui": drift, "int_v": 0.0,
+                          "control_v": measure.time_average(t, wave["control"], window_start, t[-1])}}
+    for name, offset in OFFSETS_UI.items():
+        int_v = offset_integrator(params, offset)
+        results[name] = {"error_ui": error + leak_shift_ui(params, int_v), "int_v": int_v,
+                         "control_v": extrapolated(int_v, params["ctl_int_v"], params["ctl_control_v"])}
+    return results, {"eye_centre_s": centre, "reference_s": reference, "t_start_s": t_start}
+
+
+FIGURES = ("static_err_ui", "static_err_centre_ui", "static_err_plus_ui", "static_err_minus_ui")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the detector bench: locked static phase error at the slicers")
+    parser.add_argument("--params", help="model parameters at this corner (JSON), else measured here")
+    parser.add_argument("--pd-trim", type=int, help="PD_TRIM code, else the logic's on the model")
+    parser.add_argument("--term-code", type=int, help="TERM_TRIM code, with --pd-trim")
+    parser.add_argument("--thr-codes", type=int, nargs=3, default=[0, 0, 0],
+                        help="THR_LO, THR_MID, THR_HI codes, with --pd-trim")
+    parser.add_argument("--eye", choices=("model", "transistor"), default="model",
+                        help="eye centre from the model, or from the run's own CTLE waveform")
+    args = parser.parse_args(argv)
+    if (args.pd_trim is None) != (args.term_code is None):
+        parser.error("--pd-trim and --term-code go together")
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        run_dir = os.environ["SIGNOFF_DIR"]
+        vcc = float(os.environ["SIGNOFF_VCC"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+    except KeyError as missing:
+        print(f"pd: {missing} is not set", file=sys.stderr)
+        return 2
+    setup = Setup(run_dir, header, netlist, vcc, vdd, corner)
+    try:
+        params, params_path = model_params(setup, args.params)
+        if args.pd_trim is None:
+            codes = logic_codes(params_path, setup.run_dir / "logic")
+        else:
+            codes = {"pd_trim": args.pd_trim, "term_code": args.term_code, "thr_codes": args.thr_codes}
+        results, timing = measure_static_phase(setup, params, codes, args.eye)
+    except (SimulationError, ValueError, KeyError) as failure:
+        print(f"pd: {failure}", file=sys.stderr)
+        return 1
+
+    errors = {name: result["error_ui"] for name, result in results.items()}
+    figures = {"static_err_ui": abs(worst(errors.values()))}
+    figures.update({f"static_err_{name}_ui": value for name, value in errors.items()})
+    report = {"figures": figures, "codes": codes, "eye": args.eye, "points": results, "timing": timing,
+              "cpu_s": setup.cpu_seconds}
+    (setup.run_dir / "pd.json").write_text(json.dumps(report, indent=1))
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    for name, result in results.items():
+        print(f"control_{name}_v = {result['control_v']:.6g}")
+    print(f"drift_centre_ui = {results['centre']['drift_ui']:.6g}")
+    print(f"pd_cpu_s = {sum(setup.cpu_seconds.values()):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

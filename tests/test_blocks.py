@@ -1,0 +1,352 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from klorx import blocks  # noqa: E402
+from klorx import blocks_decks as decks  # noqa: E402
+from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
+                                 detector_pattern, matched_delay, mean_chain_delay, min_pulse, null_and_gain,
+                                 parse_echoes, pulse_widths, quiet_window, transition_density, two_poles,
+                                 window_charge)
+from klorx.deck import UI, SimulationError  # noqa: E402
+from klorx.prbs import msb_lsb  # noqa: E402
+
+EXAMPLE = Path(__file__).resolve().parent / "cases/params_example.json"
+
+
+# PARAMETER FILES
+def example():
+    return json.loads(EXAMPLE.read_text())
+
+
+def test_example_has_every_key(tmp_path):
+    params = blocks.load(EXAMPLE)
+    assert set(params) == blocks.KEYS
+    blocks.save(params, tmp_path / "copy.json")
+    assert blocks.load(tmp_path / "copy.json") == params
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("pd_null_ui"),
+    lambda p: p.update(pd_gain_a_per_ui=float("nan")),
+    lambda p: p.update(slicer_offset_v=[0.001, 0.002]),
+    lambda p: p.update(ctle_h_im=p["ctle_h_im"][:-1]),
+    lambda p: p.update(term_flip_code=32),
+    lambda p: p.update(term_flip_source="guess"),
+    lambda p: p.update(pd_trim_present=True),
+    lambda p: p.update(pd_trim_ui_per_code=0.01),
+    lambda p: p.update(extra=1.0),
+    lambda p: p.update(ps_kick_s="52 ps"),
+])
+def test_garbled_parameters_fail(change):
+    params = example()
+    change(params)
+    with pytest.raises(ValueError):
+        blocks.check_params(params)
+
+
+def test_load_missing_and_garbled(tmp_path):
+    with pytest.raises(ValueError):
+        blocks.load(tmp_path / "none.json")
+    path = tmp_path / "bad.json"
+    path.write_text("{ not json")
+    with pytest.raises(ValueError):
+        blocks.load(path)
+
+
+# NGSPICE LOGS
+LOG = "Circuit: * test\nterm_flip_code = 12\nctle_noise_v_rms = 1.25E-03\nohm_3 = 4.1e1 \n"
+
+
+def test_parse_echoes_known():
+    values = parse_echoes(LOG, ["term_flip_code", "ctle_noise_v_rms", "ohm_3"])
+    assert values == {"term_flip_code": 12.0, "ctle_noise_v_rms": 1.25e-3, "ohm_3": 41.0}
+
+
+@pytest.mark.parametrize("text", [
+    "term_flip_code = 12\n",                          # other name missing
+    LOG + "ctle_noise_v_rms = 2e-3\n",                # printed twice
+    "ctle_noise_v_rms = abc\n",                       # not a number
+    "ctle_noise_v_rms = nan\n",                       # not finite
+    "",                                               # empty log
+])
+def test_parse_echoes_garbled(text):
+    with pytest.raises(SimulationError):
+        parse_echoes(text, ["ctle_noise_v_rms"])
+
+
+# FRONT END
+LEVELS_IN = [-0.4, -0.4 / 3, 0.4 / 3, 0.4]
+
+
+def test_ctle_levels_linear_and_compressed():
+    x = np.linspace(-0.6, 0.6, 121)
+    out, compression = ctle_levels(x, 0.5 * x, LEVELS_IN)
+    assert out == pytest.approx([-0.2, -0.2 / 3, 0.2 / 3, 0.2])
+    assert compression == pytest.approx(0.0, abs=1e-9)
+    out, compression = ctle_levels(x, np.tanh(2 * x), LEVELS_IN)
+    expected = 1 - (2 * np.tanh(0.8)) / (3 * 2 * np.tanh(0.8 / 3))
+    assert compression == pytest.approx(expected, rel=1e-2)
+    assert compression > 0.05
+
+
+@pytest.mark.parametrize("x, y, levels", [
+    (np.linspace(-0.6, 0.6, 25), -0.5 * np.linspace(-0.6, 0.6, 25), LEVELS_IN),   # inverting
+    (np.linspace(-0.3, 0.3, 25), 0.5 * np.linspace(-0.3, 0.3, 25), LEVELS_IN),    # sweep too short
+    (np.linspace(0.6, -0.6, 25), 0.5 * np.linspace(0.6, -0.6, 25), LEVELS_IN),    # input falling
+])
+def test_ctle_levels_garbled(x, y, levels):
+    with pytest.raises(SimulationError):
+        ctle_levels(x, y, levels)
+
+
+def ramp_case(threshold, latency):
+    t = np.arange(0, 3e-9, 1e-12)
+    signal = np.interp(t, [0, 1e-9, 2e-9, 3e-9], [-0.1, 0.1, -0.1, -0.1])
+    delayed = np.interp(t - latency, t, signal)
+    return t, signal, 50 * (delayed - threshold)
+
+
+@pytest.mark.parametrize("threshold, latency", [(0.012, 30e-12), (-0.004, 5e-12)])
+def test_ramp_threshold_known(threshold, latency):
+    t, signal, output = ramp_case(threshold, latency)
+    found, delay = decks.ramp_threshold(t, signal, output, 0.0, 1e-9, 2e-9)
+    assert found == pytest.approx(threshold, abs=0.2e-3)
+    assert delay == pytest.approx(latency, abs=2e-12)
+
+
+def test_ramp_threshold_garbled():
+    t, signal, output = ramp_case(0.012, 30e-12)
+    with pytest.raises(SimulationError):
+        decks.ramp_threshold(t, signal, -output, 0.0, 1e-9, 2e-9)       # output falls on the rising ramp
+    with pytest.raises(SimulationError):
+        decks.ramp_threshold(t, signal, output + 10, 0.0, 1e-9, 2e-9)   # never crosses
+    t, signal, output = ramp_case(0.012, 150e-12)
+    with pytest.raises(SimulationError):
+        decks.ramp_threshold(t, signal, output, 0.0, 1e-9, 2e-9)        # latency past the limit
+
+
+def test_dac_step_known_and_sign():
+    codes = [-64, 0, 64]
+    assert dac_step(codes, [2.5e-3 * c - 1e-3 for c in codes]) == pytest.approx(2.5e-3)
+    assert dac_step(codes[::-1], [2.5e-3 * c for c in codes[::-1]]) == pytest.approx(2.5e-3)
+    with pytest.raises(SimulationError):
+        dac_step(codes, [-2.5e-3 * c for c in codes])
+    with pytest.raises(SimulationError):
+        dac_step(codes, [-0.16, 0.1, 0.16])
+
+
+# SLICER APERTURE
+def aperture_tests(true_aperture, order=1):
+    offsets = np.arange(-60e-12, 42.5e-12, 2.5e-12)[::order]
+    # the pulse is caught while the instant lies inside it: -a < x < 50 ps - a
+    decisions = (offsets > -true_aperture) & (offsets < 50e-12 - true_aperture)
+    return offsets, decisions
+
+
+@pytest.mark.parametrize("true_aperture", [12e-12, -5e-12, 31e-12])
+@pytest.mark.parametrize("order", [1, -1])
+def test_aperture_known(true_aperture, order):
+    offsets, decisions = aperture_tests(true_aperture, order)
+    assert aperture(offsets, decisions) == pytest.approx(true_aperture, abs=1.3e-12)
+
+
+def test_aperture_garbled():
+    offsets, decisions = aperture_tests(12e-12)
+    with pytest.raises(SimulationError):
+        aperture(offsets, np.zeros_like(decisions))
+    with pytest.raises(SimulationError):
+        aperture(offsets, (np.arange(len(offsets)) // 3) % 2 == 1)
+    with pytest.raises(SimulationError):
+        aperture(offsets[:3], decisions[:3])
+
+
+# DETECTOR
+def test_transition_density_of_prbs7():
+    # the MSBs of PAM4 PRBS7 are again an m-sequence of period 127, which has 64 runs
+    assert transition_density() == pytest.approx(64 / 127)
+    assert transition_density(np.array([-3, 3, -3, 3])) == pytest.approx(1.0)
+    assert transition_density(np.array([1, 3, 1, 3])) == pytest.approx(0.0)
+
+
+def test_null_and_gain_known_both_orders():
+    phases = [0.3, 0.45, 0.6]
+    currents = [-65e-6 * (p - 0.47) for p in phases]
+    assert null_and_gain(phases, currents) == pytest.approx((0.47, -65e-6))
+    assert null_and_gain(phases[::-1], currents[::-1]) == pytest.approx((0.47, -65e-6))
+
+
+@pytest.mark.parametrize("phases, currents", [
+    ([0.3, 0.45, 0.6], [1e-6, 2e-6, 3e-6]),          # null far outside the phases
+    ([0.3, 0.3, 0.3], [1e-6, 0.0, -1e-6]),           # one phase only
+    ([0.3, 0.45, 0.6], [1e-5, -2e-5, 1e-5]),         # no straight line
+])
+def test_null_and_gain_garbled(phases, currents):
+    with pytest.raises(SimulationError):
+        null_and_gain(phases, currents)
+
+
+def test_detector_pattern_has_quiet_ends():
+    offset, symbols, k0, k1, transitions = detector_pattern(36)
+    msb, _ = msb_lsb(symbols)
+    changes = np.concatenate([[False], msb[1:] != msb[:-1]])
+    for k in (k0, k1):
+        assert not changes[k - 1] and not changes[k - 2]
+    assert transitions == changes[k0:k1].sum() > 10
+    assert quiet_window(symbols, 6)[:2] == (k0, k1)
+
+
+def test_detector_current_known():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    starts = 0.2e-9 + np.arange(10) * 0.15e-9
+    sinking = np.any([(t >= s) & (t < s + 50e-12) for s in starts], axis=0)
+    into_p = np.where(sinking, -100e-6, 0.0)
+    into_n = np.zeros_like(t)
+    # 5 fC a transition from intp is 2.5 fC of differential charge, at 0.504 transitions a UI
+    expected = -2.5e-15 * 0.504 / UI
+    assert decks.detector_current(t, into_p, into_n, 0.1e-9, 1.9e-9, 10, 0.504) == pytest.approx(expected, rel=0.01)
+    assert decks.detector_current(t, into_n, into_p, 0.1e-9, 1.9e-9, 10, 0.504) == pytest.approx(-expected, rel=0.01)
+    with pytest.raises(SimulationError):
+        decks.detector_current(t, into_p, into_n, 0.1e-9, 1.9e-9, 0, 0.504)
+
+
+def test_circular_phase_and_charge():
+    crossings = np.arange(10, 40) * UI + 3e-12 * np.sin(np.arange(30))
+    clock = np.arange(5, 50) * UI + 0.55 * UI
+    assert circular_phase(clock, crossings) == pytest.approx(0.55, abs=0.01)
+    t = np.linspace(0, 2e-9, 2001)
+    assert window_charge(t, np.full_like(t, 1e-3), 0.5e-9, 1.5e-9) == pytest.approx(1e-12)
+    with pytest.raises(SimulationError):
+        window_charge(t, t, 1.5e-9, 2.5e-9)
+
+
+# PHASE SHIFTER
+def square(t, delay):
+    return np.sin(2 * np.pi * (t - delay) / UI)
+
+
+def test_chain_delay_beyond_one_period():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    stages = [square(t, 30e-12 * k) for k in range(7)]
+    assert chain_delay(t, stages, 0.49e-9, 0.59e-9) == pytest.approx(180e-12, abs=0.1e-12)
+    with pytest.raises(SimulationError):
+        chain_delay(t, stages[:2] + [np.zeros_like(t)], 0.49e-9, 0.59e-9)
+    assert mean_chain_delay(t, stages, 0.49e-9, 0.79e-9) == pytest.approx(180e-12, abs=0.1e-12)
+    with pytest.raises(SimulationError):
+        mean_chain_delay(t, stages, 0.51e-9, 0.59e-9)
+
+
+def test_pulse_widths_and_narrowest():
+    t = np.arange(0, 1e-9, 0.1e-12)
+    v = np.where((t > 0.2e-9) & (t < 0.23e-9), 1.0, -1.0)
+    assert pulse_widths(t, v, 0.1e-9, 0.5e-9) == pytest.approx([30e-12], abs=0.2e-12)
+    widths = [60e-12, 45e-12, 35e-12, 27.5e-12, 20e-12, 15e-12]
+    passed = [True, True, True, True, False, False]
+    assert min_pulse(widths, passed) == pytest.approx(27.5e-12)
+    assert min_pulse(widths[::-1], passed[::-1]) == pytest.approx(27.5e-12)
+
+
+@pytest.mark.parametrize("passed", [
+    [True] * 6,                                      # no limit found
+    [False] * 6,                                     # nothing passed
+    [True, True, False, True, False, False],         # a narrower one passed after a loss
+])
+def test_narrowest_pulse_garbled(passed):
+    with pytest.raises(SimulationError):
+        min_pulse([60e-12, 45e-12, 35e-12, 27.5e-12, 20e-12, 15e-12], passed)
+
+
+def test_matched_delay_past_one_period():
+    reference = np.arange(10, 20) * UI
+    outputs = np.arange(5, 30) * UI + 230e-12
+    assert matched_delay(reference, outputs, 224e-12) == pytest.approx(230e-12)
+    with pytest.raises(SimulationError):
+        matched_delay(reference, outputs + np.linspace(0, 20e-12, len(outputs)), 224e-12)
+
+
+# CONTROL PATH
+@pytest.mark.parametrize("at", [-1e-16, 0.0, 1e-16])
+def test_slope_at_is_central(at):
+    x = np.linspace(-0.5, 0.5, 11)
+    y = np.tanh(2 * x) + 0.3 * x ** 2
+    central = (y[6] - y[4]) / 0.2
+    assert decks.slope_at(x, y, at) == pytest.approx(central)
+    with pytest.raises(SimulationError):
+        decks.slope_at(x, y, 0.5)
+
+
+def test_two_poles_known():
+    freq = np.logspace(6, 10, 81)
+    s = 2j * np.pi * freq
+    response = 1.07 / ((1 + s * 0.75e-9) * (1 + s * 0.34e-9))
+    assert two_poles(freq, response) == pytest.approx([0.34e-9, 0.75e-9], rel=0.02)
+    with pytest.raises(SimulationError):
+        two_poles(freq, -response)
+
+
+class Cells:
+    def __init__(self, path):
+        self.cells = path
+
+
+@pytest.mark.parametrize("inside, connected", [
+    ("xpump u1p u1n hold intp intn vcc vss vbn cp_pump\n* trim0 to trim4 are not connected\n", False),
+    ("xdac trim0 trim1 trim2 trim3 trim4 intp intn vcc vdd vss cp_trim\n", True),
+])
+def test_trim_connected(tmp_path, inside, connected):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt cp u1p u1n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn\n"
+                    + inside + ".ends cp\n")
+    assert decks.trim_connected(Cells(path)) is connected
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(SimulationError):
+        decks.trim_connected(Cells(path))
+
+
+# COMMAND BENCH
+def test_main_without_signoff_variables(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VCC", "SIGNOFF_VDD",
+                 "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert blocks.main([str(tmp_path / "out.json")]) != 0
+    assert not (tmp_path / "out.json").exists()
+
+
+# SOURCES
+def corners_wave(corners):
+    times = np.array([t for t, _ in corners])
+    values = np.array([v for _, v in corners])
+    grid = np.arange(times[0], times[-1], 0.05e-12)
+    return grid, np.interp(grid, times, values)
+
+
+def test_pulses_have_their_widths():
+    corners, first = decks.clock_then_pulses(decks.CLOCK_START, 20e-9, decks.START + 2e-9)
+    assert all(b[0] > a[0] for a, b in zip(corners, corners[1:]))
+    t, v = corners_wave(corners)
+    found = pulse_widths(t, v, first - 0.1e-9, first + len(decks.PULSE_WIDTHS) * decks.PULSE_SPACING)
+    assert found == pytest.approx(list(decks.PULSE_WIDTHS), abs=0.1e-12)
+
+
+def test_phased_clock_steps_its_phase():
+    segment = 3.6e-9
+    delays = [30e-12, 45e-12, 60e-12]
+    corners = decks.phased_clock(decks.CLOCK_START, delays, segment, decks.START + 3 * segment)
+    assert all(b[0] > a[0] for a, b in zip(corners, corners[1:]))
+    t, v = corners_wave(corners)
+    rising = decks.edges(t, v)
+    for j, delay in enumerate(delays):
+        inside = rising[(rising > decks.START + j * segment + 0.5e-9) & (rising < decks.START + (j + 1) * segment)]
+        assert len(inside) > 20
+        assert np.allclose((inside - decks.CLOCK_START - delay + UI / 2) % UI - UI / 2, 0, atol=0.01e-12)
+
+
+def test_ramped_source_starts_from_zero():
+    assert decks.ramped([(0, 2.2), (5e-9, 2.2), (5.05e-9, 2.5)]) == "pwl(0 0 2e-10 2.2 5e-09 2.2 5.05e-09 2.5)"
+    with pytest.raises(ValueError):
+        decks.ramped([(0, 2.2), (0.1e-9, 2.5)])

@@ -1,0 +1,209 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from klorx import blocks, model
+from klorx.model_bench import SETTLE, Checker, Recentring, drift_run, kick_calibration, trained_controls
+from klorx.model_eye import PERIOD
+from klorx.model_plant import IDLE, KICK_CODES, Plant, check_controls
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def params():
+    return blocks.load(CASES / "model_params.json")
+
+
+def run(plant, controls, periods):
+    results = [plant.advance(32, controls) for _ in range(periods)]
+    return results
+
+
+# INTERFACE
+def test_advance_returns_the_agreed_outputs(params):
+    plant = Plant(params)
+    result = plant.advance(32, IDLE)
+    assert set(result) == {"msb", "lsb", "term_cmp", "rail_hi", "rail_lo", "phase_smp", "phase_ui"}
+    assert len(result["msb"]) == len(result["lsb"]) == 32
+    assert set(np.unique(result["msb"])) <= {0, 1}
+    assert isinstance(result["rail_hi"], bool) and isinstance(result["phase_smp"], bool)
+
+
+@pytest.mark.parametrize("change", [{"thr_mid": 128}, {"term_trim": -1}, {"pd_trim": 16}, {"kick_up": 4},
+                                    {"handback": 64}, {"cp_rst": 2}, {"thr_lo": 1.5}, {"swap_in": "no"}])
+def test_bad_controls_fail(change):
+    with pytest.raises(ValueError):
+        check_controls(dict(IDLE, **change))
+
+
+def test_missing_or_unknown_control_fails(params):
+    plant = Plant(params)
+    controls = dict(IDLE)
+    del controls["handback"]
+    with pytest.raises(ValueError):
+        plant.advance(32, controls)
+    with pytest.raises(ValueError):
+        plant.advance(32, dict(IDLE, kick=1))
+    with pytest.raises(ValueError):
+        plant.advance(0, IDLE)
+
+
+def test_params_with_a_missing_key_fail(params):
+    broken = dict(params)
+    del broken["ps_kick_s"]
+    with pytest.raises(ValueError):
+        Plant(broken)
+
+
+# LOOP
+def test_locks_and_decides_the_prbs(params):
+    controls = trained_controls(params)
+    plant = Plant(params, start_phase_ui=0.35)
+    run(plant, controls, 40)
+    plant.trace = []
+    results = run(plant, controls, 127)
+    checker = Checker()
+    checker.feed(np.concatenate([r["msb"] for r in results]), np.concatenate([r["lsb"] for r in results]))
+    assert checker.errors == 0 and checker.bits == 2 * 127 * 32
+
+    # the mean over whole patterns lands where the detector, its null and the leak put it
+    phases = np.array([entry[1] for entry in plant.trace])
+    assert np.mean(phases) == pytest.approx(model.locked_state(params)["phase_ui"], abs=0.005)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_control_follows_the_drift(params, direction):
+    # 100 ps/us for 3200 symbols moves the data by 32 ps, and the clock must follow it
+    plant = Plant(params, start_phase_ui=model.locked_state(params)["phase_ui"],
+                  drift_ps_per_us=100 * direction)
+    before = plant.delay(plant.control_v)
+    run(plant, trained_controls(params), 100)
+    moved = plant.delay(plant.control_v) - before
+    assert moved == pytest.approx(direction * 32e-12, abs=4e-12)
+
+
+def test_hold_keeps_and_reset_centres_the_integrator(params):
+    plant = Plant(params, control_start_ui=0.3)
+    start = plant.int_v
+    run(plant, dict(IDLE, cp_hold=True), 10)
+    assert plant.int_v == pytest.approx(start, abs=0.01)
+    run(plant, dict(IDLE, cp_rst=True), 10)
+    assert plant.int_v == 0.0
+    assert abs(plant.delay(plant.control_v) - plant.centre_delay) < 1e-12
+
+
+# COMPARATORS AND SAMPLER
+def test_term_cmp_asks_for_a_higher_code_below_the_flip(params):
+    plant = Plant(params)
+    flip = params["term_flip_code"]
+    assert plant.advance(32, dict(IDLE, term_trim=flip - 1))["term_cmp"]
+    assert not plant.advance(32, dict(IDLE, term_trim=flip))["term_cmp"]
+
+
+@pytest.mark.parametrize("offset, hi, lo", [(0.62, True, False), (-0.62, False, True), (0.5, False, False),
+                                            (-0.5, False, False)])
+def test_rails_at_six_tenths_of_a_ui(params, offset, hi, lo):
+    plant = Plant(params, control_start_ui=offset)
+    result = plant.advance(32, dict(IDLE, cp_hold=True))
+    assert (result["rail_hi"], result["rail_lo"]) == (hi, lo)
+
+
+def test_kick_calibration_finds_half_a_ui(params):
+    plant = Plant(params, start_phase_ui=model.locked_state(params)["phase_ui"])
+    controls = trained_controls(params)
+    run(plant, controls, 20)
+    expected = 0.5 * 100e-12 / params["ps_kick_s"] * KICK_CODES
+    assert kick_calibration(plant, controls) == pytest.approx(expected, abs=2)
+
+
+# RECENTRING
+SHORT = {"symbols": 10000, "rate": 20.0, "start": 0.5}   # trips after the checker aligns
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_recentring_keeps_every_symbol(params, direction):
+    run = drift_run(params, direction, 3, 61, **SHORT)
+    assert (run["errors"], run["recentrings"], run["merged"]) == (0, 1, 0)
+    assert run["first_trip"] > SETTLE + PERIOD
+    assert run["bits"] > 12000
+
+
+class WithoutSwaps(Recentring):
+    """A sequencer that kicks but never swaps the clock's polarity."""
+
+    def _start(self, kick, swap, base):
+        super()._start(kick, swap, base)
+        self.steps = [dict(step, **{swap: base[swap]}) for step in self.steps]
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_kicks_without_swaps_lose_the_word(params, direction):
+    run = drift_run(params, direction, 3, 61, sequencer=WithoutSwaps(61), **SHORT)
+    assert run["recentrings"] == 1 and run["first_trip"] > SETTLE + PERIOD
+    assert run["errors"] > 100
+
+
+def test_the_running_clock_passes_when_isolated_pulses_need_more(params):
+    wide = dict(params, ps_min_pulse_s=60e-12)
+    controls = trained_controls(wide)
+    plant = Plant(wide, start_phase_ui=0.1)
+    results = run(plant, controls, 60)
+    checker = Checker()
+    checker.feed(np.concatenate([r["msb"] for r in results[20:]]), np.concatenate([r["lsb"] for r in results[20:]]))
+    assert plant.merged == 0 and checker.errors == 0
+    assert plant.min_pulse == pytest.approx(48e-12)
+
+
+def test_edges_closer_than_the_smallest_pulse_merge(params):
+    plant = Plant(params)
+    plant.queue.clear()
+    plant.last_released = (0.0, False)
+    plant._append(100e-12, True)
+    plant._append(100e-12 + 0.5 * params["ps_min_pulse_s"], False)
+    assert len(plant.queue) == 0 and plant.merged == 1
+    plant._append(200e-12, True)
+    plant._append(200e-12 + 2 * params["ps_min_pulse_s"], False)
+    assert len(plant.queue) == 2
+
+
+@pytest.mark.parametrize("leak", [2e-6, -2e-6])
+def test_leak_moves_the_lock_as_predicted(params, leak):
+    # the pump must supply the leak, so the detector settles leak / gain away from its null
+    leaky = dict(params, ctl_leak_a=[leak] * len(params["ctl_int_v"]))
+    expected = model.locked_state(leaky)["phase_ui"]
+    assert expected - model.locked_state(params)["phase_ui"] == pytest.approx(
+        leak / params["pd_gain_a_per_ui"], abs=1e-4)
+    plant = Plant(leaky, start_phase_ui=expected)
+    controls = trained_controls(leaky)
+    run(plant, controls, 40)
+    plant.trace = []
+    run(plant, controls, 127)
+    assert np.mean([entry[1] for entry in plant.trace]) == pytest.approx(expected, abs=0.004)
+
+
+def test_input_scale_scales_the_signal(params):
+    full = Plant(params).values
+    half = Plant(params, input_scale=0.5).values
+    small = np.abs(full) < 0.05
+    assert np.allclose(half[small], 0.5 * full[small], rtol=0.01, atol=1e-5)
+    with pytest.raises(ValueError):
+        Plant(params, input_scale=0.0)
+
+
+def test_a_kick_short_of_half_a_ui_fails_calibration(params):
+    short = dict(params, ps_kick_s=30e-12)
+    plant = Plant(short, start_phase_ui=model.locked_state(short)["phase_ui"])
+    with pytest.raises(ValueError, match="out of the kick's reach"):
+        kick_calibration(plant, trained_controls(short))
+
+
+def test_an_offset_beyond_the_shifter_fails(params):
+    # a shifter with 0.6 times the range reaches about 0.49 UI either way
+    delays = np.asarray(params["ps_delay_s"])
+    centre = np.interp(0.0, params["ps_control_v"], delays)
+    narrow = dict(params, ps_delay_s=(centre + 0.6 * (delays - centre)).tolist())
+    Plant(narrow, control_start_ui=0.45)
+    with pytest.raises(ValueError, match="reaches"):
+        Plant(narrow, control_start_ui=0.55)

@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from klorx import pd_bench
+from klorx.deck import UI, SimulationError
+
+T_START = 6e-9
+CENTRE = 665e-12
+APERTURE = -10e-12
+
+
+def edges_at(error_ui, count=24):
+    """Slicer clock edges whose sampling instants sit error_ui after the eye centre."""
+    k = np.arange(40, 40 + count)
+    return T_START + k * UI + CENTRE - APERTURE + np.asarray(error_ui) * UI
+
+
+# PHASE ERROR
+def test_late_sampling_is_positive():
+    error, drift = pd_bench.locked_error(edges_at(0.05), APERTURE, T_START, CENTRE)
+    assert error == pytest.approx(0.05, abs=1e-9)
+    assert drift == pytest.approx(0.0, abs=1e-9)
+
+
+def test_early_sampling_is_negative():
+    error, _ = pd_bench.locked_error(edges_at(-0.07), APERTURE, T_START, CENTRE)
+    assert error == pytest.approx(-0.07, abs=1e-9)
+
+
+def test_aperture_moves_the_instant_later():
+    error, _ = pd_bench.locked_error(edges_at(0.0), APERTURE + 3e-12, T_START, CENTRE)
+    assert error == pytest.approx(0.03, abs=1e-9)
+
+
+def test_error_wraps_across_half_a_ui():
+    error, _ = pd_bench.locked_error(edges_at(0.7), APERTURE, T_START, CENTRE)
+    assert error == pytest.approx(-0.3, abs=1e-9)
+
+
+def test_drift_across_the_window():
+    ramp = np.linspace(0.0, 0.04, 24)
+    error, drift = pd_bench.locked_error(edges_at(ramp), APERTURE, T_START, CENTRE)
+    assert drift == pytest.approx(0.0208, abs=1e-3)
+    assert error == pytest.approx(0.02, abs=1e-3)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(SimulationError):
+        pd_bench.locked_error(edges_at(0.0, count=5), APERTURE, T_START, CENTRE)
+
+
+def test_garbled_edge_fails():
+    edges = edges_at(0.0)
+    edges[3] = np.nan
+    with pytest.raises(SimulationError):
+        pd_bench.locked_error(edges, APERTURE, T_START, CENTRE)
+
+
+# WORST OF THE THREE
+@pytest.mark.parametrize("errors", [(0.01, -0.05, 0.03), (0.03, -0.05, 0.01), (-0.05, 0.03, 0.01)])
+def test_worst_keeps_the_largest_magnitude(errors):
+    assert pd_bench.worst(errors) == -0.05
+
+
+@pytest.mark.parametrize("errors", [(0.06, -0.02), (-0.02, 0.06)])
+def test_worst_in_both_orders(errors):
+    assert pd_bench.worst(errors) == 0.06
+
+
+@pytest.mark.parametrize("errors", [(), (0.01, float("nan"))])
+def test_worst_of_nothing_fails(errors):
+    with pytest.raises(ValueError):
+        pd_bench.worst(errors)
+
+
+# TABLES, CODES AND START
+def test_extrapolated_continues_the_end_segments():
+    xs, ys = [-1.0, 0.0, 1.0], [-3.0, 0.0, 1.0]
+    assert pd_bench.extrapolated(0.5, xs, ys) == pytest.approx(0.5)
+    assert pd_bench.extrapolated(2.0, xs, ys) == pytest.approx(2.0)
+    assert pd_bench.extrapolated(-2.0, xs, ys) == pytest.approx(-6.0)
+    with pytest.raises(ValueError):
+        pd_bench.extrapolated(0.0, [1.0, 0.0], [0.0, 1.0])
+
+
+def test_term_bits():
+    assert pd_bench.term_bits(18) == [0, 1, 0, 0, 1]
+    with pytest.raises(ValueError):
+        pd_bench.term_bits(32)
+
+
+def test_leak_shift_sign_and_size():
+    params = {"ctl_int_v": [-0.4, 0.0, 0.4], "ctl_leak_a": [-2e-7, 0.0, 4e-7], "pd_gain_a_per_ui": -1e-4}
+    assert pd_bench.leak_shift_ui(params, 0.2) == pytest.approx(-2e-3)
+    assert pd_bench.leak_shift_ui(params, -0.4) == pytest.approx(2e-3)
+    with pytest.raises(ValueError):
+        pd_bench.leak_shift_ui({**params, "pd_gain_a_per_ui": 0.0}, 0.2)
+
+
+def test_offset_integrator_finds_half_a_ui():
+    params = {"ctl_int_v": [-0.5, 0.0, 0.5], "ctl_control_v": [-0.5, 0.0, 0.5],
+              "ps_control_v": [-0.5, 0.0, 0.5], "ps_delay_s": [100e-12, 200e-12, 300e-12]}
+    assert pd_bench.offset_integrator(params, 0.5) == pytest.approx(0.25, abs=1e-5)
+    assert pd_bench.offset_integrator(params, -0.5) == pytest.approx(-0.25, abs=1e-5)
+    with pytest.raises(ValueError):
+        pd_bench.offset_integrator(params, 5.0)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert pd_bench.main(["--pd-trim", "0", "--term-code", "12"]) == 2

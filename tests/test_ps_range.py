@@ -1,0 +1,75 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+DECK = pathlib.Path(__file__).resolve().parents[1] / "bench" / "ps_range.sp"
+CONTROLS = [-0.35, -0.25, -0.15, -0.05, 0.0, 0.05, 0.15, 0.25, 0.35, 0.0]
+
+
+def figures(tmp_path, delays, *, with_delays=True):
+    """Runs the deck's range and trip section on given delays and returns its figures."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    text = DECK.read_text()
+    section = text[text.index("* RANGE ABOUT THE CENTRE"):text.index(".endc")]
+
+    lines = ["ps_range figures on fixed delays", "r1 a 0 1", ".control", "let volts = vector(10)"]
+    if with_delays:
+        lines.append("let delays = vector(10)")
+    for index, (control, delay) in enumerate(zip(CONTROLS, delays)):
+        lines.append(f"let volts[{index}] = {control}")
+        if with_delays:
+            lines.append(f"let delays[{index}] = {delay}")
+    deck = tmp_path / "figures.sp"
+    deck.write_text("\n".join(lines) + "\n" + section + ".endc\n.end\n")
+
+    run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=60)
+    found = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^([a-z_]+) = (\S+)$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# LINEAR CURVE
+def test_linear_curve_is_centred(tmp_path):
+    delays = [200 + 300 * control for control in CONTROLS[:9]] + [260]
+    result = figures(tmp_path, delays)
+    assert result["centre_offset_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert result["above_centre_ui"] == pytest.approx(1.05, abs=1e-6)
+    assert result["below_centre_ui"] == pytest.approx(1.05, abs=1e-6)
+    assert result["trip_late_v"] == pytest.approx(0.2, abs=1e-6)
+    assert result["trip_early_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert result["kphi_late_ui_per_v"] == pytest.approx(3.0, abs=1e-6)
+    assert result["kphi_early_ui_per_v"] == pytest.approx(3.0, abs=1e-6)
+
+
+# OFF-CENTRE CURVES
+def test_flat_top_misses_the_late_trip(tmp_path):
+    result = figures(tmp_path, [95, 108, 130, 163, 179, 190, 204, 212, 218, 250])
+    assert result["centre_offset_ps"] == pytest.approx(22.5, abs=1e-6)
+    assert result["above_centre_ui"] == pytest.approx(0.39, abs=1e-6)
+    assert "trip_late_v" not in result
+    assert "kphi_late_ui_per_v" not in result
+    assert result["trip_early_v"] == pytest.approx(-0.2, abs=1e-6)
+    assert result["kphi_early_ui_per_v"] == pytest.approx(2.2, abs=1e-6)
+
+
+def test_flat_bottom_misses_the_early_trip(tmp_path):
+    result = figures(tmp_path, [95, 101, 109, 121, 140, 173, 195, 217, 230, 250])
+    assert result["centre_offset_ps"] == pytest.approx(-22.5, abs=1e-6)
+    assert result["below_centre_ui"] == pytest.approx(0.45, abs=1e-6)
+    assert "trip_early_v" not in result
+    assert result["trip_late_v"] == pytest.approx(0.15 + 0.1 * 5 / 22, abs=1e-6)
+    assert result["kphi_late_ui_per_v"] == pytest.approx(2.2, abs=1e-6)
+
+
+# MISSING INPUT
+def test_missing_delays_give_no_figures(tmp_path):
+    result = figures(tmp_path, [0] * 10, with_delays=False)
+    assert not {"centre_offset_ps", "trip_late_v", "trip_early_v"} & set(result)

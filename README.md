@@ -2,44 +2,81 @@
 
 klorx is a 10 GBd PAM4 receiver slice (20 Gb/s) in IHP SG13G2 for mesochronous chip-to-chip links, where
 both chips take their clock from one board reference and only phase and slow wander are unknown. The slice
-runs from the pad to sixteen 1.25 Gb/s CML outputs and a CMOS 1:4. A delay-locked loop around a triwave
-phase detector moves the 10 GHz reference clock onto the data, so nothing oscillates and jitter does not
-accumulate. The CML is npn13G2 at 2.5 V and the CMOS is sg13_lv at 1.2 V.
+runs from the pad to sixteen 1.25 Gb/s CML outputs and a CMOS 1:4, and SystemVerilog logic trains it. A
+delay-locked loop around a triwave phase detector moves the 10 GHz reference clock onto the data, so nothing
+oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the CMOS is sg13_lv at 1.2 V.
 
 ```
  bench TX - channel - RXP/RXN - term - CTLE -+- slicer x3 - therm2gray - CML 1:8 x2 - cml2cmos x16 - CMOS 1:4
-             (pads)                          |                 ^ thresholds (8-bit DAC each)
-                                             +- limiter - triwave PD - pump, integrator, 2 poles, buffer -+
- CLKP/CLKN 10 GHz - clk_in - phase shifter (6 cells) <-------------------------------------------------+
-                                  +- clock tree - slicers, PD, /2 /2 /2 - demultiplexers
+             (pads)   replica, TERM_CMP      |   ^ thresholds (8-bit DAC each)                         |
+                                             +- limiter - triwave PD - pump, trim DAC, integrator,     |
+                                                          2 poles, buffer -+                            |
+ CLKP/CLKN 10 GHz - clk_in - phase shifter (6 cells) <---------------------+                   D312, CLK312
+                                  +- clock tree - slicers, PD, /2 /2 /2 - demultiplexers               |
+                                     logic (rtl/): sequencer, checker, adaptation, trims, recentring <-+
 ```
 
 ## Results
 
-Every figure below comes from the transistor schematics in ngspice, with kit devices, junction areas and
-estimated wire loads. No block is drawn yet, so nothing is extracted.
+Every figure below comes from transistor schematics in ngspice (kit devices, junction areas, estimated wire
+loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
+extracted. The figures come from the whole `bash .ci/run` made for this state in a fresh clone (the CI run
+below), except where the last column names another run.
 
-| Row | Limit | typ | slow | fast | slow_cold | Run |
+| Row | Limit | typ | slow | fast | slow_cold | Source, run |
 |---|---|---|---|---|---|---|
-| bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane |
-| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 102.0 | 82.3 | 100.3 | 101.2 | lane |
-| energy (pJ/bit) | at most 28 at typ | 22.8 | 21.1 | 24.6 | 20.4 | lane |
-| sampling instant after the eye centre (UI) | none of its own | 0.13 | 0.19 | 0.14 | 0.075 | lane |
-| differential return loss to 5 GHz (dB) | at most -10 | -12.2 | -11.7 | -12.8 | -11.9 | rx |
-| phase-shifter range (ps) | at least 120 | 144.6 | 160.4 | 127.0 | 161.4 | ps |
+| bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
+| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 113.4 | 122.2 | 97.1 | 116.7 | lane, schematic |
+| energy (pJ/bit) | at most 28 at typ | 22.4 | 20.7 | 24.1 | 20.1 | lane, schematic |
+| model against lane, smallest eye (%) | at most 20 | 0.16 | 5.35 | 0.57 | 1.97 | lane and model |
+| sampling instant after the eye centre (UI) | none of its own | -0.10 | 0.135 | -0.095 | 0.085 | lane, schematic |
+| differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -12.34 | -12.07 | -12.60 | -12.27 | rx, schematic |
+| termination code from TERM_CMP | none | 12 | 21 | 6 | 20 | rx, schematic |
+| phase-shifter range (ps) | at least 120 | 160.5 | 180.8 | 140.4 | 179.2 | ps, schematic |
+| lock from the worst start (UI) | at most 400 | 91 | 104 | 86 | 107 | model |
+| checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
+| checker errors, drift toward earlier data | 0 | 0 | 153905 | 0 | 158509 | model |
+| threshold error after adaptation (mV) | at most 8 | 4.23 | 5.25 | 4.05 | 4.70 | model and logic |
+| threshold error, five mismatch samples at typ (mV) | at most 8 | 6.11, 4.22, none, 3.53, 4.77 | | | | model and logic |
+| eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.564 | 0.591 | 0.511 | 0.590 | model |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 4, 0 | | | | logic (cocotb, Icarus) |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.105 | | 0.123 | pd bench at PD_TRIM 0, outside CI |
 
-The lane and rx figures come from `signoff run signoff/klorx.toml` as `.ci/run` calls it. The ps figures
-come from `signoff sim signoff/klorx.toml ps` at each corner, because `signoff run` refuses that deck (see
-`signoff/pending`). The last lane row is not the `static_phase` row, which needs the extracted detector and
-is not built. It shows that the detector still locks late of the eye centre (`doc/failures.rst`). The
--13 dB return-loss stretch is missed at every corner. At fast the lane takes about 95 minutes of one core,
-the longest of the four corners.
+Notes on the table:
 
-The lane run proves no low error rate. It compares the stated number of bits, and ngspice's devices are
-silent in transient. Every row that is not met or not built yet is listed in `signoff/pending` with its
-reason, and CI prints that list. `doc/img/lane_eye_typ.png` is the eye at the slicer inputs of the lane
-run at typical, drawn by `make eye` (`klorx/plot_lane.py`), and `doc/img/channel_loss.png` is drawn by
-`channel/plot_channel.py`.
+- Sample 3 of the mismatch run gave no threshold error, because its phase-shifter deck read a delay of
+  1.56 ns at one control point, which the block checks refuse.
+- Toward earlier data at slow and slow_cold, the model's recentring merges pulses under its assumed
+  running-clock limit (48 ps) and the word slips. No deck measures that limit yet.
+- In the CI run the fast lane stopped with 'Timestep too small' at the CP_HOLD release (4.8665 ns), a source corner off the step grid (`doc/failures.rst`). The reference phase and the release now sit on the grid, and the fast column comes from `signoff sim signoff/klorx.toml lane --corner fast` on that fix. The whole CI was not run again after it.
+- The -13 dB return-loss stretch is missed at every corner. The eye-width stretch is met.
+- The lane proves no low error rate: it compares 128 bits a corner, and ngspice's devices are silent in
+  transient. The eye width is a model estimate under the noise and jitter that `klorx/model_eye.py` states.
+
+Every row that is not met, and every part not built yet, is in `signoff/pending` with its reason, and CI
+prints that list. `doc/design_review.rst` keeps the review's cases with the run that covers each,
+`doc/failures.rst` the design failures with cause and fix, `doc/crossed_corners.rst` the block decks at
+crossed corners, and `doc/logic.rst` the logic. `doc/img/lane_eye_typ.png` is the eye at the slicer inputs
+of a lane run at typical (`make eye`), and `doc/img/channel_loss.png` the channel's loss
+(`channel/plot_channel.py`).
+
+### CPU time of the benches
+
+CPU minutes of one run: ngspice's own CPU per deck as the lane and model benches log it in the CI run (the
+fast lane from its own run), plus Python and Icarus where they are counted. The rx and ps decks log no CPU
+time, so their figures come from runs of the same decks outside CI.
+
+| Bench | typ | slow | fast | slow_cold | Runs in CI |
+|---|---|---|---|---|---|
+| lane (block decks, bring-up, preset, transistor lane) | 25.8 | 24.4 | 29.6 | 28.4 | 4 |
+| model (block decks, model, bring-up), each mismatch sample about the same | 7.5 | 7.3 | 7.7 | 7.1 | 4 + 5 |
+| logic (block decks at typ, cocotb cases, reset test) | 12 | | | | 1, and 1 for its fault |
+| rx | 0.1 | 0.2 | 0.1 | 0.1 | 4 |
+| ps | 1.7 | 1.5 | 2.2 | 1.8 | 4 |
+| pytest, netlists | 2.5 | | | | 1 |
+
+The whole `.ci/run` took 44 minutes of wall time on 8 cores. The lane costs more than the 20 CPU
+minutes budgeted (`lane_cost` in `signoff/pending`).
 
 ## Use
 
@@ -50,12 +87,21 @@ bash .ci/run       # installs what the project needs, builds, runs the tests and
 make lane          # runs the lane at the typical corner (CORNER=slow, fast or slow_cold for others)
 ```
 
-`make check` is the test command that `.ci/run` calls. It netlists every xschem cell, runs the pytest
-tests and runs `signoff run` on every configuration in `signoff/`.
+`.ci/run` installs make, python3-venv and python3-pip from Debian, builds a virtual environment in
+`build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), and runs
+`make check`. That netlists every xschem cell into `build/xschem`, runs the pytest tests (about 350, under
+two minutes) and runs `signoff run` on every configuration in `signoff/`, which ends with the pending list.
+Results land in `build/signoff/klorx/` (`report.json`, `spec/table.md`, `spec/values.csv` and each run's
+decks and logs). The whole of it took 44 minutes on 8 cores in the run below. `make lane` takes
+about 26 CPU minutes and leaves its run in `build/signoff/klorx.sim.lane/spec/lane/typ`.
 
-The project needs `signoff`, the sign-off tool installed on the machine, together with ngspice, xschem
-and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine provides the rest, and `.ci/run` does not install it: ngspice 45, xschem, Icarus Verilog 13,
+Yosys, the `signoff` command and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the
+project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list.
+
+Other targets: `make sim DECK=bench/X.sp CORNER=typ` runs one block deck, `make eye` draws the lane's eye
+at typical, and `make crossed` runs the block decks at the crossed corners (`doc/crossed_corners.rst`).
 
 ## Layout of the project
 
@@ -63,39 +109,64 @@ and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic a cell |
 | `spice/` | hand-written SPICE levels above the leaves, and the slice as the lane runs it |
-| `bench/` | block testbenches (ngspice decks), `bench/sim.sh` to run one at a corner |
+| `bench/` | block testbenches (ngspice decks), `bench/sim.sh` to run one at a corner, the crossed corners |
 | `bench/behavioural/` | behavioural stand-ins of every block, for testbenches only |
 | `channel/` | the channel model, its generator and plot |
-| `klorx/` | PRBS, bench transmitter, measurements and the lane bench |
+| `klorx/` | PRBS, bench transmitter, measurements, block decks for the model, the model, the lane, logic and detector benches |
+| `rtl/` | the training logic, SystemVerilog |
+| `tests/` | pytest tests, `tests/logic/` the cocotb benches and the Icarus reset test, `tests/faults/` planted bugs, `tests/cases/` inputs we wrote |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, the logic's rules and plots |
+| `doc/` | design review, design failures, the logic, crossed corners and plots |
 
-## Lane bench
+## Benches
 
-The lane bench (`python3 -m klorx.lane`, run by signoff at every corner) carries Gray-coded PRBS7 PAM4
+Every transient deck starts from zero with ramped supplies, because ngspice finds no operating point for
+the HBT stacks, and runs with KLU and a 2.5 ps largest step. The bias cell's start-up settles it within
+2.5 to 5 ns, so resets are released at 4 ns.
+
+**Block decks** (`klorx/blocks.py`). Seven short transistor decks at the bench's own corner give the model
+its parameters: the front end's AC response and input impedance with its noise, the CTLE's levels, each
+slicer's offset, DAC step and aperture, the detector's gain and null on PAM4 crossings with the trim step,
+the phase shifter's delay against control, its kick and narrowest pulse, the control path's transfer and
+leak, the clock path's delays, and the termination replica's code. They take 3.6 to 5.2 CPU minutes a
+corner. Mismatch samples reach them through the header's seed.
+
+**Model** (`klorx/model*.py`, bench `model`). The bit-by-bit model takes the channel from
+`channel/channel.spice` (its own AC run), loads it with the measured front end, and runs the loop symbol by
+symbol: triwave detector with its pattern jitter, pump, leaking integrator, two poles, the phase shifter's
+measured delay table, drift and recentring in two half-UI steps with the clock edges kept in order. It prints
+`lock_ui` (worst start over 1/16 UI steps and the unstable null), `drift_late_errors` and
+`drift_early_errors` (1 ps/us from 0.05 UI short of a trip, 200 k symbols, one recentring), `thr_err_mv`
+(after the logic's bring-up around the model) and `eye_width_ui`. A rate or width from the model is an
+estimate. It assumes the CTLE's output noise from `.noise` (0.55 to 0.64 mV rms, common to the three
+slicers, with no preamp noise), 0.2 ps rms on the reference, and the detector's pattern jitter as the loop
+passes it. It takes the kick measured at the control's centre as HANDBACK/63 of its full-drive size, the
+termination's resistance as moving 30 % over 31 codes around the replica's code, and the running clock's
+narrowest pulse as no wider than half a UI less 2 ps.
+
+**Logic** (`rtl/`, bench `logic`). The cocotb bench in Icarus closes the termination and threshold loops
+around the model at typical: a bring-up, a bring-up that starts 0.35 UI early with 1 ps/us of drift so that a
+trip falls inside a sweep, recentring in both directions, and an input too small, where adaptation must time
+out with its error code. An Icarus reset test fails on any unknown output. `doc/logic.rst` has the phases,
+error codes, register map and both recentrings.
+
+**Lane** (`klorx/lane.py`, bench `lane`). At its corner the lane runs the block decks, the logic's bring-up on
+the model, then the whole transistor slice on the codes that the logic found (thresholds, termination,
+detector trim) with the integrator preset to the model's locked voltage. It carries Gray-coded PRBS7 PAM4
 from the bench transmitter (1.6 Vppd open circuit behind 50 ohm a side, 25 ps edges, DC blocks) through the
-channel model and pads into the transistor slice. The reference is 10 GHz from 50 ohm a side, 600 mVppd
-into the clock input's terminations, with 20 ps edges, and IREF is 100 uA.
+channel model and pads, with the 10 GHz reference from 50 ohm a side (600 mVppd, 20 ps edges) and IREF at
+100 uA. After 40 UI of settling it compares 64 symbols (128 bits) at the sixteen CML outputs on whole
+8-symbol words in their fixed slot order. It prints `errors`, `bits`, `eye_mv` (the smallest of the three
+eyes at the slicer inputs at the recovered instants), `pj_per_bit` (both supplies, the CMOS 1:4 counted
+sixteen times), `phase_err_ui` (the slicers' mean instant against the eye centre of the same CTLE waveform)
+and `model_agree_pct` (the model's smallest eye against the lane's on the same symbols and instants). The
+run proves no low error rate: it compares the stated number of bits, and ngspice's devices are silent in
+transient.
 
-Every deck starts from zero with ramped supplies, because ngspice finds no operating point for the HBT
-stacks. The bias needs about 10 ns to settle, so the resets are released and the data starts at 11 ns.
-The integrator is held at its centre by the pump's reset until then. The run then gives 40 UI of settling
-and compares 64 symbols (128 bits) at the sixteen CML outputs on whole 8-symbol words in their fixed slot
-order, about 150 UI in all.
+**rx** and **ps** are plain decks: `bench/fe_rl.sp` trims the termination by binary search on TERM_CMP, as
+the logic does, and gives the return loss to 5 GHz; `bench/ps_range.sp` gives the phase shifter's delay
+against control, its centre, Kphi at the trips and the kick.
 
-Until the model and the logic exist, the lane takes its settings from short transistor runs at the same
-corner, made by the same script before the lane:
-
-- the thresholds come from the CTLE output levels at the eye centre of a front-end run, with the DAC
-  step per corner from `bench/slc_thr.sp`,
-- the slicers' sampling instant comes from an aperture run, in which thirteen slicers see input steps at
-  8 ps spacing around one clock edge,
-- the reference clock's phase is set from the measured clock-path delay at the control that the reset
-  integrator gives, so that the slicers start at the eye centre,
-- the termination code comes from `bench/fe_rl.sp`.
-
-These are not yet the codes that the logic finds on the model, which `signoff/pending` records.
-
-The lane prints `errors`, `bits`, `eye_mv` (the smallest of the three eyes at the slicer inputs at the
-recovered sampling instants), `pj_per_bit` (both supplies, the CMOS 1:4 counted sixteen times) and
-`phase_err_ui`, the slicers' mean sampling instant against the eye centre of the same CTLE waveform.
+**Detector** (`klorx/pd_bench.py`). The loop closed on transistors from the transmitter to the clock tree,
+against the model's eye centre, for the `static_phase` rows. It costs 17 to 22 CPU minutes a run and is not
+in CI yet (`signoff/pending`).
