@@ -25,11 +25,11 @@ below), except where the last column names another run.
 
 | Row | Limit | typ | slow | fast | slow_cold | Source, run |
 |---|---|---|---|---|---|---|
-| bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 113.4 | 122.2 | 97.1 | 116.7 | lane, schematic |
-| energy (pJ/bit) | at most 28 at typ | 22.4 | 20.7 | 24.1 | 20.1 | lane, schematic |
-| model against lane, smallest eye (%) | at most 20 | 0.16 | 5.35 | 0.57 | 1.97 | lane and model |
-| sampling instant after the eye centre (UI) | none of its own | -0.10 | 0.135 | -0.095 | 0.085 | lane, schematic |
+| bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic (fast: its own run) |
+| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 113.4 | 122.2 | 97.1 | 116.7 | lane, schematic (fast: its own run) |
+| energy (pJ/bit) | at most 28 at typ | 22.4 | 20.7 | 24.1 | 20.1 | lane, schematic (fast: its own run) |
+| model against lane, smallest eye (%) | at most 20 | 0.16 | 5.35 | 0.57 | 1.97 | lane and model (fast: its own run) |
+| sampling instant after the eye centre (UI) | none of its own | -0.10 | 0.135 | -0.095 | 0.085 | lane, schematic (fast: its own run) |
 | differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -12.34 | -12.07 | -12.60 | -12.27 | rx, schematic |
 | termination code from TERM_CMP | none | 12 | 21 | 6 | 20 | rx, schematic |
 | phase-shifter range (ps) | at least 120 | 160.5 | 180.8 | 140.4 | 179.2 | ps, schematic |
