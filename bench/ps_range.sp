@@ -1,4 +1,4 @@
-ps_range: delay of the six-cell phase shifter against control
+ps_range: delay of the ten-cell phase shifter against control
 .include ../spice/ps.spice
 
 * SUPPLIES AND BIAS
@@ -26,12 +26,12 @@ xin padp padn inp inn vcc vss vbn clk_in
 
 * CONTROL AND KICK
 vcm ctlcm vcc -1.1
-* the control steps every 0.7 ns within one transient
-vctlp ctlp ctlcm pwl(0.000n -0.175 0.800n -0.175 0.850n -0.125 1.500n -0.125 1.550n -0.075 2.200n -0.075 2.250n -0.025 2.900n -0.025 2.950n 0 3.600n 0 3.650n 0.025 4.300n 0.025 4.350n 0.075 5.000n 0.075 5.050n 0.125 5.700n 0.125 5.750n 0.175 6.400n 0.175 6.450n 0)
-vctln ctlcm ctln pwl(0.000n -0.175 0.800n -0.175 0.850n -0.125 1.500n -0.125 1.550n -0.075 2.200n -0.075 2.250n -0.025 2.900n -0.025 2.950n 0 3.600n 0 3.650n 0.025 4.300n 0.025 4.350n 0.075 5.000n 0.075 5.050n 0.125 5.700n 0.125 5.750n 0.175 6.400n 0.175 6.450n 0)
+* the control steps every 0.9 ns within one transient, since the slowest delay is over 0.4 ns
+vctlp ctlp ctlcm pwl(0.000n -0.175 1.000n -0.175 1.050n -0.125 1.900n -0.125 1.950n -0.075 2.800n -0.075 2.850n -0.025 3.700n -0.025 3.750n 0 4.600n 0 4.650n 0.025 5.500n 0.025 5.550n 0.075 6.400n 0.075 6.450n 0.125 7.300n 0.125 7.350n 0.175 8.200n 0.175 8.250n 0)
+vctln ctlcm ctln pwl(0.000n -0.175 1.000n -0.175 1.050n -0.125 1.900n -0.125 1.950n -0.075 2.800n -0.075 2.850n -0.025 3.700n -0.025 3.750n 0 4.600n 0 4.650n 0.025 5.500n 0.025 5.550n 0.075 6.400n 0.075 6.450n 0.125 7.300n 0.125 7.350n 0.175 8.200n 0.175 8.250n 0)
 * kick driven like a CML output, asserted in the last window with the control at the centre
-vkickp kicksp vcc pwl(0 -0.3 6.4n -0.3 6.45n 0)
-vkickn kicksn vcc pwl(0 0 6.4n 0 6.45n -0.3)
+vkickp kicksp vcc pwl(0 -0.3 8.2n -0.3 8.25n 0)
+vkickn kicksn vcc pwl(0 0 8.2n 0 8.25n -0.3)
 rkickp kicksp kickp 150
 rkickn kicksn kickn 150
 
@@ -47,19 +47,23 @@ bout dout 0 v=v(outp)-v(outn)
 
 .control
 set noaskquit
-tran 0.25p 7.300n 0 0.5p uic
+tran 0.25p 9.300n 0 0.5p uic
 let x1 = v(xps.d1p) - v(xps.d1n)
 let x2 = v(xps.d2p) - v(xps.d2n)
 let x3 = v(xps.d3p) - v(xps.d3n)
 let x4 = v(xps.d4p) - v(xps.d4n)
 let x5 = v(xps.d5p) - v(xps.d5n)
+let x6 = v(xps.d6p) - v(xps.d6n)
+let x7 = v(xps.d7p) - v(xps.d7n)
+let x8 = v(xps.d8p) - v(xps.d8n)
+let x9 = v(xps.d9p) - v(xps.d9n)
 let control = v(ctlp) - v(ctln)
 let volts = vector(10)
 let delays = vector(10)
 let i = 0
 while i < 10
-  let window = 0.8n + 0.7n * i
-  let settle = window - 0.45n
+  let window = 1.0n + 0.9n * i
+  let settle = window - 0.65n
   let stop = window - 0.05n
   meas tran vdiff find control at=$&settle
   meas tran tin when v(din)=0 rise=1 from=$&settle
@@ -70,11 +74,15 @@ while i < 10
   meas tran t3 when x3=0 rise=1 from=$&t2
   meas tran t4 when x4=0 rise=1 from=$&t3
   meas tran t5 when x5=0 rise=1 from=$&t4
-  meas tran t6 when v(dout)=0 rise=1 from=$&t5
-  meas tran tfall when v(dout)=0 fall=1 from=$&t6
+  meas tran t6 when x6=0 rise=1 from=$&t5
+  meas tran t7 when x7=0 rise=1 from=$&t6
+  meas tran t8 when x8=0 rise=1 from=$&t7
+  meas tran t9 when x9=0 rise=1 from=$&t8
+  meas tran t10 when v(dout)=0 rise=1 from=$&t9
+  meas tran tfall when v(dout)=0 fall=1 from=$&t10
   meas tran tnext when v(dout)=0 rise=1 from=$&tfall
-  let delay = (t6 - tin) * 1e12
-  let duty = 100 * (tfall - t6) / (tnext - t6)
+  let delay = (t10 - tin) * 1e12
+  let duty = 100 * (tfall - t10) / (tnext - t10)
   let volts[i] = vdiff
   let delays[i] = delay
   echo "control_v_$&i = $&vdiff"

@@ -188,8 +188,11 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The loop time constant from the block figures is 15 to 19 UI, not 40, and the second pole sits near
        0.45 tau_L instead of 0.14, which is a damping risk.
      - high
-     - Not made yet. The pump current or the integrator capacitance must follow the re-centred Kphi.
-     - Model ``lock`` row, which takes the measured figures (``loop_damping`` in ``signoff/pending``).
+     - Integrator 2.4 pF a side at slow (about 2.2 times larger), for a loop time constant of 40 UI with the
+       control path's poles at 0.10 and 0.21 of it. The pump current stays, because the trim step, the leak
+       and the pump mismatch are fixed in current.
+     - Model ``lock`` row, which takes the measured figures (106 UI at slow in the block decks of the
+       design before the ten-cell phase shifter).
    * - N4
      - The trimmed termination spreads about 6 % sigma over mismatch (codes 7 to 16 in five samples at
        typical), mostly from the replica's IREF copies.
@@ -199,8 +202,8 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
    * - N5
      - The integrator's common mode needs 25 to 30 ns to settle after power-up.
      - medium
-     - Not made in the circuit. Benches start the integrator at its locked common mode or hold CP_RST.
-     - ``pd`` bench (CP_RST held until 22 ns).
+     - cp_int's common-mode feedback redrawn (see N13). Benches preset only the integrator's differential.
+     - ``bench/cp_cm_tran.sp``: settled within 3.0 to 4.6 ns of the supply ramp at four corners.
    * - N6
      - The slicer's master keeps 3.7 to 8.6 mV (input-referred) of its previous decision.
      - medium
@@ -226,3 +229,46 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The reference phase and the release are snapped to the grid, and the lane checks every source corner
        against the step ladder before it runs.
      - ``tests/test_lane.py`` (grid and ladder cases) and the fast lane run.
+   * - N10
+     - The detector trim kept the middle of the codes with the widest middle plateau. At slow the middle
+       eye is flat from 0 to +0.2 UI while the outer eyes fall on the late side, so the bring-up chose
+       PD_TRIM -2, which the model itself places 0.104 UI late.
+     - high
+     - At every code the three plateaus are tracked over exactly one PRBS7 period, with no margin in the
+       band, and the trim keeps the middle of the codes whose narrowest plateau is widest.
+     - Model bring-up on the slow block figures: PD_TRIM -9, -0.006 UI. Logic bench. ``pd`` bench
+       (``static_phase`` rows).
+   * - N11
+     - A plateau's done pulse or start that fell in the cycle a recentring began was dropped, and the
+       sequencer waited until the phase timed out.
+     - high
+     - Both are taken during a recentring, and a pending start waits for the recentring to end.
+     - ``units.trips_during_detector_trim`` and ``test_trip_fault_stops_the_trim``
+       (``tests/faults/logic_trip_done.patch``).
+   * - N12
+     - Each phase-shifter cell enlarges a timing error at slow, because its slow path does not settle within
+       half a UI. A 0.25 ps rms disturbance lost 12 of 74 edges in 4 ns at slow, and in a typical mismatch
+       sample the fifth cell stopped toggling.
+     - high
+     - Ten cells with 1.8 um MIM squares in the slow path and 300 ohm blend loads
+       (``doc/failures.rst``, "Phase-shifter cells that settle at slow"). About 24 mA more supply current.
+     - Phase-shifter block deck (``ps_min_pulse_running_s``, 42.4 ps at slow) and the model's drift, lock
+       and threshold rows at slow and slow_cold, and thr_err_mismatch.
+   * - N13
+     - The integrator's common-mode loop is tens of ns slow and rings. In a closed loop at slow the common
+       mode fell from 1.55 to 0.86 V after CP_HOLD's release and rose past 2.09 V by 24 ns, dragging the
+       sampling phase 0.1 to 0.29 UI off the model's lock.
+     - high
+     - Fixed PMOS sources and cascoded NMOS sinks driven by a resistively loaded sense pair
+       (``doc/failures.rst``, "Common mode of the integrator").
+     - ``bench/cp_cm_tran.sp`` at four corners: 18 to 45 mV from held to running, settled within 1.2 ns of
+       CP_HOLD's release. ``pd`` bench (``drift_centre_ui``).
+   * - N14
+     - The detector trim DAC's reference charges about 1.4 pF of long mirror gates from a few uA, so it
+       settles 33 to 46 ns after power-up. The transient benches run 15 to 25 ns, so the trim code had almost
+       no effect there, and at slow the loop locked about 0.17 UI late where the model, which agrees with the
+       loop at PD_TRIM 0, places the logic's code within 0.01 UI.
+     - high
+     - Not made yet. An .ic on the reference does not hold, because the MOS models' internal nodes share its
+       charge at t = 0. A reference buffered by a follower reached 6 to 11 ns in a trial.
+     - ``bench/cp_trim_tran.sp`` at four corners. ``pd`` bench (``static_phase`` rows, pending).

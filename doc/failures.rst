@@ -233,3 +233,457 @@ stopped at the release with "Timestep too small" in the bias cell's start-up tra
 to be the device that failed, as in the transmitter-corner collapse above. Both times are now snapped to
 the 2.5 ps grid, on which every source of the lane already sits, and ``check_corners`` refuses a deck whose
 corners meet the step ladder before it runs.
+
+Detector trim on the middle eye
+-------------------------------
+
+The logic's detector trim kept the middle of the PD_TRIM codes that gave the widest middle plateau. At slow
+the middle eye is flat from 0 to +0.2 UI while the outer eyes fall on the late side, so the bring-up on the
+model chose PD_TRIM -2, which the model locks 0.104 UI after its eye centre. Taking the narrowest of the
+three plateaus at each code was not enough alone. With two counts of margin in the band a plateau ignores
+the worst patterns of its eye, and the narrowest width stayed within a code from -6 to 6, so the choice
+moved only to 0 (0.136 UI late). The trim now tracks all three plateaus at every code and counts one whole
+PRBS7 period with no margin, and it picks -9 at slow (0.006 UI early) and 3 at typical (0.026 UI late).
+
+Plateau lost to a recentring
+----------------------------
+
+During a recentring the sequencer skipped its states. A plateau that ended in the cycle where a recentring
+began lost its done pulse, and a plateau due to start in that cycle lost its start, and in both cases the
+sequencer waited until the phase timed out. Forty trips placed inside the detector trim
+(``units.trips_during_detector_trim``) stopped the bring-up with code 6 through either path. The done pulse
+is now taken during a recentring, and a pending start waits for the recentring to end
+(``test_trip_fault_stops_the_trim``).
+
+Phase shifter with a disturbed clock
+------------------------------------
+
+The phase-shifter block deck now measures the narrowest single phase of the running reference that the six
+cells pass at the centred control (``ps_min_pulse_running_s``). Each test phase moves every later crossing
+earlier, as a hand-back step does, and the model merges every pulse narrower than the figure. The model
+bench's block decks (schematic) gave these figures, the lost widths at typical and fast coming from a sweep
+down to 35 ps while the deck was built:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Narrowest phase passed (ps)
+     - Widest phase lost (ps)
+   * - typ
+     - 42.4, every test phase
+     - 40
+   * - slow
+     - 49.5
+     - 48
+   * - slow_cold
+     - 47.0
+     - 45
+   * - fast
+     - 42.5, every test phase
+     - none down to 35
+
+At slow a phase shortened by 0.5 ps leaves the chain 1.4 to 5.6 ps short, depending on how much the chain
+still rings from the last disturbance, and a phase lengthened by 2 ps is lost too. With every reference edge
+moved by 0 or -0.5 ps at random (0.25 ps rms), a deck of the chain at the centred control lost 12 of 74
+edges in 4 ns at slow, while at typical it lost none and spread the phases to 0.59 ps rms. Each cell blends
+its fast path with a slow path whose three loaded stages do not settle within half a UI at slow. A phase
+that ends early leaves the slow path short of its level, so its next crossing comes earlier still, and an
+error that alternates from phase to phase grows from cell to cell. A duty-cycle error grows the same way.
+
+The fix belongs in ps_cell, whose slow path must settle within a half period at slow so that every cell
+shrinks such an error. In a copy of the netlist at slow, half the area for the six MIM loads of the slow
+path (2.1 um squares) moved the narrowest phase passed to 45 ps and lost no edge in the random test. It also
+cut the range at slow from 182 to 132 ps and the gain at the centre from 4.7 to 2.7 UI/V, so the loop would
+need new pump or integrator values. The cell is not changed yet.
+
+Recentring toward earlier data at slow and slow_cold
+----------------------------------------------------
+
+The model's drift run toward earlier data fails at slow and slow_cold. We made three attempts, each on the
+model bench's block decks at that corner:
+
+- The measured running-clock limit replaced the assumed 48 ps (model, kept). At slow the reference's
+  0.2 ps rms of jitter alone takes about 20000 phases of each drift run under 49.5 ps. The loop never
+  settles, the detector trim stops with code 6, and drift_early gives 197609 errors (drift_late 197566).
+  At slow_cold a single pulse merges and gives 158258 errors. The model's trace shows that it is the low
+  phase before the rising edge chosen for a hand-back step (code 31 to 30, K = 39). Each step moves that
+  edge 2.56 ps earlier, which leaves 47.44 ps, and the jitter took this one to 46.9 ps, under the 47.0 ps
+  measured.
+- Each hand-back step spread over 20 half periods, as a filter of about 0.5 ns on the hand-back DAC's
+  output would spread it (model, not kept because the DAC is not built). Both drift runs gave 0 errors at
+  slow_cold, and slow did not change.
+- Half the MIM area of the slow path in ps_cell, as above (copy of the netlist at slow, model run on its
+  phase-shifter figures). Toward earlier data it gave 0 errors, but the drift run toward later data never
+  tripped and lock took 274 UI, because the gain fell.
+
+The row stays unmet at slow and slow_cold. It needs the ps_cell change, with the loop re-tuned to the new
+gain, and at slow_cold a hand-back DAC whose steps reach the cells slowly would also do.
+
+Phase shifter without a clock in a mismatch sample
+--------------------------------------------------
+
+In typical mismatch sample 3 the phase-shifter deck read a delay of 1.56 ns at the centred control, which
+the block checks refused. The chain had really stopped there. The share of time high falls from 0.50 at
+its input through 0.48, 0.41, 0.40 and 0.30 to nothing at the fifth cell, and the deck followed the next
+edge it found. This is the growth of duty-cycle error described above, started by the sample's offsets.
+A stage with no rising edge within a UI of the stage before now fails the delay measurement, and the deck
+stops with the control and each stage's share of time high. The fix is the same change to ps_cell.
+
+The other four typical samples pass shortened phases down to 47.0, 44.2, 46.7 and 49.5 ps, against
+42.4 ps without mismatch. In sample 5 the reference's jitter merges pulses as it does at slow, and the
+model's bring-up stops in threshold adaptation (code 5), so samples 3 and 5 give no threshold error.
+
+In sample 3 the centre also lay 0.07 mV from zero, and the control points held 0.0 and 0.0001 V side by
+side, which would have made the gain at the centre a one-sided difference. The point nearest the centre now
+moves onto it.
+
+Common mode of the integrator
+-----------------------------
+
+The first cp_int sourced the pump's common-mode current from a PMOS mirror (40/2 um, 1:2 a side), fed by a
+sense pair that compared the integrator's common mode with 0.65 vcc. The HV pair gave about 0.1 mS, and the
+mirror's gates (about 1.3 pF against M4's 0.3 mS) added a pole near 4 ns. With CP_HOLD asserted the pump sinks
+only the detector trim's 16 uA a side, so the pair cut off and the common mode sat 0.2 V below vcc. After the
+release the mirror gate slewed 1.3 V, and the common mode fell to about 0.75 V and swung for more than 25 ns.
+
+A mirror of HV devices cannot give the gain that keeps held and running within 50 mV, so the loop was rebuilt:
+
+- M5 and M6 source a fixed current, three times M4's, on a gate node (pg) that an npn follower drives. At lock
+  they carry about 1.3 times the pump's sink at slow.
+- The common mode is compared with vref (0.65 vcc) by a pair with a resistive load, a gain of about 4. It
+  reaches the NMOS sinks M7 and M8 through an npn cascode on M3 and an npn follower, so no inner node is slower
+  than about 0.2 ns, and the integrator's own capacitance sets the loop's dominant pole.
+- Each capacitor on a bias node, and the integrator's, is split between vcc and vss in the ratio of its
+  node's level, so a supply ramp of 0.2 ns leaves every node near its level.
+
+Figures from ``bench/cp_cm_tran.sp`` (pump inputs driven at the locked duty from PRBS7 transitions, CP_HOLD
+released at 10 ns), ``bench/cp_dc.sp`` and a loop-gain deck, all on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - slow_cold
+   * - common mode, held to running, before (mV)
+     - -715
+     - -1151
+     - -422
+     - -1197
+   * - common mode, held to running, now (mV)
+     - -26
+     - -45
+     - -18
+     - -27
+   * - settled after the release (ns), before and now
+     - over 13, 1.1
+     - over 13, 1.2
+     - over 13, 0.9
+     - over 13, 0.7
+   * - settled after the supply ramp, to 5 mV (ns)
+     - 3.1
+     - 4.6
+     - 3.0
+     - 4.1
+   * - phase margin, held and running (degrees)
+     - 52, 60
+     - 64, 70
+     - 40, 48
+     - 57, 64
+   * - leak time constant, before and now (ns)
+     - 630, 776
+     - 529, 785
+     - 669, 675
+     - 815, 1010
+   * - locked common mode below vcc, before and now (V)
+     - 0.787, 0.858
+     - 0.821, 0.825
+     - 0.772, 0.903
+     - 0.824, 0.806
+
+"Settled" counts from the last time the common mode differs by more than 5 mV from its value one pattern
+later, because the data pattern alone moves the running common mode by 56 to 69 mV peak to peak.
+
+What this costs and leaves open:
+
+- cp_int has no bias input, so the sources follow a local reference and carry 234 uA at slow and 349 uA at
+  fast, against a pump sink that stays at 131 uA. The sinks then run at 85 to 200 uA at lock, which spreads
+  the loop's crossing by about 3:1. That sets the 45 mV step at slow and the 40 degrees at fast.
+- The sinks' mismatch adds 0.98 uA sigma of differential current at typical (0.015 UI at 67 uA/UI), against
+  0.24 uA for the first design (60 samples of HV MOS mismatch on cp_int alone). Sinks of 40/0.5 gave 2.4 uA.
+  PD_TRIM takes it out with the other offsets.
+- cp and its bias draw 6.5 mA at slow against 5.3 mA before.
+- The lane's integrator preset calibrates the common mode by moving its start, which a loop that settles
+  within 5 ns undoes before READY, and it starts the nodes below 0 V, which forward-biases the sinks' drains.
+  The preset must now set the differential alone (``lane.integrator_preset``).
+- With the integrator preset on its differential alone, the pd bench at slow now locks inside its window
+  (it moved 0.085 UI across the window before), 0.21 UI after the model's eye centre. An ideal common-mode
+  feedback in place of cp_int locks at the same control voltage, so that offset lies outside cp_int.
+
+Loop time constant
+------------------
+
+The block figures gave a loop time constant of 15 to 19 UI with the control path's second pole near 0.45 of
+it, against 40 UI and two poles near 0.14 in the plan. The integrator now carries 2.4 pF a side at slow, which
+gives 40 UI with the poles at 0.10 and 0.21 of it (model bench at slow, schematic). Lock from the worst start
+takes 184 UI (104 before, at most 400), and the drift toward later data still gives no error. We raised the
+capacitance rather than lowering the pump current, because the trim step, the leak and the pump's mismatch
+are all set in current, and a smaller pump would scale each of them up in UI.
+
+CPU time of the lane and the block decks
+----------------------------------------
+
+The lane took 24 to 30 CPU minutes a corner against 20, and the block decks 218 to 311 CPU s against 300.
+A deck's cost follows its time points. reltol 2e-3, vntol 1e-5, abstol 1e-10 and trtol 14 changed neither
+the time points nor the 3.6 to 3.9 Newton iterations a point of the clock-tree deck or of the lane's first
+7 ns. The points come from the largest step and from ngspice's step ladder after every PWL corner, so only
+a shorter run, a larger step or fewer corners cut the cost. What we tried:
+
+- A 5 ps largest step, with every lane source on a 5 ps grid, stopped the typical lane at 3.48 ns with
+  "Timestep too small" in the bias cell after singular-matrix warnings in the CTLE, a divider and the slicer
+  preamps. With the clock from a behavioural source it stopped at 3.78 ns, after the VBIC temperature
+  limiter received NaN in the clock's CML-to-CMOS converter, and the clock-tree deck stopped at 3.12 ns.
+  A 3.125 ps step ran through at typical but put the slicers' instant 2.4 ps earlier. The lane keeps
+  2.5 ps.
+- The reference's and the transmitter's PWL corners were breakpoints, after each of which ngspice restarts
+  from a tenth of the largest step, so the running clock alone added about a quarter more time points.
+  Both now come from behavioural sources, which set no breakpoints (``pwl_source`` in ``klorx/deck.py``).
+  On the same typical lane deck and load the clock cut the CPU time by 14 % and the transmitter by another
+  5 %. The eye moved by 0.1 mV and the sampling instant by 0.7 ps. The tree delays in the block deck grew
+  by 0.04 to 0.07 ps. The bench's other sources and every block deck's data stay PWL voltage sources.
+- Keeping only the probed vectors (``.save``) cut the lane's memory from 390 to 114 MB but not its CPU
+  time. The two probes that nothing read are gone.
+- The integrator preset deck holds every CML input still, and a 10 ps step gives its voltages at READY
+  within 0.05 mV of a 2.5 ps step at a third of the cost.
+- The lane compares its words 52 UI after the first symbol reaches the slicers. At typical the control
+  follows the same data-driven path as in a run with 40 UI of settling to within 0.01 UI from about 34 UI
+  after CP_HOLD is released, and 24 UI of settling gave the same eye within 0.04 mV. At fast and slow_cold
+  the control pulls in from the model's lock for 50 to 75 UI after the release (0.1 UI at fast), and with
+  24 UI the analysis refused both runs, at +0.057 and -0.054 UI of drift. The settling stays 40 UI. The
+  transmitter starts inside PRBS7 at the symbol that keeps the compared stretch the same whatever the
+  settling, which at 40 UI is the sequence's start.
+- The control-path DC sweep needs a gmin search at every point, with finer steps, a larger itl2 or a larger
+  gminfactor alike. The three pump copies in the same deck doubled the cost of every search, and they now
+  run in a deck of their own.
+- A 0.25 ns hold on each level of the CTLE staircase, instead of 0.4 ns, moved the DC points by up to
+  17.7 mV at slow and the slicer offsets by 0.27 mV, through the charge of the bench's DC blocks. The hold
+  stays.
+- The aperture tests covered a whole UI of drift in 41 clock periods. At all four corners the slicers'
+  instant lies between drift steps 38 and 40, and only steps 33 to 46 are now run. At typical, fast and
+  slow_cold the same pair of tests brackets the instant and the aperture moves by under 0.1 ps. At slow
+  the old deck's instant fell between two tests one UI of drift apart at 11.83 and 11.90 ps, and the new
+  deck reads -10.63 ps against -11.86 ps, which is within the deck's resolution of half a largest step.
+- The logic's detector trim on the model moves by several codes for changes well inside these tolerances.
+  With the new decks it chose PD_TRIM -5 at slow instead of -9 (-2 with the old aperture alone) and 8 at
+  fast instead of 6. The slow lane still sampled 0.165 UI after the eye centre against 0.16, with no error
+  and an eye 0.2 mV larger, but a trim that jumps by four codes on a picosecond is open.
+- The detector deck ran three clock phases 0.2 UI apart on 36 symbols each. It now runs two phases 0.1 UI
+  either side of the null on 24 symbols. At typical, slow and fast the null moves by under 0.002 UI and the
+  gain by under 0.7 %. At slow_cold the gain reads 2.9 % higher, because the characteristic flattens away
+  from the null and the three-point fit over 0.4 UI read a lower slope than the one at the null.
+
+Phase-shifter cells that settle at slow
+---------------------------------------
+
+We followed one phase shortened by 0.5 ps through every node of the chain at slow, in a deck of the chain at
+the centred control with eight such phases 13 half periods apart (copy of the netlist, schematic). The
+shortening grew by 1.3 to 1.5 times a cell at the centred control, 1.3 times with all the tail in the slow
+pair and 1.13 times with all of it in the fast pair, and the six cells left the output 3.6 to 4.2 ps short
+with the following phases ringing by up to 4.8 ps. Two things add up:
+
+- The slow path's three stages (600 ohm, 3.0 um MIM) and the blend's 450 ohm loads still carry part of the
+  last phase after half a UI at slow, so an early edge finds them short of their level.
+- At the centred control the blend adds two edges about 30 ps apart, so it crosses zero on the shelf between
+  them, where a small residue moves the crossing a long way. The shelf shrinks with the slow delay of each
+  cell, not with that of each stage.
+
+Trials on a copy of the netlist at slow, with the block deck's shortened phases, the 0.5 ps phase above at the
+centred control and the ps bench's sweep at fast (all schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slow-path MIM, blend loads
+     - Cells
+     - Range at fast (ps)
+     - Narrowest phase passed at slow (ps)
+     - 0.5 ps phase at the output (ps short)
+   * - 3.0 um, 450 ohm (as built)
+     - 6
+     - 140
+     - 49.5
+     - 3.6 to 4.2
+   * - 2.1 um, 450 ohm
+     - 6
+     - not run
+     - 45
+     - 0.79
+   * - 2.1 um, 300 ohm on a 1.5 mA steered tail
+     - 8
+     - 131
+     - 42.4
+     - 0.60
+   * - 2.4 um, 300 ohm on 1.5 mA, steering pair 1.5 times wider
+     - 8
+     - 158, centre 12 ps early
+     - not run
+     - 0.73
+   * - 2.1 um, 300 ohm
+     - 8
+     - 138
+     - 42.4
+     - 0.56
+   * - 2.3 um, 300 ohm
+     - 8
+     - 149
+     - 45
+     - not run
+   * - 2.4 um, 300 ohm
+     - 8
+     - 155
+     - 45
+     - 0.71
+   * - 2.1 um, 300 ohm
+     - 9
+     - not run
+     - 45
+     - not run
+   * - four slow stages of 1.2 um, 300 ohm
+     - 8
+     - not run
+     - 44.9
+     - not run
+   * - 1.8 um, 450 ohm
+     - 10
+     - not run
+     - 44.9
+     - not run
+   * - 1.7 um, 300 ohm
+     - 10
+     - 149
+     - 42.4
+     - 0.51
+   * - 1.8 um, 300 ohm (kept)
+     - 10
+     - 155
+     - 42.4
+     - 0.50 to 0.51
+
+Four slow stages of 1.2 um gave each cell more range than three of 2.1 um (202 against 184 ps at slow over
+eight cells) and lost the 42.5 ps phase, so the slow delay of a cell, not the settling of each stage, sets the
+shelf. Slow-path loads of 300 ohm on 1 mA settled well but halved the range (80 against 153 ps at fast in the
+block deck, six cells), so they would have needed twice the cells.
+
+ps_cell now has 1.8 um MIM squares in its slow path and 300 ohm blend loads on the same 1 mA, and the chain
+has ten cells. The steering widths are unchanged. The ps bench (``bench/ps_range.sp``, schematic) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range (ps)
+     - Centre offset (ps)
+     - Above, below the centre (UI)
+     - Kphi at the centre, early trip, late trip (UI/V)
+     - Kick (ps)
+     - Supply (mA)
+   * - typ
+     - 181.1
+     - 3.7
+     - 0.87, 0.94
+     - 4.82, 3.61, 1.83
+     - 79.9
+     - 66.2
+   * - slow
+     - 203.0
+     - 7.6
+     - 0.94, 1.09
+     - 4.46, 3.94, 2.26
+     - 92.8
+     - 64.1
+   * - fast
+     - 154.6
+     - 1.7
+     - 0.76, 0.79
+     - 4.67, 1.58, 1.42
+     - 66.9
+     - 67.2
+   * - slow_cold
+     - 205.7
+     - 4.6
+     - 0.98, 1.07
+     - 5.42, 4.14, 3.79
+     - 90.7
+     - 64.9
+
+The model bench's block decks (schematic) at slow now give a narrowest phase of 42.4 ps against 49.5 ps,
+a delay from 193 to 402 ps (182 ps of range before, 209 ps now), a gain of 4.20 UI/V against 4.67 and a kick
+of 94.2 ps against 87.0. At slow_cold the narrowest phase is 42.5 ps and the gain 5.27 UI/V. Every test phase
+passed at both corners and in the five typical mismatch samples (42.5 to 43.2 ps), so these figures bound
+the limit from above. On those figures the model meets every row at slow, slow_cold and typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench (model on schematic block decks)
+     - slow
+     - slow_cold
+     - typ
+   * - lock (UI)
+     - 106
+     - 102
+     - 95
+   * - drift toward later, earlier data (errors)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - threshold error (mV)
+     - 3.96
+     - 6.69
+     - 5.25, mismatch samples 2.42 to 6.13
+   * - eye width (UI)
+     - 0.598
+     - 0.590
+     - 0.565
+
+With every reference edge moved by 0 or -0.5 ps at random, the ten cells at the centred control passed all
+78 edges in 4 ns at slow and at slow_cold, and the spread of the phases fell from 0.33 ps rms at the input
+to 0.28 ps rms at the output. The six cells as built lost 6 of the 78 edges at slow in the same deck.
+
+What this costs and leaves open:
+
+- Four more cells draw about 6 mA each. In the ps bench at typical the chain with its clock input and loads
+  draws 66.2 mA against 42.4 mA with six cells, which adds about 3.0 pJ/bit to the lane's 22.4 (28 allowed).
+  The lane was not run.
+- At slow a 0.5 ps shortening leaves the output 0.50 to 0.51 ps short, so the error no longer grows but does
+  not shrink either. At slow_cold it leaves 0.42 to 0.45 ps. With all the tail in the slow pair at slow the
+  chain still leaves 1.0 ps.
+- The block deck measures shortened phases at the centred control only. With the sweep's centre moved to
+  0.154 V, near the late trip, the narrowest phase passed at slow is 45 ps (42.4 ps at -0.154 V).
+- The centre now lies 1.7 to 7.6 ps above the middle of the range (0.3 to 3.7 ps before). Fast has the least
+  range either side, so we kept the widths that centre fast.
+- The gain at the centre is 4.20 UI/V at slow in the block deck (4.67 before), so a loop tuned for 40 UI at
+  4.7 UI/V runs at about 45 UI there.
+- The ps bench's windows are now 0.9 ns apart and the block deck waits up to 0.5 ns for an edge to leave the
+  chain, because the slowest delay exceeds 0.4 ns. The ps deck costs 40 to 64 CPU s against 24 s before.
+
+Detector trim without current in the transient benches
+------------------------------------------------------
+
+In the closed-loop detector bench at slow, with the new integrator, the logic's PD_TRIM of -9 and a trim
+of 0 locked within 0.002 UI of each other (0.652 and 0.654 UI from the CTLE's crossings to the detector's
+clock), where the model moves the lock by 0.14 UI between them. A held integrator in a deck of its own
+moved by 0.2 uA at code -9 instead of 9.5 uA. The trim DAC's reference leg charges its mirror node nref,
+about 1.4 pF of 1 x 4 um gates, from a few uA, and ``bench/cp_trim_tran.sp`` shows nref settling 33 to
+46 ns after the supply ramp (typ 38.4, slow 46.2, fast 33.2, slow_cold 38.2 ns), with 0.3 uA at code -9 at
+5 ns and 9.3 uA at 20 ns at slow. The lane and detector benches run 15 to 25 ns, so the trim hardly acts in
+them. At PD_TRIM 0, where the trim does not matter, the loop locked within 0.034 UI of the model's
+detector null, so the model's lock is right and the bench's trim is not.
+
+An .ic on nref does not hold: the MOS models' internal nodes start at 0 V and take its charge at t = 0. A
+reference that drives nref through an NMOS follower, with an HV cascode on the reference device, settled in
+6.0 to 10.9 ns in a trial, still short of the 4 ns the benches need, and it was not taken. The static phase
+rows stay unmet until the reference settles within a few ns of power-up.

@@ -99,7 +99,7 @@ only a reset or a write of RESTART starts it again.
      - detector trim
      - every PD_TRIM code, then the three thresholds again
      - a plateau is narrower than MIN_OPENING
-     - 4096
+     - 8192
    * - 7
      - word alignment
      - checker seeded and 16 clean words
@@ -112,8 +112,10 @@ only a reset or a write of RESTART starts it again.
      - none
 
 Rail trips are served in every phase from the loop release on. A sweep is paused, the loop recentres, the
-count taken across the recentring is discarded, and the sweep resumes at the same code. The checker is not
-consulted until the word is aligned. An alignment attempt in progress when a trip comes is started again.
+count taken across the recentring is discarded, and the sweep resumes at the same code. A plateau that ends
+in the cycle where a recentring starts is still taken, and a plateau due to start waits for the recentring.
+The checker is not consulted until the word is aligned. An alignment attempt in progress when a trip comes is
+started again.
 
 Termination trim
 ~~~~~~~~~~~~~~~~
@@ -165,10 +167,47 @@ Detector trim
 ~~~~~~~~~~~~~
 
 After adaptation every PD_TRIM code from -16 to 15 is set in turn. After four periods of loop settling the
-two edges of the middle plateau are found by walking from their last positions, so each code costs a few
-DAC steps rather than a sweep. The widest plateau is the largest vertical opening of the middle eye. Its
-top is flat, so the middle of the codes that give the widest plateau is kept. The three plateaus are then
-tracked once more at that trim, and each threshold is moved to the middle of its plateau.
+edges of the middle, low and high plateaus are found by walking from their last positions, so each code
+costs a few DAC steps rather than a sweep. The outer plateaus are searched only beyond 4 codes either side
+of the adapted middle threshold, as in adaptation. The narrowest of the three plateaus is the opening of
+the smallest eye at that code. Its top is flat over several codes, so the middle of the codes where it is
+widest is kept. If even that width is below MIN_OPENING, the trim stops with code 6. The three plateaus
+are then tracked once more at the chosen trim with the usual band, and each threshold is moved to the
+middle of its plateau.
+
+During the trim the level count drops the last symbol of the second word. Any 127 consecutive symbols of
+PRBS7 hold exactly 96 symbols above -3, 64 above 0 and 32 at +3, so the band has no margin and a single
+wrong decision ends the plateau. The plateau then follows the worst pattern of each eye, which is what the
+model's eye centre maximises. With two counts of margin it ignores the two or three worst patterns, and at
+slow its narrowest width stayed within one code from PD_TRIM -6 to 6 while the worst-case eye fell on the
+late side.
+
+A code costs 99 WCLK periods with every edge in place, and each step of an edge adds 7. The table gives
+bring-ups of ``klorx.logic_run.run_bringup`` on the model, with block decks measured at slow by a ``pd``
+bench run and at typical by ``signoff sim signoff/klorx.toml model --corner typ --samples 0``. The earlier
+rule (widest middle plateau, two counts of margin) is run on the same figures for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - PD_TRIM
+     - Locked phase after the eye centre (UI)
+     - WCLK periods in the trim
+     - Earlier rule: PD_TRIM, phase (UI)
+   * - slow
+     - -9
+     - -0.006
+     - 4535
+     - -2, 0.104
+   * - typ
+     - 3
+     - 0.026
+     - 4906
+     - -1, -0.037
+
+The model's eye centre lies at PD_TRIM -8 at slow and between 1 and 2 at typical. The periods include
+the final tracking, and each recentring adds at most 87 (K + 17 and the count it spoiled).
 
 Word alignment and the checker
 ------------------------------
@@ -399,11 +438,13 @@ on the side that the drift leaves. ``bringup_drift`` therefore starts 0.35 UI ea
 
 ``tests/logic/units.py`` drives fixed answers instead of the model and checks the D312 and WORD bit order,
 the termination search for two flip codes far apart, a termination out of range, the kick calibration on
-both of its paths and with an integrator that walks whenever CP_RST is low, one bit error in the checker, the register overrides, and a rail trip during which a
-symbol is lost or repeated. The word moves one symbol earlier or later in PRBS mode and stays where it is
-with PRBS_MODE clear. ``tests/test_logic.py`` runs
-it, the reset test, the synthesis check (Yosys ``read_slang`` and ``synth``, no latch allowed) and the
-planted bugs of the logic in ``tests/faults``.
+both of its paths and with an integrator that walks whenever CP_RST is low, one bit error in the checker,
+the register overrides, and a rail trip during which a symbol is lost or repeated. The word moves one
+symbol earlier or later in PRBS mode and stays where it is with PRBS_MODE clear. Forty rail trips at
+different offsets inside the detector trim must each be served, and the trim must still end on the middle
+code, because every code gives the same plateaus. ``tests/test_logic.py`` runs it, the reset test, the
+synthesis check (Yosys ``read_slang`` and ``synth``, no latch allowed) and the planted bugs of the logic in
+``tests/faults``.
 
 Results of one run of the four cases and the reset test, with the model parameter set
 ``tests/cases/model_params.json`` in place of parameters from the block decks (model only):
@@ -415,12 +456,12 @@ Results of one run of the four cases and the reset test, with the model paramete
      - Result
      - Codes found
    * - ``bringup``
-     - passed, 5184 WCLK periods to alignment (331 776 symbols)
-     - TERM_TRIM 12, thresholds -64, -3 and 61, PD_TRIM 0, K 60, threshold error -3.0, -3.4 and
-       -1.1 mV
+     - passed, 7544 WCLK periods to alignment (482 816 symbols)
+     - TERM_TRIM 12, thresholds -64, -2 and 62, PD_TRIM 1, K 60, threshold error -3.0, -0.9 and
+       1.4 mV
    * - ``bringup_drift``
-     - passed, trip during adaptation, 5184 WCLK periods
-     - thresholds -64, -3 and 62, PD_TRIM -2, threshold error -3.0, -3.4 and 1.4 mV
+     - passed, trip during adaptation, 7614 WCLK periods
+     - thresholds -65, -3 and 62, PD_TRIM -1, threshold error -5.5, -3.4 and 1.4 mV
    * - ``recentring``
      - passed, one recentring each way, 0 checker errors
      -
@@ -431,15 +472,21 @@ Results of one run of the four cases and the reset test, with the model paramete
      - 0 unknown output bits
      -
 
-The cocotb cases simulated 210 us of logic time (about 2.1 million symbols) in 297 CPU seconds. The
-parameter set has no detector trim DAC, so every PD_TRIM code gives the same plateau within a code and the
+The cocotb cases simulated 341 us of logic time (about 3.4 million symbols) in 200 CPU seconds. The
+parameter set has no detector trim DAC, so every PD_TRIM code gives the same plateaus within a code and the
 trim found is set by noise.
+
+The logic bench on this state (``signoff sim signoff/klorx.toml logic``, block decks at typical, model
+only) passed its four cases with 0 unknown outputs after reset. Its ``bringup`` found PD_TRIM 3 and
+thresholds -63, 1 and 61, with threshold errors of -2.6, 0.0 and -5.0 mV, and ``bringup_drift`` served a
+trip during the detector trim.
 
 With the parameters that the model bench measured at the typical corner on mismatch sample 1
 (``ps_kick_s`` 91.6 ps, ``ctl_leak_a`` 0.29 uA at the centre), the logic finds K = 34 and the model's own
 sweep finds the same code, against 34.4 from ``ps_kick_s``. Before CP_RST was kept through the sweep the
 logic stopped with code 3 (K = 16) and the model's sweep gave 40 (58 ps). The closed-loop cases on that set
-(model only, run one at a time in Icarus):
+(model only, run one at a time in Icarus) were run before the detector trim took the narrowest of the
+three plateaus, so their PD_TRIM codes come from the middle plateau alone:
 
 .. list-table::
    :header-rows: 1
@@ -460,7 +507,7 @@ logic stopped with code 3 (K = 16) and the model's sweep gave 40 (58 ps). The cl
      - passed, error code 5 after 4741 WCLK periods
      -
 
-The Yosys check gives 8300 generic cells, 1366 of them flip-flops, and no latch. We also mapped the logic
+The Yosys check gives 8288 generic cells, 1377 of them flip-flops, and no latch. We also mapped the logic
 onto the kit's slow standard-cell library (1.08 V, 125 C) and ran OpenSTA with ideal clocks and no buffering.
 The level count then summed 64 symbols in a chain and took 25 ns, so it is now a registered adder tree. The
 worst paths left are long mainly through unbuffered nets of high fanout (the aligner offset, the recentring

@@ -69,17 +69,22 @@ the integrator's common mode)
     pd_trim_ui_per_code change of the locked detector phase per code (UI), equal to
                         -pd_trim_a_per_code / pd_gain_a_per_ui, or null when absent
 
-Phase shifter (six cells from clk_in into the clock tree's root buffer)
+Phase shifter (ten cells from clk_in into the clock tree's root buffer)
 
-    ps_control_v        control points, ctlp - ctln (V)
+    ps_control_v        control points, ctlp - ctln (V), at the fractions PS_POINTS of the
+                        control path's reach, the one nearest ctl_centre_v moved onto it
     ps_delay_s          delay of the chain at each point, rising crossing at its input to
                         rising crossing at its output
     ps_gain_ui_per_v    slope of ps_delay_s at ctl_centre_v, in UI per volt of control
     ps_kick_s           delay added by the kick input (kickp - kickn driven high as a kick
                         latch drives it) at the centred control
-    ps_min_pulse_s      narrowest pulse at the chain's input, between its zero crossings,
-                        that leaves the output as a pulse crossing zero both ways (test
-                        pulses 5 ps apart in width)
+    ps_min_pulse_running_s
+                        narrowest single phase of the running 10 GHz reference, at the
+                        chain's input between its zero crossings and with the control at its
+                        centre, that leaves the output as a phase of its own. Each test phase
+                        (blocks_decks.SHORT_WIDTHS) moves every later crossing earlier. The
+                        worse of the high and the low phases, or the narrowest test width when
+                        every one passes. The model merges every pulse narrower than this.
 
 Control path (integrator, cp_poles and cp_buf with the lane's wire, the pump held and
 sinks drawing its mean current at lock; the phase shifter's control inputs are MOS gates
@@ -132,7 +137,7 @@ SLICERS = ("lo", "mid", "hi")
 SCALARS = {
     "vcc_v", "vdd_v", "ctle_noise_v_rms", "ctle_compression", "ctle_out_cm_v",
     "pd_gain_a_per_ui", "pd_null_ui", "pd_transition_density", "ps_gain_ui_per_v", "ps_kick_s",
-    "ps_min_pulse_s", "ctl_centre_v", "int_to_control", "int_cap_f", "pump_unit_a",
+    "ps_min_pulse_running_s", "ctl_centre_v", "int_to_control", "int_cap_f", "pump_unit_a",
     "clk_control_v", "clk_pd_delay_s",
 }
 LISTS = {
@@ -213,9 +218,11 @@ def load(path):
 
 
 # MEASUREMENT
-PS_POINTS = 11
-# Detector clock delays at the bench source, which put its port near 0.4, 0.6 and 0.8 UI
-PD_CLOCK_DELAYS = (35e-12, 55e-12, 75e-12)
+# Phase-shifter control points as fractions of the control's reach. The model interpolates
+# between them, and the gain at the centre is a central difference over its two neighbours.
+PS_POINTS = (-1.0, -0.4, -0.2, 0.0, 0.2, 0.4, 1.0)
+# Detector clock delays at the bench source, which put its port 0.1 UI either side of the null
+PD_CLOCK_DELAYS = (45e-12, 65e-12)
 
 
 def term_flip(setup):
@@ -284,7 +291,7 @@ def check_loop(params):
 
 # COMMAND BENCH
 FIGURES = ("term_flip_code", "ctle_compression", "ctle_noise_v_rms", "pd_gain_a_per_ui", "pd_null_ui",
-           "ps_gain_ui_per_v", "ps_kick_s", "ps_min_pulse_s", "ctl_centre_v", "int_to_control", "int_cap_f",
+           "ps_gain_ui_per_v", "ps_kick_s", "ps_min_pulse_running_s", "ctl_centre_v", "int_to_control", "int_cap_f",
            "pump_unit_a", "clk_pd_delay_s")
 
 

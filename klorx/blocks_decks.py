@@ -4,12 +4,12 @@ import numpy as np
 
 from klorx import measure
 from klorx.blocks_reduce import (aperture, check_range, circular_phase, ctle_levels, dac_step,
-                                 detector_current, detector_pattern, edges, matched_delay, mean_chain_delay, min_pulse,
-                                 null_and_gain, parse_echoes, pulse_widths, ramp_threshold, slope_at, transition_density,
-                                 two_poles, wrap_ui)
+                                 detector_current, detector_pattern, edges, high_share, matched_delay,
+                                 mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes, phase_passes,
+                                 ramp_threshold, slope_at, transition_density, two_poles, wrap_ui)
 from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY, UI, SimulationError, check_corners,
-                        clock_source, code_bits, input_common_mode, on_grid, split_subckts, step_ladder_distance,
-                        supplies, tie, transient)
+                        clock_source, code_bits, input_common_mode, on_grid, pwl_source, split_subckts,
+                        step_ladder_distance, supplies, tie, transient)
 
 TX_STEP_V = 0.4 / 3                     # one PAM4 step at the pads, 800 mVppd into 100 ohm
 START = READY + 1.5e-9                  # vbn within 0.5 %, where every transient deck starts measuring
@@ -264,24 +264,35 @@ def cp_held(setup):
             "xwctlp ctlp 0 cparasitic c=20f", "xwctln ctln 0 cparasitic c=20f"]
 
 
+def pump_currents(setup):
+    """Switched current of U1, U2 and U3, each from its own copy of the pump."""
+    body = [dc_supplies(setup), ".options noopiter", *pump_sources(setup)]
+    control = [".control", "op",
+               "let pump1 = -i(vaop)", "let pump2 = -i(vbon)", "let pump3 = -i(vcop)",
+               'echo "pump_u1_a = $&pump1"', 'echo "pump_u2_a = $&pump2"', 'echo "pump_u3_a = $&pump3"',
+               "quit", ".endc"]
+    text = run(setup, "pump", "pump switch currents", "\n".join(body + control))
+    figures = parse_echoes(text, ["pump_u1_a", "pump_u2_a", "pump_u3_a"])
+    return [figures[f"pump_u{k}_a"] for k in (1, 2, 3)]
+
+
 def control_path(setup):
     """DC transfer, leak, poles and capacitance from the integrator to the control, pump and trim.
 
     The phase shifter is left out, because its operating point costs a gmin search of
     about half a minute and every point of a DC sweep another. Its control inputs are MOS
-    gates, which draw no DC current.
+    gates, which draw no DC current. The pump copies run in a deck of their own, because
+    every point of the sweep is a gmin search and they would double its cost.
     """
     rho = transition_density()
     trim = trim_connected(setup)
+    pumps = pump_currents(setup)
+    # the pump's mean current at lock is drawn by sinks, so the integrator's sources carry it
+    sink = rho * (pumps[0] + pumps[1] / 2 + pumps[2]) / 3
     body = [dc_supplies(setup), ".options noopiter", *cp_held(setup),
-            "isinkp xcp.intp 0 dc 0", "isinkn xcp.intn 0 dc 0",
-            "vint xcp.intp xcp.intn dc 0 ac 1", *pump_sources(setup)]
-    control = [".control", "op",
-               "let pump1 = -i(vaop)", "let pump2 = -i(vbon)", "let pump3 = -i(vcop)",
-               'echo "pump_u1_a = $&pump1"', 'echo "pump_u2_a = $&pump2"', 'echo "pump_u3_a = $&pump3"',
-               # the pump's mean current at lock is drawn by sinks, so the integrator's sources carry it
-               f"let sink = {rho:.6f} * (pump1 + pump2 / 2 + pump3) / 3",
-               "alter isinkp dc = sink", "alter isinkn dc = sink",
+            f"isinkp xcp.intp 0 dc {sink:.9g}", f"isinkn xcp.intn 0 dc {sink:.9g}",
+            "vint xcp.intp xcp.intn dc 0 ac 1"]
+    control = [".control",
                f"dc vint {CONTROL_SWEEP[0]} {CONTROL_SWEEP[1]} {CONTROL_SWEEP[2]}",
                "wrdata control_dc.dat v(ctlp,ctln) i(vint) 0.5*(v(ctlp)+v(ctln)) 0.5*(v(xcp.intp)+v(xcp.intn))",
                "ac dec 20 1meg 10g",
@@ -294,9 +305,8 @@ def control_path(setup):
             control += ["op", "let trim = i(vint) - $centre",
                         f'echo "trim_{code + 16}_a = $&trim"']
     control += ["quit", ".endc"]
-    text = run(setup, "control", "integrator to control, pump and trim", "\n".join(body + control))
-    names = ["pump_u1_a", "pump_u2_a", "pump_u3_a"] + (["trim_0_a", "trim_31_a"] if trim else [])
-    figures = parse_echoes(text, names)
+    text = run(setup, "control", "integrator to control and trim", "\n".join(body + control))
+    figures = parse_echoes(text, ["trim_0_a", "trim_31_a"] if trim else [])
 
     vint, dc = measure.read_wrdata(setup.run_dir / "control_dc.dat", ["control", "current", "ctl_cm", "int_cm"])
     control_v = dc["control"]
@@ -310,7 +320,6 @@ def control_path(setup):
     # i(vint) flows from intp through the source into intn, so the circuit's admittance is -i(vint) per volt
     at = int(np.argmin(np.abs(freq - 10e6)))
     capacitance = float(-ac["i_im"][at] / (2 * np.pi * freq[at]))
-    pumps = [figures[f"pump_u{k}_a"] for k in (1, 2, 3)]
     unit = (pumps[0] + pumps[1] / 2 + pumps[2]) / 3
     check_range("int_to_control", gain, 0.2, 5.0)
     check_range("ctl_centre_v", centre, -0.2, 0.2)
@@ -350,73 +359,111 @@ def held_levels(setup):
     return setup.vcc - 0.3, setup.vcc
 
 
-# PHASE SHIFTER: DELAY AGAINST CONTROL, KICK AND NARROWEST PULSE
-PS_WINDOW = 0.9e-9
-PS_SETTLE = 0.25e-9
-PS_LAUNCH = 0.25e-9                      # edges entering then are through the chain before the next step
+# PHASE SHIFTER: DELAY AGAINST CONTROL, KICK AND SHORTENED PHASES
+PS_SETTLE = 0.35e-9                      # the delay still creeps for about 0.3 ns after a control step
+PS_EXIT = 0.5e-9                         # a measured edge has left the chain at the slowest control
+PS_EXIT_LOW = 0.4e-9                     # the same below the centre, where the chain is under 0.35 ns
+PS_SETTLE_BACK = 0.6e-9                  # after the largest step, from the top of the sweep to the centre
+PS_RAMP = 50e-12
 CLOCK_START = READY - 10 * UI
-PS_STAGES = ["ip,in", "xps.d1p,xps.d1n", "xps.d2p,xps.d2n", "xps.d3p,xps.d3n", "xps.d4p,xps.d4n",
-             "xps.d5p,xps.d5n", "pp,pn"]
-PULSE_WIDTHS = (70e-12, 60e-12, 50e-12, 45e-12, 40e-12, 35e-12, 30e-12, 25e-12, 20e-12)
-PULSE_SPACING = 0.3e-9
-PULSE_RAMP = 10e-12
-PULSE_WAIT = 0.6e-9
+PS_CLOCK_START = START - 5 * UI         # five periods settle the chain before the first window
+PS_CELLS = 10
+PS_STAGES = ["ip,in"] + [f"xps.d{k}p,xps.d{k}n" for k in range(1, PS_CELLS)] + ["pp,pn"]
+# Each width moves every later crossing earlier by half a UI less the width. check_corners refuses
+# moves of 0.7 to 1.8 ps past a multiple of 2.5 ps, which put source corners on ngspice's step ladder.
+SHORT_WIDTHS = (49.5e-12, 48e-12, 47e-12, 45e-12, 42.5e-12)
+SHORT_SPACING = 4                        # half periods from one shortened phase to the next of its sense
+SHORT_GAP = 3                            # further half periods between the high and the low series
 
 
-def ps_points(reach, centre, count):
-    """Control points across the reach of the control path, with the centre among them."""
-    points = np.linspace(-reach, reach, count)
-    points = np.unique(np.round(np.concatenate([points, [centre]]), 4))
+def ps_points(reach, centre, fractions):
+    """Control points at the given fractions of the control path's reach, the nearest moved onto the centre.
+
+    A centre added beside a point 0.1 mV away would leave the gain's central difference lopsided.
+    """
+    points = np.sort(np.round(reach * np.asarray(fractions, dtype=float), 4))
+    points[int(np.argmin(np.abs(points - centre)))] = centre
+    if np.any(np.diff(points) <= 0):
+        raise SimulationError("ps: the control points do not rise")
     return [float(p) for p in points]
 
 
-def clock_then_pulses(start, stop, pulses_at):
-    """Corners of the reference (as clock_source gives it) until pulses_at, then single pulses.
+def running_clock(start, stop, shortened):
+    """Corners, crossing times and senses of the reference with single shortened phases.
 
-    The pulses rise every PULSE_SPACING with the widths of PULSE_WIDTHS, measured between
-    their mid-level crossings, and the source rests low between them.
+    Crossings fall every half UI from start, the first rising. shortened maps a crossing's
+    index to the width of the phase that follows it, and every later crossing moves earlier by
+    the difference. A phase narrower than the clock's ramp peaks short of the full level.
     """
+    times, rising = [], []
+    shift = 0.0
+    index = 0
+    while start + index * UI / 2 - shift < stop:
+        times.append(start + index * UI / 2 - shift)
+        rising.append(index % 2 == 0)
+        shift += UI / 2 - shortened.get(index, UI / 2)
+        index += 1
     half = CLOCK_VPPD / 4
-    corners = [(0.0, 0.0), (start, 0.0), (start + CLOCK_RAMP / 2, half)]
-    edge = start + UI / 2
-    level = half
-    while edge < pulses_at - UI / 2 or level > 0:
-        corners += [(edge - CLOCK_RAMP / 2, level), (edge + CLOCK_RAMP / 2, -level)]
-        level = -level
-        edge += UI / 2
-    # the first pulse waits until the last clock edges have left the chain
-    first = pulses_at + PULSE_WAIT
-    for k, width in enumerate(PULSE_WIDTHS):
-        rise = first + k * PULSE_SPACING
-        fall = rise + width
-        if width > PULSE_RAMP:
-            corners += [(rise - PULSE_RAMP / 2, -half), (rise + PULSE_RAMP / 2, half),
-                        (fall - PULSE_RAMP / 2, half), (fall + PULSE_RAMP / 2, -half)]
+    corners = [(0.0, 0.0), (times[0], 0.0), (times[0] + CLOCK_RAMP / 2, half)]
+    for k in range(1, len(times)):
+        level = half if rising[k] else -half
+        width = times[k] - times[k - 1]
+        if width < CLOCK_RAMP:
+            corners[-1] = (times[k - 1] + width / 2, -level * width / CLOCK_RAMP)
         else:
-            peak = -half + half * (width + PULSE_RAMP) / PULSE_RAMP
-            corners += [(rise - PULSE_RAMP / 2, -half), (rise + width / 2, peak), (fall + PULSE_RAMP / 2, -half)]
-    if corners[-1][0] >= stop:
-        raise ValueError("the pulses run past the end of the deck")
-    return corners, first
+            corners.append((times[k] - CLOCK_RAMP / 2, -level))
+        corners.append((times[k] + CLOCK_RAMP / 2, level))
+    return corners, np.array(times), np.array(rising)
 
 
 def ps_deck(setup, controls, centre, common):
-    """Chain delay at each control, the kick at the centre, clk_in's delay and the narrowest pulse."""
-    windows = list(controls) + [centre, centre]
-    start = START
-    pulses_at = start + len(windows) * PS_WINDOW
-    stop = pulses_at + PULSE_WAIT + len(PULSE_WIDTHS) * PULSE_SPACING
-    ramp = 50e-12
-    points = [(0.0, windows[0])]
-    for k, value in enumerate(windows[1:], 1):
-        edge = start + k * PS_WINDOW
-        points += [(edge, windows[k - 1]), (edge + ramp, value)]
-    points += [(pulses_at, windows[-1]), (pulses_at + ramp, centre)]
-    kick_on = start + (len(windows) - 1) * PS_WINDOW
+    """Chain delay at each control, the kick at the centre, clk_in's delay and the narrowest running phase.
+
+    Each window measures one rising edge launched PS_SETTLE after its control step, and the next
+    step waits until that edge has left the chain. The sweep runs upwards, then the centre comes
+    again and the kick is switched on there. After the sweep's edge at the centre the running
+    reference carries single shortened phases, high ones first, and a phase passes when it leaves
+    the chain's output as a phase of its own.
+    """
+    controls = sorted(controls)
+    centre = controls[int(np.argmin(np.abs(np.subtract(controls, centre))))]
+    plan = [(control, False) for control in controls] + [(centre, False), (centre, True)]
+
+    # WINDOWS AND SHORTENED PHASES
+    shortened = {}
+
+    def crossing(index):
+        return PS_CLOCK_START + index * UI / 2 - sum(UI / 2 - w for k, w in shortened.items() if k < index)
+
+    index = int(round((START - PS_CLOCK_START) / (UI / 2)))
+    launched, steps = [crossing(index)], []
+    for j in range(1, len(plan)):
+        clear = launched[-1]
+        if j == controls.index(centre) + 1:
+            # the chain rings for a while after the step into the centre, so the phases wait two periods
+            short = index + 4
+            for sense in (0, 1):
+                for width in SHORT_WIDTHS:
+                    shortened[short] = width
+                    short += SHORT_SPACING
+                short += SHORT_GAP
+            clear = crossing(max(shortened) + 1)
+        steps.append(clear + (PS_EXIT_LOW if plan[j - 1][0] < centre else PS_EXIT))
+        settle = PS_SETTLE_BACK if j == len(plan) - 2 else PS_SETTLE
+        while crossing(index) < steps[-1] + settle or index % 2:
+            index += 1
+        launched.append(crossing(index))
+    stop = launched[-1] + PS_EXIT
+
+    # SOURCES
+    source, times, rising = running_clock(PS_CLOCK_START, stop + UI, shortened)
     low, high = held_levels(setup)
-    kick = [(0, high), (kick_on, high), (kick_on + ramp, low), (pulses_at, low), (pulses_at + ramp, high)]
-    source, first_pulse = clock_then_pulses(CLOCK_START, stop, pulses_at)
-    check_corners([t for t, _ in points + source] + [kick_on, kick_on + ramp, pulses_at, pulses_at + ramp])
+    points, kick = [(0.0, plan[0][0])], [(0.0, high)]
+    for j, step in enumerate(steps, 1):
+        points += [(step, plan[j - 1][0]), (step + PS_RAMP, plan[j][0])]
+        if plan[j][1] != plan[j - 1][1]:
+            kick += [(step, low if plan[j - 1][1] else high), (step + PS_RAMP, low if plan[j][1] else high)]
+    check_corners([t for t, _ in points + source + kick])
     common_in = input_common_mode(setup)
     reference = []
     for side, sign, node in (("p", 1, "kp"), ("n", -1, "kn")):
@@ -424,7 +471,7 @@ def ps_deck(setup, controls, centre, common):
                       f"rck{side} ck_v{side} ck_r{side} 50", f"cck{side} ck_r{side} {node} 10n ic={-common_in:g}"]
     body = [ramped_supplies(setup), *reference, "xin kp kn ip in vcc 0 vbn clk_in",
             *control_sources(common, points),
-            # kick driven like a CML latch output through 150 ohm, on for the last window and off again
+            # kick driven like a CML latch output through 150 ohm, on for the last window
             f"vkickp kicksp 0 {ramped([(time, low + high - level) for time, level in kick])}",
             f"vkickn kicksn 0 {ramped(kick)}",
             "rkickp kicksp kickp 150", "rkickn kicksn kickn 150",
@@ -432,54 +479,53 @@ def ps_deck(setup, controls, centre, common):
             "xld1 pp pn ldp ldn vcc 0 vbn clk_buf", "xld2 pp pn ldp ldn vcc 0 vbn clk_buf",
             "xwpp pp 0 cparasitic c=10f", "xwpn pn 0 cparasitic c=10f",
             transient(stop, "ps.dat", [f"v({stage})" for stage in PS_STAGES])]
-    run(setup, "ps", "phase shifter delay, kick and narrowest pulse", "\n".join(body))
+    run(setup, "ps", "phase shifter delay, kick and shortened phases", "\n".join(body))
     t, waves = measure.read_wrdata(setup.run_dir / "ps.dat", PS_STAGES)
     stages = [waves[stage] for stage in PS_STAGES]
 
+    # clk_in from the reference's rising crossings before the first window
+    reference_edges = START - UI * np.arange(3)
+    clk_in_delay = matched_delay(reference_edges, edges(t, waves["ip,in"]), 0.3 * UI)
+    check_range("clk_in delay", clk_in_delay, 1e-12, 0.8 * UI)
+
     # delay against control, and the kick
     delays = []
-    for k in range(len(windows)):
-        settle = start + k * PS_WINDOW + PS_SETTLE
-        delays.append(mean_chain_delay(t, stages, settle, settle + PS_LAUNCH))
+    for j, edge in enumerate(launched):
+        try:
+            delay = mean_chain_delay(t, stages, edge, edge + UI)
+        except SimulationError as failure:
+            shares = ", ".join(f"{high_share(t, v, edge, edge + 4 * UI):.2f}" for v in stages)
+            raise SimulationError(f"ps at control {plan[j][0]:+.4f} V: {failure} (share of time high from the "
+                                  f"input to the output: {shares})") from None
+        if j < len(steps) and edge + clk_in_delay + delay > steps[j]:
+            raise SimulationError(f"ps: the edge of window {j} was still in the chain at the next step")
+        delays.append(delay)
     sweep = delays[:len(controls)]
     kick = delays[-1] - delays[-2]
     check_range("ps_delay_s", sweep, 50e-12, 1e-9)
     check_range("ps_kick_s", kick, 5e-12, 0.2e-9)
-    if abs(delays[-2] - np.interp(centre, controls, sweep)) > 2e-12:
+    if abs(delays[-2] - sweep[controls.index(centre)]) > 2e-12:
         raise SimulationError("ps: the delay at the centre differs between two windows")
     if np.any(np.diff(sweep) <= 0):
         raise SimulationError("ps: the delay does not rise with the control")
     gain = slope_at(controls, sweep, centre) / UI
 
-    # clk_in from the reference's rising crossings, in the centre's window
-    settle = start + (len(windows) - 2) * PS_WINDOW + PS_SETTLE
-    first = int((settle - CLOCK_START) / UI) + 1
-    reference_edges = CLOCK_START + UI * np.arange(first, first + 3)
-    clk_in_delay = matched_delay(reference_edges, edges(t, waves["ip,in"]), 0.3 * UI)
-    check_range("clk_in delay", clk_in_delay, 1e-12, 0.8 * UI)
-
-    # narrowest pulse, each output window shifted by the chain's delay at the centre
-    windows_in = [(first_pulse + k * PULSE_SPACING - PULSE_SPACING / 4, first_pulse + (k + 0.75) * PULSE_SPACING)
-                  for k in range(len(PULSE_WIDTHS))]
-    chain = delays[-2]
-    widths, passed = [], []
-    for begin, end in windows_in:
-        found = pulse_widths(t, waves["ip,in"], begin, end)
-        if len(found) > 1:
-            raise SimulationError(f"ps pulses: {len(found)} pulses at the chain input from {begin * 1e9:.2f} ns")
-        if not found:
-            continue
-        widths.append(found[0])
-        passed.append(len(pulse_widths(t, waves["pp,pn"], begin + chain, end + chain)) > 0)
-    width = min_pulse(widths, passed)
-    check_range("ps_min_pulse_s", width, 2e-12, 80e-12)
-    return {"ps_control_v": list(controls), "ps_delay_s": sweep, "ps_kick_s": kick,
-            "ps_gain_ui_per_v": gain, "ps_min_pulse_s": width, "clk_in_delay_s": clk_in_delay}
+    # shortened phases, the worse of the two senses
+    limits = []
+    for sense in (True, False):
+        found = [phase_passes(t, waves["ip,in"], waves["pp,pn"], times[k] + clk_in_delay,
+                              times[k + 1] + clk_in_delay, sense, sweep[controls.index(centre)])
+                 for k in sorted(shortened) if rising[k] == sense]
+        limits.append(narrowest_phase([width for width, _ in found], [passed for _, passed in found]))
+    narrowest = max(limits)
+    check_range("ps_min_pulse_running_s", narrowest, 10e-12, UI / 2)
+    return {"ps_control_v": controls, "ps_delay_s": sweep, "ps_kick_s": kick, "ps_gain_ui_per_v": gain,
+            "ps_min_pulse_running_s": narrowest, "clk_in_delay_s": clk_in_delay}
 
 
 # DETECTOR
 PD_RAMP = 30e-12
-PD_SYMBOLS = 36
+PD_SYMBOLS = 24
 PD_SOURCE_R = 100
 
 
@@ -540,7 +586,7 @@ def detector(setup, delays, levels, data_common, int_common):
     common_in = input_common_mode(setup)
     reference = []
     for side, sign, node in (("p", 1, "kp"), ("n", -1, "kn")):
-        reference += [f"vck{side} ck_v{side} 0 {pwl([(t, sign * v) for t, v in clock])}",
+        reference += [pwl_source(f"ck{side}", f"ck_v{side}", [(t, sign * v) for t, v in clock]),
                       f"rck{side} ck_v{side} ck_r{side} 50", f"cck{side} ck_r{side} {node} 10n ic={-common_in:g}"]
     body = [ramped_supplies(setup), *data,
             "xwctp ctp 0 cparasitic c=30f", "xwctn ctn 0 cparasitic c=30f",
@@ -585,7 +631,10 @@ def detector_result(points):
 
 # CLOCK PATH AND SLICER APERTURE
 APERTURE_PERIOD = UI + MAX_STEP          # drifts one largest step a clock period against the clock
-APERTURE_TESTS = int(UI / MAX_STEP) + 1
+# The drift repeats every UI / MAX_STEP tests. Only drift steps 33 to 46 are run: at all four corners
+# the slicers' instant falls between steps 38 and 40, which leaves about five tests either side.
+APERTURE_FIRST = 33
+APERTURE_TESTS = 14
 APERTURE_RAMP = 20e-12
 
 
@@ -612,8 +661,9 @@ def clock_tree(setup, level, data_common):
     """
     reference = CLOCK_START
     data_start = START + 5 * UI
-    stop = data_start + (APERTURE_TESTS + 1) * APERTURE_PERIOD
-    data, corners = drifting_square("dat", "dp", "dn", data_start, APERTURE_TESTS, level, data_common)
+    first_test = data_start + APERTURE_FIRST * MAX_STEP
+    stop = first_test + (APERTURE_TESTS + 1) * APERTURE_PERIOD
+    data, corners = drifting_square("dat", "dp", "dn", first_test, APERTURE_TESTS, level, data_common)
     check_corners(corners + [reference + n * UI / 2 + side * CLOCK_RAMP / 2
                              for n in range(int(stop / (UI / 2)) + 1) for side in (-1, 1)])
     zero = tie(code_bits(0, 8))
@@ -657,7 +707,11 @@ def clock_tree(setup, level, data_common):
                 continue
             offsets.append(edge - near[0])
             decisions.append(measure.sample(t, waves[f"o{k}"], [edge + 0.6 * UI])[0] > 0)
-        apertures.append(aperture(offsets, decisions))
+        try:
+            apertures.append(aperture(offsets, decisions))
+        except SimulationError as failure:
+            span = f" over {min(offsets) * 1e12:.1f} to {max(offsets) * 1e12:.1f} ps" if offsets else ""
+            raise SimulationError(f"slicer {k} aperture{span}: {failure}") from None
     slicer_delays = [delays["s1"], delays["s2"], delays["s3"]]
     check_range("tree delay to the slicers", slicer_delays, 5e-12, UI)
     check_range("tree delay to the detector", delays["pd"], 5e-12, UI)

@@ -177,7 +177,8 @@ def chain_delay(t, stages, start, stop=None):
     """Delay of the first rising edge after start through a chain, followed stage by stage.
 
     stages holds the differential voltages of the input, every inner node and the
-    output, so each stage's delay is shorter than one period and the edge is not lost.
+    output, so each stage's delay is shorter than one period. A stage with no rising
+    edge within a UI of the stage before has lost the edge, which raises.
     """
     time = None
     first = None
@@ -188,6 +189,8 @@ def chain_delay(t, stages, start, stop=None):
             after = after[after < stop]
         if len(after) == 0:
             raise SimulationError(f"chain: no rising edge at stage {index}")
+        if time is not None and after[0] - time > UI:
+            raise SimulationError(f"chain: stage {index} gave no rising edge within a UI of stage {index - 1}'s")
         time = after[0]
         if first is None:
             first = time
@@ -203,6 +206,15 @@ def mean_chain_delay(t, stages, start, stop):
     return float(np.mean([chain_delay(t, stages, edge - 1e-15, edge + 1e-15) for edge in launched]))
 
 
+def high_share(t, v, start, stop):
+    """Share of the time from start to stop in which v is positive."""
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise SimulationError("share: window outside the run")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, t, np.asarray(v, dtype=float)) > 0))
+
+
 def pulse_widths(t, v, start, stop):
     """Widths of positive pulses of v that begin and end inside the window."""
     rising = edges(t, v, rising=True)
@@ -216,21 +228,41 @@ def pulse_widths(t, v, start, stop):
     return widths
 
 
-def min_pulse(input_widths, passed):
-    """Narrowest input pulse that passed, provided every wider one passed too."""
-    widths = np.asarray(input_widths, dtype=float)
+def phase_passes(t, chain_in, chain_out, start, end, high, delay):
+    """Width of one phase at a chain's input, and whether it leaves the output as a phase of its own.
+
+    start and end are the phase's crossings at the input as the source places them, high is
+    true for a high phase, and delay is the chain's delay. The neighbouring phases of the same
+    sense lie half a UI or more away, so a window a third of a UI wider at each end holds only
+    this one. An output split into two phases does not count as passed.
+    """
+    sign = 1.0 if high else -1.0
+    margin = UI / 3
+    found = pulse_widths(t, sign * np.asarray(chain_in), start - margin, end + margin)
+    if len(found) != 1:
+        raise SimulationError(f"phases: {len(found)} phases at the chain input from {start * 1e9:.4f} ns")
+    out = pulse_widths(t, sign * np.asarray(chain_out), start + delay - margin, end + delay + margin)
+    return found[0], len(out) == 1
+
+
+def narrowest_phase(widths, passed):
+    """Narrowest test phase that passed, every wider one passing too.
+
+    When every phase passed, the narrowest one is returned, which bounds the limit from above.
+    """
+    widths = np.asarray(widths, dtype=float)
     passed = np.asarray(passed, dtype=bool)
     if widths.ndim != 1 or widths.shape != passed.shape or len(widths) < 2:
-        raise SimulationError("pulses: need equal lists of two or more pulses")
+        raise SimulationError("phases: need equal lists of two or more phases")
     order = np.argsort(widths)[::-1]
     widths, passed = widths[order], passed[order]
     if not passed[0]:
-        raise SimulationError("pulses: even the widest pulse was lost")
+        raise SimulationError(f"phases: even the widest, {widths[0] * 1e12:.1f} ps, was lost")
     if passed.all():
-        raise SimulationError("pulses: even the narrowest pulse passed, so no limit was found")
+        return float(widths[-1])
     first_lost = int(np.argmin(passed))
     if passed[first_lost:].any():
-        raise SimulationError("pulses: a narrower pulse passed after a wider one was lost")
+        raise SimulationError("phases: a narrower phase passed after a wider one was lost")
     return float(widths[first_lost - 1])
 
 

@@ -118,10 +118,25 @@ class Setup:
 def transient(stop, data, probes, step=STEP, max_step=MAX_STEP):
     """KLU and the largest step for a transient deck that starts without an operating point.
 
-    Not for .noise, which KLU breaks.
+    Only the probes' own vectors are kept. Not for .noise, which KLU breaks.
     """
-    return "\n".join([".options klu", ".control", f"tran {step} {stop} 0 {max_step} uic",
+    return "\n".join([".options klu", ".save " + " ".join(saved_vectors(probes)), ".control",
+                      f"tran {step} {stop} 0 {max_step} uic",
                       f"wrdata {data} " + " ".join(probes), "quit", ".endc"]) + "\n"
+
+
+def saved_vectors(probes):
+    """Node voltages and source currents that the probes read, each once."""
+    vectors = []
+    for probe in probes:
+        found = re.fullmatch(r"([vi])\(([^(),\s]+)(?:,([^(),\s]+))?\)", probe.strip().lower())
+        if found is None or (found.group(1) == "i" and found.group(3)):
+            raise ValueError(f"probe {probe!r} is not v(node), v(node,node) or i(source)")
+        kind, first, second = found.groups()
+        for name in (first, second):
+            if name and f"{kind}({name})" not in vectors:
+                vectors.append(f"{kind}({name})")
+    return vectors
 
 
 def step_ladder_distance(interval, max_step):
@@ -195,11 +210,26 @@ def clock_source(name, node_p, node_n, delay, stop, common_mode):
         edge += UI / 2
     lines = []
     for side, sign, node in (("p", 1, node_p), ("n", -1, node_n)):
-        pairs = " ".join(f"{t:.6g} {sign * v + 0.0:.6g}" for t, v in points)
-        lines += [f"v{name}{side} {name}_v{side} 0 pwl({pairs})",
+        lines += [pwl_source(f"{name}{side}", f"{name}_v{side}", [(t, sign * v) for t, v in points]),
                   f"r{name}{side} {name}_v{side} {name}_r{side} 50",
                   f"c{name}{side} {name}_r{side} {node} 10n ic={-common_mode:g}"]
     return "\n".join(lines) + "\n"
+
+
+def pwl_source(name, node, points):
+    """Behavioural voltage source through PWL corners (time, value), held after the last one.
+
+    A PWL voltage source makes each corner a breakpoint, and ngspice then restarts from a tenth
+    of the largest step. A running clock so adds about a quarter more time points while it runs,
+    and clocks and the lane's transmitter take this source, which sets no breakpoints.
+    """
+    times = [t for t, _ in points]
+    if not times or times[0] != 0 or np.any(np.diff(times) <= 0):
+        raise ValueError("PWL corners must start at 0 and rise in time")
+    # pwl() extrapolates past its last corner, so the level is held to a far later time
+    points = list(points) + [(2 * times[-1] + 1e-6, points[-1][1])]
+    pairs = ", ".join(f"{t:.10g}, {v + 0.0:.9g}" for t, v in points)
+    return f"b{name} {node} 0 v = pwl(time, {pairs})"
 
 
 def code_bits(code, width):

@@ -7,9 +7,9 @@ import numpy as np
 
 from klorx import blocks, logic_run, measure, model
 from klorx.deck import (BLOCKS, CLOCK_RAMP, POWER_UP, READY, UI, Setup, SimulationError, check_corners, clock_source,
-                        code_bits, input_common_mode, on_grid, supplies, tie, transient)
+                        code_bits, input_common_mode, on_grid, pwl_source, supplies, tie, transient)
 from klorx.prbs import check_symbols, gray_symbols, prbs7
-from klorx.txsource import RAMP, pwl_points, tx_netlist
+from klorx.txsource import DC_BLOCK, RAMP, SOURCE_R, pwl_points
 
 WORD = 8
 BIT_RATE = 20e9
@@ -17,6 +17,9 @@ SETTLE_UI = 40
 COMPARED_SYMBOLS = 64
 LEAD_SYMBOLS = 12          # channel delay and the first symbols' tail, never compared
 TRAILING_SYMBOLS = 20      # demultiplexer latency and word alignment
+# The transmitter starts inside PRBS7 so that the symbol at the slicers when the comparison starts
+# is always this one, and runs with other settling compare the same symbols.
+SETTLED_SYMBOL = 52
 # The reference starts a whole number of UI before READY, so the slice does not switch while
 # its bias settles, and the clock tree and dividers have a nanosecond to run before the reset ends.
 CLOCK_START = READY - 10 * UI
@@ -58,8 +61,11 @@ def model_codes(setup, params_file=None):
 # Both plates of every integrator and pole capacitor are set, because cap_cmim hides its
 # capacitor behind a series resistor, and a plate left at 0 V shares its charge at t = 0.
 PRESET_NODES = ("int{side}", "xint.{cap}.1", "pole{side}", "xpoles.mid{side}", "xpoles.{cap}.1")
-PRESET_STEPS = ((0.0, 0.0), (0.1, 0.0), (0.0, 0.05))   # common and differential offsets, V
+PRESET_STEPS = (0.0, 0.05)   # differential offsets of the two copies, V
 PRESET_WINDOW = 0.5e-9
+# Every CML input of the preset deck is held, so a 10 ps largest step gives the voltages at READY
+# within 0.05 mV of a 2.5 ps step at a third of the cost.
+PRESET_MAX_STEP = 10e-12
 
 
 def preset_lines(prefix, common, differential):
@@ -70,26 +76,26 @@ def preset_lines(prefix, common, differential):
     return ".ic " + " ".join(values)
 
 
-def integrator_preset(setup, common, differential, pd_trim):
-    """Initial voltages of the integrator that give the wanted common and differential voltage at READY.
+def integrator_preset(setup, differential, pd_trim):
+    """Initial differential voltage of the integrator that gives the wanted one at READY.
 
-    The supplies ramp from zero, and the capacitors hang from vcc, so the nodes rise
-    with vcc by less than the full ramp. Three copies of the pump and integrator,
-    each loaded by a phase shifter, start at three presets, and a linear fit gives
-    the one that lands on the target. The pump is held, as in the lane before the
-    first symbols arrive, and the detector trim runs at its code.
+    The nodes start around 0 V with the supplies, and cp_int's common-mode loop brings
+    them to their level during the ramp, so only the differential is preset. Two copies
+    of the pump and integrator, each loaded by a phase shifter, start at two presets, and
+    a straight line through them gives the one that lands on the target. The pump is
+    held, as in the lane before the first symbols arrive, and the detector trim runs at
+    its code.
     """
     body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
             f"vhi hi 0 pwl(0 0 {POWER_UP} {setup.vcc})",
             f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.3})"]
     probes = []
-    start = np.array([common - setup.vcc, differential])
     for k, step in enumerate(PRESET_STEPS):
         body += [f"xcp{k} lo hi lo hi lo hi 0 vdd {tie(code_bits(pd_trim, 5))} c{k}p c{k}n vcc vdd 0 vbn cp",
                  f"xload{k} hi lo o{k}p o{k}n c{k}p c{k}n 0 vcc vcc 0 vbn ps",
-                 preset_lines(f"xcp{k}", *(start + step))]
+                 preset_lines(f"xcp{k}", 0.0, differential + step)]
         probes += [f"v(xcp{k}.intp)", f"v(xcp{k}.intn)"]
-    body.append(transient(READY, "preset.dat", probes))
+    body.append(transient(READY, "preset.dat", probes, max_step=PRESET_MAX_STEP))
     setup.run("preset", setup.deck("integrator preset", "\n".join(body)))
 
     columns = [f"{side}{k}" for k in range(len(PRESET_STEPS)) for side in "pn"]
@@ -98,21 +104,19 @@ def integrator_preset(setup, common, differential, pd_trim):
     for k in range(len(PRESET_STEPS)):
         p = measure.time_average(t, waves[f"p{k}"], READY - PRESET_WINDOW, READY)
         n = measure.time_average(t, waves[f"n{k}"], READY - PRESET_WINDOW, READY)
-        reached.append([(p + n) / 2, p - n])
-    return solve_preset(start, PRESET_STEPS, reached, [common, differential])
+        reached.append(p - n)
+    return solve_preset(differential, PRESET_STEPS, reached, differential)
 
 
 def solve_preset(start, steps, reached, target):
-    """Preset (common, differential) that reaches the target, from the copies' responses."""
-    start, steps, reached, target = (np.asarray(x, dtype=float) for x in (start, steps, reached, target))
-    if reached.shape != (3, 2) or not np.all(np.isfinite(reached)):
-        raise SimulationError("preset: need the common and differential voltage of three copies")
-    slope = np.column_stack([(reached[1] - reached[0]) / steps[1][0], (reached[2] - reached[0]) / steps[2][1]])
-    if slope[0, 0] < 0.5 or slope[1, 1] < 0.5 or abs(np.linalg.det(slope)) < 0.1:
-        raise SimulationError(f"preset: the integrator barely follows its preset (slopes {slope.tolist()})")
-    preset = start + np.linalg.solve(slope, target - reached[0])
-    return {"common": float(preset[0]), "differential": float(preset[1]),
-            "reached": reached[0].tolist(), "slope": slope.tolist()}
+    """Differential preset that reaches the target, from the two copies' responses."""
+    if len(reached) != 2 or not np.all(np.isfinite(reached)):
+        raise SimulationError("preset: need the differential voltage of two copies")
+    slope = (reached[1] - reached[0]) / (steps[1] - steps[0])
+    if slope < 0.5:
+        raise SimulationError(f"preset: the integrator barely follows its preset (slope {slope:.3f})")
+    preset = start + steps[0] + (target - reached[0]) / slope
+    return {"common": 0.0, "differential": float(preset), "reached": float(reached[0]), "slope": float(slope)}
 
 
 # TIMING FROM THE MODEL
@@ -157,7 +161,7 @@ def lane_deck(setup, settings, stop):
     preset = settings["preset"]
     release = hold_release(settings)
     check_corners(source_corners(settings, stop))
-    body = [supplies(setup), tx_netlist(symbols, "txp", "txn", settings["t_start"], block_ic=common_mode),
+    body = [supplies(setup), transmitter(symbols, settings["t_start"], common_mode),
             "xch txp txn rxp rxn channel",
             clock_source("ck", "clkp", "clkn", settings["reference_delay"], stop, common_mode),
             f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
@@ -167,13 +171,23 @@ def lane_deck(setup, settings, stop):
             f"+ {thr_lo}", f"+ {thr_mid}", f"+ {thr_hi}",
             f"+ {outputs}", "+ d0 d1 d2 d3 clk312 vcc vdd vdd4 0 klorx_lane",
             preset_lines("xdut.xcp", preset["common"], preset["differential"])]
-    probes = ["v(xdut.ctp,xdut.ctn)", "v(xdut.s2p,xdut.s2n)", "v(xdut.c1p,xdut.c1n)",
-              "v(xdut.ctlp,xdut.ctln)", "i(vvcc)", "i(vvdd)", "i(vvdd4)",
-              "v(xdut.xcp.intp,xdut.xcp.intn)", "v(xdut.xcp.intp)", "v(xdut.xcp.intn)"]
+    probes = ["v(xdut.ctp,xdut.ctn)", "v(xdut.s2p,xdut.s2n)", "v(xdut.ctlp,xdut.ctln)", "i(vvcc)", "i(vvdd)",
+              "i(vvdd4)", "v(xdut.xcp.intp)", "v(xdut.xcp.intn)"]
     probes += [f"v(m{k}p,m{k}n)" for k in range(WORD)] + [f"v(l{k}p,l{k}n)" for k in range(WORD)]
     body.append(transient(stop, "lane.dat", probes))
     setup.run("lane", setup.deck("klorx lane", "\n".join(body)))
     return measure.read_wrdata(setup.run_dir / "lane.dat", LANE_COLUMNS)
+
+
+def transmitter(symbols, t_start, common_mode):
+    """The bench transmitter of klorx.txsource onto txp and txn, from sources that set no breakpoints."""
+    points = pwl_points(symbols, t_start)
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        lines += [pwl_source(f"tx{side}", f"tx_v{side}", [(t, sign * v / 2) for t, v in points]),
+                  f"rtx{side} tx_v{side} tx_r{side} {SOURCE_R:g}",
+                  f"ctx{side} tx_r{side} tx{side} {DC_BLOCK:g} ic={-common_mode:g}"]
+    return "\n".join(lines) + "\n"
 
 
 def hold_release(settings):
@@ -199,7 +213,7 @@ def lane_stop(settings):
     return settled + (COMPARED_SYMBOLS + WORD) * UI + WORD * UI / 2 + UI
 
 
-LANE_COLUMNS = ["ctle", "clock", "c1", "control", "ivcc", "ivdd", "ivdd4", "int", "intp", "intn"] + \
+LANE_COLUMNS = ["ctle", "clock", "control", "ivcc", "ivdd", "ivdd4", "intp", "intn"] + \
     [f"m{k}" for k in range(WORD)] + [f"l{k}" for k in range(WORD)]
 
 
@@ -282,10 +296,19 @@ def sampled_eye(samples, edges, symbols, t_start, centre_delay):
     return best
 
 
+def lane_symbols():
+    """PAM4 PRBS7 as the transmitter sends it, from the symbol that puts SETTLED_SYMBOL at the settled time."""
+    first = SETTLED_SYMBOL - LEAD_SYMBOLS - SETTLE_UI
+    if first < 0:
+        raise ValueError("SETTLED_SYMBOL lies inside the lead and settling symbols")
+    count = LEAD_SYMBOLS + SETTLE_UI + COMPARED_SYMBOLS + TRAILING_SYMBOLS
+    return gray_symbols(prbs7(2 * (first + count)))[first:]
+
+
 def prepare(setup, params_file=None):
     """Settings of the lane from the block decks, the model and the logic at the setup's corner."""
     params, bringup = model_codes(setup, params_file)
-    symbols = gray_symbols(prbs7(2 * (LEAD_SYMBOLS + SETTLE_UI + COMPARED_SYMBOLS + TRAILING_SYMBOLS)))
+    symbols = lane_symbols()
     t_start = READY
     pd_trim = int(bringup["pd_trim"])
     timing = lane_timing(params, pd_trim, t_start)
@@ -293,7 +316,7 @@ def prepare(setup, params_file=None):
     notes = params.get("notes", {})
     if "int_cm_v" not in notes:
         raise SimulationError("blocks: the integrator's locked common mode is missing from the notes")
-    preset = integrator_preset(setup, notes["int_cm_v"], timing["int_v"], pd_trim)
+    preset = integrator_preset(setup, timing["int_v"], pd_trim)
 
     settings = {"symbols": symbols.tolist(), "t_start": t_start, "codes": [int(c) for c in bringup["thr_codes"]],
                 "term_code": int(bringup["term_code"]), "pd_trim": pd_trim, "kick_code": bringup.get("kick_code"),
@@ -384,7 +407,8 @@ def analyse(setup, settings, params, t, waves):
     powers = [(measure.time_average(t, waves["ivcc"], *window), setup.vcc, 1),
               (measure.time_average(t, waves["ivdd"], *window), setup.vdd, 1),
               (measure.time_average(t, waves["ivdd4"], *window), setup.vdd, 16)]
-    integrator = [measure.time_average(t, waves[name], *window) for name in ("int", "intp", "intn")]
+    integrator = [measure.time_average(t, wave, *window)
+                  for wave in (waves["intp"] - waves["intn"], waves["intp"], waves["intn"])]
 
     return {"errors": errors, "bits": bits, "eye_mv": eye * 1e3,
             "pj_per_bit": measure.energy_pj_per_bit(powers, BIT_RATE),

@@ -188,7 +188,7 @@ class Recentring:
 def drift_run(params, direction, seed, kick_code, symbols=DRIFT_SYMBOLS, rate=DRIFT_RATE, start=DRIFT_START,
               sequencer=None):
     """Checker errors and bits of a drift run from 0.05 UI short of a trip, the recentrings, merged
-    pulses and the symbol at which the first recentring began."""
+    pulses with their widths and the symbol at which the first recentring began."""
     controls = trained_controls(params)
     controls["handback"] = kick_code
     lock = model.locked_state(params)["phase_ui"]
@@ -216,7 +216,7 @@ def drift_run(params, direction, seed, kick_code, symbols=DRIFT_SYMBOLS, rate=DR
     if pending_msb:
         checker.feed(np.concatenate(pending_msb), np.concatenate(pending_lsb))
     return {"errors": checker.errors, "bits": checker.bits, "recentrings": sequencer.count,
-            "merged": plant.merged + plant.late_merges, "first_trip": first_trip}
+            "merged": plant.merged + plant.late_merges, "merge_widths": plant.merge_widths, "first_trip": first_trip}
 
 
 # EYE WIDTH
@@ -302,7 +302,8 @@ def main():
         for _ in range(SETTLE // WCLK):
             plant.advance(WCLK, controls)
         kick_code = kick_calibration(plant, controls)
-        note(f"kick code {kick_code} for half a UI (ps_kick_s {params['ps_kick_s'] * 1e12:.1f} ps at code 63)")
+        note(f"kick code {kick_code} for half a UI (ps_kick_s {params['ps_kick_s'] * 1e12:.1f} ps at code 63), "
+             f"pulses under {params['ps_min_pulse_running_s'] * 1e12:.1f} ps merge")
         out = {}
         for name, direction in (("drift_late_errors", 1), ("drift_early_errors", -1)):
             try:
@@ -314,8 +315,10 @@ def main():
                 failed.append(f"{name}: {failure}")
                 continue
             out[name] = run["errors"]
+            widths = run["merge_widths"]
+            spread = f" {min(widths) * 1e12:.1f} to {max(widths) * 1e12:.1f} ps wide" if widths else ""
             note(f"{name}: {run['errors']} errors in {run['bits']} bits, recentring at symbol "
-                 f"{run['first_trip']}, {run['merged']} merged pulses")
+                 f"{run['first_trip']}, {run['merged']} merged pulses{spread}")
         return out
 
     def eye_figure():

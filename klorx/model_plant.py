@@ -8,10 +8,9 @@ from klorx import model
 from klorx.model_eye import UI
 
 HALF = UI / 2
-CELLS = 6
+CELLS = 10
 KICK_CODES = 63             # full scale of HANDBACK, which gives ps_kick_s
 KICK_MARGIN = UI / 4        # the kick reaches a cell this long before the chosen edge
-CLOCK_PHASE_MARGIN = 2e-12  # below the clock's own half period, several times its rms jitter
 RELEASE = 2 * UI            # an output edge is final once a later one lies this far beyond it
 
 CONTROLS = {
@@ -88,10 +87,7 @@ class Plant:
         self.charge_per_ui = p["pd_gain_a_per_ui"] * UI / p["pd_transition_density"]
         self.null = p["pd_null_ui"]
         self.taus = sorted(p["ctl_pole_tau_s"])
-        # The blocks measure isolated pulses after the clock stops, which need more width than one
-        # shortened phase of the running clock. The chain passes its own 10 GHz clock at every
-        # corner, so the running clock's limit is taken as no wider than its half period less a margin.
-        self.min_pulse = min(p["ps_min_pulse_s"], HALF - CLOCK_PHASE_MARGIN)
+        self.min_pulse = p["ps_min_pulse_running_s"]
         self.centre_delay = self.delay(self.control(0.0))
         self.path = (p["clk_slicer_delay_s"][1] + p["slicer_aperture_s"][1]
                      - self.delay(p["clk_control_v"]))
@@ -129,6 +125,7 @@ class Plant:
         self.last_sample = None
         self.merged = 0
         self.late_merges = 0
+        self.merge_widths = []         # widths of the merged pulses, in order
 
         # data placed so that the first edge samples at the wanted phase
         first = self.path + self.delay(self.control_v)
@@ -224,10 +221,11 @@ class Plant:
     def _append(self, time, rising):
         if self.queue and time - self.queue[-1][0] < self.min_pulse:
             # a pulse narrower than the cells pass vanishes with both its edges
-            self.queue.pop()
+            self.merge_widths.append(time - self.queue.pop()[0])
             self.merged += 1
             return
         if not self.queue and time - self.last_released[0] < self.min_pulse:
+            self.merge_widths.append(time - self.last_released[0])
             self.late_merges += 1
             return
         self.queue.append((time, rising))

@@ -2,27 +2,20 @@ import argparse
 import json
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from klorx import measure
-from klorx.deck import (MAX_STEP, POWER_UP, READY, UI, Setup, SimulationError, clock_source, code_bits, input_common_mode,
-                        supplies, tie, transient)
-from klorx.prbs import gray_symbols, prbs7
-from klorx.txsource import tx_netlist
+from klorx import blocks, lane, measure
+from klorx.deck import (POWER_UP, READY, UI, Setup, SimulationError, check_corners, clock_source, code_bits,
+                        input_common_mode, supplies, tie, transient)
 
+LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
 SETTLE_UI = 64
 WINDOW_UI = 32
-# The integrator's common mode swings below its locked level after power-up and needs
-# about 25 ns to return, so the reset is held well past READY.
-RELEASE = READY + 16e-9
-CHANNEL_MARGIN = 1.5e-9     # transmitter to the limiter output, with room to spare
 OFFSETS_UI = {"plus": 0.5, "minus": -0.5}
-RETRY_STEP = 2e-12
 DRIFT_LIMIT_UI = 0.02       # change of the mean phase across the window that still counts as locked
-COLUMNS = ["ctle", "slicer_clock", "control"]
+COLUMNS = ["ctle", "slicer_clock", "control", "intp", "intn", "limiter", "pd_clock"]
 
 
 # PHASES
@@ -81,17 +74,6 @@ def extrapolated(x, xs, ys):
     return float(np.interp(x, xs, ys))
 
 
-def reference_delay(params, pd_trim, t_start):
-    """Reference delay that puts the model's lock at the integrator's centre."""
-    from klorx import model
-
-    centre = model.eye_centre(params)
-    phase = model.locked_phase_ui(params, pd_trim, model.leak_current(params, 0.0))
-    path = params["clk_slicer_delay_s"][1] + params["slicer_aperture_s"][1]
-    base = (t_start + centre + phase * UI - path) % UI
-    return float(base + np.ceil((READY - base) / UI) * UI)
-
-
 def offset_integrator(params, offset_ui):
     """intp - intn at which the phase shifter has added offset_ui to its delay at the centre."""
     control_centre = extrapolated(0.0, params["ctl_int_v"], params["ctl_control_v"])
@@ -129,21 +111,27 @@ def term_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def loop_deck(setup, symbols, t_start, reference, codes, stop, max_step=MAX_STEP):
-    """Front end, detector, pump and control path, phase shifter and clock tree, the loop closed.
+def loop_deck(setup, settings, stop):
+    """Front end, slicers, detector, pump and control path, phase shifter and clock tree, the loop closed.
 
-    The integrator is held at its centre by CP_RST until RELEASE.
+    It starts as the lane does: the integrator preset to the model's lock, CP_RST low and CP_HOLD
+    asserted until the first symbols reach the detector. The demultiplexers are left out and their
+    clock and data inputs are wire only.
     """
+    symbols = np.array(settings["symbols"])
     common_mode = input_common_mode(setup)
-    thresholds = [tie(code_bits(code, 8)) for code in codes["thr_codes"]]
+    thresholds = [tie(code_bits(code, 8)) for code in settings["codes"]]
+    release = lane.hold_release(settings)
+    check_corners(lane.source_corners(settings, stop))
+    preset = settings["preset"]
     body = [supplies(setup, separate_vdd4=False),
             "xbias iref vbn vcc 0 bias",
-            tx_netlist(symbols, "txp", "txn", t_start, block_ic=common_mode),
+            lane.transmitter(symbols, settings["t_start"], common_mode),
             "xch txp txn rxp rxn channel",
-            clock_source("ck", "clkp", "clkn", reference, stop, common_mode),
+            clock_source("ck", "clkp", "clkn", settings["reference_delay"], stop, common_mode),
             f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
-            f"vcprst cprst 0 pwl(0 0 {POWER_UP} {setup.vdd} {RELEASE} {setup.vdd} {RELEASE + 20e-12} 0)",
-            f"xterm rxp rxn {tie(term_bits(codes['term_code']))} vcc vdd 0 term",
+            f"vhold cphold 0 pwl(0 0 {POWER_UP} {setup.vdd} {release} {setup.vdd} {release + 20e-12} 0)",
+            f"xterm rxp rxn {tie(term_bits(settings['term_code']))} vcc vdd 0 term",
             "xctle rxp rxn ctp ctn vcc 0 vbn ctle",
             "xlim ctp ctn limp limn vcc 0 vbn limiter",
             f"xslo ctp ctn s1p s1n {thresholds[0]} t1p t1n vcc vdd 0 vbn slicer",
@@ -151,74 +139,44 @@ def loop_deck(setup, symbols, t_start, reference, codes, stop, max_step=MAX_STEP
             f"xshi ctp ctn s3p s3n {thresholds[2]} t3p t3n vcc vdd 0 vbn slicer",
             "xt2g t1p t1n t2p t2n t3p t3n msbp msbn lsbp lsbn vcc 0 vbn therm2gray",
             "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc 0 vbn pd",
-            f"xcp u1p u1n u2p u2n u3p u3n cprst 0 {tie(code_bits(codes['pd_trim'], 5))} ctlp ctln vcc vdd 0 vbn cp",
+            f"xcp u1p u1n u2p u2n u3p u3n 0 cphold {tie(code_bits(settings['pd_trim'], 5))} ctlp ctln vcc vdd 0 vbn cp",
             "xclkin clkp clkn cinp cinn vcc 0 vbn clk_in",
             "xps cinp cinn psp psn ctlp ctln 0 vcc vcc 0 vbn ps",
-            "xtree psp psn rst_n s1p s1n s2p s2n s3p s3n pdp pdn c5p c5n c2p c2n c1p c1n vcc vdd 0 vbn clktree"]
+            "xtree psp psn rst_n s1p s1n s2p s2n s3p s3n pdp pdn c5p c5n c2p c2n c1p c1n vcc vdd 0 vbn clktree",
+            lane.preset_lines("xcp", preset["common"], preset["differential"])]
 
-    # wires as the lane has them; the demultiplexers' clock and data inputs are left as wire only
+    # wires as the lane has them
     wires = {"ctp": 30, "ctn": 30, "limp": 10, "limn": 10, "psp": 10, "psn": 10, "ctlp": 20, "ctln": 20,
              "msbp": 15, "msbn": 15, "lsbp": 15, "lsbn": 15, "c5p": 20, "c5n": 20, "c2p": 20, "c2n": 20,
              "c1p": 30, "c1n": 30, "t1p": 10, "t1n": 10, "t2p": 10, "t2n": 10, "t3p": 10, "t3n": 10,
              "s1p": 15, "s1n": 15, "s2p": 15, "s2n": 15, "s3p": 15, "s3n": 15, "pdp": 15, "pdn": 15}
     body += [f"xw{net} {net} 0 cparasitic c={femto}f" for net, femto in wires.items()]
-    body.append(transient(stop, "loop.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)"], max_step=max_step))
-    return "\n".join(body)
+    body.append(transient(stop, "loop.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)", "v(xcp.intp)",
+                                              "v(xcp.intn)", "v(limp,limn)", "v(pdp,pdn)"]))
+    setup.run("loop", setup.deck("detector loop", "\n".join(body)))
+    return measure.read_wrdata(setup.run_dir / "loop.dat", COLUMNS)
+
+
+def loop_stop(settings, settle_ui=SETTLE_UI):
+    return settings["t_start"] + (LEAD_SYMBOLS + settle_ui + WINDOW_UI) * UI + settings["centre_delay"]
 
 
 def transistor_eye_centre(t, ctle, symbols, t_start, first):
     """Eye centre of the CTLE waveform itself, the smallest of the three eyes at its largest."""
-    from klorx.lane import eye_scan
-
     delays = np.arange(0.3e-9, 3.5e-9, 0.5e-12)
-    heights = eye_scan(t, ctle, symbols, t_start, first, delays)
+    heights = lane.eye_scan(t, ctle, symbols, t_start, first, delays)
     if not np.any(np.isfinite(heights)) or np.max(heights) <= 0:
         raise SimulationError("the CTLE eye is closed at every delay")
     return float(delays[int(np.argmax(heights))])
 
 
-# CODES AND PARAMETERS
-def model_params(setup, path):
-    from klorx import blocks
-
-    if path:
-        return blocks.load(path), Path(path)
-    params = blocks.measure_blocks(setup)
-    saved = setup.run_dir / "params.json"
-    blocks.save(params, saved)
-    return params, saved
-
-
-def logic_codes(params_path, work_dir):
-    from klorx.logic_run import run_bringup
-
-    result = run_bringup(params_path, work_dir)
-    if result.get("status") != "ok":
-        raise SimulationError(f"the bring-up on the model ended in {result.get('status')}")
-    return {"pd_trim": int(result["pd_trim"]), "term_code": int(result["term_code"]),
-            "thr_codes": [int(code) for code in result["thr_codes"]]}
-
-
-def measure_static_phase(setup, params, codes, eye="model"):
-    """Static phase error at the slicers, locked at the centre and moved by the leak at +-0.5 UI."""
+def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_UI):
+    """Static phase error at the slicers, locked near the centre and moved by the leak at +-0.5 UI."""
     from klorx import model
 
-    t_start = RELEASE - CHANNEL_MARGIN
-    stop = RELEASE + (SETTLE_UI + WINDOW_UI) * UI
-    count = int(np.ceil((stop - t_start) / UI)) + 4
-    symbols = gray_symbols(prbs7(2 * count))
-    reference = reference_delay(params, codes["pd_trim"], t_start)
-    # The bias start-up stopped once at slow_cold with 'Timestep too small' at the
-    # largest step, so a failed run is repeated once with a shorter one.
-    try:
-        setup.run("loop", setup.deck("detector loop at the centre",
-                                     loop_deck(setup, symbols, t_start, reference, codes, stop)))
-    except SimulationError:
-        setup.run("loop_retry", setup.deck("detector loop at the centre",
-                                           loop_deck(setup, symbols, t_start, reference, codes, stop,
-                                                     RETRY_STEP)))
-    t, wave = measure.read_wrdata(setup.run_dir / "loop.dat", COLUMNS)
-
+    stop = loop_stop(settings, settle_ui)
+    t, wave = loop_deck(setup, settings, stop)
+    t_start = settings["t_start"]
     window_start = stop - WINDOW_UI * UI
     edges = measure.crossing_times(t, wave["slicer_clock"], 0.0, rising=True)
     edges = edges[edges >= window_start]
@@ -226,35 +184,42 @@ def measure_static_phase(setup, params, codes, eye="model"):
         centre = model.eye_centre(params)
     else:
         first = int((window_start - t_start - 2e-9) / UI)
-        centre = transistor_eye_centre(t, wave["ctle"], symbols, t_start, first)
+        centre = transistor_eye_centre(t, wave["ctle"], np.array(settings["symbols"]), t_start, first)
     error, drift = locked_error(edges, params["slicer_aperture_s"][1], t_start, centre)
     if abs(drift) > DRIFT_LIMIT_UI:
         raise SimulationError(f"the loop still moves {drift:+.3f} UI across the window")
 
-    results = {"centre": {"error_ui": error, "drift_ui": drift, "int_v": 0.0,
+    # the loop locks at the model's int_v, near the centre, and its leak shift there is taken off
+    # before the leak at +-0.5 UI is added
+    int_v = settings["int_v"]
+    centre_error = error - leak_shift_ui(params, int_v)
+    results = {"centre": {"error_ui": error, "drift_ui": drift, "int_v": int_v,
                           "control_v": measure.time_average(t, wave["control"], window_start, t[-1])}}
     for name, offset in OFFSETS_UI.items():
-        int_v = offset_integrator(params, offset)
-        results[name] = {"error_ui": error + leak_shift_ui(params, int_v), "int_v": int_v,
-                         "control_v": extrapolated(int_v, params["ctl_int_v"], params["ctl_control_v"])}
-    return results, {"eye_centre_s": centre, "reference_s": reference, "t_start_s": t_start}
+        shifted = offset_integrator(params, offset)
+        results[name] = {"error_ui": centre_error + leak_shift_ui(params, shifted), "int_v": shifted,
+                         "control_v": extrapolated(shifted, params["ctl_int_v"], params["ctl_control_v"])}
+    return results, {"eye_centre_s": centre, "reference_s": settings["reference_delay"], "t_start_s": t_start}
 
 
 FIGURES = ("static_err_ui", "static_err_centre_ui", "static_err_plus_ui", "static_err_minus_ui")
 
 
+def print_cpu(setup):
+    print("pd: ngspice CPU seconds " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in setup.cpu_seconds.items()),
+          file=sys.stderr)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="the detector bench: locked static phase error at the slicers")
-    parser.add_argument("--params", help="model parameters at this corner (JSON), else measured here")
-    parser.add_argument("--pd-trim", type=int, help="PD_TRIM code, else the logic's on the model")
-    parser.add_argument("--term-code", type=int, help="TERM_TRIM code, with --pd-trim")
-    parser.add_argument("--thr-codes", type=int, nargs=3, default=[0, 0, 0],
-                        help="THR_LO, THR_MID, THR_HI codes, with --pd-trim")
+    parser.add_argument("--params", help="model parameters from this file instead of the block decks "
+                                         "(testbench use only)")
+    parser.add_argument("--pd-trim", type=int, help="PD_TRIM code in place of the logic's (testbench use only)")
+    parser.add_argument("--settle-ui", type=int, default=SETTLE_UI,
+                        help="settling symbols before the measured window (testbench use only)")
     parser.add_argument("--eye", choices=("model", "transistor"), default="model",
                         help="eye centre from the model, or from the run's own CTLE waveform")
     args = parser.parse_args(argv)
-    if (args.pd_trim is None) != (args.term_code is None):
-        parser.error("--pd-trim and --term-code go together")
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
@@ -265,17 +230,25 @@ def main(argv=None):
     except KeyError as missing:
         print(f"pd: {missing} is not set", file=sys.stderr)
         return 2
+    if (args.params or args.pd_trim is not None or args.settle_ui != SETTLE_UI) and "SIGNOFF_SEED" in os.environ:
+        print("pd: parameter files and trim codes are for testbench runs outside sign-off", file=sys.stderr)
+        return 2
     setup = Setup(run_dir, header, netlist, vcc, vdd, corner)
     try:
-        params, params_path = model_params(setup, args.params)
-        if args.pd_trim is None:
-            codes = logic_codes(params_path, setup.run_dir / "logic")
-        else:
-            codes = {"pd_trim": args.pd_trim, "term_code": args.term_code, "thr_codes": args.thr_codes}
-        results, timing = measure_static_phase(setup, params, codes, args.eye)
+        settings = lane.prepare(setup, args.params)
+        params = blocks.load(setup.run_dir / "blocks.json")
+        if args.pd_trim is not None:
+            settings["pd_trim"] = args.pd_trim
+            settings.update(lane.lane_timing(params, args.pd_trim, settings["t_start"]))
+            settings["preset"] = lane.integrator_preset(setup, settings["int_v"], args.pd_trim)
+        (setup.run_dir / "pd_settings.json").write_text(json.dumps(settings, indent=1))
+        results, timing = measure_static_phase(setup, settings, params, args.eye, args.settle_ui)
     except (SimulationError, ValueError, KeyError) as failure:
+        print_cpu(setup)
         print(f"pd: {failure}", file=sys.stderr)
         return 1
+    print_cpu(setup)
+    codes = {"pd_trim": settings["pd_trim"], "term_code": settings["term_code"], "thr_codes": settings["codes"]}
 
     errors = {name: result["error_ui"] for name, result in results.items()}
     figures = {"static_err_ui": abs(worst(errors.values()))}

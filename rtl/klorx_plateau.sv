@@ -7,6 +7,7 @@ module klorx_plateau #(
   input  logic               start,
   input  logic               track,       // 0 sweeps every code, 1 follows the edges given
   input  logic               hold,        // a recentring is running
+  input  logic               exact,       // one PRBS7 period counted, no margin
   input  logic               stop,
   input  logic [1:0]         select,      // 0 low, 1 middle, 2 high slicer
   input  logic signed [8:0]  limit_low,
@@ -31,6 +32,7 @@ module klorx_plateau #(
   logic [7:0]        count;
   logic [63:0]       above;
   logic [6:0]        ones;            // one word late
+  logic              last_above;      // symbol 63 of that word
   logic              measured;
   logic              in_band;
   logic [7:0]        band_low, band_high;
@@ -64,17 +66,24 @@ module klorx_plateau #(
       endcase
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) ones <= '0;
-    else        ones <= count64(above);
+    if (!rst_n) begin
+      ones       <= '0;
+      last_above <= 1'b0;
+    end else begin
+      ones       <= count64(above);
+      last_above <= above[63];
+    end
 
   // PLATEAU BANDS
   // Any 128 symbols of PRBS7 hold 96 or 97 symbols above -3, 64 or 65 above 0
-  // and 32 or 33 at +3. Two counts of margin either side.
+  // and 32 or 33 at +3. Two counts of margin either side. An exact count drops
+  // the last symbol, so its 127 symbols hold exactly 96, 64 and 32 and a single
+  // wrong decision leaves the band.
   always_comb
     case (select)
-      2'd0:    begin band_low = 8'd94; band_high = 8'd99; end
-      2'd1:    begin band_low = 8'd62; band_high = 8'd67; end
-      default: begin band_low = 8'd30; band_high = 8'd35; end
+      2'd0:    begin band_low = exact ? 8'd96 : 8'd94; band_high = exact ? 8'd96 : 8'd99; end
+      2'd1:    begin band_low = exact ? 8'd64 : 8'd62; band_high = exact ? 8'd64 : 8'd67; end
+      default: begin band_low = exact ? 8'd32 : 8'd30; band_high = exact ? 8'd32 : 8'd35; end
     endcase
 
   assign in_band = count >= band_low && count <= band_high;
@@ -98,7 +107,7 @@ module klorx_plateau #(
       count <= {1'b0, ones};
       stage <= 2'd1;
     end else begin
-      count <= count + {1'b0, ones};
+      count <= count + {1'b0, ones} - {7'd0, exact & last_above};
       stage <= 2'd2;
     end
 

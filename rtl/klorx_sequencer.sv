@@ -80,21 +80,23 @@ module klorx_sequencer (
   localparam logic signed [8:0] GAP = 9'sd4;  // outer thresholds kept this far outside the middle
 
   // TIME-OUTS IN WCLK PERIODS
+  // The detector trim tracks three plateaus at 32 codes: 99 periods a code and
+  // 3.3k in all with every edge in place, 7 more for each edge step.
   localparam int LIMIT_TERM = 512, LIMIT_INTEGRATOR = 256, LIMIT_KICK = 2048, LIMIT_RELEASE = 1024,
-                 LIMIT_ADAPT = 4096, LIMIT_TRIM = 4096, LIMIT_ALIGN = 1024;
+                 LIMIT_ADAPT = 4096, LIMIT_TRIM = 8192, LIMIT_ALIGN = 1024;
 
   typedef enum logic [4:0] {
     S_START, S_TERM_TRY, S_TERM_CHECK, S_INTEGRATOR, S_KICK_UP, S_KICK_DOWN, S_KICK_END,
-    S_RELEASE, S_ADAPT_MID, S_ADAPT_LOW, S_ADAPT_HIGH, S_TRIM_SETTLE, S_TRIM_TRACK, S_TRIM_PICK,
-    S_REFINE_SETTLE, S_REFINE_MID, S_REFINE_LOW, S_REFINE_HIGH, S_ALIGN_SEEK, S_ALIGN_COUNT,
-    S_RUN, S_CHECK, S_SLIP_EARLY, S_SLIP_LATE, S_ERROR
+    S_RELEASE, S_ADAPT_MID, S_ADAPT_LOW, S_ADAPT_HIGH, S_TRIM_SETTLE, S_TRIM_MID, S_TRIM_LOW,
+    S_TRIM_HIGH, S_TRIM_PICK, S_REFINE_SETTLE, S_REFINE_MID, S_REFINE_LOW, S_REFINE_HIGH,
+    S_ALIGN_SEEK, S_ALIGN_COUNT, S_RUN, S_CHECK, S_SLIP_EARLY, S_SLIP_LATE, S_ERROR
   } state_t;
 
   state_t            state;
   logic              entry;            // first cycle of a state
   logic [11:0]       timer;
-  logic [12:0]       watchdog;
-  logic [12:0]       limit;
+  logic [13:0]       watchdog;
+  logic [13:0]       limit;
 
   // results
   logic [4:0]        term_code;
@@ -122,8 +124,12 @@ module klorx_sequencer (
   logic signed [8:0] edge_high [3];
   logic signed [9:0] found_width;
   logic signed [7:0] found_middle;
+  logic [7:0]        found_opening;    // found_width, 0 when no plateau
+  logic              low_state, high_state;
 
   // detector trim
+  logic [7:0]        smallest;         // narrowest plateau at this code
+  logic [7:0]        code_smallest;
   logic [7:0]        best_width;
   logic signed [4:0] best_first, best_last;
 
@@ -144,14 +150,19 @@ module klorx_sequencer (
   // PLATEAU SEARCH
   klorx_plateau plateau (
     .clk, .rst_n, .start(plateau_start), .track(plateau_track), .hold(recentre_busy),
+    .exact(state == S_TRIM_MID || state == S_TRIM_LOW || state == S_TRIM_HIGH),
     .stop(state == S_ERROR || restart),
     .select(plateau_select), .limit_low, .limit_high, .lower_in, .upper_in, .word,
     .code(plateau_code), .busy(plateau_busy), .done(plateau_done),
     .lower(plateau_lower), .upper(plateau_upper)
   );
 
-  assign found_width  = 10'(plateau_upper) - 10'(plateau_lower) + 10'sd1;
-  assign found_middle = 8'((10'(plateau_lower) + 10'(plateau_upper)) >>> 1);
+  assign found_width   = 10'(plateau_upper) - 10'(plateau_lower) + 10'sd1;
+  assign found_middle  = 8'((10'(plateau_lower) + 10'(plateau_upper)) >>> 1);
+  assign found_opening = found_width > 0 ? 8'(found_width) : 8'd0;
+  assign code_smallest = found_opening < smallest ? found_opening : smallest;
+  assign low_state     = state == S_TRIM_LOW || state == S_REFINE_LOW;
+  assign high_state    = state == S_TRIM_HIGH || state == S_REFINE_HIGH;
 
   // RECENTRING
   // Trips are served from the loop release on, in every phase after it.
@@ -188,13 +199,13 @@ module klorx_sequencer (
   // TIME-OUT PER PHASE
   always_comb
     case (phase)
-      P_TERM:       limit = 13'(LIMIT_TERM);
-      P_INTEGRATOR: limit = 13'(LIMIT_INTEGRATOR);
-      P_KICK:       limit = 13'(LIMIT_KICK);
-      P_RELEASE:    limit = 13'(LIMIT_RELEASE);
-      P_ADAPT:      limit = 13'(LIMIT_ADAPT);
-      P_TRIM:       limit = 13'(LIMIT_TRIM);
-      P_ALIGN:      limit = 13'(LIMIT_ALIGN);
+      P_TERM:       limit = 14'(LIMIT_TERM);
+      P_INTEGRATOR: limit = 14'(LIMIT_INTEGRATOR);
+      P_KICK:       limit = 14'(LIMIT_KICK);
+      P_RELEASE:    limit = 14'(LIMIT_RELEASE);
+      P_ADAPT:      limit = 14'(LIMIT_ADAPT);
+      P_TRIM:       limit = 14'(LIMIT_TRIM);
+      P_ALIGN:      limit = 14'(LIMIT_ALIGN);
       default:      limit = '1;
     endcase
 
@@ -244,6 +255,7 @@ module klorx_sequencer (
         edge_low[i]  <= '0;
         edge_high[i] <= '0;
       end
+      smallest      <= '0;
       best_width    <= '0;
       best_first    <= '0;
       best_last     <= '0;
@@ -256,7 +268,7 @@ module klorx_sequencer (
       realigned     <= 1'b0;
       entry         <= 1'b0;
 
-      if (phase != P_RUN && state != S_ERROR) watchdog <= watchdog + 13'd1;
+      if (phase != P_RUN && state != S_ERROR) watchdog <= watchdog + 14'd1;
 
       if (restart) begin
         state        <= S_START;
@@ -280,9 +292,11 @@ module klorx_sequencer (
         state      <= S_ERROR;
         failed     <= 1'b1;
         error_code <= E_RECENTRE;
-      end else if (recentre_busy) begin
+      end else if (recentre_busy && !plateau_done) begin
         // The sweep engine discards its count by itself. A checker result taken
-        // across the move is dropped.
+        // across the move is dropped. A plateau that ended as the move began is
+        // taken by the case below, and a pending plateau start waits here.
+        entry <= entry;
         if (state == S_ALIGN_COUNT || state == S_CHECK || state == S_SLIP_EARLY || state == S_SLIP_LATE) begin
           if (state == S_ALIGN_COUNT) state <= S_ALIGN_SEEK;
           else begin
@@ -496,6 +510,8 @@ module klorx_sequencer (
                       phase      <= P_TRIM;
                       pd_code    <= -5'sd16;
                       best_width <= '0;
+                      best_first <= -5'sd16;
+                      best_last  <= -5'sd16;
                       state      <= S_TRIM_SETTLE;
                     end
                   end
@@ -505,8 +521,9 @@ module klorx_sequencer (
             end
 
           // DETECTOR TRIM
-          // Every code is tried. The middle of the codes that give the widest
-          // middle plateau is kept, because the top of that curve is flat.
+          // Every code is tried and the narrowest of its three plateaus is kept.
+          // The middle of the codes where that is widest is chosen, because the
+          // top of the curve is flat.
           S_TRIM_PICK:
             if (best_width < min_opening) begin
               state      <= S_ERROR;
@@ -522,22 +539,20 @@ module klorx_sequencer (
             if (entry) timer <= 12'(LOOP_SETTLE);
             else if (timer != 0) timer <= timer - 12'd1;
             else begin
-              if (state == S_TRIM_SETTLE) state <= S_TRIM_TRACK;
+              if (state == S_TRIM_SETTLE) state <= S_TRIM_MID;
               else                        state <= S_REFINE_MID;
               entry <= 1'b1;
             end
 
-          S_TRIM_TRACK, S_REFINE_MID, S_REFINE_LOW, S_REFINE_HIGH:
+          S_TRIM_MID, S_TRIM_LOW, S_TRIM_HIGH, S_REFINE_MID, S_REFINE_LOW, S_REFINE_HIGH:
             if (entry) begin
               plateau_start  <= 1'b1;
               plateau_track  <= 1'b1;
-              plateau_select <= state == S_REFINE_LOW ? 2'd0 : state == S_REFINE_HIGH ? 2'd2 : 2'd1;
-              lower_in       <= edge_low[state == S_REFINE_LOW ? 0 : state == S_REFINE_HIGH ? 2 : 1];
-              upper_in       <= edge_high[state == S_REFINE_LOW ? 0 : state == S_REFINE_HIGH ? 2 : 1];
-              limit_low      <= state == S_REFINE_LOW ? -9'sd128 :
-                                state == S_REFINE_HIGH ? wide(thr_mid_code) + GAP : -9'sd64;
-              limit_high     <= state == S_REFINE_LOW ? wide(thr_mid_code) - GAP :
-                                state == S_REFINE_HIGH ? 9'sd127 : 9'sd63;
+              plateau_select <= low_state ? 2'd0 : high_state ? 2'd2 : 2'd1;
+              lower_in       <= edge_low[low_state ? 0 : high_state ? 2 : 1];
+              upper_in       <= edge_high[low_state ? 0 : high_state ? 2 : 1];
+              limit_low      <= low_state ? -9'sd128 : high_state ? wide(thr_mid_code) + GAP : -9'sd64;
+              limit_high     <= low_state ? wide(thr_mid_code) - GAP : high_state ? 9'sd127 : 9'sd63;
             end else if (plateau_done) begin
               entry <= 1'b1;
               if (found_width > 0) begin
@@ -545,12 +560,20 @@ module klorx_sequencer (
                 edge_high[plateau_select] <= plateau_upper;
               end
               case (state)
-                S_TRIM_TRACK: begin
-                  if (found_width > $signed({2'b00, best_width})) begin
-                    best_width <= 8'(found_width);
+                S_TRIM_MID: begin
+                  smallest <= found_opening;
+                  state    <= S_TRIM_LOW;
+                end
+                S_TRIM_LOW: begin
+                  smallest <= code_smallest;
+                  state    <= S_TRIM_HIGH;
+                end
+                S_TRIM_HIGH: begin
+                  if (code_smallest > best_width) begin
+                    best_width <= code_smallest;
                     best_first <= pd_code;
                     best_last  <= pd_code;
-                  end else if (found_width == $signed({2'b00, best_width}))
+                  end else if (code_smallest == best_width)
                     best_last <= pd_code;
                   if (pd_code == 5'sd15) state <= S_TRIM_PICK;
                   else begin

@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from klorx import blocks  # noqa: E402
 from klorx import blocks_decks as decks  # noqa: E402
 from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
-                                 detector_pattern, matched_delay, mean_chain_delay, min_pulse, null_and_gain,
-                                 parse_echoes, pulse_widths, quiet_window, transition_density, two_poles,
-                                 window_charge)
+                                 detector_pattern, high_share, matched_delay, mean_chain_delay, narrowest_phase,
+                                 null_and_gain, parse_echoes, phase_passes, pulse_widths, quiet_window,
+                                 transition_density, two_poles, window_charge)
 from klorx.deck import UI, SimulationError  # noqa: E402
 from klorx.prbs import msb_lsb  # noqa: E402
 
@@ -241,24 +241,82 @@ def test_chain_delay_beyond_one_period():
         mean_chain_delay(t, stages, 0.51e-9, 0.59e-9)
 
 
-def test_pulse_widths_and_narrowest():
+def test_chain_delay_refuses_a_lost_edge():
+    # the fourth stage toggles at half the rate, so every other edge is lost there
+    t = np.arange(0, 2e-9, 0.25e-12)
+    stages = [square(t, 30e-12 * k) for k in range(7)]
+    stages[4] = np.sin(np.pi * (t - 120e-12) / UI)
+    with pytest.raises(SimulationError, match="stage 4"):
+        mean_chain_delay(t, stages, 0.49e-9, 0.79e-9)
+
+
+def test_high_share():
+    t = np.arange(0, 1e-9, 0.1e-12)
+    assert high_share(t, square(t, 0.0), 0.2e-9, 0.6e-9) == pytest.approx(0.5, abs=0.01)
+    assert high_share(t, square(t, 0.0) + 0.5, 0.2e-9, 0.6e-9) == pytest.approx(2 / 3, abs=0.01)
+    with pytest.raises(SimulationError):
+        high_share(t, square(t, 0.0), 0.5e-9, 1.5e-9)
+
+
+def square_from(t, crossings):
+    """+1 from the first crossing, changing sign at every later one."""
+    return np.where(np.searchsorted(crossings, t, side="right") % 2 == 1, 1.0, -1.0)
+
+
+def test_pulse_widths():
     t = np.arange(0, 1e-9, 0.1e-12)
     v = np.where((t > 0.2e-9) & (t < 0.23e-9), 1.0, -1.0)
     assert pulse_widths(t, v, 0.1e-9, 0.5e-9) == pytest.approx([30e-12], abs=0.2e-12)
-    widths = [60e-12, 45e-12, 35e-12, 27.5e-12, 20e-12, 15e-12]
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_phase_passes_through_a_delay(high):
+    # a running clock with one phase 42 ps wide, the output delayed by 230 ps
+    t = np.arange(0, 2e-9, 0.1e-12)
+    crossings = np.arange(0, 40) * UI / 2
+    short = 12 if high else 13
+    crossings[short + 1:] -= 8e-12
+    delay = 230e-12
+    chain_in = square_from(t, crossings)
+    chain_out = square_from(t, crossings + delay)
+    width, passed = phase_passes(t, chain_in, chain_out, crossings[short], crossings[short + 1], high, delay)
+    assert width == pytest.approx(42e-12, abs=0.2e-12) and passed
+
+    # the same phase lost on the way: the output keeps only the edges around it
+    lost = square_from(t, np.delete(crossings, [short, short + 1]) + delay)
+    assert phase_passes(t, chain_in, lost, crossings[short], crossings[short + 1], high, delay) == \
+        (pytest.approx(42e-12, abs=0.2e-12), False)
+
+    # a wrong delay looks in the wrong place
+    assert not phase_passes(t, chain_in, chain_out, crossings[short], crossings[short + 1], high, delay + UI / 2)[1]
+
+
+def test_phase_passes_needs_the_phase_at_the_input():
+    t = np.arange(0, 1e-9, 0.1e-12)
+    flat = -np.ones_like(t)
+    with pytest.raises(SimulationError):
+        phase_passes(t, flat, flat, 0.3e-9, 0.34e-9, True, 0.1e-9)
+
+
+def test_narrowest_phase():
+    widths = [49.5e-12, 48e-12, 45e-12, 42.5e-12, 40e-12, 35e-12]
     passed = [True, True, True, True, False, False]
-    assert min_pulse(widths, passed) == pytest.approx(27.5e-12)
-    assert min_pulse(widths[::-1], passed[::-1]) == pytest.approx(27.5e-12)
+    assert narrowest_phase(widths, passed) == pytest.approx(42.5e-12)
+    assert narrowest_phase(widths[::-1], passed[::-1]) == pytest.approx(42.5e-12)
+    # every phase passed: the narrowest bounds the limit
+    assert narrowest_phase(widths, [True] * 6) == pytest.approx(35e-12)
 
 
 @pytest.mark.parametrize("passed", [
-    [True] * 6,                                      # no limit found
     [False] * 6,                                     # nothing passed
+    [False, True, True, True, True, True],           # the widest was lost
     [True, True, False, True, False, False],         # a narrower one passed after a loss
 ])
-def test_narrowest_pulse_garbled(passed):
+def test_narrowest_phase_garbled(passed):
     with pytest.raises(SimulationError):
-        min_pulse([60e-12, 45e-12, 35e-12, 27.5e-12, 20e-12, 15e-12], passed)
+        narrowest_phase([49.5e-12, 48e-12, 45e-12, 42.5e-12, 40e-12, 35e-12], passed)
+    with pytest.raises(SimulationError):
+        narrowest_phase([49.5e-12], [True])
 
 
 def test_matched_delay_past_one_period():
@@ -325,12 +383,43 @@ def corners_wave(corners):
     return grid, np.interp(grid, times, values)
 
 
-def test_pulses_have_their_widths():
-    corners, first = decks.clock_then_pulses(decks.CLOCK_START, 20e-9, decks.START + 2e-9)
+def test_running_clock_shortens_single_phases():
+    shortened = {20: 47.5e-12, 25: 12e-12, 30: 35e-12}
+    corners, times, rising = decks.running_clock(decks.PS_CLOCK_START, decks.START + 2e-9, shortened)
     assert all(b[0] > a[0] for a, b in zip(corners, corners[1:]))
+    assert rising[0] and rising[20] and not rising[25]
     t, v = corners_wave(corners)
-    found = pulse_widths(t, v, first - 0.1e-9, first + len(decks.PULSE_WIDTHS) * decks.PULSE_SPACING)
-    assert found == pytest.approx(list(decks.PULSE_WIDTHS), abs=0.1e-12)
+    crossings = np.sort(np.concatenate([decks.edges(t, v, True), decks.edges(t, v, False)]))
+    crossings = crossings[crossings > decks.PS_CLOCK_START + 1e-12]
+    assert crossings == pytest.approx(times[1:len(crossings) + 1], abs=0.05e-12)
+    widths = np.diff(times)
+    for index in range(len(widths)):
+        assert widths[index] == pytest.approx(shortened.get(index, UI / 2), abs=1e-16)
+    # every later crossing moves earlier by what the phases lost
+    assert times[40] == pytest.approx(decks.PS_CLOCK_START + 20 * UI - 2.5e-12 - 38e-12 - 15e-12)
+
+
+def test_running_clock_for_the_deck_meets_no_step_ladder():
+    shortened, index = {}, 60
+    for sense in (0, 1):
+        for width in decks.SHORT_WIDTHS:
+            shortened[index] = width
+            index += decks.SHORT_SPACING
+        index += decks.SHORT_GAP
+    corners, times, rising = decks.running_clock(decks.PS_CLOCK_START, decks.START + 6e-9, shortened)
+    decks.check_corners([t for t, _ in corners])
+    count = len(decks.SHORT_WIDTHS)
+    assert [rising[k] for k in sorted(shortened)] == [True] * count + [False] * count
+
+
+@pytest.mark.parametrize("centre", [1e-15, 6.5e-5, -0.013])
+def test_ps_points_put_one_point_on_the_centre(centre):
+    points = decks.ps_points(0.4, centre, blocks.PS_POINTS)
+    assert len(points) == len(blocks.PS_POINTS) and centre in points
+    assert points == pytest.approx([-0.4, -0.16, -0.08, centre, 0.08, 0.16, 0.4], abs=1e-12)
+    # the gain's neighbours stay either side of the centre
+    k = points.index(centre)
+    assert points[k - 1] < centre < points[k + 1]
 
 
 def test_phased_clock_steps_its_phase():

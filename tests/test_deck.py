@@ -46,10 +46,22 @@ def test_transient_lines():
     text = transient(3e-9, "out.dat", ["v(a,b)", "i(vvcc)"])
     lines = text.splitlines()
     assert lines[0] == ".options klu"
-    assert lines[1] == ".control"
-    assert lines[2] == f"tran {deck.STEP} 3e-09 0 {MAX_STEP} uic"
-    assert lines[3] == "wrdata out.dat v(a,b) i(vvcc)"
+    assert lines[1] == ".save v(a) v(b) i(vvcc)"
+    assert lines[2] == ".control"
+    assert lines[3] == f"tran {deck.STEP} 3e-09 0 {MAX_STEP} uic"
+    assert lines[4] == "wrdata out.dat v(a,b) i(vvcc)"
     assert lines[-1] == ".endc"
+
+
+def test_saved_vectors_once_each():
+    probes = ["v(xdut.ctp,xdut.ctn)", "v(xdut.ctp)", "i(vvcc)", "v(m0p,m0n)"]
+    assert deck.saved_vectors(probes) == ["v(xdut.ctp)", "v(xdut.ctn)", "i(vvcc)", "v(m0p)", "v(m0n)"]
+
+
+@pytest.mark.parametrize("probe", ["real(h)", "v(a,b,c)", "i(va,vb)", "v()", "x(a)"])
+def test_saved_vectors_refuse_expressions(probe):
+    with pytest.raises(ValueError):
+        deck.saved_vectors([probe])
 
 
 class Corner:

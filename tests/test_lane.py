@@ -11,6 +11,7 @@ from klorx.lane import (CLOCK_START, UI, WORD, control_drift_ui, decided_bits, e
                         words_in_order)
 from klorx.measure import compare_words, crossing_times
 from klorx.prbs import gray_symbols, msb_lsb, prbs7
+from klorx.txsource import pwl_points
 
 PERIOD = WORD * UI
 SWING = 0.2
@@ -158,33 +159,30 @@ def test_preset_lines():
 
 
 def responses(start, steps, gain, offset):
-    """Common and differential voltage reached by each copy of a linear integrator."""
-    return [list(gain @ (np.asarray(start) + step) + offset) for step in steps]
+    """Differential voltage reached by each copy of a linear integrator."""
+    return [gain * (start + step) + offset for step in steps]
 
 
-@pytest.mark.parametrize("gain", [np.eye(2), np.array([[0.97, 0.002], [-0.005, 0.85]]),
-                                  np.array([[0.85, -0.01], [0.02, 0.97]])])
+@pytest.mark.parametrize("gain", [1.0, 0.85, 0.97])
 def test_solve_preset(gain):
-    start = [-0.8, 0.02]
+    start = 0.02
     steps = lane.PRESET_STEPS
-    offset = np.array([2.3, -0.004])
-    found = solve_preset(start, steps, responses(start, steps, gain, offset), [1.71, 0.05])
-    assert gain @ [found["common"], found["differential"]] + offset == pytest.approx([1.71, 0.05], abs=1e-9)
+    found = solve_preset(start, steps, responses(start, steps, gain, -0.004), 0.05)
+    assert gain * found["differential"] - 0.004 == pytest.approx(0.05, abs=1e-9)
+    assert found["common"] == 0.0
 
 
 def test_solve_preset_swapped_copies():
     # the copies' results in the wrong order give a negative slope, which must not pass
-    start = [-0.8, 0.02]
-    reached = responses(start, lane.PRESET_STEPS, np.eye(2), np.array([2.3, 0.0]))
+    reached = responses(0.02, lane.PRESET_STEPS, 1.0, 0.0)
     with pytest.raises(SimulationError):
-        solve_preset(start, lane.PRESET_STEPS, [reached[1], reached[0], reached[2]], [1.71, 0.05])
+        solve_preset(0.02, lane.PRESET_STEPS, [reached[1], reached[0]], 0.05)
 
 
-@pytest.mark.parametrize("reached", [[[2.2, 0.0], [2.21, 0.0], [2.2, 0.01]], [[2.2, 0.0], [2.3, 0.0]],
-                                     [[2.2, 0.0], [float("nan"), 0.0], [2.2, 0.05]]])
+@pytest.mark.parametrize("reached", [[0.0, 0.01], [0.0], [0.0, float("nan")], [0.0, 0.05, 0.1]])
 def test_solve_preset_garbled(reached):
     with pytest.raises(SimulationError):
-        solve_preset([-0.8, 0.0], lane.PRESET_STEPS, reached, [1.71, 0.0])
+        solve_preset(0.0, lane.PRESET_STEPS, reached, 0.0)
 
 
 def test_hold_release():
@@ -241,8 +239,8 @@ def test_control_drift_ui_short_window():
 
 # REFERENCE CLOCK
 def clock_points(text, name, side):
-    found = re.search(rf"^v{name}{side} {name}_v{side} 0 pwl\((.*)\)$", text, re.M)
-    numbers = np.array(found.group(1).split(), dtype=float)
+    found = re.search(rf"^b{name}{side} {name}_v{side} 0 v = pwl\(time, (.*)\)$", text, re.M)
+    numbers = np.array(found.group(1).split(","), dtype=float)
     return numbers[0::2], numbers[1::2]
 
 
@@ -269,6 +267,15 @@ def test_clock_source():
     assert np.allclose(rising, delay + UI * np.arange(1, count + 1), rtol=0, atol=0.01e-12)
     assert np.allclose(falling, delay + UI * (np.arange(count + 1) + 0.5), rtol=0, atol=0.01e-12)
     assert max(rising.max(), falling.max()) < stop
+    # held after the last corner
+    assert t[-1] > stop and vp[-1] == vp[-2]
+
+
+def test_pwl_source_refuses_bad_corners():
+    with pytest.raises(ValueError):
+        deck.pwl_source("x", "a", [(1e-9, 0.0), (2e-9, 1.0)])
+    with pytest.raises(ValueError):
+        deck.pwl_source("x", "a", [(0.0, 0.0), (2e-9, 1.0), (2e-9, 0.0)])
 
 
 @pytest.mark.parametrize("delay, stop", [(-20e-12, 1.5e-9), (0.2e-9, 0.1e-9)])
@@ -507,8 +514,45 @@ def test_reference_phase_rejects(path_delay):
 
 # LENGTH OF THE RUN
 def test_lane_stop():
-    # 12 lead and 40 settling UI, 64 compared symbols and one word, then half a word and one UI
+    # lead and settling UI, 64 compared symbols and one word, then half a word and one UI
     settings = {"t_start": 4e-9, "centre_delay": 640e-12}
-    assert lane_stop(settings) == pytest.approx(4e-9 + 640e-12 + (52 + 72 + 4 + 1) * UI, abs=1e-15)
+    lead = lane.LEAD_SYMBOLS + lane.SETTLE_UI
+    assert lane_stop(settings) == pytest.approx(4e-9 + 640e-12 + (lead + 72 + 4 + 1) * UI, abs=1e-15)
     later = dict(settings, centre_delay=740e-12)
     assert lane_stop(later) - lane_stop(settings) == pytest.approx(UI, abs=1e-15)
+
+
+def test_lane_symbols_keep_the_compared_stretch(monkeypatch):
+    prbs = gray_symbols(prbs7(2 * 200))
+    for settle in (lane.SETTLE_UI, 40):
+        monkeypatch.setattr(lane, "SETTLE_UI", settle)
+        symbols = lane.lane_symbols()
+        settled = lane.LEAD_SYMBOLS + settle
+        assert np.array_equal(symbols[settled:settled + 84], prbs[lane.SETTLED_SYMBOL:lane.SETTLED_SYMBOL + 84])
+        assert len(symbols) == settled + lane.COMPARED_SYMBOLS + lane.TRAILING_SYMBOLS
+
+
+def test_lane_symbols_cover_the_run():
+    settings = {"t_start": 4e-9, "centre_delay": 700e-12}
+    # the last symbol sent reaches the slicers after the run ends
+    last = settings["t_start"] + len(lane.lane_symbols()) * UI + settings["centre_delay"]
+    assert last > lane_stop(settings)
+
+
+def test_lane_symbols_refuse_a_late_start(monkeypatch):
+    monkeypatch.setattr(lane, "SETTLE_UI", lane.SETTLED_SYMBOL)
+    with pytest.raises(ValueError):
+        lane.lane_symbols()
+
+
+def test_transmitter_follows_txsource():
+    symbols = gray_symbols(prbs7(60))
+    text = lane.transmitter(symbols, 4e-9, 2.0)
+    assert "rtxp tx_vp tx_rp 50" in text and "ctxp tx_rp txp 1e-08 ic=-2" in text
+    assert "rtxn tx_vn tx_rn 50" in text and "ctxn tx_rn txn 1e-08 ic=-2" in text
+    corners = pwl_points(symbols, 4e-9)
+    for side, sign in (("p", 1), ("n", -1)):
+        t, v = clock_points(text, "tx", side)
+        assert np.allclose(t[:-1], corners[:, 0], rtol=0, atol=1e-18)
+        assert np.allclose(v[:-1], sign * corners[:, 1] / 2, rtol=0, atol=1e-9)
+        assert v[-1] == v[-2]

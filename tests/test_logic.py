@@ -84,7 +84,7 @@ def test_bench_needs_its_environment(monkeypatch):
 # RTL ON STIMULUS
 def test_units_on_stimulus(tmp_path):
     outcome = logic_run.run_cocotb(tmp_path, "units")
-    assert len(outcome) == 9
+    assert len(outcome) == 10
     assert all(outcome.values()), outcome
 
 
@@ -98,6 +98,12 @@ def test_kick_fault_fails_the_calibration(tmp_path):
     rtl = patched_rtl(tmp_path, "logic_kick_reset.patch")
     outcome = logic_run.run_cocotb(tmp_path / "run", "units", testcase="kick_calibration_with_leak", rtl_dir=rtl)
     assert outcome == {"kick_calibration_with_leak": False}
+
+
+def test_trip_fault_stops_the_trim(tmp_path):
+    rtl = patched_rtl(tmp_path, "logic_trip_done.patch")
+    outcome = logic_run.run_cocotb(tmp_path / "run", "units", testcase="trips_during_detector_trim", rtl_dir=rtl)
+    assert outcome == {"trips_during_detector_trim": False}
 
 
 # RESET

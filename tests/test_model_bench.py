@@ -270,7 +270,7 @@ def test_kick_calibration_through_a_leaking_integrator(params, kick, code):
 
 
 def strong_kick(params):
-    return dict(params, ps_kick_s=91.6e-12, ps_min_pulse_s=45e-12)
+    return dict(params, ps_kick_s=91.6e-12, ps_min_pulse_running_s=45e-12)
 
 
 def test_recentring_toward_later_data_with_a_matched_kick(params):

@@ -6,7 +6,7 @@ import pytest
 from klorx import blocks, model
 from klorx.model_bench import SETTLE, Checker, Recentring, drift_run, kick_calibration, trained_controls
 from klorx.model_eye import PERIOD
-from klorx.model_plant import IDLE, KICK_CODES, Plant, check_controls
+from klorx.model_plant import CELLS, IDLE, KICK_CODES, Plant, check_controls
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -22,6 +22,11 @@ def run(plant, controls, periods):
 
 
 # INTERFACE
+def test_cells_as_in_the_chain():
+    chain = (Path(__file__).resolve().parents[1] / "spice" / "ps.spice").read_text()
+    assert CELLS == sum(line.split()[-1:] == ["ps_cell"] for line in chain.splitlines())
+
+
 def test_advance_returns_the_agreed_outputs(params):
     plant = Plant(params)
     result = plant.advance(32, IDLE)
@@ -145,15 +150,14 @@ def test_kicks_without_swaps_lose_the_word(params, direction):
     assert run["errors"] > 100
 
 
-def test_the_running_clock_passes_when_isolated_pulses_need_more(params):
-    wide = dict(params, ps_min_pulse_s=60e-12)
-    controls = trained_controls(wide)
-    plant = Plant(wide, start_phase_ui=0.1)
-    results = run(plant, controls, 60)
-    checker = Checker()
-    checker.feed(np.concatenate([r["msb"] for r in results[20:]]), np.concatenate([r["lsb"] for r in results[20:]]))
-    assert plant.merged == 0 and checker.errors == 0
-    assert plant.min_pulse == pytest.approx(48e-12)
+@pytest.mark.parametrize("limit, merges", [(45e-12, False), (49.5e-12, True)])
+def test_the_running_limit_decides_what_merges(params, limit, merges):
+    # the reference's own jitter leaves phases within about a picosecond of half a UI
+    narrow = dict(params, ps_min_pulse_running_s=limit)
+    plant = Plant(narrow, start_phase_ui=0.1)
+    run(plant, trained_controls(narrow), 60)
+    assert plant.min_pulse == limit
+    assert (plant.merged > 0) == merges
 
 
 def test_edges_closer_than_the_smallest_pulse_merge(params):
@@ -161,10 +165,10 @@ def test_edges_closer_than_the_smallest_pulse_merge(params):
     plant.queue.clear()
     plant.last_released = (0.0, False)
     plant._append(100e-12, True)
-    plant._append(100e-12 + 0.5 * params["ps_min_pulse_s"], False)
+    plant._append(100e-12 + 0.5 * params["ps_min_pulse_running_s"], False)
     assert len(plant.queue) == 0 and plant.merged == 1
     plant._append(200e-12, True)
-    plant._append(200e-12 + 2 * params["ps_min_pulse_s"], False)
+    plant._append(200e-12 + 2 * params["ps_min_pulse_running_s"], False)
     assert len(plant.queue) == 2
 
 

@@ -109,4 +109,19 @@ def test_offset_integrator_finds_half_a_ui():
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert pd_bench.main(["--pd-trim", "0", "--term-code", "12"]) == 2
+    assert pd_bench.main([]) == 2
+
+
+def test_trim_override_refused_under_signoff(monkeypatch, tmp_path):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_VCC", "2.5"), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "typ"),
+                        ("SIGNOFF_SEED", "1")):
+        monkeypatch.setenv(name, value)
+    assert pd_bench.main(["--pd-trim", "-3"]) == 2
+
+
+def test_loop_stop_counts_the_window():
+    settings = {"t_start": 4e-9, "centre_delay": 650e-12}
+    short = pd_bench.loop_stop(settings, 32)
+    assert pd_bench.loop_stop(settings, 64) - short == pytest.approx(32 * UI)
+    assert short == pytest.approx(4e-9 + (12 + 32 + 32) * UI + 650e-12)

@@ -5,7 +5,11 @@ import subprocess
 
 import pytest
 
-DECK = pathlib.Path(__file__).resolve().parents[1] / "bench" / "ps_range.sp"
+from klorx.blocks_decks import PS_STAGES
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+DECK = ROOT / "bench" / "ps_range.sp"
+CHAIN = ROOT / "spice" / "ps.spice"
 CONTROLS = [-0.35, -0.25, -0.15, -0.05, 0.0, 0.05, 0.15, 0.25, 0.35, 0.0]
 
 
@@ -73,3 +77,32 @@ def test_flat_bottom_misses_the_early_trip(tmp_path):
 def test_missing_delays_give_no_figures(tmp_path):
     result = figures(tmp_path, [0] * 10, with_delays=False)
     assert not {"centre_offset_ps", "trip_late_v", "trip_early_v"} & set(result)
+
+
+# CELL COUNT
+def chain_nodes():
+    """Inner nodes of spice/ps.spice in order, checked to run from inp/inn to outp/outn."""
+    cells = [line.split() for line in CHAIN.read_text().splitlines() if line.split()[-1:] == ["ps_cell"]]
+    node = ("inp", "inn")
+    inner = []
+    for words in cells:
+        assert tuple(words[1:3]) == node, f"{words[0]} does not follow the cell before"
+        node = tuple(words[3:5])
+        inner.append(node)
+    assert node == ("outp", "outn")
+    return inner[:-1]
+
+
+def test_bench_follows_every_cell():
+    inner = chain_nodes()
+    text = DECK.read_text()
+    probes = re.findall(r"^let x(\d+) = v\(xps\.(\w+)\) - v\(xps\.(\w+)\)$", text, re.M)
+    assert [(p, n) for _, p, n in probes] == inner
+    steps = re.findall(r"meas tran t(\d+) when (\S+)=0 rise=1 from=\$&t(in|\d+)", text)
+    assert [int(k) for k, _, _ in steps] == list(range(1, len(inner) + 2))
+    assert [signal for _, signal, _ in steps] == [f"x{k}" for k in range(1, len(inner) + 1)] + ["v(dout)"]
+    assert f"let delay = (t{len(inner) + 1} - tin) * 1e12" in text
+
+
+def test_block_deck_probes_every_cell():
+    assert PS_STAGES == ["ip,in"] + [f"xps.{p},xps.{n}" for p, n in chain_nodes()] + ["pp,pn"]

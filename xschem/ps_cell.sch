@@ -20,8 +20,8 @@ C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 160 0 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 20 -90 0 0 {name=R3 w=1e-6 l=2.051e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 140 -90 0 0 {name=R2 w=1e-6 l=2.051e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} -20 -90 2 0 {name=C2 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 180 -90 2 0 {name=C1 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -20 -90 2 0 {name=C2 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 180 -90 2 0 {name=C1 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 60 120 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 80 180 0 0 {name=R1 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 80 -20 0 0 {name=CP2 model=cparasitic C=3f spiceprefix=X}
@@ -32,32 +32,33 @@ C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 560 0 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 420 -90 0 0 {name=R5 w=1e-6 l=2.051e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 540 -90 0 0 {name=R6 w=1e-6 l=2.051e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 380 -90 2 0 {name=C3 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 580 -90 2 0 {name=C4 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 -90 2 0 {name=C3 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 580 -90 2 0 {name=C4 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 460 120 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 480 180 0 0 {name=R4 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 480 -20 0 0 {name=CP3 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 660 -15 0 0 {name=CP4 model=cparasitic C=3f spiceprefix=X}
-T {MIM 3.00 um square sets the slow delay and so the range.} 340 -260 0 0 0.2 0.2 {}
-T {A larger MIM leaves too little swing at slow, which skews the duty cycle} 340 -230 0 0 0.2 0.2 {}
+T {MIM 1.8 um square, about 20 ps of range a cell at slow, so ten cells} 340 -260 0 0 0.2 0.2 {}
+T {Larger squares leave the stages unsettled after a half period at slow} 340 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 960 0 0 1 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 820 -90 0 0 {name=R9 w=1e-6 l=2.051e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 940 -90 0 0 {name=R8 w=1e-6 l=2.051e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 780 -90 2 0 {name=C6 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 980 -90 2 0 {name=C5 model=cap_cmim w=3.0e-6 l=3.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 -90 2 0 {name=C6 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 -90 2 0 {name=C5 model=cap_cmim w=1.8e-6 l=1.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 860 120 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 880 180 0 0 {name=R7 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 880 -20 0 0 {name=CP6 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1060 -15 0 0 {name=CP5 model=cparasitic C=3f spiceprefix=X}
 T {BLEND} 1140 -300 0 0 0.2 0.2 {}
-T {slow pair, fast pair, shared 450 ohm loads} 1140 -260 0 0 0.2 0.2 {}
+T {slow pair, fast pair, shared 300 ohm loads} 1140 -260 0 0 0.2 0.2 {}
+T {300 ohm lets the blend settle within a half period at slow} 1140 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1360 0 0 1 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1520 0 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1680 0 0 1 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1400 -90 0 0 {name=R10 w=1e-6 l=1.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1500 -180 0 0 {name=R11 w=1e-6 l=1.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 -90 0 0 {name=R10 w=1.5e-6 l=1.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -180 0 0 {name=R11 w=1.5e-6 l=1.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1460 -30 0 0 {name=CP7 model=cparasitic C=4f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1600 -120 0 0 {name=CP8 model=cparasitic C=4f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1080 90 0 0 {name=CP10 model=cparasitic C=3f spiceprefix=X}
@@ -82,7 +83,7 @@ C {sg13g2_pr/npn13G2.sym} 1460 480 0 1 {name=Q16 model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/rppd.sym} 1440 540 0 0 {name=R14 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {KICK} 940 320 0 0 0.2 0.2 {}
 T {followers one Vbe down} 940 610 0 0 0.2 0.2 {}
-T {kick tail 0.5 mA into the slow pair, a full-drive kick near 0.7 UI at typical} 1260 610 0 0 0.2 0.2 {}
+T {kick tail 0.5 mA into the slow pair, a full-drive kick near 0.8 UI at typical} 1260 610 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} 1840 -300 0 0 0.2 0.2 {}
 T {300 ohm on 1 mA, restores the swing after the blend} 1840 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 0 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=1}

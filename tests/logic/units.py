@@ -2,12 +2,14 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from harness import ALIGN, CTRL, ERROR, ERRORS, KICK, PD, TERM, THR_HI, THR_LO, THR_MID, Bench, finished
+from harness import (ALIGN, CTRL, DETECTOR_TRIM, ERROR, ERRORS, KICK, PD, TERM, THR_HI, THR_LO, THR_MID, Bench,
+                     finished, signed)
 from klorx.prbs import prbs7
 
 # OVERRIDE BITS OF CTRL
 PRBS_MODE, TERM_OVR, KICK_OVR, THR_OVR, PD_OVR = 0x1, 0x4, 0x8, 0x10, 0x20
 TRIP_PERIODS = 8               # CLK312 periods of a RAIL_HI pulse
+TRIM_TRIPS = 40                # trips placed inside the detector trim
 
 
 class Stimulus:
@@ -202,3 +204,29 @@ async def traffic_keeps_alignment(dut):
     assert status & 0x40 and not status & 0x20, f"status {status:#x}"
     assert align == 32, f"ALIGN {align:#x}, the word moved in traffic"
     assert errors == 0
+
+
+@cocotb.test()
+async def trips_during_detector_trim(dut):
+    """Trips at forty offsets inside the trim's tracking are served, and the trim still ends.
+
+    Every code gives the same plateaus here, so the middle of all 32 codes, -1, is kept.
+    """
+    stimulus = Stimulus()
+    bench = Bench(dut, stimulus)
+    await bench.start()
+    status = await bench.run(6000, lambda status: (status & 0xF) == DETECTOR_TRIM or finished(status))
+    assert (status & 0xF) == DETECTOR_TRIM, f"no detector trim, status {status:#x}"
+
+    # Each trip lands one CLK312 period later after the previous recentring than the trip before.
+    for delay in range(TRIM_TRIPS):
+        stimulus.trip = (stimulus.periods + 1 + delay, 0)
+        await bench.run(200, lambda status: bool(status & 0x80))
+        status = await bench.run(200, lambda status: not status & 0x80)
+        if (status & 0xF) != DETECTOR_TRIM:
+            break
+    status = await bench.run(6000, finished)
+    trim_trips = sum(phase == DETECTOR_TRIM for _, phase in bench.recentrings)
+    assert status & 0x10 and not status & 0x20, f"status {status:#x}, error {await bench.read(ERROR)}"
+    assert trim_trips >= TRIM_TRIPS // 2, f"only {trim_trips} trips inside the detector trim"
+    assert signed(await bench.read(PD), 16) == -1

@@ -11,7 +11,7 @@ oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the C
              (pads)   replica, TERM_CMP      |   ^ thresholds (8-bit DAC each)                         |
                                              +- limiter - triwave PD - pump, trim DAC, integrator,     |
                                                           2 poles, buffer -+                            |
- CLKP/CLKN 10 GHz - clk_in - phase shifter (6 cells) <---------------------+                   D312, CLK312
+ CLKP/CLKN 10 GHz - clk_in - phase shifter (10 cells) <--------------------+                   D312, CLK312
                                   +- clock tree - slicers, PD, /2 /2 /2 - demultiplexers               |
                                      logic (rtl/): sequencer, checker, adaptation, trims, recentring <-+
 ```
@@ -127,9 +127,10 @@ the HBT stacks, and runs with KLU and a 2.5 ps largest step. The bias cell's sta
 **Block decks** (`klorx/blocks.py`). Seven short transistor decks at the bench's own corner give the model
 its parameters: the front end's AC response and input impedance with its noise, the CTLE's levels, each
 slicer's offset, DAC step and aperture, the detector's gain and null on PAM4 crossings with the trim step,
-the phase shifter's delay against control, its kick and narrowest pulse, the control path's transfer and
-leak, the clock path's delays, and the termination replica's code. They take 3.6 to 5.2 CPU minutes a
-corner. Mismatch samples reach them through the header's seed.
+the phase shifter's delay against control, its kick and the narrowest shortened phase of the running clock
+that it passes, the control path's transfer and leak, the clock path's delays, and the termination
+replica's code. They take about 2 CPU minutes a corner. Mismatch samples reach them through the header's
+seed.
 
 **Model** (`klorx/model*.py`, bench `model`). The bit-by-bit model takes the channel from
 `channel/channel.spice` (its own AC run), loads it with the measured front end, and runs the loop symbol by
@@ -141,8 +142,8 @@ measured delay table, drift and recentring in two half-UI steps with the clock e
 estimate. It assumes the CTLE's output noise from `.noise` (0.55 to 0.64 mV rms, common to the three
 slicers, with no preamp noise), 0.2 ps rms on the reference, and the detector's pattern jitter as the loop
 passes it. It takes the kick measured at the control's centre as HANDBACK/63 of its full-drive size, the
-termination's resistance as moving 30 % over 31 codes around the replica's code, and the running clock's
-narrowest pulse as no wider than half a UI less 2 ps.
+termination's resistance as moving 30 % over 31 codes around the replica's code, and merges every clock
+phase narrower than the shortened phase that the phase-shifter deck measured.
 
 **Logic** (`rtl/`, bench `logic`). The cocotb bench in Icarus closes the termination and threshold loops
 around the model at typical: a bring-up, a bring-up that starts 0.35 UI early with 1 ps/us of drift so that a
@@ -167,6 +168,11 @@ transient.
 the logic does, and gives the return loss to 5 GHz; `bench/ps_range.sp` gives the phase shifter's delay
 against control, its centre, Kphi at the trips and the kick.
 
-**Detector** (`klorx/pd_bench.py`). The loop closed on transistors from the transmitter to the clock tree,
-against the model's eye centre, for the `static_phase` rows. It costs 17 to 22 CPU minutes a run and is not
-in CI yet (`signoff/pending`).
+**Detector** (`klorx/pd_bench.py`, bench `pd`). At its corner the bench runs the block decks and the logic's
+bring-up on the model, as the lane does, then closes the loop on transistors from the transmitter through
+channel, front end, slicers, detector, pump, integrator, control path, phase shifter and clock tree, with
+the demultiplexers left out. The integrator starts at the model's locked voltage and CP_HOLD is released
+as in the lane. After 64 UI it averages the middle slicer's sampling instant over 32 UI against the model's
+eye centre, and refuses a loop that still moves by more than 0.02 UI across that window. It prints
+`static_err_ui`, the worst of the locked error and the same error moved by the control path's leak at
++-0.5 UI of control offset (`static_err_centre_ui`, `static_err_plus_ui`, `static_err_minus_ui`).
