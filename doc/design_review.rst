@@ -115,10 +115,10 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
        minutes with only the lane, rx and ps benches.
      - high
      - KLU in transient decks, a 2.5 ps largest step off the transmitter's corner ladder, a start-up in the
-       bias cell with the resets at 4 ns, and a run that ends 1.5 words after the last compared one.
-     - CPU minutes of every bench in the README, from the CI run: the lane takes 24 to 30 CPU minutes a
-       corner, over the 20 budgeted (``lane_cost`` in ``signoff/pending``), and the whole ``.ci/run`` took
-       44 minutes on 8 cores.
+       bias cell with the resets at 4 ns, a run that ends 1.5 words after the last compared one, a transmitter
+       source without breakpoints, and shorter block decks (about 2 CPU minutes a corner).
+     - CPU minutes of every bench in the README, from the CI run: the lane takes 8.6 to 12.4 ngspice CPU
+       minutes a corner, block decks included, and the whole ``.ci/run`` took 29 minutes on 8 cores.
    * - L2
      - The slicers sampled 0.13 UI (typ) to 0.19 UI (slow) after the eye centre. The CTLE over-equalised,
        so the eye was largest 25 ps before the pulse peak, where the detector centres.

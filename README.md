@@ -20,36 +20,38 @@ oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the C
 
 Every figure below comes from transistor schematics in ngspice (kit devices, junction areas, estimated wire
 loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
-extracted. The figures come from the whole `bash .ci/run` made for this state in a fresh clone (the CI run
-below), except where the last column names another run.
+extracted. The figures come from one whole `bash .ci/run` of commit 11cc798 in a fresh clone with an empty
+HOME (29 minutes on 8 cores, SIGNOFF OPEN).
 
-| Row | Limit | typ | slow | fast | slow_cold | Source, run |
+| Row | Limit | typ | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|
-| bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic (fast: its own run) |
-| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 113.4 | 122.2 | 97.1 | 116.7 | lane, schematic (fast: its own run) |
-| energy (pJ/bit) | at most 28 at typ | 22.4 | 20.7 | 24.1 | 20.1 | lane, schematic (fast: its own run) |
-| model against lane, smallest eye (%) | at most 20 | 0.16 | 5.35 | 0.57 | 1.97 | lane and model (fast: its own run) |
-| sampling instant after the eye centre (UI) | none of its own | -0.10 | 0.135 | -0.095 | 0.085 | lane, schematic (fast: its own run) |
+| bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
+| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 114.2 | 122.2 | 97.9 | 116.2 | lane, schematic |
+| energy (pJ/bit) | at most 28 at typ | 25.6 | 23.4 | 27.5 | 22.9 | lane, schematic |
+| model against lane, smallest eye (%) | at most 20 | 0.15 | 6.40 | 0.30 | 1.96 | lane and model |
+| sampling instant after the eye centre (UI) | none of its own | -0.075 | 0.06 | -0.09 | 0.11 | lane, schematic |
 | differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -12.34 | -12.07 | -12.60 | -12.27 | rx, schematic |
 | termination code from TERM_CMP | none | 12 | 21 | 6 | 20 | rx, schematic |
-| phase-shifter range (ps) | at least 120 | 160.5 | 180.8 | 140.4 | 179.2 | ps, schematic |
-| lock from the worst start (UI) | at most 400 | 91 | 104 | 86 | 107 | model |
+| phase-shifter range (ps) | at least 120 | 181.1 | 203.0 | 154.6 | 205.7 | ps, schematic |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.167 | | 0.151 | pd, schematic, not met |
+| static phase error, five mismatch samples at typ (UI) | at most 0.08 | 0.046, 0.228, 0.138, none, none | | | | pd, schematic, not met |
+| lock from the worst start (UI) | at most 400 | 160 | 187 | 160 | 118 | model |
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
-| checker errors, drift toward earlier data | 0 | 0 | 153905 | 0 | 158509 | model |
-| threshold error after adaptation (mV) | at most 8 | 4.23 | 5.25 | 4.05 | 4.70 | model and logic |
-| threshold error, five mismatch samples at typ (mV) | at most 8 | 6.11, 4.22, none, 3.53, 4.77 | | | | model and logic |
-| eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.564 | 0.591 | 0.511 | 0.590 | model |
+| checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
+| threshold error after adaptation (mV) | at most 8 | 4.61 | 3.40 | 1.62 | 4.00 | model and logic |
+| threshold error, five mismatch samples at typ (mV) | at most 8 | 4.47, 5.39, 4.15, 4.93, 3.89 | | | | model and logic |
+| eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.599 | 0.621 | 0.553 | 0.625 | model |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 4, 0 | | | | logic (cocotb, Icarus) |
-| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.105 | | 0.123 | pd bench at PD_TRIM 0, outside CI |
 
 Notes on the table:
 
-- Sample 3 of the mismatch run gave no threshold error, because its phase-shifter deck read a delay of
-  1.56 ns at one control point, which the block checks refuse.
-- Toward earlier data at slow and slow_cold, the model's recentring merges pulses under its assumed
-  running-clock limit (48 ps) and the word slips. No deck measures that limit yet.
-- In the CI run the fast lane stopped with 'Timestep too small' at the CP_HOLD release (4.8665 ns), a source corner off the step grid (`doc/failures.rst`). The reference phase and the release now sit on the grid, and the fast column comes from `signoff sim signoff/klorx.toml lane --corner fast` on that fix. The whole CI was not run again after it.
+- The static phase rows are not met. The detector trim DAC's reference settles 33 to 46 ns after power-up,
+  so in the 17 ns detector bench the logic's trim code hardly acts, and the loop locks near where the model
+  puts PD_TRIM 0 (`doc/failures.rst`, review case N14). Mismatch sample 4 still moved by 0.059 UI across the
+  window, and sample 5 stopped with 'Timestep too small' at 4 ns in a slicer preamp, so neither gave a value.
 - The -13 dB return-loss stretch is missed at every corner. The eye-width stretch is met.
+- The three [[fault]] entries (termination replica fed by one IREF copy, integrator capacitors ten times
+  too large, the logic's termination search reversed) each failed their row in CI.
 - The lane proves no low error rate: it compares 128 bits a corner, and ngspice's devices are silent in
   transient. The eye width is a model estimate under the noise and jitter that `klorx/model_eye.py` states.
 
@@ -62,21 +64,22 @@ of a lane run at typical (`make eye`), and `doc/img/channel_loss.png` the channe
 
 ### CPU time of the benches
 
-CPU minutes of one run: ngspice's own CPU per deck as the lane and model benches log it in the CI run (the
-fast lane from its own run), plus Python and Icarus where they are counted. The rx and ps decks log no CPU
-time, so their figures come from runs of the same decks outside CI.
+CPU minutes of one run in the CI run above, as the benches log them: ngspice's own CPU per deck for the
+lane and detector benches (their Python and the logic's Icarus bring-up, about a minute, are not counted),
+and ngspice, Python and child processes for the model bench. The logic bench logs only its cocotb cases
+(279 s). The rx and ps decks log no CPU time, so their figures come from runs of the same decks outside CI
+(ps: 9.5 CPU minutes for the four corners of the ten-cell chain).
 
 | Bench | typ | slow | fast | slow_cold | Runs in CI |
 |---|---|---|---|---|---|
-| lane (block decks, bring-up, preset, transistor lane) | 25.8 | 24.4 | 29.6 | 28.4 | 4 |
-| model (block decks, model, bring-up), each mismatch sample about the same | 7.5 | 7.3 | 7.7 | 7.1 | 4 + 5 |
-| logic (block decks at typ, cocotb cases, reset test) | 12 | | | | 1, and 1 for its fault |
-| rx | 0.1 | 0.2 | 0.1 | 0.1 | 4 |
-| ps | 1.7 | 1.5 | 2.2 | 1.8 | 4 |
-| pytest, netlists | 2.5 | | | | 1 |
+| lane, ngspice (block decks 1.7 to 2.2, preset, transistor lane) | 9.7 | 8.6 | 12.4 | 11.1 | 4 |
+| model (block decks, model, bring-up), each mismatch sample about the same | 2.7 | 2.6 | 3.3 | 3.1 | 4 + 5, and 4 for its fault |
+| pd, ngspice (block decks, preset, closed loop), mismatch samples 4.9 to 5.2 | | 4.3 | | 5.2 | 2 + 5 |
+| logic (block decks at typ, cocotb cases, reset test), about | 7 | | | | 1, and 1 for its fault |
+| rx | 0.1 | 0.2 | 0.1 | 0.1 | 4, and 4 for its fault |
+| ps, about | 2.4 | 2.4 | 2.4 | 2.4 | 4 |
 
-The whole `.ci/run` took 44 minutes of wall time on 8 cores. The lane costs more than the 20 CPU
-minutes budgeted (`lane_cost` in `signoff/pending`).
+The whole `.ci/run` took 29 minutes of wall time on 8 cores: 22 minutes for the rows and 5 for the faults.
 
 ## Use
 
@@ -92,8 +95,8 @@ make lane          # runs the lane at the typical corner (CORNER=slow, fast or s
 `make check`. That netlists every xschem cell into `build/xschem`, runs the pytest tests (about 350, under
 two minutes) and runs `signoff run` on every configuration in `signoff/`, which ends with the pending list.
 Results land in `build/signoff/klorx/` (`report.json`, `spec/table.md`, `spec/values.csv` and each run's
-decks and logs). The whole of it took 44 minutes on 8 cores in the run below. `make lane` takes
-about 26 CPU minutes and leaves its run in `build/signoff/klorx.sim.lane/spec/lane/typ`.
+decks and logs). The whole of it took 29 minutes on 8 cores in the run above. `make lane` takes
+about 11 CPU minutes and leaves its run in `build/signoff/klorx.sim.lane/spec/lane/typ`.
 
 The machine provides the rest, and `.ci/run` does not install it: ngspice 45, xschem, Icarus Verilog 13,
 Yosys, the `signoff` command and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the
