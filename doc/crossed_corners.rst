@@ -138,3 +138,46 @@ Notes
   slow_devices_fast_passives the second rising edge falls after the run, so that figure is not measured
   there. The dividers' first edges after reset are in the same order at every crossing.
 - The phase shifter's range at fast_hot_low (137 ps) meets the row but is the narrowest seen.
+
+Redrawn integrator and ten-cell phase shifter
+---------------------------------------------
+
+After cp_int's common-mode loop was redrawn and the phase shifter went to ten cells, we ran the decks of
+those blocks again at the same three crossings (``bench/crossed.sh`` on ``cp_dc``, ``cp_cm_tran``,
+``ps_range`` and ``cp_trim_tran``, schematics of commit 7332667, one ngspice process at a time). All twelve
+runs finished. The integrator's leak time constant still falls below 500 ns when fast devices run hot, and
+the trim DAC's reference is as slow at the crossings as at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - Plan or row
+     - fast_hot_low
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - ``cp_dc``
+     - leak time constant (ns), integrator (pF a side)
+     - at least 500 ns
+     - 447, 2.04
+     - 685, 2.03
+     - 702, 2.41
+   * - ``cp_cm_tran``
+     - held to running (mV), settled after release (ns), after power-up (ns)
+     - at most 50 mV, within 5 ns
+     - -35.6, 0.71, 3.72
+     - -27.0, 1.19, 3.49
+     - -29.4, 0.65, 3.16
+   * - ``ps_range``
+     - range (ps), above and below the centre (UI)
+     - at least 120 ps, 0.70 UI
+     - 150.9, 0.72, 0.79
+     - 167.1, 0.79, 0.89
+     - 189.8, 0.92, 0.97
+   * - ``cp_trim_tran``
+     - reference settled (ns), code -9 at 5 and 20 ns (uA)
+     - within a few ns
+     - 43.6, -0.21, -14.7
+     - 35.2, -0.19, -10.6
+     - 45.3, -0.25, -13.0
