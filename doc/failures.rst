@@ -687,3 +687,9 @@ An .ic on nref does not hold: the MOS models' internal nodes start at 0 V and ta
 reference that drives nref through an NMOS follower, with an HV cascode on the reference device, settled in
 6.0 to 10.9 ns in a trial, still short of the 4 ns the benches need, and it was not taken. The static phase
 rows stay unmet until the reference settles within a few ns of power-up.
+
+To confirm the cause, a scratch copy of the detector bench (outside the project and outside CI) held CP_RST
+and CP_HOLD until 40 ns, so that the reference had settled, and sent PRBS7 to the end of the run. On the
+block figures and codes of the CI run at slow (PD_TRIM -10) it locked 0.006 UI from the model's eye centre,
+and 0.009 UI at worst with the leak at +-0.5 UI (drift 0.019 UI across the window, 536 CPU s). The same
+bench as committed gives 0.167 UI there.
