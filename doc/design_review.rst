@@ -154,8 +154,9 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The phase-shifter range left 3.5 ps beyond each trip at fast, where the steering flattens.
      - medium
      - Range re-centred on the integrator's centre with at least 0.70 UI each side at every corner.
-     - ps bench: ``kphi_late_ui_per_v`` and ``kphi_early_ui_per_v`` (1.0 to 3.6 UI/V against 5.0 to 5.7 at
-       the centre). The model takes the measured delay table.
+     - ps bench in the CI run of commit 11cc798 (ten cells): ``kphi_late_ui_per_v`` 1.42 to 3.79 and
+       ``kphi_early_ui_per_v`` 1.58 to 4.14 UI/V against 4.46 to 5.42 at the centre. The model takes the
+       measured delay table.
    * - L8
      - The lane held termination codes and DAC steps keyed by corner name.
      - medium
@@ -174,8 +175,8 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
        typical, so the late trip could never be reached and lock from the unstable null took 442 UI.
      - high
      - Unequal steering widths put the range's middle at the integrator's centre at every corner.
-     - ps bench: ``centre_offset_ps`` 0.3 to 3.7 ps, ``above_centre_ui`` and ``below_centre_ui`` at least
-       0.70. Model ``lock`` row.
+     - ps bench in the CI run of commit 11cc798 (ten cells): ``centre_offset_ps`` 1.7 to 7.6 ps,
+       ``above_centre_ui`` and ``below_centre_ui`` 0.76 or more. Model ``lock`` row.
    * - N2
      - The kick's delay depends on the control: 20 ps at the late trip, 72 ps at the centre and 119 ps at
        the early trip (typ), so a kick calibrated at the centre is about 0.3 UI wrong at either trip, and it

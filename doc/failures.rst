@@ -295,7 +295,8 @@ The fix belongs in ps_cell, whose slow path must settle within a half period at 
 shrinks such an error. In a copy of the netlist at slow, half the area for the six MIM loads of the slow
 path (2.1 um squares) moved the narrowest phase passed to 45 ps and lost no edge in the random test. It also
 cut the range at slow from 182 to 132 ps and the gain at the centre from 4.7 to 2.7 UI/V, so the loop would
-need new pump or integrator values. The cell is not changed yet.
+need new pump or integrator values. The cell was then changed to ten cells ("Phase-shifter cells that
+settle at slow" below).
 
 Recentring toward earlier data at slow and slow_cold
 ----------------------------------------------------
@@ -317,8 +318,8 @@ model bench's block decks at that corner:
   phase-shifter figures). Toward earlier data it gave 0 errors, but the drift run toward later data never
   tripped and lock took 274 UI, because the gain fell.
 
-The row stays unmet at slow and slow_cold. It needs the ps_cell change, with the loop re-tuned to the new
-gain, and at slow_cold a hand-back DAC whose steps reach the cells slowly would also do.
+With the ten-cell phase shifter below, the CI run of commit 11cc798 gave 0 errors toward earlier data at
+every corner (model).
 
 Phase shifter without a clock in a mismatch sample
 --------------------------------------------------

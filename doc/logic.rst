@@ -144,7 +144,7 @@ is released from there.
 K must lie between 33 and 63, so the full-drive kick (code 63, one kick enabled) must stay between 50 and
 95 ps at every corner and mismatch sample. A kick that is too large matters most toward later data. There
 the input swap stretches one high phase to a full period and the kick shortens it to 100 ps less the kick.
-A kick longer than 100 ps less ``ps_min_pulse_s`` (55 ps with the typical 44.8 ps) therefore leaves a
+A kick longer than 100 ps less ``ps_min_pulse_running_s`` (57.6 ps with the typical 42.4 ps) therefore leaves a
 pulse narrower than the cells pass, it merges, and the word slips by a symbol.
 
 Threshold adaptation

@@ -105,12 +105,6 @@ def leak_shift_ui(params, int_v):
 
 
 # CLOSED LOOP ON TRANSISTORS
-def term_bits(code):
-    if not 0 <= code <= 31:
-        raise ValueError(f"TERM_TRIM code {code} is not 0 to 31")
-    return [(code >> bit) & 1 for bit in range(5)]
-
-
 def loop_deck(setup, settings, stop):
     """Front end, slicers, detector, pump and control path, phase shifter and clock tree, the loop closed.
 
@@ -119,6 +113,9 @@ def loop_deck(setup, settings, stop):
     clock and data inputs are wire only.
     """
     symbols = np.array(settings["symbols"])
+    # the lane's pattern must last the whole run, or the detector idles and the trim walks the loop
+    if settings["t_start"] + len(symbols) * UI < stop:
+        raise SimulationError("the lane's symbols end before the detector loop does")
     common_mode = input_common_mode(setup)
     thresholds = [tie(code_bits(code, 8)) for code in settings["codes"]]
     release = lane.hold_release(settings)
@@ -131,7 +128,7 @@ def loop_deck(setup, settings, stop):
             clock_source("ck", "clkp", "clkn", settings["reference_delay"], stop, common_mode),
             f"vrst rst_n 0 pwl(0 0 {READY} 0 {READY + 20e-12} {setup.vdd})",
             f"vhold cphold 0 pwl(0 0 {POWER_UP} {setup.vdd} {release} {setup.vdd} {release + 20e-12} 0)",
-            f"xterm rxp rxn {tie(term_bits(settings['term_code']))} vcc vdd 0 term",
+            f"xterm rxp rxn {tie(lane.term_bits(settings['term_code']))} vcc vdd 0 term",
             "xctle rxp rxn ctp ctn vcc 0 vbn ctle",
             "xlim ctp ctn limp limn vcc 0 vbn limiter",
             f"xslo ctp ctn s1p s1n {thresholds[0]} t1p t1n vcc vdd 0 vbn slicer",

@@ -84,9 +84,16 @@ def test_extrapolated_continues_the_end_segments():
 
 
 def test_term_bits():
-    assert pd_bench.term_bits(18) == [0, 1, 0, 0, 1]
+    # the bench takes the lane's own code-to-bits
+    assert pd_bench.lane.term_bits(18) == [0, 1, 0, 0, 1]
     with pytest.raises(ValueError):
-        pd_bench.term_bits(32)
+        pd_bench.lane.term_bits(32)
+
+
+def test_pattern_shorter_than_the_loop_fails():
+    settings = {"t_start": 4e-9, "symbols": [1, -1] * 20}
+    with pytest.raises(SimulationError):
+        pd_bench.loop_deck(None, settings, 4e-9 + 41 * UI)
 
 
 def test_leak_shift_sign_and_size():
