@@ -16,7 +16,7 @@ xbias iref vbn vcc vss bias
 * switch that conducts has its tail below it and adds no conductance worth counting,
 * while a pair held half-steered would add its full Early conductance, which the
 * circuit never shows. U1 alone is switched on at 268 ns, which gives the unit current.
-vunit unit 0 pwl(0 0 268n -0.4 268.1n 0.4)
+vunit unit 0 pwl(0 -0.4 268n -0.4 268.1n 0.4)
 bu1p u1p 0 v=v(vcc)-0.15+v(unit)/2
 bu1n u1n 0 v=v(vcc)-0.15-v(unit)/2
 bu2p u2p 0 v=v(vcc)-0.35

@@ -145,8 +145,13 @@ Redrawn integrator and ten-cell phase shifter
 After cp_int's common-mode loop was redrawn and the phase shifter went to ten cells, we ran the decks of
 those blocks again at the same three crossings (``bench/crossed.sh`` on ``cp_dc``, ``cp_cm_tran``,
 ``ps_range`` and ``cp_trim_tran``, schematics of commit 7332667, one ngspice process at a time). All twelve
-runs finished. The integrator's leak time constant still falls below 500 ns when fast devices run hot, and
-the trim DAC's reference is as slow at the crossings as at the locked corners.
+runs finished. The integrator's leak time constant fell below 500 ns when fast devices run hot (447 ns at
+fast_hot_low), and the trim DAC's reference is as slow at the crossings as at the locked corners. The
+``cp_dc`` and ``cp_cm_tran`` rows below come from a later run of the working tree, after vref moved to
+0.62 vcc (``doc/failures.rst``, "Integrator leak at fast_hot_low"), with the trim DAC and the pump redrawn
+and with ``bench/cp_dc.sp`` holding U1 off from t = 0. Before those changes they gave 447, 685 and 702 ns.
+The common mode at fast_hot_low settles 5.01 ns after the supply ramp, 0.01 ns past the plan's 5 ns. We
+left it, because CP_HOLD is held until about 6.6 ns in the lane and the benches preset the integrator.
 
 .. list-table::
    :header-rows: 1
@@ -160,15 +165,15 @@ the trim DAC's reference is as slow at the crossings as at the locked corners.
    * - ``cp_dc``
      - leak time constant (ns), integrator (pF a side)
      - at least 500 ns
-     - 447, 2.04
      - 685, 2.03
-     - 702, 2.41
+     - 823, 2.03
+     - 1051, 2.41
    * - ``cp_cm_tran``
      - held to running (mV), settled after release (ns), after power-up (ns)
      - at most 50 mV, within 5 ns
-     - -35.6, 0.71, 3.72
-     - -27.0, 1.19, 3.49
-     - -29.4, 0.65, 3.16
+     - -37.6, 1.96, **5.01**
+     - -26.5, 1.66, 3.54
+     - -27.9, 1.67, 3.33
    * - ``ps_range``
      - range (ps), above and below the centre (UI)
      - at least 120 ps, 0.70 UI
@@ -181,3 +186,30 @@ the trim DAC's reference is as slow at the crossings as at the locked corners.
      - 43.6, -0.21, -14.7
      - 35.2, -0.19, -10.6
      - 45.3, -0.25, -13.0
+
+Trim reference after the redraw
+-------------------------------
+
+After the trim DAC's mirror was resized (``doc/failures.rst``, "Trim reference that follows the bias") we ran
+``bench/crossed.sh bench/cp_trim_tran.sp`` on the working tree, one ngspice process at a time. All three runs
+finished, and the reference now follows vbn at the crossings as it does at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - fast_hot_low
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - nref settled within 0.5 % (ns)
+     - 9.7
+     - 5.3
+     - 5.0
+   * - vbn settled within 0.5 % (ns)
+     - 7.1
+     - 8.3
+     - 4.3
+   * - code -9 at 5 and 20 ns (uA)
+     - -23.5, -23.3
+     - -14.9, -18.3
+     - -22.0, -21.8

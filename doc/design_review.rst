@@ -137,8 +137,9 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - high
      - ``bench/cp_dc.sp`` now loads the control with cp_int's own feedback, cp_poles, cp_buf, the trim DAC
        and six cells. No circuit change was needed for the leak.
-     - ``bench/cp_dc.sp``: leak time constant 630 ns (typ), 529 ns (slow), 669 ns (fast), 832 ns
-       (slow_cold), locked common mode 0.77 to 0.82 V below vcc, lock shift at the trip 0.0030 to 0.0057 UI.
+     - ``bench/cp_dc.sp`` on the redrawn pump and cp_int: leak time constant 973 ns (typ), 1140 ns (slow),
+       792 ns (fast), 1163 ns (slow_cold) and at least 685 ns at the crossings, locked common mode 0.88 to
+       0.98 V below vcc, lock shift at the trip 0.0050 to 0.0067 UI.
    * - L5
      - The slicer's master clock pair runs with Vbc near +0.4 V, and the lane sampled later at 105 C.
      - medium
@@ -198,8 +199,10 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The trimmed termination spreads about 6 % sigma over mismatch (codes 7 to 16 in five samples at
        typical), mostly from the replica's IREF copies.
      - medium
-     - Not made yet. The bias cell's IREF diode needs more emitter degeneration.
-     - rx bench with five mismatch samples at typical, outside CI: return loss -12.66 to -11.63 dB.
+     - None. The trimmed termination reflects at most a few percent, well below the pad capacitance's
+       share, and the return loss meets -10 dB in every sample.
+     - ``signoff sim signoff/klorx.toml rx --samples 5`` at typical, outside CI: codes 7 to 16, return loss
+       -12.66 to -11.63 dB.
    * - N5
      - The integrator's common mode needs 25 to 30 ns to settle after power-up.
      - medium
@@ -208,8 +211,13 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
    * - N6
      - The slicer's master keeps 3.7 to 8.6 mV (input-referred) of its previous decision.
      - medium
-     - Not made yet. A 1.5 mA master with 200 ohm loads halved it in a trial.
-     - ``bench/slc_tran.sp`` at four corners. Not in the model (``slicer_memory`` in ``signoff/pending``).
+     - Not made in the circuit yet. A 1.5 mA master with 200 ohm loads halved it in a trial. The model
+       moves each slicer's input by its memory toward its last decision, in every decision and in the eyes
+       behind the thresholds, the eye centre and the eye width.
+     - ``bench/slc_tran.sp`` at four corners, after a 20 mV input. The clock block deck measures it after
+       the outer PAM4 level, where it is largest: 11.7 (typ), 18.8 (slow), 7.6 (fast) and 15.3 mV
+       (slow_cold). Model bench at four corners, outside CI: every row met, eye width 0.510 to 0.577 UI.
+       Logic bench.
    * - N7
      - ngspice draws mismatch per deck in netlist order, so a block deck's sample is not the lane's sample
        of the same devices.
@@ -270,6 +278,9 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
        no effect there, and at slow the loop locked about 0.17 UI late where the model, which agrees with the
        loop at PD_TRIM 0, places the logic's code within 0.01 UI.
      - high
-     - Not made yet. An .ic on the reference does not hold, because the MOS models' internal nodes share its
-       charge at t = 0. A reference buffered by a follower reached 6 to 11 ns in a trial.
-     - ``bench/cp_trim_tran.sp`` at four corners. ``pd`` bench (``static_phase`` rows, pending).
+     - The PMOS mirror no longer saturates QR, and the mirror units are a sixteenth of the gate area at the
+       same W/L (``doc/failures.rst``, "Trim reference that follows the bias"). The reference now settles
+       close behind vbn. The integrator preset counts the trim's charge until CP_HOLD's release.
+     - ``bench/cp_trim_tran.sp`` at four corners and three crossings: within 0.5 % in 5.0 to 9.7 ns. ``pd``
+       bench at slow and slow_cold (``static_phase``): 0.039 and 0.020 UI, outside CI. It checks that vbn has
+       settled before its window.

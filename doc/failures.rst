@@ -694,3 +694,184 @@ and CP_HOLD until 40 ns, so that the reference had settled, and sent PRBS7 to th
 block figures and codes of the CI run at slow (PD_TRIM -10) it locked 0.006 UI from the model's eye centre,
 and 0.009 UI at worst with the leak at +-0.5 UI (drift 0.019 UI across the window, 536 CPU s). The same
 bench as committed gives 0.167 UI there.
+
+Trim reference that follows the bias
+------------------------------------
+
+Two things made the trim DAC's reference slow, and only one of them was the mirror bank.
+
+- The PMOS mirror (hv, 2/2 um) needed 1.9 V of source-gate at slow to carry the 23 uA from QR. Its gate
+  node sat at 0.46 V, so QR ran with 0.22 V collector-emitter, close to saturation, and the node took
+  about 9 ns to swing down from vcc after power-up.
+- nref drives 48 units of 1 x 4 um gates (about 1.4 pF), which the 23 uA had to charge by 0.4 V.
+
+The mirror devices are now 4/0.5 um (about 1 V source-gate at slow, QR keeps 1.1 V) and the mirror units
+are 0.25 x 1 um, the same W/L on a sixteenth of the gate area. In ``bench/cp_trim_tran.sp`` the code -16
+current is within 0.3 % of its final value 6 ns after the supply ramp at slow (it was at 1 % of it), and
+nref settles within 0.5 % in 5.0 to 9.7 ns over the four corners and the three crossings, close behind
+vbn (4.3 to 8.8 ns). The reference cannot come up before vbn does, which at slow_cold is about 5 ns, so
+the integrator preset now runs until CP_HOLD's release instead of READY, and it counts the trim's charge
+while the pump is held.
+
+The units carry about 9 % current mismatch each where they had about 2 %. The logic trims the code in the
+loop, so the DAC's linearity matters little. The step at slow is 1.07 uA a code (1.06 before), and the
+logic's code there is -8 (-10 in the last CI run).
+
+With the reference settled the detector bench locked 0.039 UI late at slow and 0.020 UI early at slow_cold,
+from 0.167 and 0.151 UI, in its 32 UI window. The phase was not flat over the window, which led to the next
+note.
+
+Pump tails that set the detector's offset
+-----------------------------------------
+
+Each unit tail of the pump was one npn13G2 (Nx=1) over an rppd of 0.5 x 0.65 um. The kit draws one emitter
+area per instance with 10 % sigma whatever its Nx, which is about 2.5 mV of Vbe, and the small resistor
+added about 3 % of its own value. At lock the detector balances U2 against U1 + U3, so the errors of the
+four tails go straight into static phase. Over 100 typical mismatch samples of ``bench/cp_match.sp``
+(seeds 1 to 100, schematic) U2 - U1 - U3 had a sigma of 13.4 uA, or 0.20 UI at 67 uA/UI, where the trim
+DAC covers about +-0.25 UI.
+
+Each unit tail is now eight legs of 33 uA, each Nx=1 over its own rppd of 1 x 21.73 um. The tail then
+averages eight area draws, and the 0.18 V across each resistor keeps its own mismatch near 1 %. The same
+100 samples give a sigma of 2.5 uA (0.038 UI) and 7.1 uA at worst.
+
+Two side effects remain:
+
+- The legs run at a sixteenth of the bias cell's current density, where the single device ran at half of
+  it, so the tail carries a larger PTAT share. The unit current stays within 1 % of its old value at typ,
+  slow and fast, but is 4.9 % lower at slow_cold (235.6 against 247.7 uA in ``bench/cp_match.sp``), and
+  the trim step there grows from 0.0148 to 0.0156 UI a code in ``bench/cp_dc.sp``. A vbn reference at the
+  legs' density in the bias cell would remove the difference.
+- The legs add about 17 fF to each switch's emitter node. In ``bench/cp_tran.sp`` the integrator slope per
+  UI rises by 4 % at fast and by up to 21 % at slow. The old pump with 17.5 fF added on those nodes rises
+  almost as much (60.5 against 56.6 mV/ns/UI at typ), so the capacitance causes it and not the current.
+
+The detector bench at slow (``signoff sim signoff/klorx.toml pd --corner slow --samples 0``, schematic)
+gives a static_err_ui of 0.032 UI, where it gave 0.039 UI before.
+
+Integrator leak at fast_hot_low
+-------------------------------
+
+At fast_hot_low ``bench/cp_dc.sp`` gave the integrator a leak time constant of 444 ns, against the plan's
+500 ns. We looked for the load in a scratch copy of the cells, with a zero-volt source in series with every
+device terminal on intp and intn, and swept the integrator's differential at DC with the pump steered to its
+dump and its locked mean drawn by ideal sinks. At 0.3 V of differential the leak was 628 nA. The fixed
+sources M5 and M6 gave 577 nA of it, the cascoded sinks 33 nA and the trim DAC 17 nA. The pump's output
+devices, the reset switch and the poles gave less than 0.1 nA.
+
+The sources are long enough but run close to triode. At fast_hot_low their overdrive is 0.78 V, which puts
+their saturation voltage at 0.53 V against 0.81 V from vcc to the common mode. M4 sets that overdrive, and
+because its drain sits one Vbe below its gate it needs the overdrive to stay saturated. We tried two device
+changes and took neither:
+
+- Sources of 240/4 um a side, with M4 at 80/4 um, gave 790 ns in the DC sweep. pg then carries 2.7 times
+  the gate, and in ``bench/cp_cm_tran.sp`` the common mode took 9.8 ns to settle after power-up and 13 ns
+  after CP_HOLD's release. Sources of 160/3 um gave 605 ns and still took 6.4 to 7.1 ns after power-up at
+  slow and fast_hot_low, and a larger C13 did not bring them under 5 ns.
+- A PMOS cascode needs its own saturation voltage above the sources' 0.53 V, which leaves the integrator
+  no swing.
+
+vref now sits at 0.62 vcc instead of 0.65 (R3 29.5 um, from 33 um). The locked common mode moves 74 to
+82 mV further below vcc, and the sources gain that much headroom. C8 grew from 7 to 8 um square so that
+vref still starts near its level after the supply ramp. With C8 unchanged the common mode took 5.2 ns to
+settle after power-up at slow and 5.5 ns at slow_cold.
+
+Figures from ``bench/cp_dc.sp`` and ``bench/cp_cm_tran.sp`` on the schematic, before and after the change,
+with the trim DAC of "Trim reference that follows the bias" and the pump before "Pump tails that set the
+detector's offset":
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - leak time constant, before and now (ns)
+     - common mode below vcc at lock (V)
+     - settled after power-up (ns)
+     - held to running (mV)
+   * - typ
+     - 771, 900
+     - 0.858, 0.936
+     - 3.22, 2.96
+     - -23.6, -24.4
+   * - slow
+     - 778, 935
+     - 0.826, 0.903
+     - 4.79, 4.48
+     - -42.5, -44.1
+   * - fast
+     - 671, 769
+     - 0.903, 0.982
+     - 3.01, 2.89
+     - -16.1, -16.5
+   * - slow_cold
+     - 1002, 1137
+     - 0.806, 0.879
+     - 5.23, 3.81
+     - -24.9, -25.6
+   * - fast_hot_low
+     - 444, 586
+     - 0.814, 0.890
+     - 3.71, 5.02
+     - -33.0, -34.1
+   * - slow_devices_fast_passives
+     - 680, 809
+     - 0.797, 0.871
+     - 3.63, 3.54
+     - -24.8, -25.5
+   * - fast_devices_slow_passives
+     - 698, 796
+     - 0.919, 1.001
+     - 3.16, 3.33
+     - -27.6, -28.6
+
+The integrator's capacitance moved by less than 0.3 %, and the common mode still settles within 1.8 ns of
+CP_HOLD's release. With the redrawn pump the leak time constant is 578 ns at fast_hot_low and 933 ns at
+slow, and the ``bench/cp_cm_tran.sp`` figures move by at most 3.6 mV and 0.17 ns. The detector bench at slow
+(``signoff sim signoff/klorx.toml pd --corner slow --samples 0``, schematic, before the redrawn pump) gives a
+static_err_ui of 0.039 UI, as before the change.
+
+What this costs and leaves open:
+
+- M9, M10 and the buffer's tails lose the same headroom on the low node. At the rail trip (0.33 V of
+  differential) the least margin above saturation is 0.12 V, for M9 at fast_devices_slow_passives and the
+  buffer's tails at slow, against 0.19 V before. At the deck's 0.45 V M9 keeps 0.01 V at
+  fast_devices_slow_passives.
+- The pump's output current stays within 0.1 % of its value down to 1.1 V at slow and fast_hot_low and
+  1.3 V at fast_devices_slow_passives, below the low node at the trip (1.22, 1.24 and 1.38 V).
+
+``bench/cp_dc.sp`` itself counted part of a turn-on as leak. Its U1 control ramped from 0 V to -0.4 V over
+268 ns instead of starting at -0.4 V, so U1's pair began half steered, and its output device still carried
+4 uA at 98 ns, decaying with about 22 ns. The deck now holds U1 off from t = 0. With the redrawn pump and
+cp_int it gives 973 (typ), 1140 (slow), 792 (fast) and 1163 ns (slow_cold), and 685, 823 and 1051 ns at the
+three crossings.
+- At fast_hot_low the common mode settles 5.02 ns after power-up, against 3.71 ns. pg's own ringing leaves
+  it 5.2 mV below its level at 4.9 ns, where it was 4.5 mV before, so it crosses the bench's 5 mV line once
+  more. The locked corners settle within 4.5 ns.
+- At the rail trip the leak still moves the lock by 0.0053 to 0.0085 UI in ``bench/cp_dc.sp``
+  (0.0059 to 0.0111 UI before), above the plan's 0.005 UI line.
+
+Detector bench over a pattern period
+------------------------------------
+
+The locked phase wanders with the pattern. At slow it moved between 0.025 and 0.066 UI over one PRBS7 period
+(127 UI), and in typical mismatch samples by up to 0.09 UI, because the detector's output depends on the
+local transition mix and the loop follows it with its 40 UI time constant. The bench's 32 UI window then
+gave the figure to about +-0.02 UI, and its drift test (first half of the window against the second) failed
+three of five mismatch samples on the wander alone, at 0.021 to 0.029 UI.
+
+The bench now settles for 127 UI, averages over one whole period, and compares the last 32 UI with the same
+symbols a period earlier. The loop deck runs one period longer, about 7.5 to 9.6 CPU minutes a corner.
+
+In a mismatch sample the logic's code comes from the model, whose block decks draw their mismatch in their
+own netlist order (review N7), so it cannot correct the loop's own offset. With the old pump the loop locked
+0.13 to 0.35 UI off at that code in four of five samples. The bench now trims the detector on the
+transistors as the logic's plateau search does on silicon: a first run at the logic's code, PD_TRIM moved by
+the locked error over the model's step, and a second run from the lock that the first run found. On the
+working tree with the redrawn pump and trim DAC (before the last cp_int change, outside CI) this gave 0.076,
+0.015, 0.005 and 0.005 UI in samples 1, 2, 4 and 5, while sample 3 still moved by 0.036 UI over a period.
+In sample 1 the first run slipped a cycle, and the loop then locked near the end of the control's range.
+Slow and slow_cold gave 0.026 and 0.035 UI in the same run. The static_phase_mismatch row stays unmet.
+
+With the trapezoidal rule the loop deck stopped with a timestep too small in a slicer preamp's npn at
+4.9 ns in one typical mismatch sample. It now uses Gear integration. In another sample Gear moved the lock
+by 0.003 UI at the same cost.

@@ -47,6 +47,13 @@ Slicers
     slicer_aperture_s   time from the rising crossing of the slicer's clock port
                         (clkp - clkn) to the instant at which it samples its input, found
                         to within half of deck.MAX_STEP
+    slicer_memory_v     what the slicer keeps of its previous decision, referred to its input:
+                        half the difference between its threshold after a zero and after a one,
+                        at code 0 on the tree's running clock. It grows with the previous input,
+                        which is at the outer PAM4 level (+-3) here. Positive when the slicer
+                        favours repeating its last decision. It decides one when its input plus
+                        this memory times +1 (last decision one) or -1 (zero) exceeds its
+                        threshold.
 
 Detector (limiter, detector and pump on PAM4 PRBS7 crossings, the pump's outputs held at
 the integrator's common mode)
@@ -144,6 +151,7 @@ LISTS = {
     "freq_hz": None, "ctle_h_re": None, "ctle_h_im": None, "z_in_re_ohm": None,
     "z_in_im_ohm": None, "ctle_dc_in_v": None, "ctle_dc_out_v": None, "ctle_level_in_v": 4,
     "ctle_level_out_v": 4, "slicer_offset_v": 3, "slicer_dac_step_v": 3, "slicer_aperture_s": 3,
+    "slicer_memory_v": 3,
     "pd_phase_ui": None, "pd_current_a": None, "ps_control_v": None, "ps_delay_s": None,
     "ctl_int_v": None, "ctl_control_v": None, "ctl_leak_a": None, "ctl_pole_tau_s": 2,
     "pump_currents_a": 3, "clk_slicer_delay_s": 3,
@@ -256,7 +264,8 @@ def measure_blocks(setup, term_code=None):
         levels = slicer["ctle_level_out_v"]
         common = slicer["ctle_out_cm_v"]
         pd_job = pool.submit(decks.detector, setup, PD_CLOCK_DELAYS, levels, common, control["int_cm_v"])
-        tree_job = pool.submit(decks.clock_tree, setup, (levels[2] - levels[1]) / 2, common)
+        tree_job = pool.submit(decks.clock_tree, setup, (levels[2] - levels[1]) / 2, (levels[3] - levels[0]) / 2,
+                               common)
 
         params = {"corner": setup.corner, "vcc_v": setup.vcc, "vdd_v": setup.vdd, "term_code": code,
                   "term_flip_code": flip, "term_flip_source": source}
@@ -322,6 +331,7 @@ def main(argv=None):
     for k, slicer in enumerate(SLICERS):
         print(f"slicer_offset_{slicer}_v = {params['slicer_offset_v'][k]:.6g}")
         print(f"slicer_aperture_{slicer}_s = {params['slicer_aperture_s'][k]:.6g}")
+        print(f"slicer_memory_{slicer}_v = {params['slicer_memory_v'][k]:.6g}")
     for name, value in params["notes"].items():
         print(f"{name} = {value:.6g}")
     for name, seconds in params["cpu_s"].items():

@@ -4,9 +4,9 @@ import numpy as np
 
 from klorx import measure
 from klorx.blocks_reduce import (aperture, check_range, circular_phase, ctle_levels, dac_step,
-                                 detector_current, detector_pattern, edges, high_share, matched_delay,
-                                 mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes, phase_passes,
-                                 ramp_threshold, slope_at, transition_density, two_poles, wrap_ui)
+                                 detector_current, detector_pattern, edges, high_share, latch_threshold,
+                                 matched_delay, mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes,
+                                 phase_passes, ramp_threshold, slope_at, transition_density, two_poles, wrap_ui)
 from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY, UI, SimulationError, check_corners,
                         clock_source, code_bits, input_common_mode, on_grid, pwl_source, split_subckts,
                         step_ladder_distance, supplies, tie, transient)
@@ -629,43 +629,99 @@ def detector_result(points):
             "pd_gain_a_per_ui": gain, "pd_transition_density": transition_density()}
 
 
-# CLOCK PATH AND SLICER APERTURE
+# CLOCK PATH, SLICER APERTURE AND MEMORY
 APERTURE_PERIOD = UI + MAX_STEP          # drifts one largest step a clock period against the clock
 # The drift repeats every UI / MAX_STEP tests. Only drift steps 33 to 46 are run: at all four corners
 # the slicers' instant falls between steps 38 and 40, which leaves about five tests either side.
 APERTURE_FIRST = 33
 APERTURE_TESTS = 14
 APERTURE_RAMP = 20e-12
+# Memory tests change level half a UI from drift step 39, where the slicers sample.
+MEMORY_PHASE = (39 * MAX_STEP + UI / 2) % UI
+# Test levels span offsets of three mismatch sigmas (about 12 mV each) plus the memory either way.
+MEMORY_STEP = 9e-3
+MEMORY_LEVELS = 13
+MEMORY_PROBES = np.arange(0.0, 0.45 * UI, 1e-12)     # master output probed after the clock crossing
+MEMORY_LINEAR = 0.1                       # master output (V) up to which regeneration stays linear
+MEMORY_MARGIN = 0.2 * UI                  # from the sampling instant to the slot's level changes
 
 
-def drifting_square(name, node_p, node_n, start, count, level, common):
+def drifting_square(start, count, level):
+    """Corners (time, differential) of one pulse a test, each a largest step later against the clock."""
     corners = [(0.0, -level)]
     for k in range(count):
         rise = start + k * APERTURE_PERIOD
         fall = rise + 50e-12
         corners += [(rise - APERTURE_RAMP / 2, -level), (rise + APERTURE_RAMP / 2, level),
                     (fall - APERTURE_RAMP / 2, level), (fall + APERTURE_RAMP / 2, -level)]
+    return corners
+
+
+def memory_slots(start, level):
+    """Slots (start, level, previous side) of the memory tests, one UI each.
+
+    Every test level is sent twice, once after a UI at +level and once after a UI at -level,
+    and the slots at +-level carry None. clock_tree sends the outer PAM4 level, where the memory
+    is largest, because it grows with the previous input.
+    """
+    tests = MEMORY_STEP * (np.arange(MEMORY_LEVELS) - MEMORY_LEVELS // 2)
+    plan = []
+    for test in tests:
+        for side in (1, -1):
+            plan += [(side * level, None), (float(test), side)]
+    return [(start + k * UI, value, side) for k, (value, side) in enumerate(plan)]
+
+
+def stepped_corners(corners, slots, end_level):
+    """Corners extended by one level a slot, with APERTURE_RAMP edges, and end_level after the last."""
+    corners = list(corners)
+    level = corners[-1][1]
+    ends = [(slot[0], slot[1]) for slot in slots] + [(slots[-1][0] + UI, end_level)]
+    for start, value in ends:
+        corners += [(start - APERTURE_RAMP / 2, level), (start + APERTURE_RAMP / 2, value)]
+        level = value
+    return corners
+
+
+def differential_source(name, node_p, node_n, corners, common):
+    """Data from PD_SOURCE_R a side around the common mode, from corners (time, differential)."""
     lines = []
     for side, sign, node in (("p", 1, node_p), ("n", -1, node_n)):
         points = [(t, common + sign * v / 2) for t, v in corners]
         lines += [f"v{name}{side} {name}_{side} 0 {ramped(points)}", f"r{name}{side} {name}_{side} {node} {PD_SOURCE_R}"]
-    return lines, [t for t, _ in corners]
+    return lines
 
 
-def clock_tree(setup, level, data_common):
-    """Delay through the clock tree to the slicer and detector clocks, and each slicer's aperture.
+def clock_deck_data(level, outer):
+    """Data corners, memory slots, the end of the aperture tests and the stop time of the clock deck."""
+    data_start = START + 5 * UI
+    first_test = data_start + APERTURE_FIRST * MAX_STEP
+    aperture_stop = first_test + (APERTURE_TESTS + 1) * APERTURE_PERIOD
+    first_slot = data_start + MEMORY_PHASE + np.ceil((aperture_stop - data_start - MEMORY_PHASE) / UI) * UI
+    slots = memory_slots(first_slot, outer)
+    corners = stepped_corners(drifting_square(first_test, APERTURE_TESTS, level), slots, -level)
+    return corners, slots, aperture_stop, slots[-1][0] + 2 * UI
+
+
+def clock_corners(stop):
+    """Corners of the reference from CLOCK_START, for the step ladder's check."""
+    return [CLOCK_START + n * UI / 2 + side * CLOCK_RAMP / 2 for n in range(int(stop / (UI / 2)) + 1)
+            for side in (-1, 1)]
+
+
+def clock_tree(setup, level, outer, data_common):
+    """Delay through the clock tree to the slicer and detector clocks, each slicer's aperture and memory.
 
     clk_in drives the tree here. The path from the reference adds clk_in's delay and the
     phase shifter's at the centred control, both from ps_deck, where clk_in drives the chain
-    and the chain drives the tree's root buffers.
+    and the chain drives the tree's root buffers. The memory tests follow the aperture tests,
+    so the figures of the aperture window come from the same waveforms as without them.
     """
     reference = CLOCK_START
     data_start = START + 5 * UI
-    first_test = data_start + APERTURE_FIRST * MAX_STEP
-    stop = first_test + (APERTURE_TESTS + 1) * APERTURE_PERIOD
-    data, corners = drifting_square("dat", "dp", "dn", first_test, APERTURE_TESTS, level, data_common)
-    check_corners(corners + [reference + n * UI / 2 + side * CLOCK_RAMP / 2
-                             for n in range(int(stop / (UI / 2)) + 1) for side in (-1, 1)])
+    corners, slots, aperture_stop, stop = clock_deck_data(level, outer)
+    data = differential_source("dat", "dp", "dn", corners, data_common)
+    check_corners([t for t, _ in corners] + clock_corners(stop))
     zero = tie(code_bits(0, 8))
     body = [ramped_supplies(setup),
             clock_source("ck", "kp", "kn", reference, stop, input_common_mode(setup)),
@@ -681,14 +737,15 @@ def clock_tree(setup, level, data_common):
             *data, "xwdp dp 0 cparasitic c=30f", "xwdn dn 0 cparasitic c=30f",
             *[f"xs{k} dp dn s{k + 1}p s{k + 1}n {zero} o{k}p o{k}n vcc vdd 0 vbn slicer" for k in range(3)],
             transient(stop, "clock.dat", ["v(ip,in)", "v(s1p,s1n)", "v(s2p,s2n)", "v(s3p,s3n)", "v(pdp,pdn)",
-                                          "v(dp,dn)", "v(o0p,o0n)", "v(o1p,o1n)", "v(o2p,o2n)"])]
-    run(setup, "clock", "clock tree and slicer aperture", "\n".join(body))
-    names = ["tree", "s1", "s2", "s3", "pd", "data", "o0", "o1", "o2"]
+                                          "v(dp,dn)", "v(o0p,o0n)", "v(o1p,o1n)", "v(o2p,o2n)"] +
+                      [f"v(xs{k}.xff.mp,xs{k}.xff.mn)" for k in range(3)])]
+    run(setup, "clock", "clock tree, slicer aperture and memory", "\n".join(body))
+    names = ["tree", "s1", "s2", "s3", "pd", "data", "o0", "o1", "o2", "m0", "m1", "m2"]
     t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", names)
 
     # the tree's own delay from its input's rising crossings, each well under a UI
     tree_in = edges(t, waves["tree"])
-    tree_in = tree_in[(tree_in > START) & (tree_in < stop - UI)]
+    tree_in = tree_in[(tree_in > START) & (tree_in < aperture_stop - UI)]
     delays = {}
     for port in ("s1", "s2", "s3", "pd"):
         outputs = edges(t, waves[port])
@@ -699,7 +756,7 @@ def clock_tree(setup, level, data_common):
     data_rising = edges(t, waves["data"], rising=True)
     for k in range(3):
         clock_edges = edges(t, waves[f"s{k + 1}"], rising=True)
-        clock_edges = clock_edges[(clock_edges > data_start) & (clock_edges < stop - UI)]
+        clock_edges = clock_edges[(clock_edges > data_start) & (clock_edges < aperture_stop - UI)]
         offsets, decisions = [], []
         for edge in clock_edges:
             near = data_rising[(data_rising > edge - 0.6 * UI) & (data_rising <= edge + 0.4 * UI)]
@@ -716,4 +773,38 @@ def clock_tree(setup, level, data_common):
     check_range("tree delay to the slicers", slicer_delays, 5e-12, UI)
     check_range("tree delay to the detector", delays["pd"], 5e-12, UI)
     check_range("slicer_aperture_s", apertures, -0.3 * UI, 0.5 * UI)
-    return {"tree_slicer_delay_s": slicer_delays, "tree_pd_delay_s": delays["pd"], "slicer_aperture_s": apertures}
+
+    memory = []
+    for k in range(3):
+        try:
+            memory.append(slicer_memory(t, waves["data"], waves[f"s{k + 1}"], waves[f"m{k}"], apertures[k], slots))
+        except SimulationError as failure:
+            raise SimulationError(f"slicer {k} memory: {failure}") from None
+    check_range("slicer_memory_v", memory, -2e-3, 0.04)
+    return {"tree_slicer_delay_s": slicer_delays, "tree_pd_delay_s": delays["pd"], "slicer_aperture_s": apertures,
+            "slicer_memory_v": memory}
+
+
+def slicer_memory(t, data, clock, master, aperture_s, slots):
+    """Half the difference between a slicer's thresholds after a low and after a high decision.
+
+    Each test is taken at the clock edge whose sampling instant falls in its slot, at least
+    MEMORY_MARGIN from the slot's level changes, and the input is read there at the slicer.
+    """
+    clock_edges = edges(t, clock, rising=True)
+    tests = {1: [], -1: []}
+    for start, _, side in slots:
+        if side is None:
+            continue
+        inside = clock_edges[(clock_edges + aperture_s > start) & (clock_edges + aperture_s < start + UI)]
+        if len(inside) != 1:
+            raise SimulationError(f"{len(inside)} sampling instants in the slot at {start * 1e9:.4f} ns")
+        instant = inside[0] + aperture_s
+        if min(instant - start, start + UI - instant) < MEMORY_MARGIN:
+            raise SimulationError(f"the sampling instant lies {(instant - start) * 1e12:.1f} ps into its slot")
+        tests[side].append((float(np.interp(instant, t, data)), np.interp(inside[0] + MEMORY_PROBES, t, master)))
+    thresholds = {}
+    for side, found in tests.items():
+        found.sort(key=lambda test: test[0])
+        thresholds[side] = latch_threshold([x for x, _ in found], [row for _, row in found], MEMORY_LINEAR)
+    return (thresholds[-1] - thresholds[1]) / 2

@@ -137,6 +137,38 @@ def aperture(offsets, decisions):
     return float(-(offsets[k] + offsets[k + 1]) / 2)
 
 
+# SLICER MEMORY
+def latch_threshold(inputs, outputs, linear):
+    """Input at which a latch's output crosses zero, from tests on a staircase of inputs.
+
+    outputs[k, j] is the latch's differential output at probe j after the clock edge of test k,
+    the probes in time order. Along the staircase the output at the last probe must turn from
+    negative to positive exactly once. The crossing is interpolated between the two tests
+    either side of it, at the latest probe at which both still lie within +-linear, where
+    regeneration has amplified the difference without bending it. A test close to the threshold
+    can stay near zero until the other has left that range, and then the first probe from which
+    the two stay on their final sides is taken, where the near one is still small.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or len(inputs) < 3 or outputs.ndim != 2 or outputs.shape[0] != len(inputs):
+        raise SimulationError("latch: need an output row for each of three or more tests")
+    if not np.all(np.isfinite(outputs)) or np.any(np.diff(inputs) <= 0):
+        raise SimulationError("latch: the inputs must rise and the outputs be finite")
+    high = outputs[:, -1] > 0
+    turns = np.nonzero(high[:-1] != high[1:])[0]
+    if len(turns) != 1 or high[turns[0]]:
+        raise SimulationError(f"latch: the output turns {len(turns)} times along the staircase, "
+                              "expected once from low to high")
+    k = turns[0]
+    below, above = outputs[k], outputs[k + 1]
+    apart = (below <= 0) & (above > 0)
+    settled = np.flip(np.cumprod(np.flip(apart))).astype(bool)
+    usable = np.nonzero(settled & (np.maximum(-below, above) <= linear))[0]
+    j = usable[-1] if len(usable) else np.nonzero(settled)[0][0]
+    return float(inputs[k] - below[j] * (inputs[k + 1] - inputs[k]) / (above[j] - below[j]))
+
+
 # DETECTOR
 def transition_density(symbols=None):
     """Share of symbol boundaries at which the MSB changes, over whole PRBS7 periods."""

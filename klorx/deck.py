@@ -17,7 +17,6 @@ STEP = 0.5e-12
 MAX_STEP = 2.5e-12      # off the transmitter's corner spacing, see step_ladder_distance
 POWER_UP = 0.2e-9       # supply ramp
 READY = 4e-9            # resets released, vbn within 5 % of its value at every corner
-SETTLED = 6e-9          # vbn within 0.5 % at every corner
 
 # Blocks that a behavioural stand-in can replace, and the subcircuits each one brings
 BLOCKS = {
@@ -115,12 +114,13 @@ class Setup:
 
 
 # TRANSIENT
-def transient(stop, data, probes, step=STEP, max_step=MAX_STEP):
+def transient(stop, data, probes, step=STEP, max_step=MAX_STEP, method=None):
     """KLU and the largest step for a transient deck that starts without an operating point.
 
     Only the probes' own vectors are kept. Not for .noise, which KLU breaks.
     """
-    return "\n".join([".options klu", ".save " + " ".join(saved_vectors(probes)), ".control",
+    options = ".options klu" + (f" method={method}" if method else "")
+    return "\n".join([options, ".save " + " ".join(saved_vectors(probes)), ".control",
                       f"tran {step} {stop} 0 {max_step} uic",
                       f"wrdata {data} " + " ".join(probes), "quit", ".endc"]) + "\n"
 
@@ -175,7 +175,9 @@ def supplies(setup, separate_vdd4=True):
 
     Every deck starts from zero with ramped supplies (uic), because the operating
     point of the HBT stacks does not converge: the self-heating node goes to NaN.
-    The bias cell's start-up brings vbn within 5 % by READY and within 0.5 % by SETTLED.
+    The bias cell's start-up brings vbn within 5 % by READY and within 0.5 % 6.5 to 8.8 ns
+    after the ramp (bench/cp_trim_tran.sp); the detector bench checks that vbn has settled
+    before its window, under the loop's load.
     """
     def ramp(value):
         return f"pwl(0 0 {POWER_UP} {value})"

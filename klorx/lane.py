@@ -63,7 +63,7 @@ def model_codes(setup, params_file=None):
 PRESET_NODES = ("int{side}", "xint.{cap}.1", "pole{side}", "xpoles.mid{side}", "xpoles.{cap}.1")
 PRESET_STEPS = (0.0, 0.05)   # differential offsets of the two copies, V
 PRESET_WINDOW = 0.5e-9
-# Every CML input of the preset deck is held, so a 10 ps largest step gives the voltages at READY
+# Every CML input of the preset deck is held, so a 10 ps largest step gives the voltages at the release
 # within 0.05 mV of a 2.5 ps step at a third of the cost.
 PRESET_MAX_STEP = 10e-12
 
@@ -76,15 +76,15 @@ def preset_lines(prefix, common, differential):
     return ".ic " + " ".join(values)
 
 
-def integrator_preset(setup, differential, pd_trim):
-    """Initial differential voltage of the integrator that gives the wanted one at READY.
+def integrator_preset(setup, differential, pd_trim, release):
+    """Initial differential voltage of the integrator that gives the wanted one when CP_HOLD is released.
 
     The nodes start around 0 V with the supplies, and cp_int's common-mode loop brings
     them to their level during the ramp, so only the differential is preset. Two copies
     of the pump and integrator, each loaded by a phase shifter, start at two presets, and
     a straight line through them gives the one that lands on the target. The pump is
     held, as in the lane before the first symbols arrive, and the detector trim runs at
-    its code.
+    its code, so its charge until the release is counted.
     """
     body = [supplies(setup, separate_vdd4=False), "xbias iref vbn vcc 0 bias",
             f"vhi hi 0 pwl(0 0 {POWER_UP} {setup.vcc})",
@@ -95,15 +95,19 @@ def integrator_preset(setup, differential, pd_trim):
                  f"xload{k} hi lo o{k}p o{k}n c{k}p c{k}n 0 vcc vcc 0 vbn ps",
                  preset_lines(f"xcp{k}", 0.0, differential + step)]
         probes += [f"v(xcp{k}.intp)", f"v(xcp{k}.intn)"]
-    body.append(transient(READY, "preset.dat", probes, max_step=PRESET_MAX_STEP))
+    if release < READY:
+        raise SimulationError("preset: CP_HOLD is released before READY")
+    stop = release + PRESET_WINDOW / 2
+    body.append(transient(stop, "preset.dat", probes, max_step=PRESET_MAX_STEP))
     setup.run("preset", setup.deck("integrator preset", "\n".join(body)))
 
     columns = [f"{side}{k}" for k in range(len(PRESET_STEPS)) for side in "pn"]
     t, waves = measure.read_wrdata(setup.run_dir / "preset.dat", columns)
     reached = []
     for k in range(len(PRESET_STEPS)):
-        p = measure.time_average(t, waves[f"p{k}"], READY - PRESET_WINDOW, READY)
-        n = measure.time_average(t, waves[f"n{k}"], READY - PRESET_WINDOW, READY)
+        # centred on the release, so the trim's steady slope averages out
+        p = measure.time_average(t, waves[f"p{k}"], release - PRESET_WINDOW / 2, stop)
+        n = measure.time_average(t, waves[f"n{k}"], release - PRESET_WINDOW / 2, stop)
         reached.append(p - n)
     return solve_preset(differential, PRESET_STEPS, reached, differential)
 
@@ -296,12 +300,11 @@ def sampled_eye(samples, edges, symbols, t_start, centre_delay):
     return best
 
 
-def lane_symbols():
+def lane_symbols(count=LEAD_SYMBOLS + SETTLE_UI + COMPARED_SYMBOLS + TRAILING_SYMBOLS):
     """PAM4 PRBS7 as the transmitter sends it, from the symbol that puts SETTLED_SYMBOL at the settled time."""
     first = SETTLED_SYMBOL - LEAD_SYMBOLS - SETTLE_UI
     if first < 0:
         raise ValueError("SETTLED_SYMBOL lies inside the lead and settling symbols")
-    count = LEAD_SYMBOLS + SETTLE_UI + COMPARED_SYMBOLS + TRAILING_SYMBOLS
     return gray_symbols(prbs7(2 * (first + count)))[first:]
 
 
@@ -316,7 +319,7 @@ def prepare(setup, params_file=None):
     notes = params.get("notes", {})
     if "int_cm_v" not in notes:
         raise SimulationError("blocks: the integrator's locked common mode is missing from the notes")
-    preset = integrator_preset(setup, timing["int_v"], pd_trim)
+    preset = integrator_preset(setup, timing["int_v"], pd_trim, hold_release({**timing, "t_start": t_start}))
 
     settings = {"symbols": symbols.tolist(), "t_start": t_start, "codes": [int(c) for c in bringup["thr_codes"]],
                 "term_code": int(bringup["term_code"]), "pd_trim": pd_trim, "kick_code": bringup.get("kick_code"),

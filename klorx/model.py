@@ -41,7 +41,8 @@ class Slice:
         self.table = PatternTable(self.t, self.h)
         self.linear = self.table.values
         self.table.values = self.compress(self.linear)
-        self.centre, self.eye = self.table.centre()
+        # the centre is where the eyes that the slicers see are largest, since their memory moves it
+        self.centre, self.eye = self.table.centre(params["slicer_memory_v"])
         self.crossings = self.table.crossings(self.centre)
         if self.eye <= 0:
             raise ValueError("the model's eye is closed at every phase")
@@ -87,7 +88,10 @@ def analog(params):
 
 # EYE
 def eye_centre(params):
-    """Delay from a symbol's start at the transmitter to the sampling instant that maximises the smallest eye (s)."""
+    """Delay from a symbol's start at the transmitter to the instant that maximises the smallest eye (s).
+
+    The eyes are those the slicers see, each moved by its memory.
+    """
     return analog(params).centre
 
 
@@ -107,15 +111,16 @@ def smallest_eye_mv(params, symbols, sampling_times):
 
 
 def ideal_thresholds(params, delay=None, input_scale=1.0):
-    """Middle of each eye's opening at the sampling delay (V at the slicer input)."""
+    """Middle of each eye's opening at the sampling delay, as its slicer sees it with its memory (V at its input)."""
     slice_ = analog(params)
     delay = slice_.centre if delay is None else delay
     table = slice_.table
+    values = np.array([table.value(n, delay) for n in range(len(table.symbols))])
+    previous = table.previous_sides()
     out = []
-    for low, high in ((-3, -1), (-1, 1), (1, 3)):
-        upper = min(table.value(n, delay) for n in np.nonzero(table.symbols == high)[0])
-        lower = max(table.value(n, delay) for n in np.nonzero(table.symbols == low)[0])
-        out.append(input_scale * (upper + lower) / 2)
+    for i, (low, high) in enumerate(((-3, -1), (-1, 1), (1, 3))):
+        seen = input_scale * values + params["slicer_memory_v"][i] * previous[i]
+        out.append((seen[table.symbols == high].min() + seen[table.symbols == low].max()) / 2)
     return out
 
 
@@ -219,7 +224,8 @@ def locked_state(params, reference_delay_s=None, t_start_s=0.0, pd_trim=0):
 # EYE WIDTH
 def eye_width_ui(params, jitter_rms, jitter_pp=0.0, ber=1e-12):
     slice_ = analog(params)
-    return eye_width(slice_.table, params["ctle_noise_v_rms"], jitter_rms, ber, jitter_pp)
+    return eye_width(slice_.table, params["ctle_noise_v_rms"], jitter_rms, ber, jitter_pp,
+                     params["slicer_memory_v"])
 
 
 # Imported last, because the plant's module uses the helpers above.

@@ -282,7 +282,8 @@ def main():
         channel_sparameters(run_dir=run_dir)
         lock = model.locked_state(params)
         note(f"eye centre {model.eye_centre(params) * 1e12:.1f} ps after the symbol leaves, "
-             f"smallest eye {model.analog(params).eye * 1e3:.1f} mV, locked phase {lock['phase_ui']:+.3f} UI")
+             f"smallest eye with the slicers' memory {model.analog(params).eye * 1e3:.1f} mV, "
+             f"locked phase {lock['phase_ui']:+.3f} UI")
     except errors as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
@@ -324,7 +325,9 @@ def main():
     def eye_figure():
         bounded, random = sampling_jitter(params, seed)
         noise = params["ctle_noise_v_rms"]
+        memory = ", ".join(f"{value * 1e3:.2f}" for value in params["slicer_memory_v"])
         note(f"eye width estimate at {BER:g}: worst case of the PRBS7 pattern from the pulse response, "
+             f"each slicer's memory of its previous decision ({memory} mV, low, middle, high), "
              f"Gaussian CTLE output noise {noise * 1e3:.2f} mV rms (its .noise; the slicer preamp's noise is not "
              f"in the parameters), sampling jitter {random * 1e12:.2f} ps rms random (0.2 ps rms on the reference "
              f"and the crossings' noise through the loop) and {bounded * 1e12:.2f} ps peak-to-peak bounded "

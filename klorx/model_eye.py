@@ -7,6 +7,8 @@ from klorx.prbs import check_symbols, gray_symbols, prbs7
 UI = 100e-12
 PERIOD = 127                # symbols of Gray-coded PAM4 PRBS7 before it repeats
 LEVELS = (-3, -1, 1, 3)
+BOUNDARIES = (-2, 0, 2)         # between the levels each slicer separates, low, middle, high
+NO_MEMORY = (0.0, 0.0, 0.0)
 
 
 def prbs_period():
@@ -69,18 +71,31 @@ class PatternTable:
         spectrum = np.fft.rfft(cursors, axis=1) * np.fft.rfft(self.symbols)[None, :]
         self.values = np.fft.irfft(spectrum, n=period, axis=1).T
 
-    def heights(self):
+    def previous_sides(self):
+        """+1 where the symbol before symbol n lies above slicer i, else -1, shape (3, period)."""
+        before = np.roll(self.symbols, 1)
+        return np.array([np.where(before > boundary, 1.0, -1.0) for boundary in BOUNDARIES])
+
+    def seen(self, slicer, memory=0.0):
+        """The rows as one slicer sees them, moved by its memory toward its previous decision.
+
+        The previous decision is taken as the right one on the symbol before.
+        """
+        return self.values + memory * self.previous_sides()[slicer][:, None]
+
+    def heights(self, memory=NO_MEMORY):
         """Lower, middle and upper eye heights against delay, shape (3, delays)."""
         out = np.empty((3, len(self.delays)))
         for i in range(3):
-            upper = self.values[self.symbols == LEVELS[i + 1]].min(axis=0)
-            lower = self.values[self.symbols == LEVELS[i]].max(axis=0)
+            seen = self.seen(i, memory[i])
+            upper = seen[self.symbols == LEVELS[i + 1]].min(axis=0)
+            lower = seen[self.symbols == LEVELS[i]].max(axis=0)
             out[i] = upper - lower
         return out
 
-    def centre(self):
+    def centre(self, memory=NO_MEMORY):
         """Delay that maximises the smallest eye, and that eye."""
-        smallest = self.heights().min(axis=0)
+        smallest = self.heights(memory).min(axis=0)
         best = int(np.argmax(smallest))
         return float(self.delays[best]), float(smallest[best])
 
@@ -135,18 +150,19 @@ def smallest_eye(t, h, symbols, times, centre):
 
 
 # EYE WIDTH ESTIMATE
-def eye_width(table, noise_rms, jitter_rms, ber=1e-12, jitter_pp=0.0):
+def eye_width(table, noise_rms, jitter_rms, ber=1e-12, jitter_pp=0.0, memory=NO_MEMORY):
     """Width of the smallest eye at the error rate, from the pattern's worst case and Gaussian tails.
 
     The vertical opening at each delay loses 2 Q sigma of voltage noise. The width
     of the region left open around the centre loses 2 Q sigma of random jitter and
-    the peak-to-peak of bounded jitter (jitter_pp).
+    the peak-to-peak of bounded jitter (jitter_pp). Each slicer sees the eyes with
+    its own memory (V, low, middle, high).
     """
     if noise_rms < 0 or jitter_rms < 0 or jitter_pp < 0:
         raise ValueError("noise and jitter must not be negative")
     q = q_factor(ber)
-    centre, _ = table.centre()
-    opening = table.heights().min(axis=0) - 2 * q * noise_rms
+    centre, _ = table.centre(memory)
+    opening = table.heights(memory).min(axis=0) - 2 * q * noise_rms
     middle = int(np.argmin(np.abs(table.delays - centre)))
     if opening[middle] <= 0:
         return 0.0

@@ -54,6 +54,11 @@ def wrap(x):
     return (x + 0.5) % 1.0 - 0.5
 
 
+def decide(value, threshold, memory, previous):
+    """A slicer's decision: its input, moved by its memory toward its previous decision, against its threshold."""
+    return value + memory * (1 if previous else -1) > threshold
+
+
 class Plant:
     """The analog slice symbol by symbol, as the logic sees it.
 
@@ -95,6 +100,8 @@ class Plant:
                       - p["clk_slicer_delay_s"][1] - p["slicer_aperture_s"][1] for i in range(3)]
         self.detector_lead = model.detector_offset(p)
         self.noise = p["ctle_noise_v_rms"]
+        self.memory = p["slicer_memory_v"]
+        self.decisions = [False, False, False]     # each slicer's last decision
 
         # pattern
         table = self.slice.table
@@ -282,7 +289,9 @@ class Plant:
             if k < 0 or k + 1 >= len(row):
                 raise RuntimeError("sampling instant outside the pattern table")
             value = row[k] + (row[k + 1] - row[k]) * (x - k)
-            decided.append(value * self.term_gain + noise > self.thresholds[i])
+            decided.append(decide(value * self.term_gain + noise, self.thresholds[i], self.memory[i],
+                                  self.decisions[i]))
+        self.decisions = decided
         self.phase = wrap(position)
 
         # detector: every crossing before this edge's detector clock gives its charge

@@ -2,6 +2,7 @@ import argparse
 import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -11,11 +12,15 @@ from klorx.deck import (POWER_UP, READY, UI, Setup, SimulationError, check_corne
                         input_common_mode, supplies, tie, transient)
 
 LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
-SETTLE_UI = 64
-WINDOW_UI = 32
+SETTLE_UI = 127             # a whole pattern period, so the drift windows both follow the settled loop
+FIRST_SETTLE_UI = 64        # first run of a mismatch sample, which only places the trim
+FIRST_WINDOW_UI = 64
+PERIOD_UI = 127             # PAM4 symbols of PRBS7 repeat every 127 UI
+WINDOW_UI = 32              # drift windows
 OFFSETS_UI = {"plus": 0.5, "minus": -0.5}
 DRIFT_LIMIT_UI = 0.02       # change of the mean phase across the window that still counts as locked
-COLUMNS = ["ctle", "slicer_clock", "control", "intp", "intn", "limiter", "pd_clock"]
+COLUMNS = ["ctle", "slicer_clock", "control", "intp", "intn", "limiter", "pd_clock", "vbn"]
+VBN_TOLERANCE = 0.005      # vbn within 0.5 % of its mean over the window
 
 
 # PHASES
@@ -47,6 +52,25 @@ def locked_error(edges, aperture, t_start, eye_centre):
     half = len(phases) // 2
     drift = circular_mean_ui(phases[half:]) - circular_mean_ui(phases[:half])
     return circular_mean_ui(phases), float(wrapped(drift))
+
+
+def repeat_drift(edges, aperture, t_start, eye_centre, stop):
+    """Mean phase over the last WINDOW_UI before stop less the mean over the same symbols a period earlier.
+
+    The detector's pattern moves the lock with the PRBS7 period, so only windows a period apart show
+    whether the loop has settled.
+    """
+    edges = np.asarray(edges, dtype=float)
+    means = []
+    for end in (stop, stop - PERIOD_UI * UI):
+        inside = edges[(edges >= end - WINDOW_UI * UI) & (edges < end)]
+        phases = sampling_phases(inside, aperture, t_start, eye_centre)
+        if not np.all(np.isfinite(phases)):
+            raise SimulationError("a slicer clock edge is not a number")
+        if len(phases) < WINDOW_UI // 2:
+            raise SimulationError(f"only {len(phases)} slicer clock edges in a drift window")
+        means.append(circular_mean_ui(phases))
+    return float(wrapped(means[0] - means[1]))
 
 
 def worst(errors):
@@ -105,7 +129,7 @@ def leak_shift_ui(params, int_v):
 
 
 # CLOSED LOOP ON TRANSISTORS
-def loop_deck(setup, settings, stop):
+def loop_deck(setup, settings, stop, name="loop"):
     """Front end, slicers, detector, pump and control path, phase shifter and clock tree, the loop closed.
 
     It starts as the lane does: the integrator preset to the model's lock, CP_RST low and CP_HOLD
@@ -148,14 +172,37 @@ def loop_deck(setup, settings, stop):
              "c1p": 30, "c1n": 30, "t1p": 10, "t1n": 10, "t2p": 10, "t2n": 10, "t3p": 10, "t3n": 10,
              "s1p": 15, "s1n": 15, "s2p": 15, "s2n": 15, "s3p": 15, "s3n": 15, "pdp": 15, "pdn": 15}
     body += [f"xw{net} {net} 0 cparasitic c={femto}f" for net, femto in wires.items()]
-    body.append(transient(stop, "loop.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)", "v(xcp.intp)",
-                                              "v(xcp.intn)", "v(limp,limn)", "v(pdp,pdn)"]))
-    setup.run("loop", setup.deck("detector loop", "\n".join(body)))
-    return measure.read_wrdata(setup.run_dir / "loop.dat", COLUMNS)
+    # Gear, because with the trapezoidal rule a slicer preamp's npn stopped the loop with a timestep too
+    # small in two typical mismatch samples. In a third sample it moved the lock by 0.003 UI at equal cost.
+    body.append(transient(stop, f"{name}.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)", "v(xcp.intp)",
+                                              "v(xcp.intn)", "v(limp,limn)", "v(pdp,pdn)", "v(vbn)"],
+                          method="gear"))
+    setup.run(name, setup.deck("detector loop", "\n".join(body)))
+    return measure.read_wrdata(setup.run_dir / f"{name}.dat", COLUMNS)
 
 
-def loop_stop(settings, settle_ui=SETTLE_UI):
-    return settings["t_start"] + (LEAD_SYMBOLS + settle_ui + WINDOW_UI) * UI + settings["centre_delay"]
+def vbn_settled(t, vbn, window_start):
+    """Last time vbn lies outside VBN_TOLERANCE of its mean over the window; it must come before the window."""
+    t = np.asarray(t)
+    vbn = np.asarray(vbn)
+    final = measure.time_average(t, vbn, window_start, t[-1])
+    if not np.isfinite(final) or final <= 0:
+        raise SimulationError("vbn is not a positive number in the window")
+    outside = np.abs(vbn / final - 1) > VBN_TOLERANCE
+    settled = float(t[outside][-1]) if np.any(outside) else float(t[0])
+    if settled >= window_start:
+        raise SimulationError(f"vbn is still settling at {settled * 1e9:.2f} ns, inside the window")
+    return settled
+
+
+def loop_stop(settings, settle_ui=SETTLE_UI, window_ui=PERIOD_UI):
+    return settings["t_start"] + (LEAD_SYMBOLS + settle_ui + window_ui) * UI + settings["centre_delay"]
+
+
+def loop_symbols(settings, settle_ui=SETTLE_UI):
+    """The lane's pattern, continued to the end of the longest loop run."""
+    count = int(np.ceil((loop_stop(settings, settle_ui) - settings["t_start"]) / UI)) + 4
+    return lane.lane_symbols(max(count, len(settings["symbols"]))).tolist()
 
 
 def transistor_eye_centre(t, ctle, symbols, t_start, first):
@@ -167,36 +214,81 @@ def transistor_eye_centre(t, ctle, symbols, t_start, first):
     return float(delays[int(np.argmax(heights))])
 
 
-def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_UI):
-    """Static phase error at the slicers, locked near the centre and moved by the leak at +-0.5 UI."""
+def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_UI, name="loop", full=True):
+    """Static phase error at the slicers, locked near the centre and moved by the leak at +-0.5 UI.
+
+    A full run averages over a whole pattern period and refuses a loop whose phase differs by more than
+    DRIFT_LIMIT_UI between the same symbols a period apart. The first run of a mismatch sample averages
+    over FIRST_WINDOW_UI, judges no drift and only places the trim.
+    """
     from klorx import model
 
-    stop = loop_stop(settings, settle_ui)
-    t, wave = loop_deck(setup, settings, stop)
+    window_ui = PERIOD_UI if full else FIRST_WINDOW_UI
+    stop = loop_stop(settings, settle_ui, window_ui)
+    t, wave = loop_deck(setup, settings, stop, name)
     t_start = settings["t_start"]
-    window_start = stop - WINDOW_UI * UI
-    edges = measure.crossing_times(t, wave["slicer_clock"], 0.0, rising=True)
-    edges = edges[edges >= window_start]
+    window_start = stop - window_ui * UI
+    all_edges = measure.crossing_times(t, wave["slicer_clock"], 0.0, rising=True)
+    edges = all_edges[all_edges >= window_start]
     if eye == "model":
         centre = model.eye_centre(params)
     else:
         first = int((window_start - t_start - 2e-9) / UI)
         centre = transistor_eye_centre(t, wave["ctle"], np.array(settings["symbols"]), t_start, first)
-    error, drift = locked_error(edges, params["slicer_aperture_s"][1], t_start, centre)
-    if abs(drift) > DRIFT_LIMIT_UI:
-        raise SimulationError(f"the loop still moves {drift:+.3f} UI across the window")
+    aperture = params["slicer_aperture_s"][1]
+    error, drift = locked_error(edges, aperture, t_start, centre)
+    vbn_settle = vbn_settled(t, wave["vbn"], window_start)
+    if full:
+        drift = repeat_drift(all_edges, aperture, t_start, centre, stop)
+        if abs(drift) > DRIFT_LIMIT_UI:
+            raise SimulationError(f"the loop still moves {drift:+.3f} UI over a pattern period")
 
     # the loop locks at the model's int_v, near the centre, and its leak shift there is taken off
     # before the leak at +-0.5 UI is added
     int_v = settings["int_v"]
     centre_error = error - leak_shift_ui(params, int_v)
     results = {"centre": {"error_ui": error, "drift_ui": drift, "int_v": int_v,
+                          "int_measured_v": measure.time_average(t, wave["intp"] - wave["intn"], window_start, t[-1]),
                           "control_v": measure.time_average(t, wave["control"], window_start, t[-1])}}
     for name, offset in OFFSETS_UI.items():
         shifted = offset_integrator(params, offset)
         results[name] = {"error_ui": centre_error + leak_shift_ui(params, shifted), "int_v": shifted,
                          "control_v": extrapolated(shifted, params["ctl_int_v"], params["ctl_control_v"])}
-    return results, {"eye_centre_s": centre, "reference_s": settings["reference_delay"], "t_start_s": t_start}
+    return results, {"eye_centre_s": centre, "reference_s": settings["reference_delay"], "t_start_s": t_start,
+                     "vbn_settled_s": vbn_settle, "window_start_s": window_start}
+
+
+# DETECTOR TRIM IN A MISMATCH SAMPLE
+# The block decks draw their mismatch in their own netlist order, so the model cannot see this
+# loop's detector and pump offsets. In a mismatch sample the bench therefore trims the detector
+# on the transistors, as the logic's plateau search does on silicon: the code moves by the
+# locked error over the model's step, and the loop runs again from the lock it found.
+PD_TRIM_RANGE = (-16, 15)
+
+
+def mismatch_sample(header):
+    """True when the header's model libraries carry mismatch."""
+    text = Path(header).read_text()
+    return any(line.split()[0].lower() == ".lib" and line.split()[-1].endswith("_mismatch")
+               for line in text.splitlines() if line.strip())
+
+
+def retrimmed_code(code, error_ui, ui_per_code):
+    """The PD_TRIM code that moves a lock error_ui late back to the eye centre."""
+    if not np.isfinite(error_ui) or not np.isfinite(ui_per_code) or ui_per_code <= 0:
+        raise ValueError("the trim step or the locked error is not a positive number")
+    wanted = code - int(round(error_ui / ui_per_code))
+    return int(min(max(wanted, PD_TRIM_RANGE[0]), PD_TRIM_RANGE[1]))
+
+
+def retrim(setup, settings, params, code, locked_int_v):
+    """Settings for a second run at another code, preset at the lock the first run found."""
+    trimmed = dict(settings)
+    trimmed["pd_trim"] = code
+    trimmed.update(lane.lane_timing(params, code, settings["t_start"]))
+    trimmed["int_v"] = locked_int_v + trimmed["int_v"] - settings["int_v"]
+    trimmed["preset"] = lane.integrator_preset(setup, trimmed["int_v"], code, lane.hold_release(trimmed))
+    return trimmed
 
 
 FIGURES = ("static_err_ui", "static_err_centre_ui", "static_err_plus_ui", "static_err_minus_ui")
@@ -237,15 +329,27 @@ def main(argv=None):
         if args.pd_trim is not None:
             settings["pd_trim"] = args.pd_trim
             settings.update(lane.lane_timing(params, args.pd_trim, settings["t_start"]))
-            settings["preset"] = lane.integrator_preset(setup, settings["int_v"], args.pd_trim)
+            settings["preset"] = lane.integrator_preset(setup, settings["int_v"], args.pd_trim,
+                                                        lane.hold_release(settings))
+        settings["symbols"] = loop_symbols(settings, args.settle_ui)
         (setup.run_dir / "pd_settings.json").write_text(json.dumps(settings, indent=1))
-        results, timing = measure_static_phase(setup, settings, params, args.eye, args.settle_ui)
+        mismatch = mismatch_sample(header)
+        logic_trim = settings["pd_trim"]
+        if mismatch:
+            first, _ = measure_static_phase(setup, settings, params, args.eye, FIRST_SETTLE_UI, full=False)
+            code = retrimmed_code(logic_trim, first["centre"]["error_ui"], params["pd_trim_ui_per_code"])
+            print(f"pd: mismatch sample, PD_TRIM {logic_trim} locked {first['centre']['error_ui']:+.4f} UI, "
+                  f"trimmed to {code}", file=sys.stderr)
+            settings = retrim(setup, settings, params, code, first["centre"]["int_measured_v"])
+            (setup.run_dir / "pd_settings_trimmed.json").write_text(json.dumps(settings, indent=1))
+        results, timing = measure_static_phase(setup, settings, params, args.eye, args.settle_ui,
+                                               name="loop_trimmed" if mismatch else "loop")
     except (SimulationError, ValueError, KeyError) as failure:
         print_cpu(setup)
         print(f"pd: {failure}", file=sys.stderr)
         return 1
     print_cpu(setup)
-    codes = {"pd_trim": settings["pd_trim"], "term_code": settings["term_code"], "thr_codes": settings["codes"]}
+    codes = {"pd_trim": settings["pd_trim"], "pd_trim_first_run": logic_trim, "term_code": settings["term_code"], "thr_codes": settings["codes"]}
 
     errors = {name: result["error_ui"] for name, result in results.items()}
     figures = {"static_err_ui": abs(worst(errors.values()))}
@@ -258,6 +362,7 @@ def main(argv=None):
     for name, result in results.items():
         print(f"control_{name}_v = {result['control_v']:.6g}")
     print(f"drift_centre_ui = {results['centre']['drift_ui']:.6g}")
+    print(f"vbn_settled_ns = {timing['vbn_settled_s'] * 1e9:.6g}")
     print(f"pd_cpu_s = {sum(setup.cpu_seconds.values()):.4g}")
     return 0
 

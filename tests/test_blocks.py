@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from klorx import blocks  # noqa: E402
 from klorx import blocks_decks as decks  # noqa: E402
 from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
-                                 detector_pattern, high_share, matched_delay, mean_chain_delay, narrowest_phase,
-                                 null_and_gain, parse_echoes, phase_passes, pulse_widths, quiet_window,
-                                 transition_density, two_poles, window_charge)
+                                 detector_pattern, high_share, latch_threshold, matched_delay, mean_chain_delay,
+                                 narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
+                                 quiet_window, transition_density, two_poles, window_charge)
 from klorx.deck import UI, SimulationError  # noqa: E402
 from klorx.prbs import msb_lsb  # noqa: E402
 
@@ -42,6 +42,10 @@ def test_example_has_every_key(tmp_path):
     lambda p: p.update(pd_trim_ui_per_code=0.01),
     lambda p: p.update(extra=1.0),
     lambda p: p.update(ps_kick_s="52 ps"),
+    lambda p: p.pop("slicer_memory_v"),
+    lambda p: p.update(slicer_memory_v=[0.009, 0.009]),
+    lambda p: p.update(slicer_memory_v=[0.009, None, 0.009]),
+    lambda p: p.update(slicer_memory_v=0.009),
 ])
 def test_garbled_parameters_fail(change):
     params = example()
@@ -164,6 +168,113 @@ def test_aperture_garbled():
         aperture(offsets, (np.arange(len(offsets)) // 3) % 2 == 1)
     with pytest.raises(SimulationError):
         aperture(offsets[:3], decisions[:3])
+
+
+# SLICER MEMORY
+PROBES = np.arange(0.0, 45e-12, 1e-12)
+
+
+def regenerating(inputs, threshold, times=PROBES, gain=2.0, tau=7e-12, swing=0.27):
+    """Outputs of a latch that grows its input's difference from the threshold and saturates."""
+    growth = gain * np.exp(np.asarray(times) / tau)
+    return swing * np.tanh(np.outer(np.asarray(inputs) - threshold, growth) / swing)
+
+
+@pytest.mark.parametrize("where", [-3.5, 2.2, 0.0, 5.83])
+@pytest.mark.parametrize("step", [3e-3, decks.MEMORY_STEP])
+def test_latch_threshold_known(where, step):
+    inputs = step * np.arange(-6, 7)
+    threshold = where * step
+    found = latch_threshold(inputs, regenerating(inputs, threshold), decks.MEMORY_LINEAR)
+    assert found == pytest.approx(threshold, abs=0.1e-3)
+
+
+def test_latch_threshold_next_to_a_test_that_barely_regenerates():
+    # the test 0.2 mV below the threshold starts on the wrong side and leaves zero only after its
+    # neighbour has grown past the linear range, so the first probe where they part gives the crossing
+    inputs = 9e-3 * np.arange(-6, 7)
+    threshold = inputs[4] + 0.2e-3
+    outputs = regenerating(inputs, threshold) + 0.015 * np.exp(-PROBES / 10e-12)
+    parted = np.nonzero((outputs[4] <= 0) & (outputs[5] > 0))[0][0]
+    assert outputs[5, parted] > decks.MEMORY_LINEAR
+    found = latch_threshold(inputs, outputs, decks.MEMORY_LINEAR)
+    assert found == pytest.approx(threshold, abs=0.3e-3)
+
+
+def test_latch_threshold_garbled():
+    inputs = 8e-3 * np.arange(-6, 7)
+    outputs = regenerating(inputs, 0.01)
+    with pytest.raises(SimulationError):
+        latch_threshold(inputs, regenerating(inputs, 0.06), decks.MEMORY_LINEAR)      # never turns
+    with pytest.raises(SimulationError):
+        latch_threshold(inputs, -outputs, decks.MEMORY_LINEAR)                        # falls
+    with pytest.raises(SimulationError):
+        latch_threshold(inputs, np.abs(outputs) * np.sign(np.cos(40 * inputs))[:, None],   # turns often
+                        decks.MEMORY_LINEAR)
+    with pytest.raises(SimulationError):
+        latch_threshold(inputs[::-1], outputs[::-1], decks.MEMORY_LINEAR)             # inputs fall
+    broken = outputs.copy()
+    broken[3, 5] = np.nan
+    with pytest.raises(SimulationError):
+        latch_threshold(inputs, broken, decks.MEMORY_LINEAR)
+
+
+def test_memory_slots_send_every_level_after_both_decisions():
+    slots = decks.memory_slots(7e-9, 0.1)
+    assert [start for start, _, _ in slots] == pytest.approx(7e-9 + UI * np.arange(len(slots)))
+    for k in range(0, len(slots), 2):
+        assert slots[k][2] is None and abs(slots[k][1]) == 0.1
+        assert slots[k + 1][2] == np.sign(slots[k][1])
+    tests = sorted((value, side) for _, value, side in slots if side is not None)
+    levels = sorted({value for value, _ in tests})
+    assert len(levels) == decks.MEMORY_LEVELS and levels[0] == pytest.approx(-levels[-1])
+    assert tests == sorted((level, side) for level in levels for side in (1, -1))
+
+
+def latch_waves(memory, offset, aperture_s=-10e-12, level=0.1):
+    """Data, clock and master output of a latch whose threshold is offset - memory x previous decision."""
+    slots = decks.memory_slots(2e-9 + decks.MEMORY_PHASE, level)
+    corners = decks.stepped_corners([(0.0, -level), (1e-9, -level)], slots, -level)
+    t = np.arange(0.0, slots[-1][0] + 2 * UI, 0.25e-12)
+    data = np.interp(t, [c for c, _ in corners], [v for _, v in corners])
+    first_edge = 1e-9 + decks.MEMORY_PHASE + UI / 2 - aperture_s
+    clock = np.sin(2 * np.pi * (t - first_edge) / UI)
+    master = np.zeros_like(t)
+    previous = -1
+    for edge in first_edge + UI * np.arange(int((t[-1] - first_edge) / UI) + 1):
+        x = np.interp(edge + aperture_s, t, data)
+        effective = x + memory * previous - offset
+        after = (t >= edge) & (t < edge + UI)
+        master[after] = regenerating([effective], 0.0, np.minimum(t[after] - edge, PROBES[-1]))[0]
+        previous = 1 if effective > 0 else -1
+    return t, data, clock, master, slots
+
+
+@pytest.mark.parametrize("memory, offset", [(0.0118, 0.0013), (0.004, -0.023), (0.0, 0.01)])
+def test_slicer_memory_known(memory, offset):
+    t, data, clock, master, slots = latch_waves(memory, offset)
+    assert decks.slicer_memory(t, data, clock, master, -10e-12, slots) == pytest.approx(memory, abs=0.1e-3)
+
+
+def test_slicer_memory_sign():
+    # a latch that favours its last decision has a positive memory, one that favours a change a negative one
+    t, data, clock, master, slots = latch_waves(0.008, 0.0)
+    assert decks.slicer_memory(t, data, clock, master, -10e-12, slots) > 0.007
+    t, data, clock, master, slots = latch_waves(-0.008, 0.0)
+    assert decks.slicer_memory(t, data, clock, master, -10e-12, slots) < -0.007
+
+
+def test_slicer_memory_refuses_a_sampling_instant_at_a_level_change():
+    t, data, clock, master, slots = latch_waves(0.008, 0.0)
+    with pytest.raises(SimulationError):
+        decks.slicer_memory(t, data, clock, master, -10e-12 + 0.45 * UI, slots)
+
+
+def test_clock_deck_data_meets_no_step_ladder_and_leaves_the_aperture_tests_alone():
+    corners, slots, aperture_stop, stop = decks.clock_deck_data(0.1, 0.3)
+    decks.check_corners([t for t, _ in corners] + decks.clock_corners(stop))
+    assert min(t for t, _ in corners if t > aperture_stop - UI) > aperture_stop
+    assert slots[0][0] - decks.APERTURE_RAMP / 2 > aperture_stop and stop > slots[-1][0] + UI
 
 
 # DETECTOR

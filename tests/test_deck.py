@@ -79,7 +79,7 @@ def test_supplies_ramp_to_the_corner():
 
 
 def test_start_in_order():
-    assert deck.POWER_UP < deck.READY < deck.SETTLED
+    assert deck.POWER_UP < deck.READY
 
 
 # RUNNING NGSPICE
@@ -130,3 +130,7 @@ def test_run_without_ngspice(setup, tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(OSError):
         setup.run("probe", setup.deck("probe", "r1 a 0 1k"))
+
+
+def test_transient_method():
+    assert transient(3e-9, "out.dat", ["v(a)"], method="gear").splitlines()[0] == ".options klu method=gear"

@@ -109,6 +109,31 @@ def test_trained_thresholds_sit_in_the_middle_of_each_eye(params):
     assert codes[0] < codes[1] < codes[2]
 
 
+def test_ideal_thresholds_without_memory_are_the_middles_of_the_eyes(params):
+    table = model.analog(params).table
+    delay = model.eye_centre(params)
+    for wanted, (low, high) in zip(model.ideal_thresholds(params), ((-3, -1), (-1, 1), (1, 3))):
+        upper = min(table.value(n, delay) for n in np.nonzero(table.symbols == high)[0])
+        lower = max(table.value(n, delay) for n in np.nonzero(table.symbols == low)[0])
+        assert wanted == pytest.approx((upper + lower) / 2, abs=1e-12)
+
+
+def test_ideal_thresholds_move_with_the_memory_of_each_slicer(params):
+    # at one instant the middle of each eye that a slicer sees moves by less than its memory, and the
+    # memory of one slicer leaves the others alone
+    delay = model.eye_centre(params)
+    bare = model.ideal_thresholds(params, delay)
+    moved = model.ideal_thresholds(dict(params, slicer_memory_v=[0.0, 0.01, 0.0]), delay)
+    assert moved[0] == bare[0] and moved[2] == bare[2]
+    assert abs(moved[1] - bare[1]) <= 0.01
+    with_memory = dict(params, slicer_memory_v=[0.012] * 3)
+    controls = trained_controls(with_memory)
+    codes = [controls["thr_lo"], controls["thr_mid"], controls["thr_hi"]]
+    locked = model.eye_centre(with_memory) + model.locked_state(with_memory)["phase_ui"] * UI
+    errors = model.threshold_error_mv(with_memory, codes, locked)
+    assert max(abs(e) for e in errors) <= 0.5 * 1e3 * max(params["slicer_dac_step_v"]) + 0.1
+
+
 def test_threshold_error_carries_offset_and_sign(params):
     ideal = model.ideal_thresholds(params)
     errors = model.threshold_error_mv(params, [0, 0, 0])

@@ -44,6 +44,32 @@ def test_smallest_of_three_eyes_in_either_order():
         assert eye == pytest.approx(2 * MAIN - 0.6 * MAIN, rel=1e-6)
 
 
+def test_previous_sides_follow_the_symbol_before():
+    table = PatternTable(*trapezoid())
+    sides = table.previous_sides()
+    symbols = table.symbols
+    for n in range(len(symbols)):
+        before = symbols[n - 1]
+        assert list(sides[:, n]) == [1 if before > boundary else -1 for boundary in (-2, 0, 2)]
+
+
+def test_memory_closes_each_eye_by_twice_itself():
+    table = PatternTable(*trapezoid())
+    middle = np.argmin(np.abs(table.delays - 260e-12))
+    memory = (0.004, 0.011, 0.0)
+    assert table.heights(memory)[:, middle] == pytest.approx(2 * MAIN - 2 * np.array(memory), rel=1e-6)
+    assert np.array_equal(table.heights((0.0, 0.0, 0.0)), table.heights())
+    assert table.centre(memory)[1] == pytest.approx(2 * MAIN - 0.022, rel=1e-6)
+
+
+def test_memory_toward_the_post_cursor_side_adds_to_it():
+    # a post-cursor of the previous symbol's sign and a memory act alike on the middle eye
+    post = 0.01
+    table = PatternTable(*trapezoid(post))
+    middle = np.argmin(np.abs(table.delays - 260e-12))
+    assert table.heights((0.0, 0.003, 0.0))[1, middle] == pytest.approx(2 * MAIN - 6 * post - 0.006, rel=1e-6)
+
+
 def test_crossings_follow_the_levels():
     table = PatternTable(*trapezoid())
     centre, _ = table.centre()
@@ -95,6 +121,16 @@ def test_eye_width_of_the_trapezoid():
     assert eye_width(table, 0.0, 0.0, jitter_pp=5e-12) == pytest.approx(0.85, abs=0.005)
     with pytest.raises(ValueError):
         eye_width(table, 0.0, -1e-12)
+
+
+def test_memory_narrows_the_eye_as_noise_of_its_size_over_q():
+    # both close the smallest eye by the same voltage at every delay
+    table = PatternTable(*trapezoid())
+    q = q_factor(1e-12)
+    assert eye_width(table, 0.0, 0.0, memory=(0.0, q * 1e-3, 0.0)) == pytest.approx(eye_width(table, 1e-3, 0.0),
+                                                                                  abs=1e-9)
+    assert eye_width(table, 0.0, 0.0, memory=(0.0, 0.0, 0.0)) == eye_width(table, 0.0, 0.0)
+    assert eye_width(table, 0.0, 0.0, memory=(MAIN, 0.0, 0.0)) == 0.0
 
 
 def test_q_factor():

@@ -3,10 +3,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from klorx import blocks, model
+from klorx import blocks, model, model_plant
 from klorx.model_bench import SETTLE, Checker, Recentring, drift_run, kick_calibration, trained_controls
 from klorx.model_eye import PERIOD
-from klorx.model_plant import CELLS, IDLE, KICK_CODES, Plant, check_controls
+from klorx.model_plant import CELLS, IDLE, KICK_CODES, Plant, check_controls, decide
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -55,11 +55,70 @@ def test_missing_or_unknown_control_fails(params):
         plant.advance(0, IDLE)
 
 
-def test_params_with_a_missing_key_fail(params):
+@pytest.mark.parametrize("key", ["ps_kick_s", "slicer_memory_v"])
+def test_params_with_a_missing_key_fail(params, key):
     broken = dict(params)
-    del broken["ps_kick_s"]
+    del broken[key]
     with pytest.raises(ValueError):
         Plant(broken)
+
+
+# SLICER MEMORY
+@pytest.mark.parametrize("previous", [True, False])
+def test_an_input_at_the_threshold_repeats_the_previous_decision(previous):
+    assert decide(0.012, 0.012, 0.008, previous) == previous
+    # an input within the memory of the threshold repeats the last decision, one beyond it does not
+    assert decide(0.012 - 0.007, 0.012, 0.008, True)
+    assert not decide(0.012 + 0.007, 0.012, 0.008, False)
+    assert not decide(0.012 - 0.009, 0.012, 0.008, True)
+    assert decide(0.012 + 0.009, 0.012, 0.008, False)
+
+
+@pytest.mark.parametrize("value", [-0.02, 0.0119, 0.012, 0.0121, 0.3])
+def test_without_memory_the_previous_decision_does_not_count(value):
+    assert decide(value, 0.012, 0.0, True) == decide(value, 0.012, 0.0, False) == (value > 0.012)
+
+
+def quiet(params, memory):
+    return dict(params, ctle_noise_v_rms=0.0, slicer_memory_v=[memory] * 3)
+
+
+@pytest.mark.parametrize("memory, start, expected", [(0.008, True, 1), (0.008, False, 0), (0.0, True, 0),
+                                                     (0.0, False, 0)])
+def test_a_constant_input_at_the_threshold_holds_the_last_decision(params, memory, start, expected):
+    # a memory of the wrong sign would make the middle slicer toggle every symbol
+    quiet_params = quiet(params, memory)
+    controls = dict(IDLE, thr_mid=5, term_trim=params["term_code"])
+    plant = Plant(quiet_params)
+    plant.values[:] = model.threshold_volts(quiet_params, [-40, 5, 40])[1]
+    plant.decisions = [start] * 3
+    msb = np.concatenate([plant.advance(32, controls)["msb"] for _ in range(4)])
+    assert np.all(msb == expected)
+
+
+def test_memory_zero_decides_as_a_bare_comparison(params, monkeypatch):
+    without = dict(params, slicer_memory_v=[0.0] * 3)
+    controls = trained_controls(params)
+    plant = Plant(without, seed=4, start_phase_ui=0.2)
+    kept = [plant.advance(32, controls) for _ in range(20)]
+    monkeypatch.setattr(model_plant, "decide", lambda value, threshold, memory, previous: value > threshold)
+    plant = Plant(without, seed=4, start_phase_ui=0.2)
+    bare = [plant.advance(32, controls) for _ in range(20)]
+    for a, b in zip(kept, bare):
+        assert np.array_equal(a["msb"], b["msb"]) and np.array_equal(a["lsb"], b["lsb"])
+
+
+@pytest.mark.parametrize("memory, clean", [(0.005, True), (0.05, False)])
+def test_a_memory_beyond_half_the_eye_costs_errors(params, memory, clean):
+    # the smallest eye at the locked instant is 89 mV, so 5 mV leaves it open and 50 mV closes it
+    with_memory = dict(params, slicer_memory_v=[memory] * 3)
+    controls = trained_controls(with_memory)
+    plant = Plant(with_memory, start_phase_ui=model.locked_state(with_memory)["phase_ui"])
+    run(plant, controls, 40)
+    results = run(plant, controls, 127)
+    checker = Checker()
+    checker.feed(np.concatenate([r["msb"] for r in results]), np.concatenate([r["lsb"] for r in results]))
+    assert (checker.errors == 0) == clean
 
 
 # LOOP

@@ -131,4 +131,101 @@ def test_loop_stop_counts_the_window():
     settings = {"t_start": 4e-9, "centre_delay": 650e-12}
     short = pd_bench.loop_stop(settings, 32)
     assert pd_bench.loop_stop(settings, 64) - short == pytest.approx(32 * UI)
-    assert short == pytest.approx(4e-9 + (12 + 32 + 32) * UI + 650e-12)
+    assert short == pytest.approx(4e-9 + (12 + 32 + 127) * UI + 650e-12)
+    assert pd_bench.loop_stop(settings, 64, 32) == pytest.approx(4e-9 + (12 + 64 + 32) * UI + 650e-12)
+
+
+def test_loop_symbols_continue_the_lane_pattern():
+    from klorx import lane
+    settings = {"t_start": 4e-9, "centre_delay": 650e-12, "symbols": lane.lane_symbols().tolist()}
+    symbols = pd_bench.loop_symbols(settings)
+    assert symbols[:len(settings["symbols"])] == settings["symbols"]
+    assert settings["t_start"] + len(symbols) * UI > pd_bench.loop_stop(settings)
+    assert symbols[127:] == symbols[:len(symbols) - 127]
+
+
+def test_vbn_settled_before_the_window():
+    t = np.linspace(0, 10e-9, 1001)
+    vbn = 0.9 * (1 - np.exp(-t / 1e-9))
+    settled = pd_bench.vbn_settled(t, vbn, 8e-9)
+    assert 5e-9 < settled < 6e-9
+
+
+def test_vbn_still_settling_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    vbn = 0.9 * (1 - np.exp(-t / 3e-9))
+    with pytest.raises(SimulationError, match="still settling"):
+        pd_bench.vbn_settled(t, vbn, 8e-9)
+
+
+def test_vbn_not_a_number_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    vbn = np.full_like(t, np.nan)
+    with pytest.raises((SimulationError, ValueError)):
+        pd_bench.vbn_settled(t, vbn, 8e-9)
+
+
+# TRIM IN A MISMATCH SAMPLE
+def test_retrim_moves_a_late_lock_earlier():
+    assert pd_bench.retrimmed_code(-2, 0.2, 0.016) == -14
+    assert pd_bench.retrimmed_code(-2, -0.2, 0.016) == 10
+
+
+def test_retrim_keeps_a_centred_lock():
+    assert pd_bench.retrimmed_code(3, 0.007, 0.016) == 3
+
+
+def test_retrim_stops_at_the_ends_of_the_dac():
+    assert pd_bench.retrimmed_code(0, 0.5, 0.016) == -16
+    assert pd_bench.retrimmed_code(0, -0.5, 0.016) == 15
+
+
+@pytest.mark.parametrize("error, step", [(float("nan"), 0.016), (0.1, 0.0), (0.1, -0.016), (0.1, float("inf"))])
+def test_retrim_garbled_input_fails(error, step):
+    with pytest.raises(ValueError):
+        pd_bench.retrimmed_code(0, error, step)
+
+
+def test_mismatch_sample_from_the_header(tmp_path):
+    corner = tmp_path / "corner.spice"
+    corner.write_text("* typ\n.lib /kit/models/cornerMOSlv.lib mos_tt\n.lib /kit/models/cornerHBT.lib hbt_typ\n"
+                      ".option seed=1\n")
+    sample = tmp_path / "sample.spice"
+    sample.write_text("* typ sample 2\n.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch\n"
+                      ".lib /kit/models/cornerHBT.lib hbt_typ_mismatch\n.option seed=2\n")
+    assert not pd_bench.mismatch_sample(corner)
+    assert pd_bench.mismatch_sample(sample)
+
+
+def test_mismatch_sample_without_header_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        pd_bench.mismatch_sample(tmp_path / "missing.spice")
+
+
+# DRIFT OVER A PATTERN PERIOD
+def period_edges(phase_of_time, stop, periods=2):
+    """Slicer clock edges, one a UI, whose sampling phases follow phase_of_time (UI)."""
+    k = np.arange(int(round((stop - T_START) / UI)) - periods * 127 - 40, int(round((stop - T_START) / UI)))
+    times = T_START + k * UI
+    return times + CENTRE - APERTURE + np.array([phase_of_time(x) for x in times]) * UI
+
+
+def test_pattern_wander_is_no_drift():
+    stop = T_START + 400 * UI
+    edges = period_edges(lambda x: 0.05 + 0.03 * np.sin(2 * np.pi * (x - T_START) / (127 * UI)), stop)
+    assert pd_bench.repeat_drift(edges, APERTURE, T_START, CENTRE, stop) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_over_a_period():
+    stop = T_START + 400 * UI
+    edges = period_edges(lambda x: 0.02 + 0.04 * (x - T_START) / (127 * UI), stop)
+    assert pd_bench.repeat_drift(edges, APERTURE, T_START, CENTRE, stop) == pytest.approx(0.04, abs=1e-3)
+    edges = period_edges(lambda x: 0.2 - 0.04 * (x - T_START) / (127 * UI), stop)
+    assert pd_bench.repeat_drift(edges, APERTURE, T_START, CENTRE, stop) == pytest.approx(-0.04, abs=1e-3)
+
+
+def test_drift_needs_the_earlier_window():
+    stop = T_START + 400 * UI
+    edges = period_edges(lambda x: 0.0, stop, periods=0)
+    with pytest.raises(SimulationError, match="drift window"):
+        pd_bench.repeat_drift(edges, APERTURE, T_START, CENTRE, stop)

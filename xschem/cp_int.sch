@@ -42,17 +42,17 @@ T {C13 to vss: pg starts near its level at a fast supply ramp} -1460 -340 0 0 0.
 C {sg13g2_pr/rppd.sym} -950 -600 0 0 {name=R1 w=1e-6 l=13.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -950 -630 0 1 {name=l11 lab=vcc}
 C {sg13g2_pr/rppd.sym} -950 -540 0 0 {name=R2 w=1e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -950 -480 0 0 {name=R3 w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -950 -480 0 0 {name=R3 w=1e-6 l=29.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -950 -570 0 0 {name=l12 lab=vb}
 C {sg13g2_pr/cap_cmim.sym} -900 -540 2 0 {name=C7 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -900 -570 0 1 {name=l13 lab=vcc}
-C {sg13g2_pr/cap_cmim.sym} -900 -480 2 0 {name=C8 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -900 -480 2 0 {name=C8 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -900 -450 0 1 {name=l14 lab=vss}
 N -950 -510 -900 -510 {}
 C {lab_pin.sym} -900 -510 0 1 {name=l15 lab=vref}
 C {lab_pin.sym} -950 -450 0 1 {name=l16 lab=vss}
 N -1060 -430 -1100 -430 {}
-T {vref at 0.65 vcc, vb 0.18 V above it for Q1} -1000 -680 0 0 0.2 0.2 {}
+T {vref at 0.62 vcc for the headroom of M5 and M6, vb 0.19 V above it for Q1} -1000 -680 0 0 0.2 0.2 {}
 T {3 k: M3's gate must stay quiet up to the loop's crossing.} -890 -440 0 0 0.2 0.2 {}
 T {C7 and C8 split in the divider's ratio, so vref} -890 -420 0 0 0.2 0.2 {}
 T {starts at its level.} -890 -400 0 0 0.2 0.2 {}
@@ -156,8 +156,8 @@ N 200 -300 200 -220 {}
 N 400 -370 400 -345 {}
 N 400 -345 400 -240 {}
 N 400 -240 400 -220 {}
-T {M5, M6: fixed sources, about 235 uA at slow. L = 3 u keeps} 480 -460 0 0 0.2 0.2 {}
-T {the leak time constant above 500 ns at every corner.} 480 -440 0 0 0.2 0.2 {}
+T {M5, M6: fixed sources, about 235 uA at slow, 0.53 V Vdsat at fast_hot_low.} 480 -460 0 0 0.2 0.2 {}
+T {Larger gates would slow pg at power-up, so their headroom comes from vref.} 480 -440 0 0 0.2 0.2 {}
 T {M7, M8: sinks, 85 uA at lock and 215 uA with the pump held at slow.} 480 -160 0 0 0.2 0.2 {}
 T {L = 1 u: at 0.5 u their mismatch alone gave 0.036 UI sigma.} 480 -140 0 0 0.2 0.2 {}
 T {M9, M10: cascodes, so the sinks add no leak} 480 -120 0 0 0.2 0.2 {}

@@ -4,244 +4,683 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -600 -760 0 0 {name=p1 lab=u1p}
-C {ipin.sym} -600 -720 0 0 {name=p2 lab=u1n}
-C {ipin.sym} -600 -680 0 0 {name=p3 lab=u2p}
-C {ipin.sym} -600 -640 0 0 {name=p4 lab=u2n}
-C {ipin.sym} -600 -600 0 0 {name=p5 lab=u3p}
-C {ipin.sym} -600 -560 0 0 {name=p6 lab=u3n}
-C {ipin.sym} -600 -520 0 0 {name=p7 lab=hold}
-C {opin.sym} -600 -480 0 0 {name=p8 lab=intp}
-C {opin.sym} -600 -440 0 0 {name=p9 lab=intn}
-C {iopin.sym} -600 -400 0 0 {name=p10 lab=vcc}
-C {iopin.sym} -600 -360 0 0 {name=p11 lab=vdd}
-C {iopin.sym} -600 -320 0 0 {name=p12 lab=vss}
-C {iopin.sym} -600 -280 0 0 {name=p13 lab=vbn}
-T {U1, U3 high: intp falls, control down, clock earlier. U2 high: intn falls, control up.} -600 -900 0 0 0.3 0.3 {}
+C {ipin.sym} -80 0 0 0 {name=p1 lab=u1p}
+C {ipin.sym} 180 0 0 0 {name=p2 lab=u1n}
+C {ipin.sym} -80 700 0 0 {name=p3 lab=u2p}
+C {ipin.sym} 180 700 0 0 {name=p4 lab=u2n}
+C {ipin.sym} -80 1400 0 0 {name=p5 lab=u3p}
+C {ipin.sym} 180 1400 0 0 {name=p6 lab=u3n}
+C {ipin.sym} -80 2200 0 0 {name=p7 lab=hold}
+C {opin.sym} 3400 -160 0 0 {name=p8 lab=intp}
+C {opin.sym} 3400 -220 0 0 {name=p9 lab=intn}
+C {iopin.sym} -60 -100 0 1 {name=p10 lab=vcc}
+C {iopin.sym} 20 2090 0 1 {name=p11 lab=vdd}
+C {iopin.sym} 1670 440 0 0 {name=p12 lab=vss}
+C {iopin.sym} 520 230 0 1 {name=p13 lab=vbn}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vcc}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=u1p}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=f1p}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {switch bases one Vbe down so the collectors can sit at the integrator} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 280 0 0 0 {name=Q1t model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=f1p}
-C {lab_pin.sym} 260 0 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 300 30 0 1 {name=l7 lab=f1p_e}
-C {lab_pin.sym} 300 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 0 0 0 {name=R1t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 -30 0 1 {name=l9 lab=f1p_e}
-C {lab_pin.sym} 560 30 0 1 {name=l10 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 840 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 -30 0 1 {name=l11 lab=vcc}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=u1n}
-C {lab_pin.sym} 860 30 0 1 {name=l13 lab=f1n}
-C {lab_pin.sym} 860 0 0 1 {name=l14 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1120 0 0 0 {name=Q2t model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1140 -30 0 1 {name=l15 lab=f1n}
-C {lab_pin.sym} 1100 0 0 0 {name=l16 lab=vbn}
-C {lab_pin.sym} 1140 30 0 1 {name=l17 lab=f1n_e}
-C {lab_pin.sym} 1140 0 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 -30 0 1 {name=l19 lab=f1n_e}
-C {lab_pin.sym} 1400 30 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 170 0 1 {name=l21 lab=vcc}
-C {lab_pin.sym} -20 200 0 0 {name=l22 lab=u2p}
-C {lab_pin.sym} 20 230 0 1 {name=l23 lab=f2p}
-C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 280 200 0 0 {name=Q3t model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 300 170 0 1 {name=l25 lab=f2p}
-C {lab_pin.sym} 260 200 0 0 {name=l26 lab=vbn}
-C {lab_pin.sym} 300 230 0 1 {name=l27 lab=f2p_e}
-C {lab_pin.sym} 300 200 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 200 0 0 {name=R3t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 170 0 1 {name=l29 lab=f2p_e}
-C {lab_pin.sym} 560 230 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 840 200 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 170 0 1 {name=l31 lab=vcc}
-C {lab_pin.sym} 820 200 0 0 {name=l32 lab=u2n}
-C {lab_pin.sym} 860 230 0 1 {name=l33 lab=f2n}
-C {lab_pin.sym} 860 200 0 1 {name=l34 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1120 200 0 0 {name=Q4t model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1140 170 0 1 {name=l35 lab=f2n}
-C {lab_pin.sym} 1100 200 0 0 {name=l36 lab=vbn}
-C {lab_pin.sym} 1140 230 0 1 {name=l37 lab=f2n_e}
-C {lab_pin.sym} 1140 200 0 1 {name=l38 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 200 0 0 {name=R4t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 170 0 1 {name=l39 lab=f2n_e}
-C {lab_pin.sym} 1400 230 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 370 0 1 {name=l41 lab=vcc}
-C {lab_pin.sym} -20 400 0 0 {name=l42 lab=u3p}
-C {lab_pin.sym} 20 430 0 1 {name=l43 lab=f3p}
-C {lab_pin.sym} 20 400 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 280 400 0 0 {name=Q5t model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 300 370 0 1 {name=l45 lab=f3p}
-C {lab_pin.sym} 260 400 0 0 {name=l46 lab=vbn}
-C {lab_pin.sym} 300 430 0 1 {name=l47 lab=f3p_e}
-C {lab_pin.sym} 300 400 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 400 0 0 {name=R5t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 370 0 1 {name=l49 lab=f3p_e}
-C {lab_pin.sym} 560 430 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 840 400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 370 0 1 {name=l51 lab=vcc}
-C {lab_pin.sym} 820 400 0 0 {name=l52 lab=u3n}
-C {lab_pin.sym} 860 430 0 1 {name=l53 lab=f3n}
-C {lab_pin.sym} 860 400 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1120 400 0 0 {name=Q6t model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1140 370 0 1 {name=l55 lab=f3n}
-C {lab_pin.sym} 1100 400 0 0 {name=l56 lab=vbn}
-C {lab_pin.sym} 1140 430 0 1 {name=l57 lab=f3n_e}
-C {lab_pin.sym} 1140 400 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 400 0 0 {name=R6t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 370 0 1 {name=l59 lab=f3n_e}
-C {lab_pin.sym} 1400 430 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 570 0 1 {name=l61 lab=intp}
-C {lab_pin.sym} -20 600 0 0 {name=l62 lab=f1p}
-C {lab_pin.sym} 20 630 0 1 {name=l63 lab=s1}
-C {lab_pin.sym} 20 600 0 1 {name=l64 lab=vss}
-T {U1 into intp, else dump} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 280 600 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 300 570 0 1 {name=l65 lab=vcc}
-C {lab_pin.sym} 260 600 0 0 {name=l66 lab=f1n}
-C {lab_pin.sym} 300 630 0 1 {name=l67 lab=s1}
-C {lab_pin.sym} 300 600 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 560 600 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 580 570 0 1 {name=l69 lab=vcc}
-C {lab_pin.sym} 540 600 0 0 {name=l70 lab=hold_hi}
-C {lab_pin.sym} 580 630 0 1 {name=l71 lab=s1}
-C {lab_pin.sym} 580 600 0 1 {name=l72 lab=vss}
-T {hold takes the tail to the dump} 600 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 840 600 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 570 0 1 {name=l73 lab=s1}
-C {lab_pin.sym} 820 600 0 0 {name=l74 lab=vbn}
-C {lab_pin.sym} 860 630 0 1 {name=l75 lab=s1_e}
-C {lab_pin.sym} 860 600 0 1 {name=l76 lab=vss}
-T {unit I, 250 uA (Nx=1, rppd 0.5u x 0.65u)} 880 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1120 600 0 0 {name=R10 w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1120 570 0 1 {name=l77 lab=s1_e}
-C {lab_pin.sym} 1120 630 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1400 600 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 570 0 1 {name=l79 lab=intn}
-C {lab_pin.sym} 1380 600 0 0 {name=l80 lab=f2p}
-C {lab_pin.sym} 1420 630 0 1 {name=l81 lab=s2a}
-C {lab_pin.sym} 1420 600 0 1 {name=l82 lab=vss}
-T {U2 into intn, two copies of the unit switch} 1440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 770 0 1 {name=l83 lab=vcc}
-C {lab_pin.sym} -20 800 0 0 {name=l84 lab=f2n}
-C {lab_pin.sym} 20 830 0 1 {name=l85 lab=s2a}
-C {lab_pin.sym} 20 800 0 1 {name=l86 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 280 800 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 300 770 0 1 {name=l87 lab=vcc}
-C {lab_pin.sym} 260 800 0 0 {name=l88 lab=hold_hi}
-C {lab_pin.sym} 300 830 0 1 {name=l89 lab=s2a}
-C {lab_pin.sym} 300 800 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 560 800 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 580 770 0 1 {name=l91 lab=s2a}
-C {lab_pin.sym} 540 800 0 0 {name=l92 lab=vbn}
-C {lab_pin.sym} 580 830 0 1 {name=l93 lab=s2a_e}
-C {lab_pin.sym} 580 800 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/rppd.sym} 840 800 0 0 {name=R14 w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 840 770 0 1 {name=l95 lab=s2a_e}
-C {lab_pin.sym} 840 830 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1120 800 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1140 770 0 1 {name=l97 lab=intn}
-C {lab_pin.sym} 1100 800 0 0 {name=l98 lab=f2p}
-C {lab_pin.sym} 1140 830 0 1 {name=l99 lab=s2b}
-C {lab_pin.sym} 1140 800 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1400 800 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 770 0 1 {name=l101 lab=vcc}
-C {lab_pin.sym} 1380 800 0 0 {name=l102 lab=f2n}
-C {lab_pin.sym} 1420 830 0 1 {name=l103 lab=s2b}
-C {lab_pin.sym} 1420 800 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 1000 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 970 0 1 {name=l105 lab=vcc}
-C {lab_pin.sym} -20 1000 0 0 {name=l106 lab=hold_hi}
-C {lab_pin.sym} 20 1030 0 1 {name=l107 lab=s2b}
-C {lab_pin.sym} 20 1000 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 280 1000 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 300 970 0 1 {name=l109 lab=s2b}
-C {lab_pin.sym} 260 1000 0 0 {name=l110 lab=vbn}
-C {lab_pin.sym} 300 1030 0 1 {name=l111 lab=s2b_e}
-C {lab_pin.sym} 300 1000 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/rppd.sym} 560 1000 0 0 {name=R24 w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 560 970 0 1 {name=l113 lab=s2b_e}
-C {lab_pin.sym} 560 1030 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 840 1000 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 860 970 0 1 {name=l115 lab=intp}
-C {lab_pin.sym} 820 1000 0 0 {name=l116 lab=f3p}
-C {lab_pin.sym} 860 1030 0 1 {name=l117 lab=s3}
-C {lab_pin.sym} 860 1000 0 1 {name=l118 lab=vss}
-T {U3 into intp} 880 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1120 1000 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1140 970 0 1 {name=l119 lab=vcc}
-C {lab_pin.sym} 1100 1000 0 0 {name=l120 lab=f3n}
-C {lab_pin.sym} 1140 1030 0 1 {name=l121 lab=s3}
-C {lab_pin.sym} 1140 1000 0 1 {name=l122 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1400 1000 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1420 970 0 1 {name=l123 lab=vcc}
-C {lab_pin.sym} 1380 1000 0 0 {name=l124 lab=hold_hi}
-C {lab_pin.sym} 1420 1030 0 1 {name=l125 lab=s3}
-C {lab_pin.sym} 1420 1000 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 1200 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 20 1170 0 1 {name=l127 lab=s3}
-C {lab_pin.sym} -20 1200 0 0 {name=l128 lab=vbn}
-C {lab_pin.sym} 20 1230 0 1 {name=l129 lab=s3_e}
-C {lab_pin.sym} 20 1200 0 1 {name=l130 lab=vss}
-C {sg13g2_pr/rppd.sym} 280 1200 0 0 {name=R19 w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 280 1170 0 1 {name=l131 lab=s3_e}
-C {lab_pin.sym} 280 1230 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1200 0 0 {name=M1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 1170 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 540 1200 0 0 {name=l134 lab=hold}
-C {lab_pin.sym} 580 1230 0 1 {name=l135 lab=holdb}
-C {lab_pin.sym} 580 1200 0 1 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1200 0 0 {name=M2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 860 1170 0 1 {name=l137 lab=holdb}
-C {lab_pin.sym} 820 1200 0 0 {name=l138 lab=hold}
-C {lab_pin.sym} 860 1230 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 860 1200 0 1 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 1200 0 0 {name=M3 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1140 1170 0 1 {name=l141 lab=hold_hi}
-C {lab_pin.sym} 1100 1200 0 0 {name=l142 lab=holdb}
-C {lab_pin.sym} 1140 1230 0 1 {name=l143 lab=vss}
-C {lab_pin.sym} 1140 1200 0 1 {name=l144 lab=vss}
-T {hold low: pulls hold_hi near vss} 1160 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1400 1200 0 0 {name=R20 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1400 1170 0 1 {name=l145 lab=vcc}
-C {lab_pin.sym} 1400 1230 0 1 {name=l146 lab=hold_hi}
-T {about 100 k, 25 uA while running} 1440 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1400 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1370 0 1 {name=l147 lab=f1p}
-C {lab_pin.sym} 0 1430 0 1 {name=l148 lab=vss}
-T {follower to switch} 40 1340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 280 1400 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 280 1370 0 1 {name=l149 lab=f1n}
-C {lab_pin.sym} 280 1430 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 1400 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 560 1370 0 1 {name=l151 lab=f2p}
-C {lab_pin.sym} 560 1430 0 1 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 1400 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 1370 0 1 {name=l153 lab=f2n}
-C {lab_pin.sym} 840 1430 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1400 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1120 1370 0 1 {name=l155 lab=f3p}
-C {lab_pin.sym} 1120 1430 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 1400 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 1370 0 1 {name=l157 lab=f3n}
-C {lab_pin.sym} 1400 1430 0 1 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 1 {name=l159 lab=s1}
-C {lab_pin.sym} 0 1630 0 1 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 280 1600 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 280 1570 0 1 {name=l161 lab=s2a}
-C {lab_pin.sym} 280 1630 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 1600 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 560 1570 0 1 {name=l163 lab=s2b}
-C {lab_pin.sym} 560 1630 0 1 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 1600 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 840 1570 0 1 {name=l165 lab=s3}
-C {lab_pin.sym} 840 1630 0 1 {name=l166 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l1 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 200 0 0 {name=Q1t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -20 200 0 0 {name=l2 lab=vbn}
+C {lab_pin.sym} 20 200 0 1 {name=l3 lab=vss}
+C {sg13g2_pr/rppd.sym} 20 290 0 0 {name=R1t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 320 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 70 2 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 40 0 1 {name=l5 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 0 0 1 {name=l6 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 200 0 0 {name=Q2t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 240 200 0 0 {name=l7 lab=vbn}
+C {lab_pin.sym} 280 200 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/rppd.sym} 280 290 0 0 {name=R2t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 320 0 1 {name=l9 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 170 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 200 0 1 {name=l10 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 100 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 100 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 100 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 100 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 820 100 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 1020 100 0 1 {name=l13 lab=vss}
+C {lab_pin.sym} 980 100 0 0 {name=l14 lab=hold_hi}
+C {sg13g2_pr/npn13G2.sym} 600 300 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 620 380 0 0 {name=R10 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 740 300 0 0 {name=Q30 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 760 380 0 0 {name=R30 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 880 300 0 0 {name=Q31 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 900 380 0 0 {name=R31 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1020 300 0 0 {name=Q32 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1040 380 0 0 {name=R32 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1160 300 0 0 {name=Q33 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1180 380 0 0 {name=R33 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1300 300 0 0 {name=Q34 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1320 380 0 0 {name=R34 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1440 300 0 0 {name=Q35 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1460 380 0 0 {name=R35 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1580 300 0 0 {name=Q36 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1600 380 0 0 {name=R36 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 1680 210 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1680 240 0 1 {name=l15 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 700 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 700 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 900 0 0 {name=Q3t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -20 900 0 0 {name=l17 lab=vbn}
+C {lab_pin.sym} 20 900 0 1 {name=l18 lab=vss}
+C {sg13g2_pr/rppd.sym} 20 990 0 0 {name=R3t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 1020 0 1 {name=l19 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 770 2 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 740 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 700 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 700 0 1 {name=l21 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 900 0 0 {name=Q4t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 240 900 0 0 {name=l22 lab=vbn}
+C {lab_pin.sym} 280 900 0 1 {name=l23 lab=vss}
+C {sg13g2_pr/rppd.sym} 280 990 0 0 {name=R4t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 1020 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 870 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 900 0 1 {name=l25 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=Q11 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 800 0 0 {name=Q12 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 800 0 0 {name=Q13 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 800 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 820 800 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1020 800 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 980 800 0 0 {name=l29 lab=hold_hi}
+C {sg13g2_pr/npn13G2.sym} 600 1000 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 620 1080 0 0 {name=R14 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 740 1000 0 0 {name=Q40 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 760 1080 0 0 {name=R40 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 880 1000 0 0 {name=Q41 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 900 1080 0 0 {name=R41 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1020 1000 0 0 {name=Q42 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1040 1080 0 0 {name=R42 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1160 1000 0 0 {name=Q43 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1180 1080 0 0 {name=R43 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1300 1000 0 0 {name=Q44 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1320 1080 0 0 {name=R44 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1440 1000 0 0 {name=Q45 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1460 1080 0 0 {name=R45 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1580 1000 0 0 {name=Q46 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1600 1080 0 0 {name=R46 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 1680 910 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1680 940 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1900 800 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2100 800 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2300 800 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1920 800 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 2120 800 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 2320 800 0 1 {name=l33 lab=vss}
+C {lab_pin.sym} 2280 800 0 0 {name=l34 lab=hold_hi}
+C {sg13g2_pr/npn13G2.sym} 1900 1000 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1920 1080 0 0 {name=R24 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2040 1000 0 0 {name=Q50 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2060 1080 0 0 {name=R50 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2180 1000 0 0 {name=Q51 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2200 1080 0 0 {name=R51 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2320 1000 0 0 {name=Q52 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2340 1080 0 0 {name=R52 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2460 1000 0 0 {name=Q53 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2480 1080 0 0 {name=R53 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2600 1000 0 0 {name=Q54 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2620 1080 0 0 {name=R54 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2740 1000 0 0 {name=Q55 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2760 1080 0 0 {name=R55 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 2880 1000 0 0 {name=Q56 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 2900 1080 0 0 {name=R56 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 2980 910 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2980 940 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} -60 600 0 0 {name=l36 lab=vcc}
+C {sg13g2_pr/npn13G2.sym} 0 1400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1400 0 1 {name=l37 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 1600 0 0 {name=Q5t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -20 1600 0 0 {name=l38 lab=vbn}
+C {lab_pin.sym} 20 1600 0 1 {name=l39 lab=vss}
+C {sg13g2_pr/rppd.sym} 20 1690 0 0 {name=R5t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 1720 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 1470 2 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 1440 0 1 {name=l41 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 1400 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 1400 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 1600 0 0 {name=Q6t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 240 1600 0 0 {name=l43 lab=vbn}
+C {lab_pin.sym} 280 1600 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/rppd.sym} 280 1690 0 0 {name=R6t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 1720 0 1 {name=l45 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 1570 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 1600 0 1 {name=l46 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 1500 0 0 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 1500 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 1500 0 0 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 1500 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 820 1500 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1020 1500 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 980 1500 0 0 {name=l50 lab=hold_hi}
+C {sg13g2_pr/npn13G2.sym} 600 1700 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 620 1780 0 0 {name=R19 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 740 1700 0 0 {name=Q60 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 760 1780 0 0 {name=R60 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 880 1700 0 0 {name=Q61 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 900 1780 0 0 {name=R61 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1020 1700 0 0 {name=Q62 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1040 1780 0 0 {name=R62 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1160 1700 0 0 {name=Q63 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1180 1780 0 0 {name=R63 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1300 1700 0 0 {name=Q64 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1320 1780 0 0 {name=R64 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1440 1700 0 0 {name=Q65 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1460 1780 0 0 {name=R65 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1580 1700 0 0 {name=Q66 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1600 1780 0 0 {name=R66 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 1680 1610 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1680 1640 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 520 930 0 0 {name=l52 lab=vbn}
+C {lab_pin.sym} 1670 1140 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 1820 930 0 0 {name=l54 lab=vbn}
+C {lab_pin.sym} 2970 1140 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 520 1630 0 0 {name=l56 lab=vbn}
+C {lab_pin.sym} 1670 1840 0 1 {name=l57 lab=vss}
+C {lab_pin.sym} -60 1300 0 0 {name=l58 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2150 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 20 2250 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 20 2280 0 1 {name=l61 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2200 0 0 {name=M3 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2200 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 220 2230 0 1 {name=l63 lab=vss}
+C {sg13g2_pr/rhigh.sym} 220 2090 0 0 {name=R20 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 2060 0 1 {name=l64 lab=vcc}
+C {lab_pin.sym} 320 2140 0 1 {name=l65 lab=hold_hi}
+N 20 -100 20 -30 {}
+N 20 30 20 100 {}
+N 20 100 20 170 {}
+N 20 230 20 260 {}
+N 280 -100 280 -30 {}
+N 280 30 280 140 {}
+N 280 140 280 170 {}
+N 280 230 280 260 {}
+N 620 -40 620 70 {}
+N 820 -100 820 70 {}
+N 1020 -100 1020 70 {}
+N 620 130 620 180 {}
+N 820 130 820 180 {}
+N 1020 130 1020 180 {}
+N 620 180 620 270 {}
+N 560 300 580 300 {}
+N 560 230 560 300 {}
+N 620 300 650 300 {}
+N 650 300 650 440 {}
+N 620 330 620 350 {}
+N 620 410 620 440 {}
+N 760 180 760 270 {}
+N 700 300 720 300 {}
+N 700 230 700 300 {}
+N 760 300 790 300 {}
+N 790 300 790 440 {}
+N 760 330 760 350 {}
+N 760 410 760 440 {}
+N 900 180 900 270 {}
+N 840 300 860 300 {}
+N 840 230 840 300 {}
+N 900 300 930 300 {}
+N 930 300 930 440 {}
+N 900 330 900 350 {}
+N 900 410 900 440 {}
+N 1040 180 1040 270 {}
+N 980 300 1000 300 {}
+N 980 230 980 300 {}
+N 1040 300 1070 300 {}
+N 1070 300 1070 440 {}
+N 1040 330 1040 350 {}
+N 1040 410 1040 440 {}
+N 1180 180 1180 270 {}
+N 1120 300 1140 300 {}
+N 1120 230 1120 300 {}
+N 1180 300 1210 300 {}
+N 1210 300 1210 440 {}
+N 1180 330 1180 350 {}
+N 1180 410 1180 440 {}
+N 1320 180 1320 270 {}
+N 1260 300 1280 300 {}
+N 1260 230 1260 300 {}
+N 1320 300 1350 300 {}
+N 1350 300 1350 440 {}
+N 1320 330 1320 350 {}
+N 1320 410 1320 440 {}
+N 1460 180 1460 270 {}
+N 1400 300 1420 300 {}
+N 1400 230 1400 300 {}
+N 1460 300 1490 300 {}
+N 1490 300 1490 440 {}
+N 1460 330 1460 350 {}
+N 1460 410 1460 440 {}
+N 1600 180 1600 270 {}
+N 1540 300 1560 300 {}
+N 1540 230 1540 300 {}
+N 1600 300 1630 300 {}
+N 1630 300 1630 440 {}
+N 1600 330 1600 350 {}
+N 1600 410 1600 440 {}
+N 620 180 760 180 {}
+N 760 180 820 180 {}
+N 820 180 900 180 {}
+N 900 180 1020 180 {}
+N 1020 180 1040 180 {}
+N 1040 180 1180 180 {}
+N 1180 180 1320 180 {}
+N 1320 180 1460 180 {}
+N 1460 180 1600 180 {}
+N 1600 180 1680 180 {}
+N 520 230 560 230 {}
+N 560 230 700 230 {}
+N 700 230 840 230 {}
+N 840 230 980 230 {}
+N 980 230 1120 230 {}
+N 1120 230 1260 230 {}
+N 1260 230 1400 230 {}
+N 1400 230 1540 230 {}
+N 620 440 650 440 {}
+N 650 440 760 440 {}
+N 760 440 790 440 {}
+N 790 440 900 440 {}
+N 900 440 930 440 {}
+N 930 440 1040 440 {}
+N 1040 440 1070 440 {}
+N 1070 440 1180 440 {}
+N 1180 440 1210 440 {}
+N 1210 440 1320 440 {}
+N 1320 440 1350 440 {}
+N 1350 440 1460 440 {}
+N 1460 440 1490 440 {}
+N 1490 440 1600 440 {}
+N 1600 440 1630 440 {}
+N 1630 440 1670 440 {}
+N 20 100 360 100 {}
+N 360 100 580 100 {}
+N 280 140 420 140 {}
+N 420 140 740 140 {}
+N 740 100 740 140 {}
+N 740 100 780 100 {}
+N -60 -100 20 -100 {}
+N 20 -100 280 -100 {}
+N 280 -100 820 -100 {}
+N 820 -100 1020 -100 {}
+N 620 -40 3200 -40 {}
+N 20 600 20 670 {}
+N 20 730 20 800 {}
+N 20 800 20 870 {}
+N 20 930 20 960 {}
+N 280 600 280 670 {}
+N 280 730 280 840 {}
+N 280 840 280 870 {}
+N 280 930 280 960 {}
+N 620 660 620 770 {}
+N 820 600 820 770 {}
+N 1020 600 1020 770 {}
+N 620 830 620 880 {}
+N 820 830 820 880 {}
+N 1020 830 1020 880 {}
+N 620 880 620 970 {}
+N 560 1000 580 1000 {}
+N 560 930 560 1000 {}
+N 620 1000 650 1000 {}
+N 650 1000 650 1140 {}
+N 620 1030 620 1050 {}
+N 620 1110 620 1140 {}
+N 760 880 760 970 {}
+N 700 1000 720 1000 {}
+N 700 930 700 1000 {}
+N 760 1000 790 1000 {}
+N 790 1000 790 1140 {}
+N 760 1030 760 1050 {}
+N 760 1110 760 1140 {}
+N 900 880 900 970 {}
+N 840 1000 860 1000 {}
+N 840 930 840 1000 {}
+N 900 1000 930 1000 {}
+N 930 1000 930 1140 {}
+N 900 1030 900 1050 {}
+N 900 1110 900 1140 {}
+N 1040 880 1040 970 {}
+N 980 1000 1000 1000 {}
+N 980 930 980 1000 {}
+N 1040 1000 1070 1000 {}
+N 1070 1000 1070 1140 {}
+N 1040 1030 1040 1050 {}
+N 1040 1110 1040 1140 {}
+N 1180 880 1180 970 {}
+N 1120 1000 1140 1000 {}
+N 1120 930 1120 1000 {}
+N 1180 1000 1210 1000 {}
+N 1210 1000 1210 1140 {}
+N 1180 1030 1180 1050 {}
+N 1180 1110 1180 1140 {}
+N 1320 880 1320 970 {}
+N 1260 1000 1280 1000 {}
+N 1260 930 1260 1000 {}
+N 1320 1000 1350 1000 {}
+N 1350 1000 1350 1140 {}
+N 1320 1030 1320 1050 {}
+N 1320 1110 1320 1140 {}
+N 1460 880 1460 970 {}
+N 1400 1000 1420 1000 {}
+N 1400 930 1400 1000 {}
+N 1460 1000 1490 1000 {}
+N 1490 1000 1490 1140 {}
+N 1460 1030 1460 1050 {}
+N 1460 1110 1460 1140 {}
+N 1600 880 1600 970 {}
+N 1540 1000 1560 1000 {}
+N 1540 930 1540 1000 {}
+N 1600 1000 1630 1000 {}
+N 1630 1000 1630 1140 {}
+N 1600 1030 1600 1050 {}
+N 1600 1110 1600 1140 {}
+N 620 880 760 880 {}
+N 760 880 820 880 {}
+N 820 880 900 880 {}
+N 900 880 1020 880 {}
+N 1020 880 1040 880 {}
+N 1040 880 1180 880 {}
+N 1180 880 1320 880 {}
+N 1320 880 1460 880 {}
+N 1460 880 1600 880 {}
+N 1600 880 1680 880 {}
+N 520 930 560 930 {}
+N 560 930 700 930 {}
+N 700 930 840 930 {}
+N 840 930 980 930 {}
+N 980 930 1120 930 {}
+N 1120 930 1260 930 {}
+N 1260 930 1400 930 {}
+N 1400 930 1540 930 {}
+N 620 1140 650 1140 {}
+N 650 1140 760 1140 {}
+N 760 1140 790 1140 {}
+N 790 1140 900 1140 {}
+N 900 1140 930 1140 {}
+N 930 1140 1040 1140 {}
+N 1040 1140 1070 1140 {}
+N 1070 1140 1180 1140 {}
+N 1180 1140 1210 1140 {}
+N 1210 1140 1320 1140 {}
+N 1320 1140 1350 1140 {}
+N 1350 1140 1460 1140 {}
+N 1460 1140 1490 1140 {}
+N 1490 1140 1600 1140 {}
+N 1600 1140 1630 1140 {}
+N 1630 1140 1670 1140 {}
+N 1920 660 1920 770 {}
+N 2120 600 2120 770 {}
+N 2320 600 2320 770 {}
+N 1920 830 1920 880 {}
+N 2120 830 2120 880 {}
+N 2320 830 2320 880 {}
+N 1920 880 1920 970 {}
+N 1860 1000 1880 1000 {}
+N 1860 930 1860 1000 {}
+N 1920 1000 1950 1000 {}
+N 1950 1000 1950 1140 {}
+N 1920 1030 1920 1050 {}
+N 1920 1110 1920 1140 {}
+N 2060 880 2060 970 {}
+N 2000 1000 2020 1000 {}
+N 2000 930 2000 1000 {}
+N 2060 1000 2090 1000 {}
+N 2090 1000 2090 1140 {}
+N 2060 1030 2060 1050 {}
+N 2060 1110 2060 1140 {}
+N 2200 880 2200 970 {}
+N 2140 1000 2160 1000 {}
+N 2140 930 2140 1000 {}
+N 2200 1000 2230 1000 {}
+N 2230 1000 2230 1140 {}
+N 2200 1030 2200 1050 {}
+N 2200 1110 2200 1140 {}
+N 2340 880 2340 970 {}
+N 2280 1000 2300 1000 {}
+N 2280 930 2280 1000 {}
+N 2340 1000 2370 1000 {}
+N 2370 1000 2370 1140 {}
+N 2340 1030 2340 1050 {}
+N 2340 1110 2340 1140 {}
+N 2480 880 2480 970 {}
+N 2420 1000 2440 1000 {}
+N 2420 930 2420 1000 {}
+N 2480 1000 2510 1000 {}
+N 2510 1000 2510 1140 {}
+N 2480 1030 2480 1050 {}
+N 2480 1110 2480 1140 {}
+N 2620 880 2620 970 {}
+N 2560 1000 2580 1000 {}
+N 2560 930 2560 1000 {}
+N 2620 1000 2650 1000 {}
+N 2650 1000 2650 1140 {}
+N 2620 1030 2620 1050 {}
+N 2620 1110 2620 1140 {}
+N 2760 880 2760 970 {}
+N 2700 1000 2720 1000 {}
+N 2700 930 2700 1000 {}
+N 2760 1000 2790 1000 {}
+N 2790 1000 2790 1140 {}
+N 2760 1030 2760 1050 {}
+N 2760 1110 2760 1140 {}
+N 2900 880 2900 970 {}
+N 2840 1000 2860 1000 {}
+N 2840 930 2840 1000 {}
+N 2900 1000 2930 1000 {}
+N 2930 1000 2930 1140 {}
+N 2900 1030 2900 1050 {}
+N 2900 1110 2900 1140 {}
+N 1920 880 2060 880 {}
+N 2060 880 2120 880 {}
+N 2120 880 2200 880 {}
+N 2200 880 2320 880 {}
+N 2320 880 2340 880 {}
+N 2340 880 2480 880 {}
+N 2480 880 2620 880 {}
+N 2620 880 2760 880 {}
+N 2760 880 2900 880 {}
+N 2900 880 2980 880 {}
+N 1820 930 1860 930 {}
+N 1860 930 2000 930 {}
+N 2000 930 2140 930 {}
+N 2140 930 2280 930 {}
+N 2280 930 2420 930 {}
+N 2420 930 2560 930 {}
+N 2560 930 2700 930 {}
+N 2700 930 2840 930 {}
+N 1920 1140 1950 1140 {}
+N 1950 1140 2060 1140 {}
+N 2060 1140 2090 1140 {}
+N 2090 1140 2200 1140 {}
+N 2200 1140 2230 1140 {}
+N 2230 1140 2340 1140 {}
+N 2340 1140 2370 1140 {}
+N 2370 1140 2480 1140 {}
+N 2480 1140 2510 1140 {}
+N 2510 1140 2620 1140 {}
+N 2620 1140 2650 1140 {}
+N 2650 1140 2760 1140 {}
+N 2760 1140 2790 1140 {}
+N 2790 1140 2900 1140 {}
+N 2900 1140 2930 1140 {}
+N 2930 1140 2970 1140 {}
+N 20 800 360 800 {}
+N 360 800 500 800 {}
+N 500 800 580 800 {}
+N 500 720 500 800 {}
+N 500 720 1840 720 {}
+N 1840 720 1840 800 {}
+N 1840 800 1880 800 {}
+N 280 840 420 840 {}
+N 420 840 700 840 {}
+N 700 840 740 840 {}
+N 740 800 740 840 {}
+N 740 800 780 800 {}
+N 700 840 700 860 {}
+N 700 860 2040 860 {}
+N 2040 800 2040 860 {}
+N 2040 800 2080 800 {}
+N -60 600 20 600 {}
+N 20 600 280 600 {}
+N 280 600 820 600 {}
+N 820 600 1020 600 {}
+N 1020 600 2120 600 {}
+N 2120 600 2320 600 {}
+N 620 660 1920 660 {}
+N 1920 660 3260 660 {}
+N 20 1300 20 1370 {}
+N 20 1430 20 1500 {}
+N 20 1500 20 1570 {}
+N 20 1630 20 1660 {}
+N 280 1300 280 1370 {}
+N 280 1430 280 1540 {}
+N 280 1540 280 1570 {}
+N 280 1630 280 1660 {}
+N 620 1360 620 1470 {}
+N 820 1300 820 1470 {}
+N 1020 1300 1020 1470 {}
+N 620 1530 620 1580 {}
+N 820 1530 820 1580 {}
+N 1020 1530 1020 1580 {}
+N 620 1580 620 1670 {}
+N 560 1700 580 1700 {}
+N 560 1630 560 1700 {}
+N 620 1700 650 1700 {}
+N 650 1700 650 1840 {}
+N 620 1730 620 1750 {}
+N 620 1810 620 1840 {}
+N 760 1580 760 1670 {}
+N 700 1700 720 1700 {}
+N 700 1630 700 1700 {}
+N 760 1700 790 1700 {}
+N 790 1700 790 1840 {}
+N 760 1730 760 1750 {}
+N 760 1810 760 1840 {}
+N 900 1580 900 1670 {}
+N 840 1700 860 1700 {}
+N 840 1630 840 1700 {}
+N 900 1700 930 1700 {}
+N 930 1700 930 1840 {}
+N 900 1730 900 1750 {}
+N 900 1810 900 1840 {}
+N 1040 1580 1040 1670 {}
+N 980 1700 1000 1700 {}
+N 980 1630 980 1700 {}
+N 1040 1700 1070 1700 {}
+N 1070 1700 1070 1840 {}
+N 1040 1730 1040 1750 {}
+N 1040 1810 1040 1840 {}
+N 1180 1580 1180 1670 {}
+N 1120 1700 1140 1700 {}
+N 1120 1630 1120 1700 {}
+N 1180 1700 1210 1700 {}
+N 1210 1700 1210 1840 {}
+N 1180 1730 1180 1750 {}
+N 1180 1810 1180 1840 {}
+N 1320 1580 1320 1670 {}
+N 1260 1700 1280 1700 {}
+N 1260 1630 1260 1700 {}
+N 1320 1700 1350 1700 {}
+N 1350 1700 1350 1840 {}
+N 1320 1730 1320 1750 {}
+N 1320 1810 1320 1840 {}
+N 1460 1580 1460 1670 {}
+N 1400 1700 1420 1700 {}
+N 1400 1630 1400 1700 {}
+N 1460 1700 1490 1700 {}
+N 1490 1700 1490 1840 {}
+N 1460 1730 1460 1750 {}
+N 1460 1810 1460 1840 {}
+N 1600 1580 1600 1670 {}
+N 1540 1700 1560 1700 {}
+N 1540 1630 1540 1700 {}
+N 1600 1700 1630 1700 {}
+N 1630 1700 1630 1840 {}
+N 1600 1730 1600 1750 {}
+N 1600 1810 1600 1840 {}
+N 620 1580 760 1580 {}
+N 760 1580 820 1580 {}
+N 820 1580 900 1580 {}
+N 900 1580 1020 1580 {}
+N 1020 1580 1040 1580 {}
+N 1040 1580 1180 1580 {}
+N 1180 1580 1320 1580 {}
+N 1320 1580 1460 1580 {}
+N 1460 1580 1600 1580 {}
+N 1600 1580 1680 1580 {}
+N 520 1630 560 1630 {}
+N 560 1630 700 1630 {}
+N 700 1630 840 1630 {}
+N 840 1630 980 1630 {}
+N 980 1630 1120 1630 {}
+N 1120 1630 1260 1630 {}
+N 1260 1630 1400 1630 {}
+N 1400 1630 1540 1630 {}
+N 620 1840 650 1840 {}
+N 650 1840 760 1840 {}
+N 760 1840 790 1840 {}
+N 790 1840 900 1840 {}
+N 900 1840 930 1840 {}
+N 930 1840 1040 1840 {}
+N 1040 1840 1070 1840 {}
+N 1070 1840 1180 1840 {}
+N 1180 1840 1210 1840 {}
+N 1210 1840 1320 1840 {}
+N 1320 1840 1350 1840 {}
+N 1350 1840 1460 1840 {}
+N 1460 1840 1490 1840 {}
+N 1490 1840 1600 1840 {}
+N 1600 1840 1630 1840 {}
+N 1630 1840 1670 1840 {}
+N 20 1500 360 1500 {}
+N 360 1500 580 1500 {}
+N 280 1540 420 1540 {}
+N 420 1540 740 1540 {}
+N 740 1500 740 1540 {}
+N 740 1500 780 1500 {}
+N -60 1300 20 1300 {}
+N 20 1300 280 1300 {}
+N 280 1300 820 1300 {}
+N 820 1300 1020 1300 {}
+N 620 1360 3200 1360 {}
+N 3200 -40 3200 1360 {}
+N 3200 -160 3200 -40 {}
+N 3200 -160 3400 -160 {}
+N 3260 -220 3260 660 {}
+N 3260 -220 3400 -220 {}
+N 20 2090 20 2120 {}
+N -40 2150 -20 2150 {}
+N -40 2150 -40 2200 {}
+N -40 2200 -40 2250 {}
+N -40 2250 -20 2250 {}
+N -80 2200 -40 2200 {}
+N 20 2180 20 2200 {}
+N 20 2200 20 2220 {}
+N 20 2200 180 2200 {}
+N 220 2120 220 2140 {}
+N 220 2140 220 2170 {}
+N 220 2140 320 2140 {}
+N -80 0 -20 0 {}
+N 180 0 240 0 {}
+N -80 700 -20 700 {}
+N 180 700 240 700 {}
+N -80 1400 -20 1400 {}
+N 180 1400 240 1400 {}
+T {U1 into intp, else to the dump} -120 -160 0 0 0.2 0.2 {}
+T {U2 into intn on two unit tails, so it weighs as much as U1 and U3 together} -120 540 0 0 0.2 0.2 {}
+T {U3 into intp} -120 1240 0 0 0.2 0.2 {}
+T {U1, U3 high: intp falls, control down, clock earlier. U2 high: intn falls, control up.} -120 -420 0 0 0.3 0.3 {}
+T {Q1 to Q6 shift the switch bases one Vbe down, so the collectors can sit at} -120 380 0 0 0.2 0.2 {}
+T {the integrator. Their tails need no matching, because the pairs switch fully.} -120 400 0 0 0.2 0.2 {}
+T {Q10, Q30 to Q36: the unit tail, eight legs of 33 uA, each Nx=1 over its own rppd.} 1800 60 0 0 0.2 0.2 {}
+T {The kit draws one emitter area for every instance whatever its Nx (10 % sigma, 2.5 mV of Vbe),} 1800 80 0 0 0.2 0.2 {}
+T {so the tail is split to average eight draws, and 0.18 V across each 1 u x 21.73 u resistor} 1800 100 0 0 0.2 0.2 {}
+T {keeps its own mismatch near 1 %. U2 - U1 - U3 then has about 2.5 uA sigma, against 13 uA} 1800 120 0 0 0.2 0.2 {}
+T {with one leg of 0.5 u x 0.65 u. The other three tails are drawn the same way.} 1800 140 0 0 0.2 0.2 {}
+T {The legs run at a sixteenth of the bias cell's current density, so the unit current} 1800 160 0 0 0.2 0.2 {}
+T {moves more with temperature than before: 5 % lower at slow_cold.} 1800 180 0 0 0.2 0.2 {}
+T {hold takes the tail to the dump} 1040 60 0 0 0.2 0.2 {}
+T {C1 to C10: wiring estimate} -120 1840 0 0 0.2 0.2 {}
+T {hold low: M3 pulls hold_hi near vss} 260 2250 0 0 0.2 0.2 {}
+T {R20: about 100 k, 25 uA while running} 260 2030 0 0 0.2 0.2 {}

@@ -21,8 +21,8 @@ C {sg13g2_pr/rppd.sym} -680 10 0 0 {name=RR w=0.5e-6 l=24e-6 model=rppd body=vss
 N -680 -50 -680 -20 {}
 C {lab_pin.sym} -680 40 0 1 {name=l3 lab=vss}
 T {about 9 k, so a code moves about 2 uA at typical} -660 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -660 -300 0 1 {name=MP0 l=2e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -560 -300 0 0 {name=MP1 l=2e-6 w=2e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -660 -300 0 1 {name=MP0 l=0.5e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 -300 0 0 {name=MP1 l=0.5e-6 w=4e-6 ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -680 -330 0 1 {name=l4 lab=vcc}
 C {lab_pin.sym} -680 -300 0 0 {name=l5 lab=vcc}
 C {lab_pin.sym} -540 -330 0 1 {name=l6 lab=vcc}
@@ -33,8 +33,8 @@ N -640 -300 -620 -300 {lab=rc}
 N -620 -300 -580 -300 {lab=rc}
 N -620 -300 -620 -240 {lab=rc}
 N -620 -240 -680 -240 {lab=rc}
-T {long hv devices, the collector sits near vcc - 0.9 V, above vbn} -620 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -520 -80 0 1 {name=MN0 l=4e-6 w=1e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+T {hv, 4 / 0.5 um: about 1 V source-gate at slow, so QR keeps 1.1 V collector-emitter and the gate node slews within a ns} -620 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -520 -80 0 1 {name=MN0 l=1e-6 w=0.25e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -540 -50 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} -540 -80 0 1 {name=l9 lab=vss}
 N -540 -270 -540 -160 {lab=nref}
@@ -43,7 +43,7 @@ N -540 -160 -480 -160 {lab=nref}
 N -480 -160 -480 -80 {lab=nref}
 N -480 -80 -480 -20 {lab=nref}
 N -500 -80 -480 -80 {lab=nref}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 -80 0 0 {name=MS0 l=4e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -80 0 0 {name=MS0 l=1e-6 w=0.25e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -220 -50 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} -220 -80 0 1 {name=l11 lab=vss}
 N -260 -80 -260 -20 {lab=nref}
@@ -73,7 +73,7 @@ N -360 150 -360 170 {lab=t0b}
 N -360 150 -320 150 {lab=t0b}
 N -320 150 -320 -200 {lab=t0b}
 C {lab_pin.sym} -200 -200 0 1 {name=l19 lab=trim0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -80 0 0 {name=MS1 l=4e-6 w=1e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -80 0 0 {name=MS1 l=1e-6 w=0.25e-6 ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -50 0 1 {name=l20 lab=vss}
 C {lab_pin.sym} 80 -80 0 1 {name=l21 lab=vss}
 N 40 -80 40 -20 {lab=nref}
@@ -103,7 +103,7 @@ N -60 150 -60 170 {lab=t1b}
 N -60 150 -20 150 {lab=t1b}
 N -20 150 -20 -200 {lab=t1b}
 C {lab_pin.sym} 100 -200 0 1 {name=l29 lab=trim1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -80 0 0 {name=MS2 l=4e-6 w=1e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 -80 0 0 {name=MS2 l=1e-6 w=0.25e-6 ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -50 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 380 -80 0 1 {name=l31 lab=vss}
 N 340 -80 340 -20 {lab=nref}
@@ -133,7 +133,7 @@ N 240 150 240 170 {lab=t2b}
 N 240 150 280 150 {lab=t2b}
 N 280 150 280 -200 {lab=t2b}
 C {lab_pin.sym} 400 -200 0 1 {name=l39 lab=trim2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 0 {name=MS3 l=4e-6 w=1e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 660 -80 0 0 {name=MS3 l=1e-6 w=0.25e-6 ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 -50 0 1 {name=l40 lab=vss}
 C {lab_pin.sym} 680 -80 0 1 {name=l41 lab=vss}
 N 640 -80 640 -20 {lab=nref}
@@ -163,7 +163,7 @@ N 540 150 540 170 {lab=t3b}
 N 540 150 580 150 {lab=t3b}
 N 580 150 580 -200 {lab=t3b}
 C {lab_pin.sym} 700 -200 0 1 {name=l49 lab=trim3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 -80 0 0 {name=MS4 l=4e-6 w=1e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 -80 0 0 {name=MS4 l=1e-6 w=0.25e-6 ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -50 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 980 -80 0 1 {name=l51 lab=vss}
 N 940 -80 940 -20 {lab=nref}
@@ -193,7 +193,7 @@ N 840 150 840 170 {lab=t4b}
 N 840 150 880 150 {lab=t4b}
 N 880 150 880 -200 {lab=t4b}
 C {lab_pin.sym} 1000 -200 0 1 {name=l59 lab=trim4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -80 0 0 {name=MS5 l=4e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -80 0 0 {name=MS5 l=1e-6 w=0.25e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -50 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} 1280 -80 0 1 {name=l61 lab=vss}
 N 1240 -80 1240 -20 {lab=nref}
@@ -225,7 +225,7 @@ C {iopin.sym} -240 -360 0 0 {name=p11 lab=intn}
 N -240 -360 -160 -360 {lab=intn}
 C {lab_pin.sym} -480 -20 0 0 {name=l64 lab=nref}
 T {a sink on intn raises the control and moves the clock later, so bits 0 to 3 steer to intn when set} -300 -520 0 0 0.2 0.2 {}
-T {unit 1 x 4 um in moderate inversion, 1.45 uA, switches scaled with their sinks so every tail sits at one voltage} -300 -490 0 0 0.2 0.2 {}
+T {unit 0.25 x 1 um in moderate inversion, about 1.1 uA: a sixteenth of the gate area of 1 x 4 um at the same W/L, so nref follows vbn within about 2 ns of power-up; about 9 % mismatch a unit, which the logic trims through, switches scaled with their sinks so every tail sits at one voltage} -300 -490 0 0 0.2 0.2 {}
 T {the fixed unit to intp makes code 0 give no differential current} 1200 -240 0 0 0.2 0.2 {}
 T {an inverter a bit gives the complement for the switch to intp} -300 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -200 80 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}

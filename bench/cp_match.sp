@@ -1,0 +1,62 @@
+cp_match: pump unit current and the match of U2 against U1 + U3, held at DC
+
+* SUPPLIES AND BIAS
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vss vss 0 0
+vbench bench 0 {vcc}
+iiref bench iref 100u
+xbias iref vbn vcc vss bias
+
+* PUMP
+* A switch steers its tail to its output while its select source is 1, and the outputs
+* sit at the integrator's locked common mode. For a mismatch sample, corner.spice takes
+* the kit's *_mismatch sections and an .option seed, as the sign-off headers do.
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+bu1p u1p 0 v=v(vcc)-0.15+0.15*(2*v(sel1)-1)
+bu1n u1n 0 v=v(vcc)-0.15-0.15*(2*v(sel1)-1)
+bu2p u2p 0 v=v(vcc)-0.15+0.15*(2*v(sel2)-1)
+bu2n u2n 0 v=v(vcc)-0.15-0.15*(2*v(sel2)-1)
+bu3p u3p 0 v=v(vcc)-0.15+0.15*(2*v(sel3)-1)
+bu3n u3n 0 v=v(vcc)-0.15-0.15*(2*v(sel3)-1)
+vselh selh 0 0
+bhold hold 0 v=v(vdd)*v(selh)
+vintp intp 0 {vcc-0.75}
+vintn intn 0 {vcc-0.75}
+xcp u1p u1n u2p u2n u3p u3n hold intp intn vcc vdd vss vbn cp_pump
+
+.options noopiter
+.control
+* U1, U2 and U3 alone, then all three on with hold asserted
+alter vsel1 dc = 1
+op
+let current = -i(vintp) * 1e6
+set u1 = "$&current"
+alter vsel1 dc = 0
+alter vsel2 dc = 1
+op
+let current = -i(vintn) * 1e6
+set u2 = "$&current"
+alter vsel2 dc = 0
+alter vsel3 dc = 1
+op
+let current = -i(vintp) * 1e6
+set u3 = "$&current"
+alter vsel1 dc = 1
+alter vsel2 dc = 1
+alter vselh dc = 1
+op
+let pump_held_na = max(abs(i(vintp)), abs(i(vintn))) * 1e9
+
+let pump_unit_ua = ($u1 + $u2 / 2 + $u3) / 3
+let pump_match_ua = $u2 - $u1 - $u3
+echo "pump_u1_ua = $u1"
+echo "pump_u2_ua = $u2"
+echo "pump_u3_ua = $u3"
+echo "pump_unit_ua = $&pump_unit_ua"
+echo "pump_match_ua = $&pump_match_ua"
+echo "pump_held_na = $&pump_held_na"
+.endc
+.end

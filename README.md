@@ -129,7 +129,7 @@ the HBT stacks, and runs with KLU and a 2.5 ps largest step. The bias cell's sta
 
 **Block decks** (`klorx/blocks.py`). Seven short transistor decks at the bench's own corner give the model
 its parameters: the front end's AC response and input impedance with its noise, the CTLE's levels, each
-slicer's offset, DAC step and aperture, the detector's gain and null on PAM4 crossings with the trim step,
+slicer's offset, DAC step, aperture and memory of its last decision, the detector's gain and null on PAM4 crossings with the trim step,
 the phase shifter's delay against control, its kick and the narrowest shortened phase of the running clock
 that it passes, the control path's transfer and leak, the clock path's delays, and the termination
 replica's code. They take about 2 CPU minutes a corner. Mismatch samples reach them through the header's
@@ -138,7 +138,9 @@ seed.
 **Model** (`klorx/model*.py`, bench `model`). The bit-by-bit model takes the channel from
 `channel/channel.spice` (its own AC run), loads it with the measured front end, and runs the loop symbol by
 symbol: triwave detector with its pattern jitter, pump, leaking integrator, two poles, the phase shifter's
-measured delay table, drift and recentring in two half-UI steps with the clock edges kept in order. It prints
+measured delay table, drift and recentring in two half-UI steps with the clock edges kept in order. Each
+slicer decides with its input moved by its measured memory toward its last decision, and the eye centre is
+where the eyes that the slicers see in this way are largest. It prints
 `lock_ui` (worst start over 1/16 UI steps and the unstable null), `drift_late_errors` and
 `drift_early_errors` (1 ps/us from 0.05 UI short of a trip, 200 k symbols, one recentring), `thr_err_mv`
 (after the logic's bring-up around the model) and `eye_width_ui`. A rate or width from the model is an
@@ -175,7 +177,16 @@ against control, its centre, Kphi at the trips and the kick.
 bring-up on the model, as the lane does, then closes the loop on transistors from the transmitter through
 channel, front end, slicers, detector, pump, integrator, control path, phase shifter and clock tree, with
 the demultiplexers left out. The integrator starts at the model's locked voltage and CP_HOLD is released
-as in the lane. After 64 UI it averages the middle slicer's sampling instant over 32 UI against the model's
-eye centre, and refuses a loop that still moves by more than 0.02 UI across that window. It prints
+as in the lane. After 127 UI it averages the middle slicer's sampling instant over one PRBS7 period (127 UI)
+against the model's eye centre, because the detector's pattern moves the lock by a few hundredths of a UI
+within the period. It refuses a loop whose phase over the last 32 UI differs by more than 0.02 UI from the
+phase over the same symbols a period earlier. It prints
 `static_err_ui`, the worst of the locked error and the same error moved by the control path's leak at
 +-0.5 UI of control offset (`static_err_centre_ui`, `static_err_plus_ui`, `static_err_minus_ui`).
+It also refuses a run in which vbn has not settled within 0.5 % before the window (`vbn_settled_ns`).
+In a mismatch sample the block decks draw their mismatch in their own netlist order, so the model cannot
+see the loop's own detector and pump offsets. There the bench trims the detector on the transistors, as
+the logic's plateau search does on silicon: it moves PD_TRIM by the locked error over the model's step,
+runs the loop again from the lock that the first run found, and reports the second run. The first run
+settles for 64 UI and averages over the next 64 UI. The loop deck
+uses Gear integration.
