@@ -66,8 +66,8 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - high
      - A 5-bit detector trim (``cp_trim``) set by the logic on the middle eye's plateau, idle pump current
        steered to a dump, matched devices from parallel instances.
-     - ``bench/cp_dc.sp`` (trim monotonic at typ, slow and fast). The ``static_phase_mismatch`` row of the
-       ``pd`` bench is not met yet.
+     - ``bench/cp_dc.sp`` (trim monotonic at typ, slow and fast). The tails became eight legs each (N15).
+       The ``static_phase_mismatch`` row of the ``pd`` bench is not met yet.
    * - 8
      - 94 UI of transient leaves about 40 compared symbols, and 30 UI of settling is 0.75 tau_L.
      - medium
@@ -222,8 +222,11 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - ngspice draws mismatch per deck in netlist order, so a block deck's sample is not the lane's sample
        of the same devices.
      - medium
-     - None in ngspice. The model and the lane are compared at the nominal corners.
-     - ``model_agree`` row at the four corners.
+     - None in ngspice. The model and the lane are compared at the nominal corners. The logic's detector trim
+       from the model cannot see the loop's own offset in a mismatch sample. A detector bench that trimmed on
+       the transistors, as the plateau search does on silicon, ran past the CI budget and was taken out
+       (``doc/failures.rst``, "Detector bench over a pattern period").
+     - ``model_agree`` row at the four corners. ``pd`` bench, ``static_phase_mismatch`` (not met).
    * - N8
      - The kick calibration ran with the pump held but the integrator's reset released, so the control
        path's 0.1 to 0.33 uA load walked the control during the sweep and the logic found K = 16.
@@ -284,3 +287,27 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - ``bench/cp_trim_tran.sp`` at four corners and three crossings: within 0.5 % in 5.0 to 9.7 ns. ``pd``
        bench at slow and slow_cold (``static_phase``): 0.039 and 0.020 UI, outside CI. It checks that vbn has
        settled before its window.
+   * - N15
+     - Each unit tail of the pump was one npn13G2 instance, and the kit draws one emitter area an instance
+       with 10 % sigma whatever its Nx. U2 - U1 - U3 had a sigma of 13.4 uA, about 0.20 UI, where the trim
+       DAC covers about +-0.25 UI, and the loop locked 0.13 to 0.35 UI off in four of five typical samples.
+     - high
+     - Eight legs a unit tail, each with its own 1 x 21.7 um rppd (``doc/failures.rst``, "Pump tails that
+       set the detector's offset"). The unit current at slow_cold falls by 4.9 %.
+     - ``bench/cp_match.sp`` over 100 seeds at typical, outside CI: 2.5 uA sigma, 7.1 uA at worst. ``pd``
+       bench (``static_phase_mismatch``, not met).
+   * - N16
+     - The locked phase wanders 0.03 to 0.09 UI with the PRBS7 period. The detector bench averaged over 32 UI
+       and judged drift between the two halves of that window, so its figure carried about +-0.02 UI and
+       three mismatch samples failed the drift test on the wander alone.
+     - medium
+     - The bench averages over one whole period and compares the last 32 UI with the same symbols a period
+       earlier (``doc/failures.rst``, "Detector bench over a pattern period").
+     - ``test_pattern_wander_is_no_drift`` and ``test_drift_over_a_period``. ``pd`` bench.
+   * - N17
+     - ``bench/cp_dc.sp`` ramped U1's control from 0 V over 268 ns, so U1 started half steered and its
+       decaying output current was counted as leak. With the earlier cp_int it gave 444 ns at fast_hot_low
+       where a clean start gives 500 ns.
+     - medium
+     - U1 is held off from t = 0 (``doc/failures.rst``, "Integrator leak at fast_hot_low").
+     - ``bench/cp_dc.sp`` at the four corners and three crossings (L4).

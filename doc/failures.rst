@@ -859,18 +859,19 @@ local transition mix and the loop follows it with its 40 UI time constant. The b
 gave the figure to about +-0.02 UI, and its drift test (first half of the window against the second) failed
 three of five mismatch samples on the wander alone, at 0.021 to 0.029 UI.
 
-The bench now settles for 127 UI, averages over one whole period, and compares the last 32 UI with the same
-symbols a period earlier. The loop deck runs one period longer, about 7.5 to 9.6 CPU minutes a corner.
+The bench now averages over one whole period after 64 UI of settling, and compares the last 32 UI with the
+same symbols a period earlier. The loop deck runs 95 UI longer than before.
 
 In a mismatch sample the logic's code comes from the model, whose block decks draw their mismatch in their
 own netlist order (review N7), so it cannot correct the loop's own offset. With the old pump the loop locked
-0.13 to 0.35 UI off at that code in four of five samples. The bench now trims the detector on the
-transistors as the logic's plateau search does on silicon: a first run at the logic's code, PD_TRIM moved by
-the locked error over the model's step, and a second run from the lock that the first run found. On the
-working tree with the redrawn pump and trim DAC (before the last cp_int change, outside CI) this gave 0.076,
-0.015, 0.005 and 0.005 UI in samples 1, 2, 4 and 5, while sample 3 still moved by 0.036 UI over a period.
-In sample 1 the first run slipped a cycle, and the loop then locked near the end of the control's range.
-Slow and slow_cold gave 0.026 and 0.035 UI in the same run. The static_phase_mismatch row stays unmet.
+0.13 to 0.35 UI off at that code in four of five samples. We tried trimming the detector on the transistors
+instead, as the logic's plateau search does on silicon: a first run at the logic's code, PD_TRIM moved by
+the locked error over the model's step, and a second run from the lock that the first run found. With 127 UI
+of settling it gave 0.071 and 0.015 UI in samples 1 and 2 of the CI run of commit 79b4a8d. On the working
+tree before the last cp_int change (outside CI) samples 4 and 5 gave 0.005 UI, sample 1 0.076 UI after a
+cycle slip that left the loop near the end of the control's range, and sample 3 still moved by 0.036 UI over
+a period. The two runs cost about 14 CPU minutes a sample, and that CI run went past 45 minutes, so the
+bench runs the logic's code once again and settles for 64 UI. The static_phase_mismatch row stays unmet.
 
 With the trapezoidal rule the loop deck stopped with a timestep too small in a slicer preamp's npn at
 4.9 ns in one typical mismatch sample. It now uses Gear integration. In another sample Gear moved the lock

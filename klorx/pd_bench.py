@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
@@ -12,9 +11,7 @@ from klorx.deck import (POWER_UP, READY, UI, Setup, SimulationError, check_corne
                         input_common_mode, supplies, tie, transient)
 
 LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
-SETTLE_UI = 127             # a whole pattern period, so the drift windows both follow the settled loop
-FIRST_SETTLE_UI = 64        # first run of a mismatch sample, which only places the trim
-FIRST_WINDOW_UI = 64
+SETTLE_UI = 64
 PERIOD_UI = 127             # PAM4 symbols of PRBS7 repeat every 127 UI
 WINDOW_UI = 32              # drift windows
 OFFSETS_UI = {"plus": 0.5, "minus": -0.5}
@@ -214,20 +211,18 @@ def transistor_eye_centre(t, ctle, symbols, t_start, first):
     return float(delays[int(np.argmax(heights))])
 
 
-def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_UI, name="loop", full=True):
+def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_UI):
     """Static phase error at the slicers, locked near the centre and moved by the leak at +-0.5 UI.
 
-    A full run averages over a whole pattern period and refuses a loop whose phase differs by more than
-    DRIFT_LIMIT_UI between the same symbols a period apart. The first run of a mismatch sample averages
-    over FIRST_WINDOW_UI, judges no drift and only places the trim.
+    It averages over a whole pattern period and refuses a loop whose phase differs by more than
+    DRIFT_LIMIT_UI between the same symbols a period apart.
     """
     from klorx import model
 
-    window_ui = PERIOD_UI if full else FIRST_WINDOW_UI
-    stop = loop_stop(settings, settle_ui, window_ui)
-    t, wave = loop_deck(setup, settings, stop, name)
+    stop = loop_stop(settings, settle_ui)
+    t, wave = loop_deck(setup, settings, stop)
     t_start = settings["t_start"]
-    window_start = stop - window_ui * UI
+    window_start = stop - PERIOD_UI * UI
     all_edges = measure.crossing_times(t, wave["slicer_clock"], 0.0, rising=True)
     edges = all_edges[all_edges >= window_start]
     if eye == "model":
@@ -236,12 +231,11 @@ def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_
         first = int((window_start - t_start - 2e-9) / UI)
         centre = transistor_eye_centre(t, wave["ctle"], np.array(settings["symbols"]), t_start, first)
     aperture = params["slicer_aperture_s"][1]
-    error, drift = locked_error(edges, aperture, t_start, centre)
+    error, _ = locked_error(edges, aperture, t_start, centre)
     vbn_settle = vbn_settled(t, wave["vbn"], window_start)
-    if full:
-        drift = repeat_drift(all_edges, aperture, t_start, centre, stop)
-        if abs(drift) > DRIFT_LIMIT_UI:
-            raise SimulationError(f"the loop still moves {drift:+.3f} UI over a pattern period")
+    drift = repeat_drift(all_edges, aperture, t_start, centre, stop)
+    if abs(drift) > DRIFT_LIMIT_UI:
+        raise SimulationError(f"the loop still moves {drift:+.3f} UI over a pattern period")
 
     # the loop locks at the model's int_v, near the centre, and its leak shift there is taken off
     # before the leak at +-0.5 UI is added
@@ -256,39 +250,6 @@ def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_
                          "control_v": extrapolated(shifted, params["ctl_int_v"], params["ctl_control_v"])}
     return results, {"eye_centre_s": centre, "reference_s": settings["reference_delay"], "t_start_s": t_start,
                      "vbn_settled_s": vbn_settle, "window_start_s": window_start}
-
-
-# DETECTOR TRIM IN A MISMATCH SAMPLE
-# The block decks draw their mismatch in their own netlist order, so the model cannot see this
-# loop's detector and pump offsets. In a mismatch sample the bench therefore trims the detector
-# on the transistors, as the logic's plateau search does on silicon: the code moves by the
-# locked error over the model's step, and the loop runs again from the lock it found.
-PD_TRIM_RANGE = (-16, 15)
-
-
-def mismatch_sample(header):
-    """True when the header's model libraries carry mismatch."""
-    text = Path(header).read_text()
-    return any(line.split()[0].lower() == ".lib" and line.split()[-1].endswith("_mismatch")
-               for line in text.splitlines() if line.strip())
-
-
-def retrimmed_code(code, error_ui, ui_per_code):
-    """The PD_TRIM code that moves a lock error_ui late back to the eye centre."""
-    if not np.isfinite(error_ui) or not np.isfinite(ui_per_code) or ui_per_code <= 0:
-        raise ValueError("the trim step or the locked error is not a positive number")
-    wanted = code - int(round(error_ui / ui_per_code))
-    return int(min(max(wanted, PD_TRIM_RANGE[0]), PD_TRIM_RANGE[1]))
-
-
-def retrim(setup, settings, params, code, locked_int_v):
-    """Settings for a second run at another code, preset at the lock the first run found."""
-    trimmed = dict(settings)
-    trimmed["pd_trim"] = code
-    trimmed.update(lane.lane_timing(params, code, settings["t_start"]))
-    trimmed["int_v"] = locked_int_v + trimmed["int_v"] - settings["int_v"]
-    trimmed["preset"] = lane.integrator_preset(setup, trimmed["int_v"], code, lane.hold_release(trimmed))
-    return trimmed
 
 
 FIGURES = ("static_err_ui", "static_err_centre_ui", "static_err_plus_ui", "static_err_minus_ui")
@@ -333,23 +294,13 @@ def main(argv=None):
                                                         lane.hold_release(settings))
         settings["symbols"] = loop_symbols(settings, args.settle_ui)
         (setup.run_dir / "pd_settings.json").write_text(json.dumps(settings, indent=1))
-        mismatch = mismatch_sample(header)
-        logic_trim = settings["pd_trim"]
-        if mismatch:
-            first, _ = measure_static_phase(setup, settings, params, args.eye, FIRST_SETTLE_UI, full=False)
-            code = retrimmed_code(logic_trim, first["centre"]["error_ui"], params["pd_trim_ui_per_code"])
-            print(f"pd: mismatch sample, PD_TRIM {logic_trim} locked {first['centre']['error_ui']:+.4f} UI, "
-                  f"trimmed to {code}", file=sys.stderr)
-            settings = retrim(setup, settings, params, code, first["centre"]["int_measured_v"])
-            (setup.run_dir / "pd_settings_trimmed.json").write_text(json.dumps(settings, indent=1))
-        results, timing = measure_static_phase(setup, settings, params, args.eye, args.settle_ui,
-                                               name="loop_trimmed" if mismatch else "loop")
+        results, timing = measure_static_phase(setup, settings, params, args.eye, args.settle_ui)
     except (SimulationError, ValueError, KeyError) as failure:
         print_cpu(setup)
         print(f"pd: {failure}", file=sys.stderr)
         return 1
     print_cpu(setup)
-    codes = {"pd_trim": settings["pd_trim"], "pd_trim_first_run": logic_trim, "term_code": settings["term_code"], "thr_codes": settings["codes"]}
+    codes = {"pd_trim": settings["pd_trim"], "term_code": settings["term_code"], "thr_codes": settings["codes"]}
 
     errors = {name: result["error_ui"] for name, result in results.items()}
     figures = {"static_err_ui": abs(worst(errors.values()))}

@@ -165,43 +165,6 @@ def test_vbn_not_a_number_fails():
         pd_bench.vbn_settled(t, vbn, 8e-9)
 
 
-# TRIM IN A MISMATCH SAMPLE
-def test_retrim_moves_a_late_lock_earlier():
-    assert pd_bench.retrimmed_code(-2, 0.2, 0.016) == -14
-    assert pd_bench.retrimmed_code(-2, -0.2, 0.016) == 10
-
-
-def test_retrim_keeps_a_centred_lock():
-    assert pd_bench.retrimmed_code(3, 0.007, 0.016) == 3
-
-
-def test_retrim_stops_at_the_ends_of_the_dac():
-    assert pd_bench.retrimmed_code(0, 0.5, 0.016) == -16
-    assert pd_bench.retrimmed_code(0, -0.5, 0.016) == 15
-
-
-@pytest.mark.parametrize("error, step", [(float("nan"), 0.016), (0.1, 0.0), (0.1, -0.016), (0.1, float("inf"))])
-def test_retrim_garbled_input_fails(error, step):
-    with pytest.raises(ValueError):
-        pd_bench.retrimmed_code(0, error, step)
-
-
-def test_mismatch_sample_from_the_header(tmp_path):
-    corner = tmp_path / "corner.spice"
-    corner.write_text("* typ\n.lib /kit/models/cornerMOSlv.lib mos_tt\n.lib /kit/models/cornerHBT.lib hbt_typ\n"
-                      ".option seed=1\n")
-    sample = tmp_path / "sample.spice"
-    sample.write_text("* typ sample 2\n.lib /kit/models/cornerMOSlv.lib mos_tt_mismatch\n"
-                      ".lib /kit/models/cornerHBT.lib hbt_typ_mismatch\n.option seed=2\n")
-    assert not pd_bench.mismatch_sample(corner)
-    assert pd_bench.mismatch_sample(sample)
-
-
-def test_mismatch_sample_without_header_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        pd_bench.mismatch_sample(tmp_path / "missing.spice")
-
-
 # DRIFT OVER A PATTERN PERIOD
 def period_edges(phase_of_time, stop, periods=2):
     """Slicer clock edges, one a UI, whose sampling phases follow phase_of_time (UI)."""

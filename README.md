@@ -177,16 +177,13 @@ against control, its centre, Kphi at the trips and the kick.
 bring-up on the model, as the lane does, then closes the loop on transistors from the transmitter through
 channel, front end, slicers, detector, pump, integrator, control path, phase shifter and clock tree, with
 the demultiplexers left out. The integrator starts at the model's locked voltage and CP_HOLD is released
-as in the lane. After 127 UI it averages the middle slicer's sampling instant over one PRBS7 period (127 UI)
+as in the lane. After 64 UI it averages the middle slicer's sampling instant over one PRBS7 period (127 UI)
 against the model's eye centre, because the detector's pattern moves the lock by a few hundredths of a UI
 within the period. It refuses a loop whose phase over the last 32 UI differs by more than 0.02 UI from the
 phase over the same symbols a period earlier. It prints
 `static_err_ui`, the worst of the locked error and the same error moved by the control path's leak at
 +-0.5 UI of control offset (`static_err_centre_ui`, `static_err_plus_ui`, `static_err_minus_ui`).
 It also refuses a run in which vbn has not settled within 0.5 % before the window (`vbn_settled_ns`).
-In a mismatch sample the block decks draw their mismatch in their own netlist order, so the model cannot
-see the loop's own detector and pump offsets. There the bench trims the detector on the transistors, as
-the logic's plateau search does on silicon: it moves PD_TRIM by the locked error over the model's step,
-runs the loop again from the lock that the first run found, and reports the second run. The first run
-settles for 64 UI and averages over the next 64 UI. The loop deck
-uses Gear integration.
+In a mismatch sample the loop runs at the logic's code, which comes from block decks that draw their
+mismatch in their own netlist order, so the figure includes the loop's own detector and pump offsets
+untrimmed (review N7). The loop deck uses Gear integration.
