@@ -49,10 +49,11 @@ test: netlist $(VENV)/bin/python
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ runs whole; the included limits file is not one.
+# Sixteen jobs on eight cores, so the long detector and logic runs do not trail alone at the end.
 signoff: netlist $(VENV)/bin/python
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run $$config || exit 1; \
+		signoff run -j 16 $$config || exit 1; \
 	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
