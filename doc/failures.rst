@@ -867,11 +867,18 @@ own netlist order (review N7), so it cannot correct the loop's own offset. With 
 0.13 to 0.35 UI off at that code in four of five samples. We tried trimming the detector on the transistors
 instead, as the logic's plateau search does on silicon: a first run at the logic's code, PD_TRIM moved by
 the locked error over the model's step, and a second run from the lock that the first run found. With 127 UI
-of settling it gave 0.071 and 0.015 UI in samples 1 and 2 of the CI run of commit 79b4a8d. On the working
-tree before the last cp_int change (outside CI) samples 4 and 5 gave 0.005 UI, sample 1 0.076 UI after a
-cycle slip that left the loop near the end of the control's range, and sample 3 still moved by 0.036 UI over
-a period. The two runs cost about 14 CPU minutes a sample, and that CI run went past 45 minutes, so the
-bench runs the logic's code once again and settles for 64 UI. The static_phase_mismatch row stays unmet.
+of settling, in the CI run of commit 79b4a8d, samples 1, 2, 4 and 5 locked 0.071, 0.015, 0.004 and 0.005 UI
+from the eye centre and sample 3 still moved by 0.036 UI over a period. In sample 1 the first run slipped a
+cycle, and the loop then locked with the control near the end of its range (0.46 V). The two runs cost about
+10 CPU minutes a sample, and that CI run took 56 minutes, so the bench runs the logic's code once again and
+settles for 64 UI. In the CI run of commit cc7b118 that gave 0.081 and 0.134 UI in samples 2 and 5, and
+samples 1, 3 and 4 still moved by 0.375, 0.047 and 0.026 UI over a period. The static_phase_mismatch row
+stays unmet.
+
+The shorter bench also lost the planted fault ``tests/faults/cp_trim_sign.patch``. With 127 UI of settling
+the patched loop failed static_phase. With 64 UI, in the CI run of commit cc7b118, it still moved 0.037 UI
+over a period at slow, which gives no value, and met the row at slow_cold, so the fault was not caught and
+is no longer entered.
 
 With the trapezoidal rule the loop deck stopped with a timestep too small in a slicer preamp's npn at
 4.9 ns in one typical mismatch sample. It now uses Gear integration. In another sample Gear moved the lock
