@@ -175,7 +175,7 @@ def supplies(setup, separate_vdd4=True):
 
     Every deck starts from zero with ramped supplies (uic), because the operating
     point of the HBT stacks does not converge: the self-heating node goes to NaN.
-    The bias cell's start-up brings vbn within 5 % by READY and within 0.5 % 6.5 to 8.8 ns
+    The bias cell's start-up brings vbn within 5 % by READY and within 0.5 % 6.7 to 8.8 ns
     after the ramp (bench/cp_trim_tran.sp); the detector bench checks that vbn has settled
     before its window, under the loop's load.
     """

@@ -39,16 +39,14 @@ def sampling_phases(edges, aperture, t_start, eye_centre):
     return wrapped((np.asarray(edges) + aperture - t_start - eye_centre) / UI)
 
 
-def locked_error(edges, aperture, t_start, eye_centre):
-    """Mean phase error over the edges and its change from the first half to the second (UI)."""
+def mean_phase(edges, aperture, t_start, eye_centre):
+    """Circular mean of the sampling phases at these edges (UI), refusing a window with too few of them."""
     phases = sampling_phases(edges, aperture, t_start, eye_centre)
     if not np.all(np.isfinite(phases)):
         raise SimulationError("a slicer clock edge is not a number")
-    if len(phases) < 8:
+    if len(phases) < WINDOW_UI // 2:
         raise SimulationError(f"only {len(phases)} slicer clock edges in the window")
-    half = len(phases) // 2
-    drift = circular_mean_ui(phases[half:]) - circular_mean_ui(phases[:half])
-    return circular_mean_ui(phases), float(wrapped(drift))
+    return circular_mean_ui(phases)
 
 
 def repeat_drift(edges, aperture, t_start, eye_centre, stop):
@@ -58,15 +56,8 @@ def repeat_drift(edges, aperture, t_start, eye_centre, stop):
     whether the loop has settled.
     """
     edges = np.asarray(edges, dtype=float)
-    means = []
-    for end in (stop, stop - PERIOD_UI * UI):
-        inside = edges[(edges >= end - WINDOW_UI * UI) & (edges < end)]
-        phases = sampling_phases(inside, aperture, t_start, eye_centre)
-        if not np.all(np.isfinite(phases)):
-            raise SimulationError("a slicer clock edge is not a number")
-        if len(phases) < WINDOW_UI // 2:
-            raise SimulationError(f"only {len(phases)} slicer clock edges in a drift window")
-        means.append(circular_mean_ui(phases))
+    means = [mean_phase(edges[(edges >= end - WINDOW_UI * UI) & (edges < end)], aperture, t_start, eye_centre)
+             for end in (stop, stop - PERIOD_UI * UI)]
     return float(wrapped(means[0] - means[1]))
 
 
@@ -126,7 +117,7 @@ def leak_shift_ui(params, int_v):
 
 
 # CLOSED LOOP ON TRANSISTORS
-def loop_deck(setup, settings, stop, name="loop"):
+def loop_deck(setup, settings, stop):
     """Front end, slicers, detector, pump and control path, phase shifter and clock tree, the loop closed.
 
     It starts as the lane does: the integrator preset to the model's lock, CP_RST low and CP_HOLD
@@ -171,11 +162,11 @@ def loop_deck(setup, settings, stop, name="loop"):
     body += [f"xw{net} {net} 0 cparasitic c={femto}f" for net, femto in wires.items()]
     # Gear, because with the trapezoidal rule a slicer preamp's npn stopped the loop with a timestep too
     # small in two typical mismatch samples. In a third sample it moved the lock by 0.003 UI at equal cost.
-    body.append(transient(stop, f"{name}.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)", "v(xcp.intp)",
+    body.append(transient(stop, "loop.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)", "v(xcp.intp)",
                                               "v(xcp.intn)", "v(limp,limn)", "v(pdp,pdn)", "v(vbn)"],
                           method="gear"))
-    setup.run(name, setup.deck("detector loop", "\n".join(body)))
-    return measure.read_wrdata(setup.run_dir / f"{name}.dat", COLUMNS)
+    setup.run("loop", setup.deck("detector loop", "\n".join(body)))
+    return measure.read_wrdata(setup.run_dir / "loop.dat", COLUMNS)
 
 
 def vbn_settled(t, vbn, window_start):
@@ -231,7 +222,7 @@ def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_
         first = int((window_start - t_start - 2e-9) / UI)
         centre = transistor_eye_centre(t, wave["ctle"], np.array(settings["symbols"]), t_start, first)
     aperture = params["slicer_aperture_s"][1]
-    error, _ = locked_error(edges, aperture, t_start, centre)
+    error = mean_phase(edges, aperture, t_start, centre)
     vbn_settle = vbn_settled(t, wave["vbn"], window_start)
     drift = repeat_drift(all_edges, aperture, t_start, centre, stop)
     if abs(drift) > DRIFT_LIMIT_UI:
@@ -242,7 +233,6 @@ def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_
     int_v = settings["int_v"]
     centre_error = error - leak_shift_ui(params, int_v)
     results = {"centre": {"error_ui": error, "drift_ui": drift, "int_v": int_v,
-                          "int_measured_v": measure.time_average(t, wave["intp"] - wave["intn"], window_start, t[-1]),
                           "control_v": measure.time_average(t, wave["control"], window_start, t[-1])}}
     for name, offset in OFFSETS_UI.items():
         shifted = offset_integrator(params, offset)

@@ -17,43 +17,36 @@ def edges_at(error_ui, count=24):
 
 # PHASE ERROR
 def test_late_sampling_is_positive():
-    error, drift = pd_bench.locked_error(edges_at(0.05), APERTURE, T_START, CENTRE)
-    assert error == pytest.approx(0.05, abs=1e-9)
-    assert drift == pytest.approx(0.0, abs=1e-9)
+    assert pd_bench.mean_phase(edges_at(0.05), APERTURE, T_START, CENTRE) == pytest.approx(0.05, abs=1e-9)
 
 
 def test_early_sampling_is_negative():
-    error, _ = pd_bench.locked_error(edges_at(-0.07), APERTURE, T_START, CENTRE)
-    assert error == pytest.approx(-0.07, abs=1e-9)
+    assert pd_bench.mean_phase(edges_at(-0.07), APERTURE, T_START, CENTRE) == pytest.approx(-0.07, abs=1e-9)
 
 
 def test_aperture_moves_the_instant_later():
-    error, _ = pd_bench.locked_error(edges_at(0.0), APERTURE + 3e-12, T_START, CENTRE)
-    assert error == pytest.approx(0.03, abs=1e-9)
+    assert pd_bench.mean_phase(edges_at(0.0), APERTURE + 3e-12, T_START, CENTRE) == pytest.approx(0.03, abs=1e-9)
 
 
 def test_error_wraps_across_half_a_ui():
-    error, _ = pd_bench.locked_error(edges_at(0.7), APERTURE, T_START, CENTRE)
-    assert error == pytest.approx(-0.3, abs=1e-9)
+    assert pd_bench.mean_phase(edges_at(0.7), APERTURE, T_START, CENTRE) == pytest.approx(-0.3, abs=1e-9)
 
 
-def test_drift_across_the_window():
+def test_mean_of_a_ramp():
     ramp = np.linspace(0.0, 0.04, 24)
-    error, drift = pd_bench.locked_error(edges_at(ramp), APERTURE, T_START, CENTRE)
-    assert drift == pytest.approx(0.0208, abs=1e-3)
-    assert error == pytest.approx(0.02, abs=1e-3)
+    assert pd_bench.mean_phase(edges_at(ramp), APERTURE, T_START, CENTRE) == pytest.approx(0.02, abs=1e-3)
 
 
 def test_too_few_edges_fail():
     with pytest.raises(SimulationError):
-        pd_bench.locked_error(edges_at(0.0, count=5), APERTURE, T_START, CENTRE)
+        pd_bench.mean_phase(edges_at(0.0, count=5), APERTURE, T_START, CENTRE)
 
 
 def test_garbled_edge_fails():
     edges = edges_at(0.0)
     edges[3] = np.nan
     with pytest.raises(SimulationError):
-        pd_bench.locked_error(edges, APERTURE, T_START, CENTRE)
+        pd_bench.mean_phase(edges, APERTURE, T_START, CENTRE)
 
 
 # WORST OF THE THREE
@@ -190,5 +183,5 @@ def test_drift_over_a_period():
 def test_drift_needs_the_earlier_window():
     stop = T_START + 400 * UI
     edges = period_edges(lambda x: 0.0, stop, periods=0)
-    with pytest.raises(SimulationError, match="drift window"):
+    with pytest.raises(SimulationError, match="edges in the window"):
         pd_bench.repeat_drift(edges, APERTURE, T_START, CENTRE, stop)
