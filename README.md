@@ -22,8 +22,9 @@ Every figure below comes from transistor schematics in ngspice (kit devices, jun
 loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
 extracted. The figures come from one whole `bash .ci/run` of commit cc7b118 in a fresh clone with an empty
 HOME (37 minutes on 8 cores: 27 for the rows and 8 for the faults). It ended SIGNOFF FAIL, because the
-detector bench did not catch the planted trim-sign fault. That fault is no longer entered, and the commit
-after it changes only that entry, the pending list and the notes.
+detector bench did not catch the planted trim-sign fault. That fault is no longer entered. The two commits
+after it change that entry, the pending list and the notes, and fold the detector bench's window means
+into one helper without changing what it computes.
 
 | Row | Limit | typ | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|
