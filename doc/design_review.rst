@@ -209,11 +209,14 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - cp_int's common-mode feedback redrawn (see N13). Benches preset only the integrator's differential.
      - ``bench/cp_cm_tran.sp``: settled within 3.0 to 4.6 ns of the supply ramp at four corners.
    * - N6
-     - The slicer's master keeps 3.7 to 8.6 mV (input-referred) of its previous decision.
+     - The slicer keeps 3.7 to 8.6 mV (input-referred) of its previous decision. Most of it is the
+       preamp's output pole (400 ohm loads, about 19 ps at typical), the rest the master's.
      - medium
-     - Not made in the circuit yet. A 1.5 mA master with 200 ohm loads halved it in a trial. The model
-       moves each slicer's input by its memory toward its last decision, in every decision and in the eyes
-       behind the thresholds, the eye centre and the eye width.
+     - None in the circuit: the cut costs more current than the slicers' budget of 18 mA holds, and the rows
+       it enters (lane errors, thr_err, eye width) meet with the memory carried. Twice the preamp tails with half the loads and degeneration cut it
+       from 5.3 to 3.8 mV at typical for 1.9 mA more a slicer (``doc/failures.rst``, "Slicer memory").
+       The model moves each slicer's input by its memory toward its last decision, in every decision and in
+       the eyes behind the thresholds, the eye centre and the eye width.
      - ``bench/slc_tran.sp`` at four corners, after a 20 mV input. The clock block deck measures it after
        the outer PAM4 level, where it is largest: 11.7 (typ), 18.8 (slow), 7.6 (fast) and 15.3 mV
        (slow_cold). Model bench at four corners, outside CI: every row met, eye width 0.510 to 0.577 UI.

@@ -108,8 +108,22 @@ The slicer's master clock pair works with Vbc of +0.35 to +0.44 V while it track
 clock-to-Q by 1.3 to 4.8 ps and left the tails about 0.05 V at slow_cold. A bypassed 0.22 V shift and a
 bleed current into the preamp loads gave no gain in sampling instant, aperture or memory either
 (``bench/slc_tran.sp``), so no shift was installed. The slicer's sampling instant at slow (105 C) lies
-within 1.2 ps of typical. The master keeps 3.7 to 8.6 mV (input-referred) of its previous decision,
-which sets its smallest resolved input at slow, and stays open.
+within 1.2 ps of typical. The slicer keeps 3.7 to 8.6 mV (input-referred) of its previous decision,
+which sets its smallest resolved input at slow (see "Slicer memory").
+
+Slicer memory
+-------------
+
+The slicer keeps part of its previous decision: 5.3 mV input-referred after a 20 mV input at typical
+(``bench/slc_tran.sp``). A run of the aperture test with the input held at +20, -20 and 0 mV before the
+step (typical, outside CI) found the preamp's differential still 2.5 mV (3.4 mV at its input, gain 0.74)
+off its final value at the sampling instant, 35 ps after the input settled: the 400 ohm loads put the
+preamp's output pole near 19 ps. The master's own share is the rest. Half the preamp loads alone (same
+gain per current, so half the gain) left 6.2 mV, because the master then sees half the signal. Half the
+loads and degeneration with twice both tails kept the gain and the threshold range and gave 3.8 mV, an
+aperture of 24.5 ps against 26.6 ps and a 5.2 ps preamp delay against 8.3 ps, for 6.9 mA a slicer against
+5.0 mA. Three slicers would then draw 20.8 mA against the 18 mA of their budget. No change was made: the
+memory is carried by the model, and the lane's errors, thr_err and the eye width meet with it.
 
 Termination replica and TERM_CMP
 --------------------------------
