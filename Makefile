@@ -49,11 +49,13 @@ test: netlist $(VENV)/bin/python
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ runs whole; the included limits file is not one.
-# Sixteen jobs on eight cores, so the long detector and logic runs do not trail alone at the end.
+# One job a core: sixteen jobs on eight cores cost about a quarter more CPU time each, and put the
+# detector runs past their time-out on a slower machine. The logic bench runs its cases side by side.
+JOBS ?= $(shell nproc)
 signoff: netlist $(VENV)/bin/python
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run -j 16 $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

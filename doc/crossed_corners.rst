@@ -12,9 +12,11 @@ schematics with estimated wire loads):
 - ``fast_devices_slow_passives``: fast MOS and HBT with slow resistors and capacitors at 105 C on the high
   supplies.
 
-Every one of the 54 runs finished, and every block worked. One budget of the plan is missed: the
-integrator's leak time constant falls below 500 ns when fast devices run hot. It stays listed in
-``signoff/pending`` as ``crossed_cp_leak``.
+Every one of the 54 runs finished, and every block worked. One budget of the plan was missed: the
+integrator's leak time constant fell below 500 ns when fast devices run hot. It was mended by moving the
+integrator's reference to 0.62 vcc, and the leak is now 685 ns or more at the three crossings (see
+"Redrawn integrator and ten-cell phase shifter" below). The integrator's common mode at fast_hot_low
+settles 5.01 ns after the supply ramp, 0.01 ns past the plan's 5 ns, and was left as it is.
 
 Results
 -------

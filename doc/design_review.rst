@@ -80,7 +80,7 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The checker may realign only while ``PRBS_MODE`` is set. In traffic the alignment that the
        recentring preserves is kept.
      - Logic: ``units.traffic_keeps_alignment``, ``units.slip_is_taken_back`` and the closed-loop
-       ``recentring`` case around the model.
+       ``recentring_later`` and ``recentring_earlier`` cases around the model.
    * - R2
      - The detector trim sweep or drift during adaptation takes the control past a rail trip, and the
        sequencer either consults an unaligned checker mid-sweep or lets the control saturate.
@@ -95,7 +95,7 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - high
      - HANDBACK[5:0] is the size of each half-UI kick. Two kick enables per direction. Every control signal is
        tabulated through both recentrings in ``doc/logic.rst``.
-     - Logic: closed-loop ``recentring`` case. The kick latches and hand-back DAC are not built.
+     - Logic: closed-loop ``recentring_later`` and ``recentring_earlier`` cases. The kick latches and hand-back DAC are not built.
    * - R4
      - No row fails when the transistor clock path loses or adds an edge during a recentring.
      - high

@@ -404,7 +404,8 @@ Verification
 
 The logic's command bench (``python3 -m klorx.logic_bench``) measures the blocks at the typical corner with
 ``klorx.blocks.measure_blocks``, runs the closed-loop cases of ``tests/logic/closed_loop.py`` in cocotb on
-Icarus around ``klorx.model.Plant``, and runs the reset test ``tests/logic/reset_tb.sv``. It prints
+Icarus around ``klorx.model.Plant``, each case in a simulator of its own and all side by side
+(``klorx.logic_run.run_cocotb_cases``, which reads the case names from the module), and runs the reset test ``tests/logic/reset_tb.sv``. It prints
 ``failures``, ``cases`` and ``reset_unknown``. Every limit in the cases is a count of WCLK periods, and every
 plant has a fixed seed. ``klorx.logic_run.run_bringup`` runs the same bring-up for the model and lane
 benches and returns the codes found.
@@ -423,10 +424,13 @@ benches and returns the codes found.
    * - ``bringup_drift``
      - 0.35 UI early, 1 ps/us later
      - the same, and a rail trip is served during adaptation or the detector trim
-   * - ``recentring``
-     - 0.1 UI off, 1 ps/us, once each way
-     - one recentring each way after alignment, with no checker error and no realignment in 512 periods
-       after it
+   * - ``recentring_later``
+     - 0.1 UI early, 1 ps/us toward later data
+     - a recentring toward later data after alignment, with no checker error and no realignment in 512
+       periods after it
+   * - ``recentring_earlier``
+     - 0.1 UI late, 1 ps/us toward earlier data
+     - the same toward earlier data
    * - ``input_too_small``
      - input scaled by 0.25
      - adaptation stops with error code 5
@@ -446,7 +450,8 @@ code, because every code gives the same plateaus. ``tests/test_logic.py`` runs i
 synthesis check (Yosys ``read_slang`` and ``synth``, no latch allowed) and the planted bugs of the logic in
 ``tests/faults``.
 
-Results of one run of the four cases and the reset test, with the model parameter set
+Results of one run of the four cases (the two recentrings were then one case, ``recentring``, run one
+after the other in a single simulator) and the reset test, with the model parameter set
 ``tests/cases/model_params.json`` in place of parameters from the block decks (model only):
 
 .. list-table::

@@ -29,10 +29,10 @@ def main():
         print(f"logic: block decks at {corner}, {time.process_time() - started:.1f} CPU s in Python",
               file=sys.stderr)
 
-        # CLOSED-LOOP CASES
+        # CLOSED-LOOP CASES, EACH IN ITS OWN SIMULATOR
         started = time.time()
-        outcome = logic_run.run_cocotb(run_dir / "cocotb", "closed_loop",
-                                       environment={"KLORX_PARAMS": str(params_path.resolve())})
+        outcome = logic_run.run_cocotb_cases(run_dir / "cocotb", "closed_loop",
+                                             environment={"KLORX_PARAMS": str(params_path.resolve())})
         for name, passed in outcome.items():
             print(f"logic: {name} {'passed' if passed else 'FAILED'}", file=sys.stderr)
         print(f"logic: cocotb cases took {time.time() - started:.0f} s", file=sys.stderr)

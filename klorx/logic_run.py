@@ -1,9 +1,12 @@
+import ast
 import json
+import multiprocessing
 import os
 import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,6 +65,44 @@ def run_cocotb(work_dir, module, *, testcase=None, environment=None, rtl_dir=RTL
         if pytest_test is not None:
             os.environ["PYTEST_CURRENT_TEST"] = pytest_test
     return read_results(results)
+
+
+def cocotb_cases(module, bench_dir=BENCH_DIR):
+    """Names of the tests in a cocotb module, in their order, read from its source."""
+    path = Path(bench_dir) / f"{module}.py"
+    try:
+        tree = ast.parse(path.read_text(), filename=str(path))
+    except (OSError, SyntaxError) as error:
+        raise LogicError(f"{path}: {error}") from None
+    names = []
+    for node in tree.body:
+        if isinstance(node, ast.AsyncFunctionDef):
+            targets = [d.func if isinstance(d, ast.Call) else d for d in node.decorator_list]
+            if any(ast.unparse(target) == "cocotb.test" for target in targets):
+                names.append(node.name)
+    if not names:
+        raise LogicError(f"{path}: no cocotb tests")
+    return names
+
+
+def run_cocotb_cases(work_dir, module, *, environment=None, rtl_dir=RTL_DIR):
+    """Runs each test of a cocotb module in a simulator of its own, side by side, and returns {name: passed}.
+
+    Each case has its own work folder under work_dir, so the runs share no files. A case whose
+    run reports anything but that one case fails the whole bench.
+    """
+    cases = cocotb_cases(module)
+    context = multiprocessing.get_context("fork")
+    with ProcessPoolExecutor(max_workers=len(cases), mp_context=context) as pool:
+        runs = {name: pool.submit(run_cocotb, Path(work_dir) / name, module, testcase=name,
+                                  environment=environment, rtl_dir=rtl_dir) for name in cases}
+        outcome = {}
+        for name, run in runs.items():
+            reported = run.result()
+            if list(reported) != [name]:
+                raise LogicError(f"{module}.{name}: its run reported {sorted(reported)}")
+            outcome[name] = reported[name]
+    return outcome
 
 
 def read_results(path):

@@ -81,9 +81,47 @@ def test_bench_needs_its_environment(monkeypatch):
     assert logic_bench.main() == 2
 
 
+# CLOSED-LOOP CASES SIDE BY SIDE
+def test_cases_are_read_from_the_module():
+    assert logic_run.cocotb_cases("closed_loop") == ["bringup", "bringup_drift", "recentring_later",
+                                                     "recentring_earlier", "input_too_small"]
+
+
+def test_a_module_without_cases_or_garbled_fails(tmp_path):
+    (tmp_path / "empty.py").write_text("import cocotb\n\n\nasync def helper(dut):\n    pass\n")
+    (tmp_path / "garbled.py").write_text("@cocotb.test(\nasync def broken(dut)\n")
+    for module in ("empty", "garbled", "missing"):
+        with pytest.raises(logic_run.LogicError):
+            logic_run.cocotb_cases(module, bench_dir=tmp_path)
+
+
+def one_case(work_dir, module, *, testcase, environment, rtl_dir):
+    """Stands in for a simulator run of one case; recentring_later fails."""
+    assert Path(work_dir).name == testcase
+    return {testcase: testcase != "recentring_later"}
+
+
+def every_case(work_dir, module, *, testcase, environment, rtl_dir):
+    """Stands in for a simulator run that ignored the case it was given."""
+    return {"bringup": True, "bringup_drift": True}
+
+
+def test_each_case_runs_alone(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic_run, "run_cocotb", one_case)
+    outcome = logic_run.run_cocotb_cases(tmp_path, "closed_loop")
+    assert outcome == {"bringup": True, "bringup_drift": True, "recentring_later": False,
+                       "recentring_earlier": True, "input_too_small": True}
+
+
+def test_a_run_that_reports_other_cases_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(logic_run, "run_cocotb", every_case)
+    with pytest.raises(logic_run.LogicError):
+        logic_run.run_cocotb_cases(tmp_path, "closed_loop")
+
+
 # RTL ON STIMULUS
 def test_units_on_stimulus(tmp_path):
-    outcome = logic_run.run_cocotb(tmp_path, "units")
+    outcome = logic_run.run_cocotb_cases(tmp_path, "units")
     assert len(outcome) == 10
     assert all(outcome.values()), outcome
 

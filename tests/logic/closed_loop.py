@@ -97,35 +97,44 @@ async def bringup_drift(dut):
     assert not problems, "; ".join(problems)
 
 
-@cocotb.test()
-async def recentring(dut):
-    """A recentring each way after alignment, with no checker error and no realignment."""
-    parameters = params()
-    seen = set()
+async def recentre_once(dut, start, drift, direction):
+    """Bring-up, then drift until a rail trip, with no checker error and no realignment after it."""
     bench = Bench(dut, None)
-    # Where the loop locks decides whether the first trip falls inside the bring-up, so the wait after
-    # alignment covers the full UI of drift to the next one.
-    for start, drift in ((-0.1, 1.0), (0.1, -1.0)):
-        plant = model.Plant(parameters, seed=3, start_phase_ui=start, drift_ps_per_us=drift)
-        codes = await bring_up(bench, plant=plant)
-        assert codes["status"] == "ok", f"bring-up ended with {codes['status']}"
-        await bench.write(ERRORS, 0)
-        await bench.write(RECENTRE, 0)
-        before = len(bench.recentrings)
-        await bench.run(TRIP_LIMIT, lambda status: bool(status & 0xA0))
-        assert len(bench.recentrings) > before, f"no rail trip within {TRIP_LIMIT} WCLK periods"
-        status = await bench.run(AFTER_LOCK)
-        errors = await bench.read(ERRORS)
-        moves = await bench.read(RECENTRE)
-        dut._log.info("drift %+.1f ps/us: recentrings %s, errors %d", drift, bench.recentrings, errors)
-        assert not status & 0x20, f"error code set after the recentring, status {status:#x}"
-        assert status & 0x40 and (status & 0xF) == RUN, f"word not aligned after the recentring, status {status:#x}"
-        assert errors == 0, f"{errors} checker errors through the recentring"
-        seen |= {direction for direction, _ in bench.recentrings[before:]}
-        realigned = (await bench.read(ALIGN)) >> 8
-        assert realigned == 0, f"{realigned} realignments after the recentring"
-        assert moves, "recentring counter did not move"
-    assert seen == {"later", "earlier"}, f"recentring directions seen: {sorted(seen)}"
+    plant = model.Plant(params(), seed=3, start_phase_ui=start, drift_ps_per_us=drift)
+    codes = await bring_up(bench, plant=plant)
+    assert codes["status"] == "ok", f"bring-up ended with {codes['status']}"
+    await bench.write(ERRORS, 0)
+    await bench.write(RECENTRE, 0)
+    before = len(bench.recentrings)
+    await bench.run(TRIP_LIMIT, lambda status: bool(status & 0xA0))
+    assert len(bench.recentrings) > before, f"no rail trip within {TRIP_LIMIT} WCLK periods"
+    status = await bench.run(AFTER_LOCK)
+    errors = await bench.read(ERRORS)
+    moves = await bench.read(RECENTRE)
+    dut._log.info("drift %+.1f ps/us: recentrings %s, errors %d", drift, bench.recentrings, errors)
+    assert not status & 0x20, f"error code set after the recentring, status {status:#x}"
+    assert status & 0x40 and (status & 0xF) == RUN, f"word not aligned after the recentring, status {status:#x}"
+    assert errors == 0, f"{errors} checker errors through the recentring"
+    seen = {moved for moved, _ in bench.recentrings[before:]}
+    assert direction in seen, f"recentring directions seen: {sorted(seen)}, not {direction}"
+    realigned = (await bench.read(ALIGN)) >> 8
+    assert realigned == 0, f"{realigned} realignments after the recentring"
+    assert moves, "recentring counter did not move"
+
+
+# Where the loop locks decides whether the first trip falls inside the bring-up, so the wait after
+# alignment covers the full UI of drift to the next one. Each direction is a case of its own, so the
+# two run side by side.
+@cocotb.test()
+async def recentring_later(dut):
+    """A recentring toward later data after alignment, with no checker error and no realignment."""
+    await recentre_once(dut, -0.1, 1.0, "later")
+
+
+@cocotb.test()
+async def recentring_earlier(dut):
+    """A recentring toward earlier data after alignment, with no checker error and no realignment."""
+    await recentre_once(dut, 0.1, -1.0, "earlier")
 
 
 @cocotb.test()
