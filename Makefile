@@ -51,11 +51,14 @@ test: netlist $(VENV)/bin/python
 # Every configuration in signoff/ runs whole; the included limits file is not one.
 # One job a core: sixteen jobs on eight cores cost about a quarter more CPU time each, and put the
 # detector runs past their time-out on a slower machine. The logic bench runs its cases side by side.
+# The benches of one run share their block decks and bring-ups through an emptied build/run_cache
+# (klorx/run_cache.py), keyed by everything that goes into them.
 JOBS ?= $(shell nproc)
 signoff: netlist $(VENV)/bin/python
+	@rm -rf build/run_cache
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		signoff run -j $(JOBS) $$config || exit 1; \
+		KLORX_RUN_CACHE=$(CURDIR)/build/run_cache signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

@@ -26,8 +26,8 @@ def main():
         params_path = run_dir / "model_params.json"
         blocks.save(blocks.measure_blocks(setup), params_path)
         blocks.load(params_path)
-        print(f"logic: block decks at {corner}, {time.process_time() - started:.1f} CPU s in Python",
-              file=sys.stderr)
+        print(f"logic: block decks at {corner}{' read from the run cache' if setup.blocks_cached else ''}, "
+              f"{time.process_time() - started:.1f} CPU s in Python", file=sys.stderr)
 
         # CLOSED-LOOP CASES, EACH IN ITS OWN SIMULATOR
         started = time.time()

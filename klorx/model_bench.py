@@ -276,7 +276,11 @@ def main():
         params_path = run_dir / "model_params.json"
         blocks.save(params, params_path)
         params = blocks.load(params_path)
-        note(f"block decks at {corner}: ngspice CPU s {json.dumps(params.get('cpu_s', {}))}")
+        if setup.blocks_cached:
+            note(f"block decks at {corner}: read from the run cache (ngspice CPU s of the bench that ran them "
+                 f"{json.dumps(params.get('cpu_s', {}))})")
+        else:
+            note(f"block decks at {corner}: ngspice CPU s {json.dumps(params.get('cpu_s', {}))}")
         started = time.process_time()
         children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         channel_sparameters(run_dir=run_dir)

@@ -246,8 +246,8 @@ FIGURES = ("static_err_ui", "static_err_centre_ui", "static_err_plus_ui", "stati
 
 
 def print_cpu(setup):
-    print("pd: ngspice CPU seconds " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in setup.cpu_seconds.items()),
-          file=sys.stderr)
+    print("pd: ngspice CPU seconds " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in setup.cpu_seconds.items())
+          + (" (block decks read from the run cache)" if setup.blocks_cached else ""), file=sys.stderr)
 
 
 def main(argv=None):

@@ -160,8 +160,9 @@ phase narrower than the shortened phase that the phase-shifter deck measured.
 
 **Logic** (`rtl/`, bench `logic`). The cocotb bench in Icarus closes the termination and threshold loops
 around the model at typical: a bring-up, a bring-up that starts 0.35 UI early with 1 ps/us of drift so that a
-trip falls inside a sweep, recentring in both directions, and an input too small, where adaptation must time
-out with its error code. An Icarus reset test fails on any unknown output. `doc/logic.rst` has the phases,
+trip falls inside a sweep, a recentring toward later and one toward earlier data, and an input too small,
+where adaptation must time out with its error code. Each of the five cases runs in a simulator of its own,
+side by side. An Icarus reset test fails on any unknown output. `doc/logic.rst` has the phases,
 error codes, register map and both recentrings.
 
 **Lane** (`klorx/lane.py`, bench `lane`). At its corner the lane runs the block decks, the logic's bring-up on
