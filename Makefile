@@ -49,11 +49,11 @@ test: netlist $(VENV)/bin/python
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ runs whole; the included limits file is not one.
-# One job a core: sixteen jobs on eight cores cost about a quarter more CPU time each, and put the
-# detector runs past their time-out on a slower machine. The logic bench runs its cases side by side.
+# Two jobs a core, so that every run starts early and none trails alone at the end: sign-off starts the
+# four lanes, its longest runs, first. The logic bench runs its cases side by side.
 # The benches of one run share their block decks and bring-ups through an emptied build/run_cache
 # (klorx/run_cache.py), keyed by everything that goes into them.
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell expr 2 \* $$(nproc))
 signoff: netlist $(VENV)/bin/python
 	@rm -rf build/run_cache
 	@for config in signoff/*.toml; do \
@@ -63,7 +63,9 @@ signoff: netlist $(VENV)/bin/python
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
-check: test signoff
+# The tests run beside the sign-off, which starts with its longest runs; either one failing fails check.
+check: netlist $(VENV)/bin/python
+	$(MAKE) -j 2 test signoff
 
 clean:
 	rm -rf build

@@ -144,6 +144,7 @@ def run_bringup(params_path, work_dir, *, seed=1, start_phase_ui=0.0, drift_ps_p
                 "KLORX_DRIFT_PS_PER_US": repr(float(drift_ps_per_us)), "KLORX_INPUT_SCALE": repr(float(input_scale))}
     inputs = [("params", params_path.read_bytes()), ("settings", json.dumps(settings, sort_keys=True))]
     inputs += [(path.name, path.read_bytes()) for path in rtl_sources(rtl_dir)] + run_cache.source_texts()
+    inputs += run_cache.source_texts(patterns=run_cache.LOGIC_SOURCES)
 
     def bringup():
         result_path = work_dir / "bringup.json"

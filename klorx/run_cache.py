@@ -14,8 +14,10 @@ import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("klorx/*.py", "rtl/*.sv", "tests/logic/*.py", "tests/logic/*.sv", "spice/*.spice",
-           "channel/channel.spice", "bench/behavioural/*.spice")
+# What every cached run reads: the code, the SPICE levels, the channel and the stand-ins. The bring-up
+# adds the RTL it runs and its cocotb bench (klorx.logic_run.run_bringup), which the block decks never read.
+SOURCES = ("klorx/*.py", "spice/*.spice", "channel/channel.spice", "bench/behavioural/*.spice")
+LOGIC_SOURCES = ("tests/logic/*.py", "tests/logic/*.sv")
 
 
 def folder():
@@ -23,10 +25,10 @@ def folder():
     return Path(value) if value else None
 
 
-def source_texts(root=ROOT):
-    """The project's code, cells and logic as (name, text), so that any change of them is a new key."""
+def source_texts(root=ROOT, patterns=SOURCES):
+    """The project's code and cells as (name, text), so that any change of them is a new key."""
     texts = []
-    for pattern in SOURCES:
+    for pattern in patterns:
         paths = sorted(Path(root).glob(pattern))
         if not paths:
             raise FileNotFoundError(f"run cache: nothing matches {pattern} under {root}")

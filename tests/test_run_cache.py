@@ -67,10 +67,12 @@ def test_comments_do_not_change_the_cells():
 
 def test_sources_cover_code_and_cells():
     names = [name for name, _ in run_cache.source_texts()]
-    for expected in ("klorx/blocks_decks.py", "spice/klorx_lane.spice", "channel/channel.spice",
-                     "tests/logic/bringup.py"):
+    for expected in ("klorx/blocks_decks.py", "klorx/model_plant.py", "spice/klorx_lane.spice",
+                     "channel/channel.spice"):
         assert expected in names
-    assert any(name.startswith("rtl/") for name in names)
+    assert not any(name.startswith(("rtl/", "tests/")) for name in names)
+    logic = [name for name, _ in run_cache.source_texts(patterns=run_cache.LOGIC_SOURCES)]
+    assert "tests/logic/bringup.py" in logic and "tests/logic/harness.py" in logic
 
 
 def test_missing_sources_fail(tmp_path):
