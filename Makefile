@@ -50,7 +50,8 @@ test: netlist $(VENV)/bin/python
 
 # Every configuration in signoff/ runs whole; the included limits file is not one.
 # Two jobs a core, so that every run starts early and none trails alone at the end: sign-off starts the
-# four lanes, its longest runs, first. The logic bench runs its cases side by side.
+# four lanes, its longest runs, first, and the detector, model and logic benches run at a lower priority
+# (os.nice) so that the lanes keep a core each. The logic bench runs its cases side by side.
 # The benches of one run share their block decks and bring-ups through an emptied build/run_cache
 # (klorx/run_cache.py), keyed by everything that goes into them.
 JOBS ?= $(shell expr 2 \* $$(nproc))

@@ -50,4 +50,6 @@ def main():
 
 
 if __name__ == "__main__":
+    # The four lanes are a sign-off's longest runs, so this bench leaves them the cores it shares.
+    os.nice(10)
     sys.exit(main())

@@ -309,4 +309,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
+    # The four lanes are a sign-off's longest runs, so this bench leaves them the cores it shares.
+    os.nice(10)
     sys.exit(main())
