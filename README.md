@@ -20,11 +20,12 @@ oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the C
 
 Every figure below comes from transistor schematics in ngspice (kit devices, junction areas, estimated wire
 loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
-extracted. The figures come from one whole `bash .ci/run` of commit cc7b118 in a fresh clone with an empty
-HOME (37 minutes on 8 cores: 27 for the rows and 8 for the faults). It ended SIGNOFF FAIL, because the
-detector bench did not catch the planted trim-sign fault. That fault is no longer entered. The two commits
-after it change that entry, the pending list and the notes, and fold the detector bench's window means
-into one helper without changing what it computes.
+extracted. The figures come from one whole `bash .ci/run` of commit f04f7d3 in a fresh clone with an empty
+HOME (56 minutes on this 8-core host, over the 45 minutes that CI may take, against 37 minutes for commit
+cc7b118 on an earlier host; see the CPU section). It ended SIGNOFF OPEN: 17 of 23 rows met, the open ones
+(static_phase_mismatch and the five flow rows) all in `signoff/pending`, and the three faults caught. Every
+figure of the lane, model, detector, ps and rx benches is the same as in the run of commit cc7b118, because
+the circuits did not change since.
 
 | Row | Limit | typ | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|
@@ -74,20 +75,28 @@ of a lane run at typical (`make eye`), and `doc/img/channel_loss.png` the channe
 ### CPU time of the benches
 
 CPU minutes of one run in the CI run above, as the benches log them: ngspice's own CPU per deck for the
-lane and detector benches (their Python and the logic's Icarus bring-up, about a minute, are not counted),
-and ngspice, Python and child processes for the model bench. CI runs sixteen jobs on eight cores, and CPU
-time grows under that load by up to about 40 % against a quiet machine. The logic bench logs only its
-cocotb cases (322 s of wall time). The rx and ps decks log no CPU time, so their figures come from runs of
-the same decks outside CI (ps: 9.5 CPU minutes for the four corners of the ten-cell chain).
+lane and detector benches, and ngspice, Python and child processes for the model bench. The benches of one
+sign-off share their block decks and the logic's bring-up through a run cache (`klorx/run_cache.py`, keyed
+by the header, the cells, the supplies and the project's code): at each corner or mismatch sample the first
+bench to need them runs them and the others read them. The table charges them to the bench that ran them,
+which was the lane at the four corners and the detector bench at the five mismatch samples. CI runs two jobs
+a core, with the detector, model and logic benches at a lower priority so that the four lanes keep a core
+each. On the host of this run CPU time grows under that load (the phase-shifter block deck took 99 s alone
+and 122 to 165 s in this run), and the host lost 5 to 11 % of its time to steal. The logic bench logs only the
+wall time of its cases. The rx and ps decks log no CPU time; their figures come from runs of the same decks
+outside CI.
 
 | Bench | typ | slow | fast | slow_cold | Runs in CI |
 |---|---|---|---|---|---|
-| lane, ngspice (block decks about 3, preset, transistor lane) | 12.4 | 11.3 | 14.9 | 13.7 | 4 |
-| model (block decks, model, bring-up), mismatch samples 3.5 to 4.1 | 4.4 | 3.8 | 4.0 | 3.7 | 4 + 5, and 4 for its fault |
-| pd, ngspice (block decks, preset, closed loop), mismatch samples 9.5 to 10.2 | | 8.7 | | 10.8 | 2 + 5, and 2 for its fault |
-| logic (block decks at typ, cocotb cases, reset test), about | 9 | | | | 1, and 1 for its fault |
-| rx | 0.1 | 0.2 | 0.1 | 0.1 | 4, and 4 for its fault |
-| ps, about | 2.4 | 2.4 | 2.4 | 2.4 | 4 |
+| lane: block decks, shared with every bench at its corner | 5.3 | 5.4 | 6.0 | 5.8 | 4 |
+| lane: preset and transistor lane | 18.4 | 16.1 | 23.1 | 20.7 | 4 |
+| model: Python and child processes, block decks read | 0.6 | 0.6 | 0.6 | 0.6 | 4, and 4 for its fault |
+| model, five mismatch samples at typ: the same, block decks read | 0.7 to 2.9 | | | | 5 |
+| pd: preset and closed loop, block decks read | | 11.3 | | 15.1 | 2 |
+| pd, five mismatch samples at typ: block decks / preset and loop | 5.7 to 6.3 / 12.9 to 13.9 | | | | 5 |
+| logic: five closed-loop cases side by side, wall minutes; block decks read | 10.2 | | | | 1, and 1 for its fault |
+| rx, outside CI | 0.1 | 0.2 | 0.1 | 0.1 | 4, and 4 for its fault |
+| ps, outside CI, about | 2.4 | 2.4 | 2.4 | 2.4 | 4 |
 
 ## Use
 
@@ -100,11 +109,12 @@ make lane          # runs the lane at the typical corner (CORNER=slow, fast or s
 
 `.ci/run` installs make, python3-venv and python3-pip from Debian, builds a virtual environment in
 `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), and runs
-`make check`. That netlists every xschem cell into `build/xschem`, runs the pytest tests (449, about two
-minutes) and runs `signoff run` on every configuration in `signoff/`, which ends with the pending list.
+`make check`. That netlists every xschem cell into `build/xschem`, then runs the pytest tests (462, about 13
+minutes beside the sign-off in the run above) and `signoff run` on every configuration in `signoff/` side
+by side. The sign-off ends with the pending list.
 Results land in `build/signoff/klorx/` (`report.json`, `spec/table.md`, `spec/values.csv` and each run's
-decks and logs). The whole of it took 37 minutes on 8 cores in the run above. `make lane` takes
-about 10 to 12 CPU minutes and leaves its run in `build/signoff/klorx.sim.lane/spec/lane/typ`.
+decks and logs). The whole of it took 56 minutes on 8 cores in the run above (rows 46, faults 9). `make lane` takes
+about 24 CPU minutes at typical on the host of the run above (block decks 5, lane 18) and leaves its run in `build/signoff/klorx.sim.lane/spec/lane/typ`.
 
 The machine provides the rest, and `.ci/run` does not install it: ngspice 45, xschem, Icarus Verilog 13,
 Yosys, the `signoff` command and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the
@@ -140,8 +150,8 @@ its parameters: the front end's AC response and input impedance with its noise, 
 slicer's offset, DAC step, aperture and memory of its last decision, the detector's gain and null on PAM4 crossings with the trim step,
 the phase shifter's delay against control, its kick and the narrowest shortened phase of the running clock
 that it passes, the control path's transfer and leak, the clock path's delays, and the termination
-replica's code. They take about 2 CPU minutes a corner. Mismatch samples reach them through the header's
-seed.
+replica's code. They take about 5 CPU minutes a corner in CI (two at a time), and the benches of one
+sign-off share them (`klorx/run_cache.py`). Mismatch samples reach them through the header's seed.
 
 **Model** (`klorx/model*.py`, bench `model`). The bit-by-bit model takes the channel from
 `channel/channel.spice` (its own AC run), loads it with the measured front end, and runs the loop symbol by
