@@ -56,7 +56,8 @@ def shared(kind, inputs, compute, store, read):
     """The result for these inputs: run by compute, written by store(result, path), read by read(path).
 
     Returns (result, True) when it was read from an earlier run and (result, False) when it was run
-    here. The result always goes through store and read, so both ways give the same kind of object.
+    here. With a cache folder the result always goes through store and read, so a bench gets the same
+    kind of object whichever bench ran it; without one, compute's own result comes back.
     """
     base = folder()
     if base is None:
