@@ -49,17 +49,12 @@ test: netlist $(VENV)/bin/python
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ runs whole; the included limits file is not one.
-# Two jobs a core, so that every run starts early and none trails alone at the end: sign-off starts the
-# four lanes, its longest runs, first, and the detector, model and logic benches run at a lower priority
-# (os.nice) so that the lanes keep a core each. The logic bench runs its cases side by side.
-# The benches of one run share their block decks and bring-ups through an emptied build/run_cache
-# (klorx/run_cache.py), keyed by everything that goes into them.
-JOBS ?= $(shell expr 2 \* $$(nproc))
+# One job a core: each bench runs its own block decks, and two jobs a core doubled every CPU figure.
+JOBS ?= $(shell nproc)
 signoff: netlist $(VENV)/bin/python
-	@rm -rf build/run_cache
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
-		KLORX_RUN_CACHE=$(CURDIR)/build/run_cache signoff run -j $(JOBS) $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

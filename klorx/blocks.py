@@ -136,8 +136,7 @@ from pathlib import Path
 import numpy as np
 
 from klorx import blocks_decks as decks
-from klorx import run_cache
-from klorx.deck import PDK_ROOT, Setup, SimulationError
+from klorx.deck import Setup, SimulationError
 
 SLICERS = ("lo", "mid", "hi")
 
@@ -246,21 +245,6 @@ def term_flip(setup):
 
 
 def measure_blocks(setup, term_code=None):
-    """Every model parameter at the setup's corner, from the block decks or from the run cache.
-
-    The cache's key holds the header, the cells without their comments, the corner's name and
-    supplies, the termination code asked for, and the project's code (klorx.run_cache). After the
-    call, setup.blocks_cached says whether the decks ran here.
-    """
-    inputs = [("header", setup.header.read_text()), ("cells", run_cache.without_comments(setup.cells.read_text())),
-              ("corner", setup.corner), ("vcc", repr(setup.vcc)), ("vdd", repr(setup.vdd)),
-              ("term_code", repr(term_code)), ("behavioural", repr(sorted(setup.behavioural))),
-              ("pdk", str(PDK_ROOT))] + run_cache.source_texts()
-    params, setup.blocks_cached = run_cache.shared("blocks", inputs, lambda: run_blocks(setup, term_code), save, load)
-    return params
-
-
-def run_blocks(setup, term_code=None):
     """Every model parameter at the setup's corner, from decks run two at a time."""
     earlier = set(setup.cpu_seconds)
     with ThreadPoolExecutor(max_workers=2) as pool:

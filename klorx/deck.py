@@ -63,7 +63,6 @@ class Setup:
         self.corner = corner
         self.behavioural = set(behavioural)
         self.cpu_seconds = {}
-        self.blocks_cached = False     # set by blocks.measure_blocks when the run cache gave them
         self.run_dir.mkdir(parents=True, exist_ok=True)
         self.write_spiceinit()
         self.cells = self.write_cells()

@@ -472,8 +472,7 @@ def main(argv=None):
     result["cpu_s"] = setup.cpu_seconds
     (setup.run_dir / "lane.json").write_text(json.dumps(result, indent=1))
     print("lane: ngspice CPU seconds " + ", ".join(f"{name} {seconds:.0f}"
-                                                 for name, seconds in setup.cpu_seconds.items())
-          + (" (block decks read from the run cache)" if setup.blocks_cached else ""), file=sys.stderr)
+                                                 for name, seconds in setup.cpu_seconds.items()), file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")
     return 0

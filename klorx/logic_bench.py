@@ -26,7 +26,7 @@ def main():
         params_path = run_dir / "model_params.json"
         blocks.save(blocks.measure_blocks(setup), params_path)
         blocks.load(params_path)
-        print(f"logic: block decks at {corner}{' read from the run cache' if setup.blocks_cached else ''}, "
+        print(f"logic: block decks at {corner}, "
               f"{time.process_time() - started:.1f} CPU s in Python", file=sys.stderr)
 
         # CLOSED-LOOP CASES, EACH IN ITS OWN SIMULATOR
@@ -50,6 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    # The four lanes are a sign-off's longest runs, so this bench leaves them the cores it shares.
-    os.nice(10)
     sys.exit(main())

@@ -9,7 +9,6 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from klorx import run_cache
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL_DIR = ROOT / "rtl"
@@ -133,8 +132,7 @@ def run_bringup(params_path, work_dir, *, seed=1, start_phase_ui=0.0, drift_ps_p
     """Bring-up of the logic around klorx.model.Plant, with the codes that it found.
 
     The limits inside are counts of WCLK periods. status is "ok" or the name of
-    the phase whose error code was set. The run cache (klorx.run_cache) keys it on the parameter
-    file's text, the settings, the RTL it runs and the project's code.
+    the phase whose error code was set.
     """
     params_path = Path(params_path).resolve()
     if not params_path.is_file():
@@ -142,21 +140,13 @@ def run_bringup(params_path, work_dir, *, seed=1, start_phase_ui=0.0, drift_ps_p
     work_dir = Path(work_dir).resolve()
     settings = {"KLORX_SEED": str(int(seed)), "KLORX_START_PHASE_UI": repr(float(start_phase_ui)),
                 "KLORX_DRIFT_PS_PER_US": repr(float(drift_ps_per_us)), "KLORX_INPUT_SCALE": repr(float(input_scale))}
-    inputs = [("params", params_path.read_bytes()), ("settings", json.dumps(settings, sort_keys=True))]
-    inputs += [(path.name, path.read_bytes()) for path in rtl_sources(rtl_dir)] + run_cache.source_texts()
-    inputs += run_cache.source_texts(patterns=run_cache.LOGIC_SOURCES)
-
-    def bringup():
-        result_path = work_dir / "bringup.json"
-        result_path.unlink(missing_ok=True)
-        environment = {"KLORX_PARAMS": str(params_path), "KLORX_RESULT": str(result_path), **settings}
-        outcome = run_cocotb(work_dir, "bringup", environment=environment, rtl_dir=rtl_dir)
-        if not result_path.is_file() or not all(outcome.values()):
-            raise LogicError(f"the bring-up run did not finish, see {work_dir / 'bringup.log'}")
-        return json.loads(result_path.read_text())
-
-    result, _ = run_cache.shared("bringup", inputs, bringup, run_cache.save_json, run_cache.load_json)
-    return result
+    result_path = work_dir / "bringup.json"
+    result_path.unlink(missing_ok=True)
+    environment = {"KLORX_PARAMS": str(params_path), "KLORX_RESULT": str(result_path), **settings}
+    outcome = run_cocotb(work_dir, "bringup", environment=environment, rtl_dir=rtl_dir)
+    if not result_path.is_file() or not all(outcome.values()):
+        raise LogicError(f"the bring-up run did not finish, see {work_dir / 'bringup.log'}")
+    return json.loads(result_path.read_text())
 
 
 # RESET TEST

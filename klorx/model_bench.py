@@ -276,11 +276,7 @@ def main():
         params_path = run_dir / "model_params.json"
         blocks.save(params, params_path)
         params = blocks.load(params_path)
-        if setup.blocks_cached:
-            note(f"block decks at {corner}: read from the run cache (ngspice CPU s of the bench that ran them "
-                 f"{json.dumps(params.get('cpu_s', {}))})")
-        else:
-            note(f"block decks at {corner}: ngspice CPU s {json.dumps(params.get('cpu_s', {}))}")
+        note(f"block decks at {corner}: ngspice CPU s {json.dumps(params.get('cpu_s', {}))}")
         started = time.process_time()
         children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         channel_sparameters(run_dir=run_dir)
@@ -361,6 +357,4 @@ def main():
 
 
 if __name__ == "__main__":
-    # The four lanes are a sign-off's longest runs, so this bench leaves them the cores it shares.
-    os.nice(10)
     sys.exit(main())

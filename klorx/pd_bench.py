@@ -246,8 +246,8 @@ FIGURES = ("static_err_ui", "static_err_centre_ui", "static_err_plus_ui", "stati
 
 
 def print_cpu(setup):
-    print("pd: ngspice CPU seconds " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in setup.cpu_seconds.items())
-          + (" (block decks read from the run cache)" if setup.blocks_cached else ""), file=sys.stderr)
+    print("pd: ngspice CPU seconds " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in setup.cpu_seconds.items()),
+          file=sys.stderr)
 
 
 def main(argv=None):
@@ -309,6 +309,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    # The four lanes are a sign-off's longest runs, so this bench leaves them the cores it shares.
-    os.nice(10)
     sys.exit(main())

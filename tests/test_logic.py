@@ -164,30 +164,3 @@ def test_synthesis_has_no_latch(tmp_path):
     run = subprocess.run(["yosys", "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True,
                          env={**os.environ, "TMPDIR": "/tmp"}, timeout=900)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-
-
-# BRING-UP THROUGH THE RUN CACHE
-def test_bringup_is_shared_until_the_rtl_changes(monkeypatch, tmp_path):
-    calls = []
-
-    def fake_cocotb(work_dir, module, *, environment, rtl_dir):
-        calls.append(rtl_dir)
-        Path(work_dir).mkdir(parents=True, exist_ok=True)
-        Path(environment["KLORX_RESULT"]).write_text('{"status": "ok"}')
-        return {"bringup": True}
-
-    monkeypatch.setenv("KLORX_RUN_CACHE", str(tmp_path / "cache"))
-    monkeypatch.setattr(logic_run, "run_cocotb", fake_cocotb)
-    params = tmp_path / "params.json"
-    params.write_text("{}\n")
-    rtl = tmp_path / "rtl"
-    shutil.copytree(ROOT / "rtl", rtl)
-    for folder in ("a", "b"):
-        assert logic_run.run_bringup(params, tmp_path / folder, rtl_dir=rtl) == {"status": "ok"}
-    assert len(calls) == 1
-    assert logic_run.run_bringup(params, tmp_path / "c", seed=2, rtl_dir=rtl) == {"status": "ok"}
-    assert len(calls) == 2
-    first = sorted(rtl.glob("*.sv"))[0]
-    first.write_text(first.read_text() + "\n// changed\n")
-    assert logic_run.run_bringup(params, tmp_path / "d", rtl_dir=rtl) == {"status": "ok"}
-    assert len(calls) == 3

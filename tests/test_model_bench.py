@@ -190,7 +190,7 @@ def bench_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_SEED", "2")
     for name in ("corner.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
-    monkeypatch.setattr(model_bench, "Setup", lambda *args: SimpleNamespace(blocks_cached=False))
+    monkeypatch.setattr(model_bench, "Setup", lambda *args: SimpleNamespace())
 
 
 def test_bench_prints_its_figures(monkeypatch, tmp_path, capsys, params):
