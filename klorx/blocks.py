@@ -120,9 +120,11 @@ Clock path (reference through clk_in, phase shifter at the centred control and c
                         its real loads, each measured from its own input
     clk_pd_delay_s      the same to the detector's clock port
 
-Two further dicts may come along and are not model parameters: cpu_s holds the CPU
-seconds of each deck, and notes holds the common modes of the control and the
-integrator at the centre, which the decks after control_path use.
+Three further dicts may come along and are not model parameters: cpu_s holds the CPU
+seconds of each deck, notes holds the common modes of the control and the
+integrator at the centre, which the decks after control_path use, and headroom holds
+the worst tail base-collector bias and least tail collector-emitter voltage of each gate
+family, [vbc_max, vce_min] in V, from the decks that run that family.
 """
 import argparse
 import importlib
@@ -136,6 +138,7 @@ from pathlib import Path
 import numpy as np
 
 from klorx import blocks_decks as decks
+from klorx import headroom
 from klorx.deck import Setup, SimulationError
 
 SLICERS = ("lo", "mid", "hi")
@@ -173,9 +176,13 @@ def check_params(params):
     missing = KEYS - set(params)
     if missing:
         raise ValueError(f"missing keys: {sorted(missing)}")
-    unknown = set(params) - KEYS - {"cpu_s", "notes"}
+    unknown = set(params) - KEYS - {"cpu_s", "notes", "headroom"}
     if unknown:
         raise ValueError(f"unknown keys: {sorted(unknown)}")
+    for family, pair in params.get("headroom", {}).items():
+        if not isinstance(pair, (list, tuple)) or len(pair) != 2 or \
+                not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in pair):
+            raise ValueError(f"headroom {family}: {pair!r} is not [vbc_max, vce_min]")
 
     def number(key, value):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -269,10 +276,13 @@ def measure_blocks(setup, term_code=None):
 
         params = {"corner": setup.corner, "vcc_v": setup.vcc, "vdd_v": setup.vdd, "term_code": code,
                   "term_flip_code": flip, "term_flip_source": source}
-        for job in (front_job, ps_job, tree_job, pd_job):
-            params.update(job.result())
-        params.update(slicer)
-        params.update(control)
+        found = {}
+        for result in (front_job.result(), ps_job.result(), tree_job.result(), pd_job.result(), slicer, control):
+            for family, pair in result.pop("headroom", {}).items():
+                if family in found:
+                    raise SimulationError(f"headroom of {family} comes from two decks")
+                found[family] = [float(pair[0]), float(pair[1])]
+            params.update(result)
 
     # reference to clk_in, through the chain at the centred control, then through the tree
     centre_delay = float(np.interp(params["ctl_centre_v"], params["ps_control_v"], params["ps_delay_s"]))
@@ -287,6 +297,8 @@ def measure_blocks(setup, term_code=None):
         params["pd_trim_ui_per_code"] = None
     check_loop(params)
     params["notes"] = notes
+    if found:
+        params["headroom"] = found
     params["cpu_s"] = {name: seconds for name, seconds in sorted(setup.cpu_seconds.items()) if name not in earlier}
     return check_params(params)
 
@@ -296,6 +308,11 @@ def check_loop(params):
     loop = params["pd_gain_a_per_ui"] * params["int_to_control"] * params["ps_gain_ui_per_v"]
     if loop >= 0:
         raise SimulationError("the detector's null is the unstable one: clock later gives more delay")
+
+
+def headroom_figures(params):
+    """tail_vbc_FAMILY_v and tail_vce_FAMILY_v of every gate family the decks measured."""
+    return headroom.figures({family: tuple(pair) for family, pair in params.get("headroom", {}).items()})
 
 
 # COMMAND BENCH
@@ -334,6 +351,8 @@ def main(argv=None):
         print(f"slicer_memory_{slicer}_v = {params['slicer_memory_v'][k]:.6g}")
     for name, value in params["notes"].items():
         print(f"{name} = {value:.6g}")
+    for name, value in headroom_figures(params).items():
+        print(f"{name} = {value:.4g}")
     for name, seconds in params["cpu_s"].items():
         print(f"cpu_{name}_s = {seconds:.3g}")
     print(f"blocks_cpu_s = {sum(params['cpu_s'].values()):.4g}")

@@ -475,6 +475,8 @@ def main(argv=None):
                                                  for name, seconds in setup.cpu_seconds.items()), file=sys.stderr)
     for name in FIGURES:
         print(f"{name} = {result[name]:.6g}")
+    for name, value in blocks.headroom_figures(params).items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

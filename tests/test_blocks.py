@@ -46,12 +46,25 @@ def test_example_has_every_key(tmp_path):
     lambda p: p.update(slicer_memory_v=[0.009, 0.009]),
     lambda p: p.update(slicer_memory_v=[0.009, None, 0.009]),
     lambda p: p.update(slicer_memory_v=0.009),
+    lambda p: p.update(headroom={"clk_div2": [0.5]}),
+    lambda p: p.update(headroom={"clk_div2": [0.5, float("nan")]}),
+    lambda p: p.update(headroom={"clk_div2": "0.5 0.3"}),
 ])
 def test_garbled_parameters_fail(change):
     params = example()
     change(params)
     with pytest.raises(ValueError):
         blocks.check_params(params)
+
+
+def test_headroom_is_printed_by_family():
+    params = example()
+    assert blocks.headroom_figures(params) == {}
+    params["headroom"] = {"pd_latch": [0.57, 0.33], "clk_div2": [0.4, 0.31]}
+    blocks.check_params(params)
+    assert blocks.headroom_figures(params) == {
+        "tail_vbc_clk_div2_v": 0.4, "tail_vce_clk_div2_v": 0.31,
+        "tail_vbc_pd_latch_v": 0.57, "tail_vce_pd_latch_v": 0.33}
 
 
 def test_load_missing_and_garbled(tmp_path):
