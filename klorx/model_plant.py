@@ -1,4 +1,5 @@
 import math
+from bisect import bisect_right
 from collections import deque
 
 import numpy as np
@@ -12,6 +13,7 @@ CELLS = 10
 KICK_CODES = 63             # full scale of HANDBACK, which gives ps_kick_s
 KICK_MARGIN = UI / 4        # the kick reaches a cell this long before the chosen edge
 RELEASE = 2 * UI            # an output edge is final once a later one lies this far beyond it
+NORMAL_BLOCK = 8192         # standard normals drawn from the generator at a time
 
 CONTROLS = {
     "thr_lo": (-128, 127), "thr_mid": (-128, 127), "thr_hi": (-128, 127), "term_trim": (0, 31),
@@ -54,6 +56,27 @@ def wrap(x):
     return (x + 0.5) % 1.0 - 0.5
 
 
+class Lookup:
+    """Piecewise-linear table on Python floats, with the arithmetic and end clamping of np.interp."""
+
+    def __init__(self, xs, ys):
+        self.xs = [float(x) for x in xs]
+        self.ys = [float(y) for y in ys]
+        if len(self.xs) != len(self.ys) or len(self.xs) < 2:
+            raise ValueError("a table needs two or more points and a value for each")
+        self.slopes = [(self.ys[j + 1] - self.ys[j]) / (self.xs[j + 1] - self.xs[j])
+                       for j in range(len(self.xs) - 1)]
+        self.last = len(self.xs) - 1
+
+    def __call__(self, x):
+        j = bisect_right(self.xs, x) - 1
+        if j < 0:
+            return self.ys[0]
+        if j >= self.last:
+            return self.ys[self.last]
+        return self.slopes[j] * (x - self.xs[j]) + self.ys[j]
+
+
 def decide(value, threshold, memory, previous):
     """A slicer's decision: its input, moved by its memory toward its previous decision, against its threshold."""
     return value + memory * (1 if previous else -1) > threshold
@@ -79,6 +102,9 @@ class Plant:
         self.input_scale = float(input_scale)
         self.drift = drift_ps_per_us * 1e-12 / 1e-6
 
+        self._stream = []              # standard normals drawn ahead, in the generator's order
+        self._drawn = 0
+
         # blocks
         p = params
         self.ps_control = np.asarray(p["ps_control_v"], dtype=float)
@@ -88,6 +114,11 @@ class Plant:
         self.leak_points = np.asarray(p["ctl_leak_a"], dtype=float)
         if np.any(np.diff(self.ps_control) <= 0) or np.any(np.diff(self.int_points) <= 0):
             raise ValueError("control tables must rise")
+        self._delay_table = Lookup(self.ps_control, self.ps_delay)
+        self._control_table = Lookup(self.int_points, self.control_points)
+        self._leak_table = Lookup(self.int_points, self.leak_points)
+        self._delay_key = None         # control of the cached chain delay
+        self._delay_value = 0.0
         self.cap = p["int_cap_f"]
         self.charge_per_ui = p["pd_gain_a_per_ui"] * UI / p["pd_transition_density"]
         self.null = p["pd_null_ui"]
@@ -113,6 +144,7 @@ class Plant:
         self.centre = self.slice.centre
         self.crossings = self.slice.crossings
         self.crossing_jitter = self._crossing_jitter()
+        self._rows = None              # the pattern as lists, made at the first advance
 
         # integrator started at the wanted control offset, poles settled
         self.int_v = self._integrator_for(control_start_ui)
@@ -147,13 +179,20 @@ class Plant:
 
     # BLOCK TABLES
     def delay(self, control):
-        return float(np.interp(control, self.ps_control, self.ps_delay))
+        return self._delay_table(control)
 
     def control(self, int_v):
-        return float(np.interp(int_v, self.int_points, self.control_points))
+        return self._control_table(int_v)
 
     def leak(self, int_v):
-        return float(np.interp(int_v, self.int_points, self.leak_points))
+        return self._leak_table(int_v)
+
+    def _chain_delay(self):
+        """Delay of the chain at the present control, looked up again only when the control moves."""
+        if self.control_v != self._delay_key:
+            self._delay_key = self.control_v
+            self._delay_value = self._delay_table(self.control_v)
+        return self._delay_value
 
     def _integrator_for(self, offset_ui):
         if offset_ui == 0:
@@ -181,6 +220,37 @@ class Plant:
             out[n] = self.noise * 2e-12 / max(abs(slope[1] - slope[0]), 1e-9)
         return np.minimum(out, 0.05 * UI)
 
+    def _prepare(self):
+        self._rows = [[float(v) for v in row] for row in self.values]
+        self._first_delay = float(self.table_delays[0])
+        self._step = float(self.table_step)
+        self._crossing_list = [float(c) for c in self.crossings]
+        self._jitter_list = [float(j) for j in self.crossing_jitter]
+        self._skews = [float(skew) for skew in self.skews]
+        self._memory = [float(m) for m in self.memory]
+        self._int_low, self._int_high = self._control_table.xs[0], self._control_table.xs[-1]
+
+    # RANDOM STREAM
+    # Draws come from one buffer in the order the generator makes them, so that block
+    # draws and single draws give the same numbers as drawing each where it is used.
+    def _refill(self, count):
+        self._stream = self._stream[self._drawn:] + \
+            self.rng.standard_normal(max(NORMAL_BLOCK, count)).tolist()
+        self._drawn = 0
+
+    def _normals(self, count):
+        if self._drawn + count > len(self._stream):
+            self._refill(count)
+        start = self._drawn
+        self._drawn += count
+        return self._stream[start:self._drawn]
+
+    def _normal(self):
+        if self._drawn == len(self._stream):
+            self._refill(1)
+        self._drawn += 1
+        return self._stream[self._drawn - 1]
+
     # CLOCK EDGES
     def _input_edge(self):
         """Next reference half-period edge through the input swap: (time, rising, index) or None."""
@@ -192,23 +262,24 @@ class Plant:
             self.swap_in_edge = None
             return None
         rising = (m % 2 == 0) != self.swap_in
-        time = m * HALF + self.rng.normal(0.0, model.REFERENCE_JITTER)
+        time = m * HALF + model.REFERENCE_JITTER * self._normal()
         return time, rising, m
 
     def _chain(self, time, m):
         """Output time of one input edge, the kick summed cell by cell as the edge passes."""
-        base = self.path + self.delay(self.control_v)
         change = self.kick_change
-        if change is None or m > change[0]:
-            return time + base + (self.kick if change is None else change[2])
+        if change is None:
+            return time + (self.path + self._chain_delay()) + self.kick
+        if m > change[0]:
+            return time + (self.path + self._chain_delay()) + change[2]
         chosen, old, new = change
         if m == chosen:
             self.kick = new
             self.kick_change = None
-            return time + base + new
+            return time + (self.path + self._chain_delay()) + new
 
         # an earlier edge takes the new kick in every cell it reaches after the kick has
-        cell = self.delay(self.control_v) / CELLS
+        cell = self._chain_delay() / CELLS
         chosen_time = time + (chosen - m) * HALF
         total = 0.0
         for j in range(CELLS):
@@ -272,83 +343,199 @@ class Plant:
             self.kick_change = (chosen, old_kick, new_kick)
         self.controls = controls
 
-    # ONE SAMPLING EDGE
-    def _sample(self, time, noise, draws):
-        controls = self.controls
-        data = self.data_offset + self.drift * time
-        position = (time - data - self.centre) / UI
-        n = int(round(position))
-        row = self.values[n % self.period]
-        tau = time - data - n * UI
-        step = self.table_step
-        first = self.table_delays[0]
-        decided = []
-        for i in range(3):
-            x = (tau + self.skews[i] - first) / step
-            k = int(x)
-            if k < 0 or k + 1 >= len(row):
-                raise RuntimeError("sampling instant outside the pattern table")
-            value = row[k] + (row[k + 1] - row[k]) * (x - k)
-            decided.append(decide(value * self.term_gain + noise, self.thresholds[i], self.memory[i],
-                                  self.decisions[i]))
-        self.decisions = decided
-        self.phase = wrap(position)
+    # SYMBOLS
+    def _run(self, count, noise, draws):
+        """Middle and outer decisions of the next count rising output edges.
 
-        # detector: every crossing before this edge's detector clock gives its charge
-        detector = time - self.detector_lead
-        charge = 0.0
-        while True:
-            nb = self.next_boundary
-            c = self.crossings[nb % self.period]
-            if math.isnan(c):
-                self.next_boundary += 1
-                continue
-            crossing = nb * UI + c + self.data_offset + self.drift * nb * UI + \
-                self.crossing_jitter[nb % self.period] * draws[nb % len(draws)]
-            if crossing > detector:
-                break
-            delta = wrap((detector - crossing) / UI - self.null - self.trim)
-            charge += self.charge_per_ui * delta
-            self.next_boundary += 1
+        Edges pass inline while no swap or kick change is pending, and through
+        _next_rising otherwise. The state that the loop keeps in locals is handed
+        back to the plant around that call and at the end.
+        """
+        queue = self.queue
+        jitter_rms = model.REFERENCE_JITTER
+        path = self.path
+        min_pulse = self.min_pulse
+        next_input = self.next_input
+        stream = self._stream
+        drawn = self._drawn
+        delay_xs, delay_ys, delay_slopes = self._delay_table.xs, self._delay_table.ys, self._delay_table.slopes
+        delay_last = self._delay_table.last
+        delay_key = self._delay_key
+        delay_value = self._delay_value
 
-        # integrator, leak, poles
-        dt = UI if self.last_sample is None else time - self.last_sample
-        self.last_sample = time
-        if controls["cp_rst"]:
-            self.int_v = 0.0
-        else:
-            if not controls["cp_hold"]:
-                self.int_v += charge / self.cap
-            self.int_v -= self.leak(self.int_v) * dt / self.cap
-            self.int_v = min(max(self.int_v, self.int_points[0]), self.int_points[-1])
-        for k, tau_pole in enumerate(self.taus):
-            source = self.int_v if k == 0 else self.poles[k - 1]
-            self.poles[k] += (source - self.poles[k]) * (1 - math.exp(-dt / tau_pole))
-        self.control_v = self.control(self.poles[-1])
+        rows = self._rows
+        period = self.period
+        centre = self.centre
+        offset = self.data_offset
+        drift = self.drift
+        first_delay = self._first_delay
+        step = self._step
+        gain = self.term_gain
+        skew_lo, skew_mid, skew_hi = self._skews
+        thr_lo, thr_mid, thr_hi = self.thresholds
+        memory_lo, memory_mid, memory_hi = self._memory
+        last_lo, last_mid, last_hi = self.decisions
+        phase = self.phase
 
-        t1, t2, t3 = decided
-        return int(t2), int(t1 != t3)
+        lead = self.detector_lead
+        crossings = self._crossing_list
+        jitter = self._jitter_list
+        used = len(draws)
+        null = self.null
+        trim = self.trim
+        charge_per_ui = self.charge_per_ui
+        nb = self.next_boundary
+
+        reset = self.controls["cp_rst"]
+        hold = self.controls["cp_hold"]
+        cap = self.cap
+        int_xs = self._control_table.xs
+        int_last = self._control_table.last
+        leak_ys, leak_slopes = self._leak_table.ys, self._leak_table.slopes
+        control_ys, control_slopes = self._control_table.ys, self._control_table.slopes
+        low, high = int_xs[0], int_xs[int_last]
+        tau_first, tau_second = self.taus
+        int_v = self.int_v
+        first_pole, second_pole = self.poles
+        control_v = self.control_v
+        last_sample = self.last_sample
+        trace = self.trace
+
+        msb = []
+        lsb = []
+        for k in range(count):
+            # NEXT RISING OUTPUT EDGE
+            if self.kick_change is not None or self.swap_in_edge is not None or self.swap_out_edge is not None:
+                self.next_input, self._drawn, self.control_v = next_input, drawn, control_v
+                time = self._next_rising()
+                next_input, stream, drawn = self.next_input, self._stream, self._drawn
+            else:
+                if control_v != delay_key:
+                    delay_key = control_v
+                    j = bisect_right(delay_xs, control_v) - 1
+                    if j < 0:
+                        delay_value = delay_ys[0]
+                    elif j >= delay_last:
+                        delay_value = delay_ys[delay_last]
+                    else:
+                        delay_value = delay_slopes[j] * (control_v - delay_xs[j]) + delay_ys[j]
+                chain = path + delay_value
+                kick = self.kick
+                rising = (next_input % 2 == 0) != self.swap_in
+                level = rising != self.swap_out
+                while True:
+                    while not queue or queue[-1][0] - queue[0][0] < RELEASE:
+                        if drawn == len(stream):
+                            self._drawn = drawn
+                            self._refill(1)
+                            stream, drawn = self._stream, 0
+                        edge = next_input * HALF + jitter_rms * stream[drawn] + chain + kick
+                        drawn += 1
+                        next_input += 1
+                        if queue and edge - queue[-1][0] >= min_pulse:
+                            queue.append((edge, level))
+                        else:
+                            self._append(edge, level)
+                        level = not level
+                    self.last_released = queue.popleft()
+                    time, rising = self.last_released
+                    if rising:
+                        break
+
+            # SLICERS
+            data = offset + drift * time
+            position = (time - data - centre) / UI
+            n = int(round(position))
+            row = rows[n % period]
+            tau = time - data - n * UI
+            value_noise = noise[k]
+            sampled = []
+            for skew in (skew_lo, skew_mid, skew_hi):
+                x = (tau + skew - first_delay) / step
+                j = int(x)
+                if j < 0 or j + 1 >= len(row):
+                    raise RuntimeError("sampling instant outside the pattern table")
+                sampled.append((row[j] + (row[j + 1] - row[j]) * (x - j)) * gain + value_noise)
+            last_lo = decide(sampled[0], thr_lo, memory_lo, last_lo)
+            last_mid = decide(sampled[1], thr_mid, memory_mid, last_mid)
+            last_hi = decide(sampled[2], thr_hi, memory_hi, last_hi)
+            phase = (position + 0.5) % 1.0 - 0.5
+            msb.append(1 if last_mid else 0)
+            lsb.append(1 if last_lo != last_hi else 0)
+
+            # DETECTOR
+            # every crossing before this edge's detector clock gives its charge
+            detector = time - lead
+            charge = 0.0
+            while True:
+                c = crossings[nb % period]
+                if c != c:
+                    nb += 1
+                    continue
+                crossing = nb * UI + c + offset + drift * nb * UI + jitter[nb % period] * draws[nb % used]
+                if crossing > detector:
+                    break
+                charge += charge_per_ui * (((detector - crossing) / UI - null - trim + 0.5) % 1.0 - 0.5)
+                nb += 1
+
+            # INTEGRATOR, LEAK, POLES
+            dt = UI if last_sample is None else time - last_sample
+            last_sample = time
+            if reset:
+                int_v = 0.0
+            else:
+                if not hold:
+                    int_v += charge / cap
+                j = bisect_right(int_xs, int_v) - 1
+                if j < 0:
+                    leak = leak_ys[0]
+                elif j >= int_last:
+                    leak = leak_ys[int_last]
+                else:
+                    leak = leak_slopes[j] * (int_v - int_xs[j]) + leak_ys[j]
+                int_v -= leak * dt / cap
+                int_v = min(max(int_v, low), high)
+            first_pole += (int_v - first_pole) * (1 - math.exp(-dt / tau_first))
+            second_pole += (first_pole - second_pole) * (1 - math.exp(-dt / tau_second))
+            j = bisect_right(int_xs, second_pole) - 1
+            if j < 0:
+                control_v = control_ys[0]
+            elif j >= int_last:
+                control_v = control_ys[int_last]
+            else:
+                control_v = control_slopes[j] * (second_pole - int_xs[j]) + control_ys[j]
+            if trace is not None:
+                trace.append((time, phase, int_v))
+
+        self.next_input, self._drawn = next_input, drawn
+        if delay_key is not None:
+            self._delay_key, self._delay_value = delay_key, delay_value
+        self.decisions = [last_lo, last_mid, last_hi]
+        self.phase = phase
+        self.next_boundary = nb
+        self.int_v = int_v
+        self.poles = [first_pole, second_pole]
+        self.control_v = control_v
+        self.last_sample = last_sample
+        return msb, lsb, time
 
     # INTERFACE
     def advance(self, count, controls):
         if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count < 1:
             raise ValueError("count must be a positive number of symbols")
         controls = check_controls(controls)
+        if self._rows is None:
+            self._prepare()
         self._apply(controls)
         p = self.params
         self.thresholds = model.threshold_volts(p, [controls["thr_lo"], controls["thr_mid"], controls["thr_hi"]])
         self.trim = model.trim_ui(p, controls["pd_trim"])
         self.term_gain = self._term_gain(controls["term_trim"])
 
-        noise = self.rng.normal(0.0, self.noise, count)
-        draws = self.rng.normal(0.0, 1.0, 4 * count)
-        msb = np.empty(count, dtype=int)
-        lsb = np.empty(count, dtype=int)
-        for k in range(count):
-            time = self._next_rising()
-            msb[k], lsb[k] = self._sample(time, noise[k], draws)
-            if self.trace is not None:
-                self.trace.append((time, self.phase, self.int_v))
+        scale = self.noise
+        noise = [scale * z for z in self._normals(count)]
+        draws = self._normals(4 * count)
+        msb, lsb, time = self._run(count, noise, draws)
         self.symbol_count += count
 
         offset = (self.delay(self.control_v) - self.centre_delay) / UI
@@ -356,7 +543,8 @@ class Plant:
         self.outputs = {"term_cmp": controls["term_trim"] < p["term_flip_code"],
                         "rail_hi": offset >= model.RAIL_TRIP, "rail_lo": offset <= -model.RAIL_TRIP,
                         "phase_smp": bool(reference_high)}
-        return {"msb": msb, "lsb": lsb, **self.outputs, "phase_ui": self.phase}
+        return {"msb": np.array(msb, dtype=int), "lsb": np.array(lsb, dtype=int), **self.outputs,
+                "phase_ui": self.phase}
 
     def _term_gain(self, code):
         """Signal against the trimmed termination, from the planned resistance law."""

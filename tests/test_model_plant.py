@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -5,8 +6,9 @@ import pytest
 
 from klorx import blocks, model, model_plant
 from klorx.model_bench import SETTLE, Checker, Recentring, drift_run, kick_calibration, trained_controls
-from klorx.model_eye import PERIOD
-from klorx.model_plant import CELLS, IDLE, KICK_CODES, Plant, check_controls, decide
+from klorx.model_eye import PERIOD, UI
+from klorx.model_plant import CELLS, HALF, IDLE, KICK_CODES, KICK_MARGIN, RELEASE, Lookup, Plant, check_controls, \
+    decide, wrap
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -270,3 +272,183 @@ def test_an_offset_beyond_the_shifter_fails(params):
     Plant(narrow, control_start_ui=0.45)
     with pytest.raises(ValueError, match="reaches"):
         Plant(narrow, control_start_ui=0.55)
+
+
+# FAST PLANT AGAINST A STRAIGHTFORWARD ONE
+class ReferencePlant(Plant):
+    """The same slice symbol by symbol with np.interp, a method a step and each draw where it is used."""
+
+    def delay(self, control):
+        return float(np.interp(control, self.ps_control, self.ps_delay))
+
+    def control(self, int_v):
+        return float(np.interp(int_v, self.int_points, self.control_points))
+
+    def leak(self, int_v):
+        return float(np.interp(int_v, self.int_points, self.leak_points))
+
+    def _input_edge(self):
+        m = self.next_input
+        self.next_input += 1
+        if self.swap_in_edge is not None and m == self.swap_in_edge:
+            self.swap_in = not self.swap_in
+            self.swap_in_edge = None
+            return None
+        rising = (m % 2 == 0) != self.swap_in
+        return m * HALF + self.rng.normal(0.0, model.REFERENCE_JITTER), rising, m
+
+    def _chain(self, time, m):
+        base = self.path + self.delay(self.control_v)
+        change = self.kick_change
+        if change is None or m > change[0]:
+            return time + base + (self.kick if change is None else change[2])
+        chosen, old, new = change
+        if m == chosen:
+            self.kick = new
+            self.kick_change = None
+            return time + base + new
+        cell = self.delay(self.control_v) / CELLS
+        chosen_time = time + (chosen - m) * HALF
+        total = 0.0
+        for j in range(CELLS):
+            front = chosen_time + j * (cell + new / CELLS) - KICK_MARGIN
+            total += cell + (new if time + total >= front else old) / CELLS
+        return time + self.path + total
+
+    def _next_rising(self):
+        while True:
+            while not self.queue or self.queue[-1][0] - self.queue[0][0] < RELEASE:
+                edge = self._input_edge()
+                if edge is not None:
+                    time, rising, m = edge
+                    self._push(self._chain(time, m), rising, m)
+            time, rising = self.queue.popleft()
+            self.last_released = (time, rising)
+            if rising:
+                return time
+
+    def _sample(self, time, noise, draws):
+        data = self.data_offset + self.drift * time
+        position = (time - data - self.centre) / UI
+        n = int(round(position))
+        row = self.values[n % self.period]
+        tau = time - data - n * UI
+        decided = []
+        for i in range(3):
+            x = (tau + self.skews[i] - self.table_delays[0]) / self.table_step
+            k = int(x)
+            value = row[k] + (row[k + 1] - row[k]) * (x - k)
+            decided.append(decide(value * self.term_gain + noise, self.thresholds[i], self.memory[i],
+                                  self.decisions[i]))
+        self.decisions = decided
+        self.phase = wrap(position)
+
+        detector = time - self.detector_lead
+        charge = 0.0
+        while True:
+            nb = self.next_boundary
+            c = self.crossings[nb % self.period]
+            if np.isnan(c):
+                self.next_boundary += 1
+                continue
+            crossing = nb * UI + c + self.data_offset + self.drift * nb * UI + \
+                self.crossing_jitter[nb % self.period] * draws[nb % len(draws)]
+            if crossing > detector:
+                break
+            charge += self.charge_per_ui * wrap((detector - crossing) / UI - self.null - self.trim)
+            self.next_boundary += 1
+
+        dt = UI if self.last_sample is None else time - self.last_sample
+        self.last_sample = time
+        if self.controls["cp_rst"]:
+            self.int_v = 0.0
+        else:
+            if not self.controls["cp_hold"]:
+                self.int_v += charge / self.cap
+            self.int_v -= self.leak(self.int_v) * dt / self.cap
+            self.int_v = min(max(self.int_v, self.int_points[0]), self.int_points[-1])
+        for k, tau_pole in enumerate(self.taus):
+            source = self.int_v if k == 0 else self.poles[k - 1]
+            self.poles[k] += (source - self.poles[k]) * (1 - math.exp(-dt / tau_pole))
+        self.control_v = self.control(self.poles[-1])
+        return int(decided[1]), int(decided[0] != decided[2])
+
+    def advance(self, count, controls):
+        controls = check_controls(controls)
+        self._apply(controls)
+        p = self.params
+        self.thresholds = model.threshold_volts(p, [controls["thr_lo"], controls["thr_mid"], controls["thr_hi"]])
+        self.trim = model.trim_ui(p, controls["pd_trim"])
+        self.term_gain = self._term_gain(controls["term_trim"])
+        noise = self.rng.normal(0.0, self.noise, count)
+        draws = self.rng.normal(0.0, 1.0, 4 * count)
+        msb = np.empty(count, dtype=int)
+        lsb = np.empty(count, dtype=int)
+        for k in range(count):
+            time = self._next_rising()
+            msb[k], lsb[k] = self._sample(time, noise[k], draws)
+            if self.trace is not None:
+                self.trace.append((time, self.phase, self.int_v))
+        offset = (self.delay(self.control_v) - self.centre_delay) / UI
+        self.outputs = {"term_cmp": controls["term_trim"] < p["term_flip_code"],
+                        "rail_hi": offset >= model.RAIL_TRIP, "rail_lo": offset <= -model.RAIL_TRIP,
+                        "phase_smp": bool((time % UI) < HALF)}
+        return {"msb": msb, "lsb": lsb, **self.outputs, "phase_ui": self.phase}
+
+
+def control_steps(params):
+    """Locking, a pump hold, a trim step, two recentrings by the bench's sequencer and an integrator reset,
+    in calls of 32, 64 and 5 symbols."""
+    trained = trained_controls(params)
+    steps = [(64, trained)] * 6 + [(32, dict(trained, cp_hold=True))] * 2 + [(5, dict(trained, pd_trim=-3))] * 3
+    for kick, swap in (("kick_up", "swap_in"), ("kick_dn", "swap_out")):
+        sequencer = Recentring(38)
+        sequencer._start(kick, swap, trained)
+        steps += [(32, step) for step in sequencer.steps] + [(64, trained)] * 2
+    return steps + [(32, dict(trained, cp_rst=True))] * 2 + [(64, trained)] * 2
+
+
+@pytest.mark.parametrize("settings", [{"seed": 5, "start_phase_ui": 0.3},
+                                      {"seed": 6, "start_phase_ui": -0.45, "drift_ps_per_us": 40.0},
+                                      {"seed": 7, "control_start_ui": 0.5, "drift_ps_per_us": -40.0,
+                                       "input_scale": 0.6}])
+def test_fast_plant_matches_the_reference(params, settings):
+    fast = Plant(params, **settings)
+    slow = ReferencePlant(params, **settings)
+    fast.trace, slow.trace = [], []
+    for count, controls in control_steps(params):
+        a = fast.advance(count, controls)
+        b = slow.advance(count, controls)
+        assert np.array_equal(a["msb"], b["msb"]) and np.array_equal(a["lsb"], b["lsb"])
+        assert {k: a[k] for k in a if k not in ("msb", "lsb")} == {k: b[k] for k in b if k not in ("msb", "lsb")}
+    assert len(fast.trace) == len(slow.trace) > 1000
+    assert np.array_equal(np.array(fast.trace), np.array(slow.trace))
+    assert (fast.merged, fast.late_merges, fast.kick) == (slow.merged, slow.late_merges, slow.kick)
+
+
+def test_the_reference_sees_a_changed_phase(params):
+    # the comparison above must fail when the two plants differ, here by one reference edge's draw
+    fast = Plant(params, seed=5, start_phase_ui=0.3)
+    slow = ReferencePlant(params, seed=5, start_phase_ui=0.3)
+    slow.rng.normal()
+    a = fast.advance(64, IDLE)
+    b = slow.advance(64, IDLE)
+    assert a["phase_ui"] != b["phase_ui"]
+
+
+def test_draws_in_blocks_follow_the_generator(params):
+    plant = Plant(params, seed=11)
+    generator = np.random.default_rng(11)
+    got = [plant._normal()] + plant._normals(3) + plant._normals(20000) + [plant._normal() for _ in range(5)]
+    assert got == generator.standard_normal(20009).tolist()
+
+
+def test_lookup_as_np_interp():
+    xs, ys = [-1.0, 0.0, 0.5, 2.0], [3.0, -1.0, 4.0, 4.5]
+    table = Lookup(xs, ys)
+    points = [-5.0, -1.0, -0.999, -0.25, 0.0, 0.2, 0.5, 1.7, 2.0, 9.0]
+    assert [table(x) for x in points] == np.interp(points, xs, ys).tolist()
+    assert table(0.25) == 1.5 and table(-3.0) == 3.0 and table(3.0) == 4.5
+    for bad in (([0.0], [1.0]), ([0.0, 1.0], [1.0])):
+        with pytest.raises(ValueError):
+            Lookup(*bad)
