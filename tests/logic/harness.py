@@ -5,6 +5,10 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 CLK312_PS = 3200
 SYMBOLS = 32                   # one CLK312 period
+WORD = 2 * SYMBOLS             # one WCLK period
+CONTROLS = ("thr_lo", "thr_mid", "thr_hi", "term_trim", "pd_trim", "cp_rst", "cp_hold", "kick_up", "kick_dn",
+            "handback", "swap_in", "swap_out")
+SENSED = ("term_cmp", "rail_hi", "rail_lo", "phase_smp")
 
 # REGISTER ADDRESSES
 CTRL, STATUS, ERROR, TERM, THR_LO, THR_MID, THR_HI, PD, KICK, MIN_OPENING, ERRORS, RECENTRE, ALIGN, \
@@ -19,7 +23,6 @@ ERROR_NAMES = {0: "ok", 1: "termination trim", 2: "integrator reset", 3: "kick c
 # D312 BIT ORDER
 # D312[4k+j] carries the MSB and D312[32+4k+j] the LSB of symbol 8j+k.
 _SYMBOL = np.array([8 * j + k for k in range(8) for j in range(4)])
-_WEIGHT = np.array([1 << (4 * k + j) for k in range(8) for j in range(4)], dtype=np.uint64)
 
 
 def pack_d312(msb, lsb):
@@ -27,11 +30,10 @@ def pack_d312(msb, lsb):
     lsb = np.asarray(lsb)
     if msb.shape != (SYMBOLS,) or lsb.shape != (SYMBOLS,):
         raise ValueError(f"need {SYMBOLS} MSBs and LSBs")
-    if not (np.isin(msb, (0, 1)).all() and np.isin(lsb, (0, 1)).all()):
+    bits = np.concatenate((msb[_SYMBOL], lsb[_SYMBOL]))
+    if not ((bits == 0) | (bits == 1)).all():
         raise ValueError("bits must be 0 or 1")
-    low = int(np.dot(msb[_SYMBOL].astype(np.uint64), _WEIGHT))
-    high = int(np.dot(lsb[_SYMBOL].astype(np.uint64), _WEIGHT))
-    return low | (high << 32)
+    return int.from_bytes(np.packbits(bits.astype(np.uint8), bitorder="little").tobytes(), "little")
 
 
 def signed(value, bits):
@@ -50,6 +52,8 @@ class Bench:
         self.phase = 0
         self.recentring = False
         self.running = False
+        self.ports = {}
+        self.sensed = {}                 # comparator outputs as last driven
 
     # CLOCK, RESET AND DATA
     async def start(self, plant=None):
@@ -66,8 +70,10 @@ class Bench:
             dut.reg_addr.value = 0
             dut.reg_wdata.value = 0
             dut.reg_we.value = 0
-            for name in ("term_cmp", "rail_hi", "rail_lo", "phase_smp"):
+            for name in SENSED:
                 getattr(dut, name).value = 0
+                self.sensed[name] = 0
+            self.ports = {name: getattr(dut, name) for name in CONTROLS + SENSED + ("d312", "wclk")}
             Clock(dut.clk312, CLK312_PS, unit="ps").start()
             start_soon(self.drive())
             self.running = True
@@ -78,28 +84,37 @@ class Bench:
             await RisingEdge(dut.wclk)
 
     def controls(self):
-        dut = self.dut
-        return {
-            "thr_lo": signed(int(dut.thr_lo.value), 8), "thr_mid": signed(int(dut.thr_mid.value), 8),
-            "thr_hi": signed(int(dut.thr_hi.value), 8), "term_trim": int(dut.term_trim.value),
-            "pd_trim": signed(int(dut.pd_trim.value), 5), "cp_rst": bool(dut.cp_rst.value),
-            "cp_hold": bool(dut.cp_hold.value), "kick_up": int(dut.kick_up.value),
-            "kick_dn": int(dut.kick_dn.value), "handback": int(dut.handback.value),
-            "swap_in": bool(dut.swap_in.value), "swap_out": bool(dut.swap_out.value),
-        }
+        value = {name: int(self.ports[name].value) for name in CONTROLS}
+        for name, bits in (("thr_lo", 8), ("thr_mid", 8), ("thr_hi", 8), ("pd_trim", 5)):
+            value[name] = signed(value[name], bits)
+        for name in ("cp_rst", "cp_hold", "swap_in", "swap_out"):
+            value[name] = bool(value[name])
+        return value
 
     async def drive(self):
-        """Data are launched on CLK312's falling edge, as the slice launches them."""
-        dut = self.dut
+        """The plant advances a word a WCLK period, with the controls of that period.
+
+        Its two halves are launched on the falling edges of CLK312 in the WCLK period,
+        as the slice launches them, and the comparators follow with the second half.
+        Nothing is launched while WCLK is held in reset.
+        """
+        ports = self.ports
+        falling = FallingEdge(self.dut.clk312)
         while True:
-            await FallingEdge(dut.clk312)
-            result = self.plant.advance(SYMBOLS, self.controls())
-            dut.d312.value = pack_d312(result["msb"], result["lsb"])
-            dut.term_cmp.value = int(result["term_cmp"])
-            dut.rail_hi.value = int(result["rail_hi"])
-            dut.rail_lo.value = int(result["rail_lo"])
-            dut.phase_smp.value = int(result["phase_smp"])
-            self.periods += 1
+            await falling
+            if not ports["wclk"].value:
+                continue
+            result = self.plant.advance(WORD, self.controls())
+            msb, lsb = result["msb"], result["lsb"]
+            ports["d312"].value = pack_d312(msb[:SYMBOLS], lsb[:SYMBOLS])
+            await falling
+            ports["d312"].value = pack_d312(msb[SYMBOLS:], lsb[SYMBOLS:])
+            for name in SENSED:
+                level = int(result[name])
+                if level != self.sensed[name]:
+                    ports[name].value = level
+                    self.sensed[name] = level
+            self.periods += 2
 
     # REGISTER BUS
     async def read(self, address):
