@@ -364,6 +364,7 @@ class Plant:
         delay_value = self._delay_value
 
         rows = self._rows
+        row_length = len(rows[0])
         period = self.period
         centre = self.centre
         offset = self.data_offset
@@ -448,17 +449,19 @@ class Plant:
             n = int(round(position))
             row = rows[n % period]
             tau = time - data - n * UI
+            x_lo = (tau + skew_lo - first_delay) / step
+            x_mid = (tau + skew_mid - first_delay) / step
+            x_hi = (tau + skew_hi - first_delay) / step
+            j_lo, j_mid, j_hi = int(x_lo), int(x_mid), int(x_hi)
+            if min(j_lo, j_mid, j_hi) < 0 or max(j_lo, j_mid, j_hi) + 1 >= row_length:
+                raise RuntimeError("sampling instant outside the pattern table")
             value_noise = noise[k]
-            sampled = []
-            for skew in (skew_lo, skew_mid, skew_hi):
-                x = (tau + skew - first_delay) / step
-                j = int(x)
-                if j < 0 or j + 1 >= len(row):
-                    raise RuntimeError("sampling instant outside the pattern table")
-                sampled.append((row[j] + (row[j + 1] - row[j]) * (x - j)) * gain + value_noise)
-            last_lo = decide(sampled[0], thr_lo, memory_lo, last_lo)
-            last_mid = decide(sampled[1], thr_mid, memory_mid, last_mid)
-            last_hi = decide(sampled[2], thr_hi, memory_hi, last_hi)
+            last_lo = decide((row[j_lo] + (row[j_lo + 1] - row[j_lo]) * (x_lo - j_lo)) * gain + value_noise,
+                             thr_lo, memory_lo, last_lo)
+            last_mid = decide((row[j_mid] + (row[j_mid + 1] - row[j_mid]) * (x_mid - j_mid)) * gain + value_noise,
+                              thr_mid, memory_mid, last_mid)
+            last_hi = decide((row[j_hi] + (row[j_hi + 1] - row[j_hi]) * (x_hi - j_hi)) * gain + value_noise,
+                             thr_hi, memory_hi, last_hi)
             phase = (position + 0.5) % 1.0 - 0.5
             msb.append(1 if last_mid else 0)
             lsb.append(1 if last_lo != last_hi else 0)
@@ -494,7 +497,10 @@ class Plant:
                 else:
                     leak = leak_slopes[j] * (int_v - int_xs[j]) + leak_ys[j]
                 int_v -= leak * dt / cap
-                int_v = min(max(int_v, low), high)
+                if int_v < low:
+                    int_v = low
+                elif int_v > high:
+                    int_v = high
             first_pole += (int_v - first_pole) * (1 - math.exp(-dt / tau_first))
             second_pole += (first_pole - second_pole) * (1 - math.exp(-dt / tau_second))
             j = bisect_right(int_xs, second_pole) - 1
