@@ -1,4 +1,6 @@
+import json
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -24,18 +26,23 @@ def main():
         started = time.process_time()
         setup = Setup(run_dir / "blocks", header, netlist, vcc, vdd, corner)
         params_path = run_dir / "model_params.json"
-        blocks.save(blocks.measure_blocks(setup), params_path)
+        params = blocks.measure_blocks(setup)
+        blocks.save(params, params_path)
         blocks.load(params_path)
-        print(f"logic: block decks at {corner}, "
+        print(f"logic: block decks at {corner}, ngspice CPU s {json.dumps(params.get('cpu_s', {}))}, "
               f"{time.process_time() - started:.1f} CPU s in Python", file=sys.stderr)
 
         # CLOSED-LOOP CASES, EACH IN ITS OWN SIMULATOR
         started = time.time()
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
         outcome = logic_run.run_cocotb_cases(run_dir / "cocotb", "closed_loop",
                                              environment={"KLORX_PARAMS": str(params_path.resolve())})
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         for name, passed in outcome.items():
             print(f"logic: {name} {'passed' if passed else 'FAILED'}", file=sys.stderr)
-        print(f"logic: cocotb cases took {time.time() - started:.0f} s", file=sys.stderr)
+        cpu = after.ru_utime + after.ru_stime - children.ru_utime - children.ru_stime
+        print(f"logic: cocotb cases took {time.time() - started:.0f} s, {cpu:.1f} CPU s in their processes",
+              file=sys.stderr)
 
         # RESET TEST
         unknown = logic_run.run_reset_test(run_dir / "reset")

@@ -2,8 +2,8 @@ import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from harness import (ALIGN, CTRL, DETECTOR_TRIM, ERROR, ERRORS, KICK, PD, TERM, THR_HI, THR_LO, THR_MID, Bench,
-                     finished, signed)
+from harness import (ALIGN, CTRL, DETECTOR_TRIM, ERROR, ERRORS, KICK, PD, SYMBOLS, TERM, THR_HI, THR_LO, THR_MID,
+                     Bench, finished, signed)
 from klorx.prbs import prbs7
 
 # OVERRIDE BITS OF CTRL
@@ -39,6 +39,15 @@ class Stimulus:
         return phase < self.kick_code
 
     def advance(self, count, controls):
+        """One CLK312 period after another, so that a trip or a slip can land in either half of a word."""
+        if count % SYMBOLS:
+            raise ValueError(f"the stimulus runs in whole CLK312 periods of {SYMBOLS} symbols")
+        periods = [self._period(controls) for _ in range(count // SYMBOLS)]
+        last = periods[-1]
+        return {**last, "msb": np.concatenate([p["msb"] for p in periods]),
+                "lsb": np.concatenate([p["lsb"] for p in periods])}
+
+    def _period(self, controls):
         self.periods += 1
         self.walk = 0.0 if controls["cp_rst"] else self.walk + self.leak
         rail_hi = False
@@ -47,11 +56,11 @@ class Stimulus:
             rail_hi = start <= self.periods < start + TRIP_PERIODS
             if self.periods == start:
                 self.position += 2 * dropped
-        pair = self.bits[self.position:self.position + 2 * count]
+        pair = self.bits[self.position:self.position + 2 * SYMBOLS]
         msb, lsb = pair[0::2].copy(), pair[1::2].copy()
-        if self.flip_at is not None and self.position // 2 <= self.flip_at < self.position // 2 + count:
+        if self.flip_at is not None and self.position // 2 <= self.flip_at < self.position // 2 + SYMBOLS:
             msb[self.flip_at - self.position // 2] ^= 1
-        self.position = (self.position + 2 * count) % (254 * 3000)
+        self.position = (self.position + 2 * SYMBOLS) % (254 * 3000)
         return {"msb": msb, "lsb": lsb, "term_cmp": controls["term_trim"] < self.term_flip,
                 "rail_hi": rail_hi, "rail_lo": False, "phase_smp": self.sampler(controls)}
 
