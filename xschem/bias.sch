@@ -27,7 +27,7 @@ N 220 60 300 60 {}
 N 300 60 300 0 {}
 N 300 0 380 0 {}
 N 420 30 420 100 {}
-N 420 100 420 170 {}
+N 420 100 420 110 {}
 N 420 230 420 270 {}
 N 420 330 420 420 {}
 N 420 100 340 100 {}
@@ -35,7 +35,8 @@ N 340 100 340 240 {}
 N 340 240 340 270 {}
 N 340 240 280 240 {}
 N 280 240 280 270 {}
-N 340 330 340 420 {}
+N 340 330 340 340 {}
+N 340 400 340 420 {}
 N 280 330 280 420 {}
 N 420 100 560 100 {}
 N 560 100 760 100 {}
@@ -82,14 +83,16 @@ C {sg13g2_pr/rppd.sym} 20 300 0 0 {name=R1 w=1e-6 l=2e-6 model=rppd body=vss spi
 C {sg13g2_pr/npn13G2.sym} 200 200 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 220 300 0 0 {name=R2 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M2 l=0.5u w=10.55u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M2 l=0.5u w=10.25u ng=2 m=5 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 440 200 0 1 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 420 300 0 0 {name=R3 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 340 300 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 140 0 0 {name=RC w=1e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 340 300 0 0 {name=C1 model=cap_cmim w=17e-6 l=17e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 340 370 0 0 {name=RZ w=1e-6 l=2.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 280 300 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 780 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R4 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 980 300 0 0 {name=C2 model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 300 0 0 {name=C2 model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 580 -20 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rhigh.sym} 700 -70 0 0 {name=R5 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 680 40 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
@@ -112,13 +115,17 @@ C {iopin.sym} -60 -120 0 1 {name=p3 lab=vcc}
 C {iopin.sym} -60 420 0 1 {name=p4 lab=vss}
 T {IREF 100 uA diode, same geometry as Q2} 60 190 0 0 0.2 0.2 {}
 T {short and small: the gates must slew within a few ns at power-up} 240 -60 0 0 0.2 0.2 {}
-T {ratio 5.3 makes up for the Early effect, the unit tail sits 0.8 V higher than a CML tail} 440 -90 0 0 0.2 0.2 {}
+T {ratio 5.125, 513 uA: a unit CML tail carries 500 uA at typ} 440 -90 0 0 0.2 0.2 {}
 T {the unit tail itself, sets vbn} 470 300 0 0 0.2 0.2 {}
+T {RC: 1.6 kohm puts Q3 at a CML tail's Vce (about 1 V),
+so it heats as the tails do and vbn tracks them from power-up} 440 120 0 0 0.2 0.2 {}
 T {supplies the base current of every tail} 820 60 0 0 0.2 0.2 {}
 T {about 3 kohm, keeps the helper on} 820 300 0 0 0.2 0.2 {}
-T {C1: dominant pole on the helper base, about 2.4 pF. The vbn pole stays above the loop crossover even with 10 pF of tails} 120 470 0 0 0.2 0.2 {}
-T {C3: 50 um of Metal2} 120 500 0 0 0.2 0.2 {}
-T {vbn decoupling, about 3.7 pF} 1000 300 0 0 0.2 0.2 {}
+T {C1: dominant pole on the helper base, about 0.45 pF. RZ, about 0.65 kohm, puts a zero near the vbn pole,
+so the loop settles within 0.5 % about 2 ns after the supply ramp without ringing} 120 470 0 0 0.2 0.2 {}
+T {C3: 50 um of Metal2} 120 520 0 0 0.2 0.2 {}
+T {vbn decoupling, about 4.2 pF:
+6.3 ohm at 5 GHz with the tails} 1000 300 0 0 0.2 0.2 {}
 T {REFERENCE MIRROR AND PMOS GAIN OF FIVE} -60 -200 0 0 0.3 0.3 {}
 T {UNIT TAIL, BETA HELPER AND COMPENSATION} 440 440 0 0 0.3 0.3 {}
 T {START-UP} 560 -170 0 0 0.3 0.3 {}
