@@ -37,15 +37,15 @@ tran 5p 60n 0 10p uic
 * Last time that nref, and vbn for comparison, lies more than 0.5 % from its value at 60 ns
 meas tran nref_final avg v(xz.nref) from=58n to=60n
 meas tran vbn_final avg v(vbn) from=58n to=60n
-meas tran nref_4ns find v(xz.nref) at=4n
+meas tran nref_3ns find v(xz.nref) at=3n
 let nref_late = time * (abs(v(xz.nref) / nref_final - 1) gt 0.005)
 let vbn_late = time * (abs(v(vbn) / vbn_final - 1) gt 0.005)
 let nref_settle_ns = vecmax(nref_late) * 1e9
 let vbn_settle_ns = vecmax(vbn_late) * 1e9
-let nref_error_4ns_pct = (nref_4ns / nref_final - 1) * 100
+let nref_error_3ns_pct = (nref_3ns / nref_final - 1) * 100
 echo "nref_v = $&nref_final"
 echo "nref_settle_ns = $&nref_settle_ns"
-echo "nref_error_4ns_pct = $&nref_error_4ns_pct"
+echo "nref_error_3ns_pct = $&nref_error_3ns_pct"
 echo "vbn_settle_ns = $&vbn_settle_ns"
 
 * TRIM CURRENT
@@ -54,29 +54,29 @@ let im16 = i(vnm16) - i(vpm16)
 let im9 = i(vnm9) - i(vpm9)
 let i0 = i(vn0) - i(vp0)
 let ip15 = i(vnp15) - i(vpp15)
-meas tran trim_minus_16_5ns avg im16 from=4.5n to=5.5n
+meas tran trim_minus_16_4ns avg im16 from=3.5n to=4.5n
 meas tran trim_minus_16_20ns avg im16 from=19.5n to=20.5n
-meas tran trim_minus_9_5ns avg im9 from=4.5n to=5.5n
+meas tran trim_minus_9_4ns avg im9 from=3.5n to=4.5n
 meas tran trim_minus_9_20ns avg im9 from=19.5n to=20.5n
-meas tran trim_0_5ns avg i0 from=4.5n to=5.5n
+meas tran trim_0_4ns avg i0 from=3.5n to=4.5n
 meas tran trim_0_20ns avg i0 from=19.5n to=20.5n
-meas tran trim_plus_15_5ns avg ip15 from=4.5n to=5.5n
+meas tran trim_plus_15_4ns avg ip15 from=3.5n to=4.5n
 meas tran trim_plus_15_20ns avg ip15 from=19.5n to=20.5n
 let scale = 1e6
-let trim_ua = trim_minus_16_5ns * scale
-echo "trim_ua_code_minus_16_5ns = $&trim_ua"
+let trim_ua = trim_minus_16_4ns * scale
+echo "trim_ua_code_minus_16_4ns = $&trim_ua"
 let trim_ua = trim_minus_16_20ns * scale
 echo "trim_ua_code_minus_16_20ns = $&trim_ua"
-let trim_ua = trim_minus_9_5ns * scale
-echo "trim_ua_code_minus_9_5ns = $&trim_ua"
+let trim_ua = trim_minus_9_4ns * scale
+echo "trim_ua_code_minus_9_4ns = $&trim_ua"
 let trim_ua = trim_minus_9_20ns * scale
 echo "trim_ua_code_minus_9_20ns = $&trim_ua"
-let trim_ua = trim_0_5ns * scale
-echo "trim_ua_code_0_5ns = $&trim_ua"
+let trim_ua = trim_0_4ns * scale
+echo "trim_ua_code_0_4ns = $&trim_ua"
 let trim_ua = trim_0_20ns * scale
 echo "trim_ua_code_0_20ns = $&trim_ua"
-let trim_ua = trim_plus_15_5ns * scale
-echo "trim_ua_code_plus_15_5ns = $&trim_ua"
+let trim_ua = trim_plus_15_4ns * scale
+echo "trim_ua_code_plus_15_4ns = $&trim_ua"
 let trim_ua = trim_plus_15_20ns * scale
 echo "trim_ua_code_plus_15_20ns = $&trim_ua"
 .endc

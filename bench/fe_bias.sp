@@ -3,13 +3,14 @@ bias cell: vbn and the unit tail current
 .include cells.spice
 
 * SUPPLIES AND REFERENCE
-vcc vcc 0 {vcc}
-iref vcc iref 100u
+* DC values for the operating point, ramped from zero in 0.2 ns for the start-up
+vcc vcc 0 dc {vcc} pwl(0 0 0.2n {vcc})
+iref vcc iref dc 100u pwl(0 0 0.2n 100u)
 xbias iref vbn vcc 0 bias
 
 * UNIT TAIL PROBE
 vprobe probe_v probe_c 0
-vprobe_bias probe_v 0 1.0
+vprobe_bias probe_v 0 dc 1.0 pwl(0 0 0.2n 1.0)
 xprobe probe_c vbn probe_e 0 npn13G2 Nx=1
 xrprobe probe_e 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
 
@@ -19,7 +20,7 @@ xrprobe probe_e 0 0 rppd w=1e-6 l=0.5e-6 m=1 b=0
 xq c b e vss npn13G2 Nx=8
 xr e vss vss rppd w=8e-6 l=0.5e-6 m=1 b=0
 .ends
-vload vload_s 0 1.0
+vload vload_s 0 dc 1.0 pwl(0 0 0.2n 1.0)
 vload_meas vload_s vload 0
 xload1 vload vbn 0 tail8
 xload2 vload vbn 0 tail8
@@ -63,8 +64,10 @@ xload39 vload vbn 0 tail8
 xload40 vload vbn 0 tail8
 xload41 vload vbn 0 tail8
 xload42 vload vbn 0 tail8
-iload_step vbn 0 pulse(0 100u 20n 100p 100p 20n 100n)
+iload_step vbn 0 pulse(0 100u 80n 100p 100p 20n 200n)
+iac 0 vbn dc 0 ac 1
 
+.options klu
 .control
 op
 let i_unit_ma = i(vprobe)*1e3
@@ -74,11 +77,39 @@ let vbn_v = v(vbn)
 let unit_c_v = v(xbias.unit_c)
 let copy_v = v(xbias.copy)
 print vbn_v i_unit_ma i_load_ma i_bias_ma unit_c_v copy_v
-tran 20p 60n
-meas tran vbn_before find v(vbn) at=19n
-meas tran vbn_step_min min v(vbn) from=20n to=25n
-meas tran vbn_step_max max v(vbn) from=40n to=45n
-meas tran vbn_settled find v(vbn) at=39n
+
+* IMPEDANCE
+* vbn against a current into it, with every tail of the load on
+ac dec 40 10meg 20g
+let z = abs(v(vbn))
+meas ac z_peak_ohm max z
+meas ac z_5g_ohm find z at=5g
+meas ac z_10g_ohm find z at=10g
+
+* START-UP
+* From zero with the supplies ramped. Settled means the last time off the level before the load step.
+tran 5p 120n 0 10p uic
+meas tran vbn_final avg v(vbn) from=76n to=80n
+meas tran load_final avg i(vload_meas) from=76n to=80n
+meas tran vbn_peak max v(vbn) from=0 to=20n
+let vbn_off5 = time * (abs(v(vbn) / vbn_final - 1) gt 0.05) * (time lt 80n)
+let vbn_off05 = time * (abs(v(vbn) / vbn_final - 1) gt 0.005) * (time lt 80n)
+let load_off1 = time * (abs(i(vload_meas) / load_final - 1) gt 0.01) * (time lt 80n)
+let vbn_settle5_ns = vecmax(vbn_off5) * 1e9
+let vbn_settle_ns = vecmax(vbn_off05) * 1e9
+let load_settle1_ns = vecmax(load_off1) * 1e9
+let vbn_overshoot_pct = (vbn_peak / vbn_final - 1) * 100
+echo "vbn_settle5_ns = $&vbn_settle5_ns"
+echo "vbn_settle_ns = $&vbn_settle_ns"
+echo "load_settle1_ns = $&load_settle1_ns"
+echo "vbn_overshoot_pct = $&vbn_overshoot_pct"
+
+* LOAD STEP
+* 100 uA more base current from 80 to 100 ns
+meas tran vbn_before find v(vbn) at=79n
+meas tran vbn_step_min min v(vbn) from=80n to=85n
+meas tran vbn_step_max max v(vbn) from=100n to=105n
+meas tran vbn_settled find v(vbn) at=99n
 let droop_mv = (vbn_before - vbn_step_min)*1e3
 let step_mv = (vbn_before - vbn_settled)*1e3
 print droop_mv step_mv
