@@ -16,7 +16,7 @@ CLOCK_RAMP = 20e-12
 STEP = 0.5e-12
 MAX_STEP = 2.5e-12      # off the transmitter's corner spacing, see step_ladder_distance
 POWER_UP = 0.2e-9       # supply ramp
-READY = 4e-9            # resets released, vbn within 5 % of its value at every corner
+READY = 3e-9            # resets released, vbn within 5 % by 2.1 ns at every corner
 
 # Blocks that a behavioural stand-in can replace, and the subcircuits each one brings
 BLOCKS = {
@@ -175,9 +175,11 @@ def supplies(setup, separate_vdd4=True):
 
     Every deck starts from zero with ramped supplies (uic), because the operating
     point of the HBT stacks does not converge: the self-heating node goes to NaN.
-    The bias cell's start-up brings vbn within 5 % by READY and within 0.5 % 6.7 to 8.8 ns
-    after the ramp (bench/cp_trim_tran.sp); the detector bench checks that vbn has settled
-    before its window, under the loop's load.
+    Under a load like the lane's tails, vbn comes within 5 % by 1.1 to 2.1 ns and within 0.5 % by
+    1.5 to 2.6 ns over the locked and crossed corners (bench/fe_bias.sp), so well before READY.
+    The integrator's common mode and the trim DAC's reference come up more slowly, within 3.1 to
+    4.4 ns and 3.6 to 5.0 ns (bench/cp_cm_tran.sp, bench/cp_trim_tran.sp). The detector bench
+    checks that vbn has settled before its window, under the loop's load.
     """
     def ramp(value):
         return f"pwl(0 0 {POWER_UP} {value})"
