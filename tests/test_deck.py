@@ -82,6 +82,16 @@ def test_start_in_order():
     assert deck.POWER_UP < deck.READY
 
 
+def test_start_times_off_the_step_ladder():
+    from klorx import blocks_decks, lane
+
+    times = [deck.POWER_UP, lane.CLOCK_START, blocks_decks.CLOCK_START, deck.READY, blocks_decks.START]
+    assert times == sorted(times)
+    for time in times[1:]:
+        assert deck.on_grid(time) == pytest.approx(time, rel=0, abs=1e-18)
+    deck.check_corners([0.0, deck.POWER_UP, deck.READY, deck.READY + 20e-12, blocks_decks.START])
+
+
 # RUNNING NGSPICE
 def fake_ngspice(folder, log, status):
     """An ngspice stand-in on PATH that prints a log and exits with status."""
