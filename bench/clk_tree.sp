@@ -125,6 +125,22 @@ foreach out c5 c2 c1
   echo "period_{$out}_ps = $&period"
 end
 
+* divider tails, master and slave, over the running part after the release
+foreach div xdiv1 xdiv2 xdiv3
+  let vce_m = v(xtree.{$div}.mc) - v(xtree.{$div}.mc_e)
+  let vce_s = v(xtree.{$div}.sc) - v(xtree.{$div}.sc_e)
+  let vbc_m = v(vbn) - v(xtree.{$div}.mc)
+  let vbc_s = v(vbn) - v(xtree.{$div}.sc)
+  meas tran vce_m_min min vce_m from=3n to=5n
+  meas tran vce_s_min min vce_s from=3n to=5n
+  meas tran vbc_m_max max vbc_m from=3n to=5n
+  meas tran vbc_s_max max vbc_s from=3n to=5n
+  let vce = min(vce_m_min, vce_s_min)
+  let vbc = max(vbc_m_max, vbc_s_max)
+  echo "tail_vce_{$div}_v = $&vce"
+  echo "tail_vbc_{$div}_v = $&vbc"
+end
+
 meas tran icc_ps avg i(vccps) from=3.2n to=4.8n
 meas tran icc_tree avg i(vcctree) from=3.2n to=4.8n
 meas tran icc_in avg i(vccin) from=3.2n to=4.8n

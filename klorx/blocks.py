@@ -49,14 +49,16 @@ Slicers
                         to within half of deck.MAX_STEP
     slicer_memory_v     what the slicer keeps of its previous decision, referred to its input:
                         half the difference between its threshold after a zero and after a one,
-                        at code 0 on the tree's running clock. It grows with the previous input,
-                        which is at the outer PAM4 level (+-3) here. Positive when the slicer
+                        at code 0 on the clock path's running clock, with therm2gray as its
+                        load. It grows with the previous input, which is at the outer PAM4
+                        level (+-3) here. Positive when the slicer
                         favours repeating its last decision. It decides one when its input plus
                         this memory times +1 (last decision one) or -1 (zero) exceeds its
                         threshold.
 
-Detector (limiter, detector and pump on PAM4 PRBS7 crossings, the pump's outputs held at
-the integrator's common mode)
+Detector (limiter, detector and pump on PAM4 PRBS7 crossings, the detector clocked through
+clk_in, the shifter at the centred control and the clock tree, the pump's outputs held at the
+integrator's common mode)
 
     pd_phase_ui         phases run: rising crossing of the detector's clock port against
                         the mean zero crossing of ctp - ctn at the limiter input (UI)
@@ -70,6 +72,8 @@ the integrator's common mode)
     pd_transition_density
                         share of symbol boundaries at which the MSB of PAM4 PRBS7 changes,
                         over the whole pattern
+    pd_clock_duty       share of the period in which the detector's clock port (clkp - clkn) is
+                        high, from its rising and falling crossings
     pd_trim_present     true when the trim DAC behind PD_TRIM drives the integrator
     pd_trim_a_per_code  differential current into the integrator per PD_TRIM code (A), as
                         pd_current_a, or null when the DAC is absent
@@ -111,13 +115,13 @@ with no DC current, so they are left out)
     pump_currents_a     switched current of U1, U2 and U3, each alone, as a positive number
     pump_unit_a         unit current of the 1:2:1 pump, (U1 + U2 / 2 + U3) / 3
 
-Clock path (reference through clk_in, phase shifter at the centred control and clock tree)
+Clock path (reference through clk_in, phase shifter at the centred control and clock tree, with
+the slicers, therm2gray, the detector and the demultiplexers' wires as its loads)
 
     clk_control_v       control at which the path is given, ctl_centre_v
     clk_slicer_delay_s  delay from a rising crossing of the reference at the bench source
-                        to the rising crossing at each slicer's clock port: clk_in with the
-                        chain as its load, the chain at clk_control_v, then the tree with
-                        its real loads, each measured from its own input
+                        to the rising crossing at each slicer's clock port, measured through
+                        the whole path in one deck
     clk_pd_delay_s      the same to the detector's clock port
 
 Three further dicts may come along and are not model parameters: cpu_s holds the CPU
@@ -148,7 +152,7 @@ SCALARS = {
     "vcc_v", "vdd_v", "ctle_noise_v_rms", "ctle_compression", "ctle_out_cm_v",
     "pd_gain_a_per_ui", "pd_null_ui", "pd_transition_density", "ps_gain_ui_per_v", "ps_kick_s",
     "ps_min_pulse_running_s", "ctl_centre_v", "int_to_control", "int_cap_f", "pump_unit_a",
-    "clk_control_v", "clk_pd_delay_s",
+    "clk_control_v", "clk_pd_delay_s", "pd_clock_duty",
 }
 LISTS = {
     "freq_hz": None, "ctle_h_re": None, "ctle_h_im": None, "z_in_re_ohm": None,
@@ -236,8 +240,6 @@ def load(path):
 # Phase-shifter control points as fractions of the control's reach. The model interpolates
 # between them, and the gain at the centre is a central difference over its two neighbours.
 PS_POINTS = (-1.0, -0.4, -0.2, 0.0, 0.2, 0.4, 1.0)
-# Detector clock delays at the bench source, which put its port 0.1 UI either side of the null
-PD_CLOCK_DELAYS = (45e-12, 65e-12)
 
 
 def term_flip(setup):
@@ -269,26 +271,23 @@ def measure_blocks(setup, term_code=None):
 
         slicer = slicer_job.result()
         levels = slicer["ctle_level_out_v"]
-        common = slicer["ctle_out_cm_v"]
-        pd_job = pool.submit(decks.detector, setup, PD_CLOCK_DELAYS, levels, common, control["int_cm_v"])
-        tree_job = pool.submit(decks.clock_tree, setup, (levels[2] - levels[1]) / 2, (levels[3] - levels[0]) / 2,
-                               common)
+        shifter = ps_job.result()
+        centre_delay = float(np.interp(control["ctl_centre_v"], shifter["ps_control_v"], shifter["ps_delay_s"]))
+        clock_job = pool.submit(decks.clock_deck, setup, ((levels[2] - levels[1]) / 2, (levels[3] - levels[0]) / 2),
+                                levels, slicer["ctle_out_cm_v"], control, centre_delay)
 
         params = {"corner": setup.corner, "vcc_v": setup.vcc, "vdd_v": setup.vdd, "term_code": code,
                   "term_flip_code": flip, "term_flip_source": source}
         found = {}
-        for result in (front_job.result(), ps_job.result(), tree_job.result(), pd_job.result(), slicer, control):
+        for result in (front_job.result(), shifter, clock_job.result(), slicer, control):
             for family, pair in result.pop("headroom", {}).items():
                 if family in found:
                     raise SimulationError(f"headroom of {family} comes from two decks")
                 found[family] = [float(pair[0]), float(pair[1])]
             params.update(result)
 
-    # reference to clk_in, through the chain at the centred control, then through the tree
-    centre_delay = float(np.interp(params["ctl_centre_v"], params["ps_control_v"], params["ps_delay_s"]))
-    path = params.pop("clk_in_delay_s") + centre_delay
-    params["clk_slicer_delay_s"] = [path + delay for delay in params.pop("tree_slicer_delay_s")]
-    params["clk_pd_delay_s"] = path + params.pop("tree_pd_delay_s")
+    # the clock deck measures the whole path through the chain itself
+    params.pop("clk_in_delay_s", None)
     params["clk_control_v"] = params["ctl_centre_v"]
     notes = {key: params.pop(key) for key in ("ctl_cm_v", "int_cm_v")}
     if params["pd_trim_present"]:
@@ -316,7 +315,7 @@ def headroom_figures(params):
 
 
 # COMMAND BENCH
-FIGURES = ("term_flip_code", "ctle_compression", "ctle_noise_v_rms", "pd_gain_a_per_ui", "pd_null_ui",
+FIGURES = ("term_flip_code", "ctle_compression", "ctle_noise_v_rms", "pd_gain_a_per_ui", "pd_null_ui", "pd_clock_duty",
            "ps_gain_ui_per_v", "ps_kick_s", "ps_min_pulse_running_s", "ctl_centre_v", "int_to_control", "int_cap_f",
            "pump_unit_a", "clk_pd_delay_s")
 

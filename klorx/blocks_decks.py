@@ -2,9 +2,9 @@ import re
 
 import numpy as np
 
-from klorx import measure
+from klorx import headroom, measure
 from klorx.blocks_reduce import (aperture, check_range, circular_phase, ctle_levels, dac_step,
-                                 detector_current, detector_pattern, edges, high_share, latch_threshold,
+                                 detector_current, detector_pattern, duty_cycle, edges, high_share, latch_threshold,
                                  matched_delay, mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes,
                                  phase_passes, ramp_threshold, slope_at, transition_density, two_poles, wrap_ui)
 from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY, UI, SimulationError, check_corners,
@@ -38,7 +38,7 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.10g} {v:.6g}" for t, v in points) + ")"
 
 
-def ramped(points):
+def ramped_corners(points):
     """PWL corners that rise from zero with the supplies to their first value.
 
     A level near VCC standing from the start, while VCC itself ramps, forward-biases
@@ -47,7 +47,11 @@ def ramped(points):
     points = list(points)
     if points[0][0] != 0 or (len(points) > 1 and points[1][0] <= POWER_UP):
         raise ValueError("a ramped source must start at 0 and keep still through the supply ramp")
-    return pwl([(0.0, 0.0), (POWER_UP, points[0][1])] + points[1:])
+    return [(0.0, 0.0), (POWER_UP, points[0][1])] + points[1:]
+
+
+def ramped(points):
+    return pwl(ramped_corners(points))
 
 
 def front_end_load():
@@ -527,94 +531,58 @@ def ps_deck(setup, controls, centre, common):
 PD_RAMP = 30e-12
 PD_SYMBOLS = 24
 PD_SOURCE_R = 100
+# The detector's data is placed so that its clock port rises PD_NULL_GUESS after the data
+# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI (0.60 at typical,
+# 0.63 at slow), and the two points accept a null up to 22.5 ps from the guess.
+PD_NULL_GUESS = 0.6 * UI
+PD_STEPS = (-15e-12, 15e-12)
+PATH_BUFFERS = 13e-12                   # clk_in and the tree's root and detector buffers, typical
 
 
-def pam4_source(name, node_p, node_n, symbols, start, levels, common):
-    """PAM4 at the CTLE's output levels and common mode, from PD_SOURCE_R a side."""
+def pam4_source(name, node_p, node_n, symbols, start, levels, common, offsets=None):
+    """PAM4 at the CTLE's output levels and common mode, from PD_SOURCE_R a side.
+
+    Symbol k starts at start + k UI + offsets[k], so a step in the offsets moves the data's phase.
+    """
+    offsets = np.zeros(len(symbols)) if offsets is None else np.asarray(offsets, dtype=float)
+    if len(offsets) != len(symbols):
+        raise ValueError("pam4: one offset a symbol")
     values = [levels[(int(symbol) + 3) // 2] for symbol in symbols]
     corners = [(0.0, values[0])]
     for k in range(1, len(values)):
         if values[k] != values[k - 1]:
-            edge = start + k * UI - PD_RAMP / 2
+            edge = start + k * UI + offsets[k] - PD_RAMP / 2
             corners += [(edge, values[k - 1]), (edge + PD_RAMP, values[k])]
-    lines = []
-    for side, sign, node in (("p", 1, node_p), ("n", -1, node_n)):
-        points = [(t, common + sign * v / 2) for t, v in corners]
-        lines += [f"v{name}{side} {name}_{side} 0 {ramped(points)}", f"r{name}{side} {name}_{side} {node} {PD_SOURCE_R}"]
-    return lines, [t for t, _ in corners]
+    return differential_source(name, node_p, node_n, corners, common), [t for t, _ in corners]
 
 
-def phased_clock(start, delays, segment, stop):
-    """Corners of a reference like clock_source's whose phase steps at each segment's start.
+def detector_offsets(chain_delay):
+    """Data offset of each detector segment, on the largest step, from the chain's delay at the centre.
 
-    Edges fall at start + delays[j] + n UI / 2 within segment j, so a step lengthens one
-    half period and the clock never loses an edge.
+    The reference's rising crossings and the symbols both start on whole UIs, so the detector's
+    port rises chain_delay + PATH_BUFFERS after a symbol start, give or take whole UIs.
     """
-    half = CLOCK_VPPD / 4
-    first = start + delays[0]
-    corners = [(0.0, 0.0), (first, 0.0), (first + CLOCK_RAMP / 2, half)]
-    level = half
-    n = 1
-    while True:
-        nominal = start + n * UI / 2
-        index = min(max(int((nominal - START) // segment), 0), len(delays) - 1)
-        edge = nominal + delays[index]
-        if edge >= stop:
-            break
-        corners += [(edge - CLOCK_RAMP / 2, level), (edge + CLOCK_RAMP / 2, -level)]
-        level = -level
-        n += 1
-    return corners
+    base = (chain_delay + PATH_BUFFERS - PD_NULL_GUESS) % UI
+    return [on_grid(base - step) for step in PD_STEPS]
 
 
-def detector(setup, delays, levels, data_common, int_common):
-    """Mean differential pump current on PAM4 PRBS7 at a few phases of the detector's clock.
-
-    The same stretch of pattern is sent once for each phase, and the clock's phase steps
-    between them. The limiter sees PAM4 at the CTLE's levels, the detector's clock comes
-    through clk_in and a tree buffer, and the pump's outputs are held at the integrator's
-    common mode.
-    """
-    _, pattern, k0, k1, transitions = detector_pattern(PD_SYMBOLS)
-    segment = len(pattern) * UI
-    symbols = np.tile(pattern, len(delays))
-    start = START
-    stop = start + len(symbols) * UI + UI
-    data, data_corners = pam4_source("dat", "ctp", "ctn", symbols, start, levels, data_common)
-    clock = phased_clock(CLOCK_START, delays, segment, stop)
-    check_corners(data_corners + [t for t, _ in clock])
-    common_in = input_common_mode(setup)
-    reference = []
-    for side, sign, node in (("p", 1, "kp"), ("n", -1, "kn")):
-        reference += [pwl_source(f"ck{side}", f"ck_v{side}", [(t, sign * v) for t, v in clock]),
-                      f"rck{side} ck_v{side} ck_r{side} 50", f"cck{side} ck_r{side} {node} 10n ic={-common_in:g}"]
-    body = [ramped_supplies(setup), *data,
-            "xwctp ctp 0 cparasitic c=30f", "xwctn ctn 0 cparasitic c=30f",
-            "xlim ctp ctn limp limn vcc 0 vbn limiter",
-            "xwlimp limp 0 cparasitic c=10f", "xwlimn limn 0 cparasitic c=10f",
-            *reference, "xin kp kn ip in vcc 0 vbn clk_in", "xbuf ip in pdp pdn vcc 0 vbn clk_buf",
-            "xwpdp pdp 0 cparasitic c=15f", "xwpdn pdn 0 cparasitic c=15f",
-            "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc 0 vbn pd",
-            "xpump u1p u1n u2p u2n u3p u3n 0 intp intn vcc vdd 0 vbn cp_pump",
-            f"vintp intp 0 {ramped([(0, int_common)])}", f"vintn intn 0 {ramped([(0, int_common)])}",
-            transient(stop, "pd.dat", ["v(ctp,ctn)", "v(pdp,pdn)", "i(vintp)", "i(vintn)"])]
-    run(setup, "pd", "detector and pump at a few clock phases", "\n".join(body))
-    t, waves = measure.read_wrdata(setup.run_dir / "pd.dat", ["data", "clock", "ip", "in"])
-
-    all_crossings = np.sort(np.concatenate([edges(t, waves["data"], True), edges(t, waves["data"], False)]))
-    clock_edges = edges(t, waves["clock"], True)
+def detector_points(t, data, clock, into_p, into_n, start, segment, offsets, quiet):
+    """(phase, current) of each segment, from the data crossings and the detector's clock port."""
+    k0, k1, transitions = quiet
+    all_crossings = np.sort(np.concatenate([edges(t, data, True), edges(t, data, False)]))
+    clock_edges = edges(t, clock, True)
     points = []
-    for j in range(len(delays)):
-        begin = start + j * segment + (k0 - 0.25) * UI
-        end = start + j * segment + (k1 - 0.25) * UI
+    for j, offset in enumerate(offsets):
+        begin = start + j * segment + (k0 - 0.25) * UI + offset
+        end = start + j * segment + (k1 - 0.25) * UI + offset
         crossings = all_crossings[(all_crossings > begin) & (all_crossings < end)]
         if len(crossings) != transitions:
             raise SimulationError(f"pd: {len(crossings)} data crossings in window {j}, {transitions} expected")
         phase = circular_phase(clock_edges, crossings)
         # a held source's current is what the pump drives into its node
-        current = detector_current(t, waves["ip"], waves["in"], begin, end, transitions, transition_density())
+        current = detector_current(t, into_p, into_n, begin, end, transitions, transition_density())
         points.append((phase, current))
-    return detector_result(points)
+    return points
 
 
 def detector_result(points):
@@ -629,10 +597,50 @@ def detector_result(points):
             "pd_gain_a_per_ui": gain, "pd_transition_density": transition_density()}
 
 
+# TAIL HEADROOM
+# Collector and emitter of every tail of each three-level gate family in the clock deck; every
+# base is vbn. The pump's legs each have eight parallel tail units with emitters of their own.
+PUMP_LEGS = (("net5", range(6, 14)), ("net18", range(19, 27)), ("net27", range(28, 36)), ("net40", range(41, 49)))
+HEADROOM_TAILS = {
+    "slc_master": [(f"xs{k}.xff.mc", f"xs{k}.xff.te_tm") for k in range(3)],
+    "t2g_xor": [("xt2g.xlsb.lt", "xt2g.xlsb.te_t1")],
+    "clk_div2": [(f"xtree.xdiv{k}.{tail}", f"xtree.xdiv{k}.{tail}_e") for k in (1, 2, 3) for tail in ("mc", "sc")],
+    "pd_latch": [(f"xpd.{latch}.tail", f"xpd.{latch}.tail_e") for latch in ("xu4m", "xu4s", "xu5", "xu6")],
+    "pd_xor": [(f"xpd.xu{k}.tail", f"xpd.xu{k}.tail_e") for k in (1, 2, 3)],
+    "cp_pump": [(f"xpump.{collector}", f"xpump.net{e}") for collector, emitters in PUMP_LEGS for e in emitters],
+}
+
+
+def headroom_nodes(tails=HEADROOM_TAILS):
+    """Every node that the families' headroom reads, vbn first, each once."""
+    nodes = ["vbn"]
+    for pairs in tails.values():
+        for pair in pairs:
+            nodes += [node for node in pair if node not in nodes]
+    return nodes
+
+
+def tail_headroom(t, waves, begin, end, tails=HEADROOM_TAILS):
+    """{family: (vbc_max, vce_min)} over [begin, end] from node voltages keyed by node name."""
+    inside = (np.asarray(t) >= begin) & (np.asarray(t) <= end)
+    if inside.sum() < 2:
+        raise SimulationError("headroom: the window holds no time points")
+    found = {}
+    for family, pairs in tails.items():
+        try:
+            found[family] = headroom.family_headroom(
+                [(waves[collector][inside], waves["vbn"][inside], waves[emitter][inside])
+                 for collector, emitter in pairs])
+        except KeyError as missing:
+            raise SimulationError(f"headroom of {family}: node {missing} was not saved") from None
+    return found
+
+
 # CLOCK PATH, SLICER APERTURE AND MEMORY
 APERTURE_PERIOD = UI + MAX_STEP          # drifts one largest step a clock period against the clock
 # The drift repeats every UI / MAX_STEP tests. Only drift steps 33 to 46 are run: at all four corners
 # the slicers' instant falls between steps 38 and 40, which leaves about five tests either side.
+# The data is moved later by the chain's delay, so this holds with the chain in the path.
 APERTURE_FIRST = 33
 APERTURE_TESTS = 14
 APERTURE_RAMP = 20e-12
@@ -661,7 +669,7 @@ def memory_slots(start, level):
     """Slots (start, level, previous side) of the memory tests, one UI each.
 
     Every test level is sent twice, once after a UI at +level and once after a UI at -level,
-    and the slots at +-level carry None. clock_tree sends the outer PAM4 level, where the memory
+    and the slots at +-level carry None. clock_deck sends the outer PAM4 level, where the memory
     is largest, because it grows with the previous input.
     """
     tests = MEMORY_STEP * (np.arange(MEMORY_LEVELS) - MEMORY_LEVELS // 2)
@@ -684,17 +692,25 @@ def stepped_corners(corners, slots, end_level):
 
 
 def differential_source(name, node_p, node_n, corners, common):
-    """Data from PD_SOURCE_R a side around the common mode, from corners (time, differential)."""
+    """Data from PD_SOURCE_R a side around the common mode, from corners (time, differential).
+
+    The sources set no breakpoints, because a breakpoint at every corner of a long test
+    pattern restarts ngspice's step from a tenth of the largest one.
+    """
     lines = []
     for side, sign, node in (("p", 1, node_p), ("n", -1, node_n)):
-        points = [(t, common + sign * v / 2) for t, v in corners]
-        lines += [f"v{name}{side} {name}_{side} 0 {ramped(points)}", f"r{name}{side} {name}_{side} {node} {PD_SOURCE_R}"]
+        points = ramped_corners([(t, common + sign * v / 2) for t, v in corners])
+        lines += [pwl_source(f"{name}{side}", f"{name}_{side}", points),
+                  f"r{name}{side} {name}_{side} {node} {PD_SOURCE_R}"]
     return lines
 
 
-def clock_deck_data(level, outer):
-    """Data corners, memory slots, the end of the aperture tests and the stop time of the clock deck."""
-    data_start = START + 5 * UI
+def clock_deck_data(level, outer, shift=0.0):
+    """Data corners, memory slots, the end of the aperture tests and the stop time of the slicer tests.
+
+    shift moves every test later, by the chain's delay past whole UIs.
+    """
+    data_start = START + 5 * UI + shift
     first_test = data_start + APERTURE_FIRST * MAX_STEP
     aperture_stop = first_test + (APERTURE_TESTS + 1) * APERTURE_PERIOD
     first_slot = data_start + MEMORY_PHASE + np.ceil((aperture_stop - data_start - MEMORY_PHASE) / UI) * UI
@@ -703,77 +719,112 @@ def clock_deck_data(level, outer):
     return corners, slots, aperture_stop, slots[-1][0] + 2 * UI
 
 
-def clock_corners(stop):
-    """Corners of the reference from CLOCK_START, for the step ladder's check."""
-    return [CLOCK_START + n * UI / 2 + side * CLOCK_RAMP / 2 for n in range(int(stop / (UI / 2)) + 1)
-            for side in (-1, 1)]
+TREE_PORTS = ("s1", "s2", "s3", "pd")
+CLOCK_WAVES = ["ip,in", "pp,pn", "s1p,s1n", "s2p,s2n", "s3p,s3n", "pdp,pdn", "dp,dn", "o0p,o0n", "o1p,o1n",
+               "o2p,o2n", "xs0.xff.mp,xs0.xff.mn", "xs1.xff.mp,xs1.xff.mn", "xs2.xff.mp,xs2.xff.mn", "ctp,ctn"]
+CLOCK_NAMES = ["in", "chain", "s1", "s2", "s3", "pd", "data", "o0", "o1", "o2", "m0", "m1", "m2", "pd_data"]
 
 
-def clock_tree(setup, level, outer, data_common):
-    """Delay through the clock tree to the slicer and detector clocks, each slicer's aperture and memory.
+def clock_deck(setup, slicer_levels, pam4_levels, data_common, control, chain_delay):
+    """Clock path from the reference to the slicers and the detector, slicer aperture and memory,
+    detector gain and null, and the tail headroom of the gates on that path.
 
-    clk_in drives the tree here. The path from the reference adds clk_in's delay and the
-    phase shifter's at the centred control, both from ps_deck, where clk_in drives the chain
-    and the chain drives the tree's root buffers. The memory tests follow the aperture tests,
-    so the figures of the aperture window come from the same waveforms as without them.
+    The reference passes clk_in, the ten-cell shifter at the centred control and the clock tree,
+    as in the slice. The slicers take test data and drive therm2gray. The limiter and detector
+    take PAM4 at the CTLE's levels, and the pump's outputs are held at the integrator's common mode.
+    The detector's data steps its phase once, since one clock serves every test. The memory
+    tests follow the aperture tests, so the figures of the aperture window come from the same
+    waveforms as without them.
+
+    slicer_levels is (level, outer), the inner and outer PAM4 levels of the slicer tests.
+    control holds ctl_centre_v, ctl_cm_v and int_cm_v.
     """
-    reference = CLOCK_START
-    data_start = START + 5 * UI
-    corners, slots, aperture_stop, stop = clock_deck_data(level, outer)
-    data = differential_source("dat", "dp", "dn", corners, data_common)
-    check_corners([t for t, _ in corners] + clock_corners(stop))
-    zero = tie(code_bits(0, 8))
-    body = [ramped_supplies(setup),
-            clock_source("ck", "kp", "kn", reference, stop, input_common_mode(setup)),
-            "xin kp kn ip in vcc 0 vbn clk_in",
-            "xwipp ip 0 cparasitic c=10f", "xwinn in 0 cparasitic c=10f",
-            f"vrstn rst_n 0 {pwl([(0, 0), (READY, 0), (READY + 20e-12, setup.vdd)])}",
-            "xtree ip in rst_n s1p s1n s2p s2n s3p s3n pdp pdn c5p c5n c2p c2n c1p c1n vcc vdd 0 vbn clktree",
-            "xpdload pdp pdn repp repn vcc 0 vbn pd_buf",
-            *[f"xw{net} {net} 0 cparasitic c={c}" for net, c in
-              (("s1p", "15f"), ("s1n", "15f"), ("s2p", "15f"), ("s2n", "15f"), ("s3p", "15f"), ("s3n", "15f"),
-               ("pdp", "15f"), ("pdn", "15f"), ("c5p", "20f"), ("c5n", "20f"), ("c2p", "20f"), ("c2n", "20f"),
-               ("c1p", "30f"), ("c1n", "30f"))],
-            *data, "xwdp dp 0 cparasitic c=30f", "xwdn dn 0 cparasitic c=30f",
-            *[f"xs{k} dp dn s{k + 1}p s{k + 1}n {zero} o{k}p o{k}n vcc vdd 0 vbn slicer" for k in range(3)],
-            transient(stop, "clock.dat", ["v(ip,in)", "v(s1p,s1n)", "v(s2p,s2n)", "v(s3p,s3n)", "v(pdp,pdn)",
-                                          "v(dp,dn)", "v(o0p,o0n)", "v(o1p,o1n)", "v(o2p,o2n)"] +
-                      [f"v(xs{k}.xff.mp,xs{k}.xff.mn)" for k in range(3)])]
-    run(setup, "clock", "clock tree, slicer aperture and memory", "\n".join(body))
-    names = ["tree", "s1", "s2", "s3", "pd", "data", "o0", "o1", "o2", "m0", "m1", "m2"]
-    t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", names)
+    level, outer = slicer_levels
+    shift = on_grid(chain_delay % UI)
+    corners, slots, aperture_stop, slicer_stop = clock_deck_data(level, outer, shift)
+    _, pattern, k0, k1, transitions = detector_pattern(PD_SYMBOLS)
+    segment = len(pattern) * UI
+    offsets = detector_offsets(chain_delay)
+    symbols = np.tile(pattern, len(offsets))
+    pd_data, pd_corners = pam4_source("pdd", "ctp", "ctn", symbols, START, pam4_levels, data_common,
+                                      np.repeat(offsets, len(pattern)))
+    stop = max(slicer_stop, START + len(symbols) * UI + max(offsets) + UI)
 
-    # the tree's own delay from its input's rising crossings, each well under a UI
-    tree_in = edges(t, waves["tree"])
-    tree_in = tree_in[(tree_in > START) & (tree_in < aperture_stop - UI)]
+    low, high = held_levels(setup)
+    zero = tie(code_bits(0, 8))
+    wires = (("pp", "10f"), ("pn", "10f"), ("s1p", "15f"), ("s1n", "15f"), ("s2p", "15f"), ("s2n", "15f"),
+             ("s3p", "15f"), ("s3n", "15f"), ("pdp", "15f"), ("pdn", "15f"), ("c5p", "20f"), ("c5n", "20f"),
+             ("c2p", "20f"), ("c2n", "20f"), ("c1p", "30f"), ("c1n", "30f"), ("dp", "30f"), ("dn", "30f"),
+             ("o0p", "10f"), ("o0n", "10f"), ("o1p", "10f"), ("o1n", "10f"), ("o2p", "10f"), ("o2n", "10f"),
+             ("msbp", "15f"), ("msbn", "15f"), ("lsbp", "15f"), ("lsbn", "15f"), ("ctp", "30f"), ("ctn", "30f"),
+             ("limp", "10f"), ("limn", "10f"))
+    nodes = headroom_nodes()
+    body = [ramped_supplies(setup),
+            # CLOCK PATH
+            clock_source("ck", "kp", "kn", CLOCK_START, stop, input_common_mode(setup)),
+            "xin kp kn ip in vcc 0 vbn clk_in",
+            *control_sources(control["ctl_cm_v"], [(0.0, control["ctl_centre_v"])]),
+            f"vkickp kicksp 0 {ramped([(0, low)])}", f"vkickn kicksn 0 {ramped([(0, high)])}",
+            "rkickp kicksp kickp 150", "rkickn kicksn kickn 150",
+            "xps ip in pp pn ctlp ctln kickp kickn vcc 0 vbn ps",
+            f"vrstn rst_n 0 {pwl([(0, 0), (READY, 0), (READY + 20e-12, setup.vdd)])}",
+            "xtree pp pn rst_n s1p s1n s2p s2n s3p s3n pdp pdn c5p c5n c2p c2n c1p c1n vcc vdd 0 vbn clktree",
+            *[f"xw{net} {net} 0 cparasitic c={c}" for net, c in wires],
+            # SLICERS AND THERM2GRAY
+            *differential_source("dat", "dp", "dn", corners, data_common),
+            *[f"xs{k} dp dn s{k + 1}p s{k + 1}n {zero} o{k}p o{k}n vcc vdd 0 vbn slicer" for k in range(3)],
+            "xt2g o0p o0n o1p o1n o2p o2n msbp msbn lsbp lsbn vcc 0 vbn therm2gray",
+            # DETECTOR AND PUMP
+            *pd_data,
+            "xlim ctp ctn limp limn vcc 0 vbn limiter",
+            "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc 0 vbn pd",
+            "xpump u1p u1n u2p u2n u3p u3n 0 intp intn vcc vdd 0 vbn cp_pump",
+            f"vintp intp 0 {ramped([(0, control['int_cm_v'])])}", f"vintn intn 0 {ramped([(0, control['int_cm_v'])])}",
+            transient(stop, "clock.dat", [f"v({wave})" for wave in CLOCK_WAVES] + ["i(vintp)", "i(vintn)"] +
+                      [f"v({node})" for node in nodes])]
+    run(setup, "clock", "clock path, slicer aperture and memory, detector", "\n".join(body))
+    t, waves = measure.read_wrdata(setup.run_dir / "clock.dat", CLOCK_NAMES + ["into_p", "into_n"] + nodes)
+
+    # PATH DELAYS
+    # each leg from its own input's rising crossings, then the whole path directly
+    reference = CLOCK_START + UI * np.arange(np.ceil((START - CLOCK_START) / UI), np.floor((aperture_stop - CLOCK_START) / UI) - 2)
+    clk_in = matched_delay(reference, edges(t, waves["in"]), 0.3 * UI)
+    chain_in = reference + clk_in
+    chain = matched_delay(chain_in, edges(t, waves["chain"]), chain_delay)
+    tree_in = chain_in + chain
     delays = {}
-    for port in ("s1", "s2", "s3", "pd"):
+    for port in TREE_PORTS:
         outputs = edges(t, waves[port])
         first = outputs[outputs > tree_in[0]][0] - tree_in[0]
-        delays[port] = matched_delay(tree_in, outputs, first)
+        tree = matched_delay(tree_in, outputs, first)
+        check_range(f"tree delay to {port}", tree, 2e-12, UI)
+        delays[port] = matched_delay(reference, outputs, clk_in + chain + tree)
+    check_range("clk_in delay", clk_in, 1e-12, 0.8 * UI)
+    if abs(chain - chain_delay) > 0.1 * UI:
+        raise SimulationError(f"clock: the chain's delay {chain * 1e12:.1f} ps differs from the shifter "
+                              f"deck's {chain_delay * 1e12:.1f} ps")
+    duty = duty_cycle(t, waves["pd"], START, stop - UI)
+    check_range("pd_clock_duty", duty, 0.35, 0.65)
 
+    # SLICER APERTURE AND MEMORY
     apertures = []
     data_rising = edges(t, waves["data"], rising=True)
     for k in range(3):
         clock_edges = edges(t, waves[f"s{k + 1}"], rising=True)
-        clock_edges = clock_edges[(clock_edges > data_start) & (clock_edges < aperture_stop - UI)]
-        offsets, decisions = [], []
+        clock_edges = clock_edges[(clock_edges > START + 5 * UI + shift) & (clock_edges < aperture_stop - UI)]
+        offsets_s, decisions = [], []
         for edge in clock_edges:
             near = data_rising[(data_rising > edge - 0.6 * UI) & (data_rising <= edge + 0.4 * UI)]
             if len(near) != 1:
                 continue
-            offsets.append(edge - near[0])
+            offsets_s.append(edge - near[0])
             decisions.append(measure.sample(t, waves[f"o{k}"], [edge + 0.6 * UI])[0] > 0)
         try:
-            apertures.append(aperture(offsets, decisions))
+            apertures.append(aperture(offsets_s, decisions))
         except SimulationError as failure:
-            span = f" over {min(offsets) * 1e12:.1f} to {max(offsets) * 1e12:.1f} ps" if offsets else ""
+            span = f" over {min(offsets_s) * 1e12:.1f} to {max(offsets_s) * 1e12:.1f} ps" if offsets_s else ""
             raise SimulationError(f"slicer {k} aperture{span}: {failure}") from None
-    slicer_delays = [delays["s1"], delays["s2"], delays["s3"]]
-    check_range("tree delay to the slicers", slicer_delays, 5e-12, UI)
-    check_range("tree delay to the detector", delays["pd"], 5e-12, UI)
     check_range("slicer_aperture_s", apertures, -0.3 * UI, 0.5 * UI)
-
     memory = []
     for k in range(3):
         try:
@@ -781,8 +832,15 @@ def clock_tree(setup, level, outer, data_common):
         except SimulationError as failure:
             raise SimulationError(f"slicer {k} memory: {failure}") from None
     check_range("slicer_memory_v", memory, -2e-3, 0.04)
-    return {"tree_slicer_delay_s": slicer_delays, "tree_pd_delay_s": delays["pd"], "slicer_aperture_s": apertures,
-            "slicer_memory_v": memory}
+
+    # DETECTOR
+    points = detector_points(t, waves["pd_data"], waves["pd"], waves["into_p"], waves["into_n"], START, segment, offsets,
+                             (k0, k1, transitions))
+    result = detector_result(points)
+    result.update({"clk_slicer_delay_s": [delays["s1"], delays["s2"], delays["s3"]], "clk_pd_delay_s": delays["pd"],
+                   "pd_clock_duty": duty, "slicer_aperture_s": apertures, "slicer_memory_v": memory,
+                   "headroom": tail_headroom(t, waves, START, stop)})
+    return result
 
 
 def slicer_memory(t, data, clock, master, aperture_s, slots):

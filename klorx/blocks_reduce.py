@@ -247,6 +247,29 @@ def high_share(t, v, start, stop):
     return float(np.mean(np.interp(grid, t, np.asarray(v, dtype=float)) > 0))
 
 
+def duty_cycle(t, v, start, stop):
+    """Share of the period in which v is positive, from its rising and falling crossings in a window.
+
+    Each period runs from one rising crossing to the next and must hold exactly one falling crossing,
+    and the periods must agree within a quarter, so that a runt fails.
+    """
+    rising = edges(t, v, rising=True)
+    falling = edges(t, v, rising=False)
+    rising = rising[(rising >= start) & (rising <= stop)]
+    if len(rising) < 3:
+        raise SimulationError(f"duty: {len(rising)} rising crossings in the window, three or more needed")
+    highs = []
+    for first, second in zip(rising[:-1], rising[1:]):
+        between = falling[(falling > first) & (falling < second)]
+        if len(between) != 1:
+            raise SimulationError(f"duty: {len(between)} falling crossings in the period from {first * 1e9:.4f} ns")
+        highs.append(between[0] - first)
+    period = (rising[-1] - rising[0]) / (len(rising) - 1)
+    if np.ptp(np.diff(rising)) > 0.25 * period:
+        raise SimulationError("duty: the periods in the window differ by more than a quarter")
+    return float(np.mean(highs) / period)
+
+
 def pulse_widths(t, v, start, stop):
     """Widths of positive pulses of v that begin and end inside the window."""
     rising = edges(t, v, rising=True)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from klorx import blocks  # noqa: E402
 from klorx import blocks_decks as decks  # noqa: E402
 from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
-                                 detector_pattern, high_share, latch_threshold, matched_delay, mean_chain_delay,
+                                 detector_pattern, duty_cycle, high_share, latch_threshold, matched_delay, mean_chain_delay,
                                  narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
                                  quiet_window, transition_density, two_poles, window_charge)
 from klorx.deck import UI, SimulationError  # noqa: E402
@@ -283,11 +283,20 @@ def test_slicer_memory_refuses_a_sampling_instant_at_a_level_change():
         decks.slicer_memory(t, data, clock, master, -10e-12 + 0.45 * UI, slots)
 
 
-def test_clock_deck_data_meets_no_step_ladder_and_leaves_the_aperture_tests_alone():
+def test_clock_deck_data_leaves_the_aperture_tests_alone():
     corners, slots, aperture_stop, stop = decks.clock_deck_data(0.1, 0.3)
-    decks.check_corners([t for t, _ in corners] + decks.clock_corners(stop))
     assert min(t for t, _ in corners if t > aperture_stop - UI) > aperture_stop
     assert slots[0][0] - decks.APERTURE_RAMP / 2 > aperture_stop and stop > slots[-1][0] + UI
+
+
+@pytest.mark.parametrize("chain", [231.4e-12, 298.7e-12, 172.0e-12])
+def test_clock_deck_sources_move_with_the_chain(chain):
+    shift = decks.on_grid(chain % UI)
+    corners, slots, aperture_stop, stop = decks.clock_deck_data(0.1, 0.3, shift)
+    plain = decks.clock_deck_data(0.1, 0.3)
+    assert corners[1][0] == pytest.approx(plain[0][1][0] + shift)
+    assert slots[0][0] == pytest.approx(plain[1][0][0] + shift)
+    assert 0 <= shift < UI and shift == pytest.approx(round(chain % UI / decks.MAX_STEP) * decks.MAX_STEP)
 
 
 # DETECTOR
@@ -347,6 +356,87 @@ def test_circular_phase_and_charge():
     assert window_charge(t, np.full_like(t, 1e-3), 0.5e-9, 1.5e-9) == pytest.approx(1e-12)
     with pytest.raises(SimulationError):
         window_charge(t, t, 1.5e-9, 2.5e-9)
+
+
+def test_detector_offsets_put_the_port_around_the_guess():
+    for chain in (172.0e-12, 231.4e-12, 298.7e-12):
+        offsets = decks.detector_offsets(chain)
+        assert np.diff(offsets) == pytest.approx([-30e-12])
+        for offset, step in zip(offsets, decks.PD_STEPS):
+            # the port rises chain + buffers after a symbol start, the crossing sits at the offset
+            phase = ((chain + decks.PATH_BUFFERS - offset) % UI) / UI
+            assert phase == pytest.approx((decks.PD_NULL_GUESS + step) / UI, abs=0.0126)
+
+
+def test_pam4_source_steps_its_phase():
+    symbols = np.array([-3, 3] * 8)
+    offsets = np.repeat([10e-12, -5e-12], 8)
+    lines, corners = decks.pam4_source("d", "a", "b", symbols, 1e-9, [-0.3, -0.1, 0.1, 0.3], 2.0, offsets)
+    middles = np.array(corners[1::2]) + decks.PD_RAMP / 2
+    assert middles[:7] == pytest.approx(1e-9 + np.arange(1, 8) * UI + 10e-12)
+    assert middles[7:] == pytest.approx(1e-9 + np.arange(8, 16) * UI - 5e-12)
+    assert lines[0].startswith("bdp d_p 0 v = pwl(time, 0, 0, 2e-10, 1.85,")
+    with pytest.raises(ValueError):
+        decks.pam4_source("d", "a", "b", symbols, 1e-9, [-0.3, -0.1, 0.1, 0.3], 2.0, offsets[:-1])
+
+
+@pytest.mark.parametrize("share", [0.42, 0.58])
+def test_duty_cycle_known(share):
+    t = np.arange(0, 2e-9, 0.1e-12)
+    v = np.where(((t - 0.03e-9) % UI) < share * UI, 1.0, -1.0)
+    assert duty_cycle(t, v, 0.2e-9, 1.8e-9) == pytest.approx(share, abs=0.002)
+    # the other side of the pair is high for the rest of the period
+    assert duty_cycle(t, -v, 0.2e-9, 1.8e-9) == pytest.approx(1 - share, abs=0.002)
+
+
+def test_duty_cycle_garbled():
+    t = np.arange(0, 2e-9, 0.1e-12)
+    v = np.where((t % UI) < 0.5 * UI, 1.0, -1.0)
+    with pytest.raises(SimulationError):
+        duty_cycle(t, np.ones_like(t), 0.2e-9, 1.8e-9)
+    with pytest.raises(SimulationError):
+        duty_cycle(t, v, 0.2e-9, 0.35e-9)
+    glitch = v.copy()
+    glitch[(t > 0.51e-9) & (t < 0.515e-9)] = -1.0
+    with pytest.raises(SimulationError):
+        duty_cycle(t, glitch, 0.2e-9, 1.8e-9)
+
+
+# TAIL HEADROOM
+def test_tail_headroom_by_family_both_orders():
+    t = np.linspace(0, 1e-9, 101)
+    tails = {"a": [("c1", "e1"), ("c2", "e2")], "b": [("c3", "e3")]}
+    waves = {"vbn": np.full_like(t, 0.9), "e1": np.full_like(t, 0.1), "e2": np.full_like(t, 0.1),
+             "e3": np.full_like(t, 0.2), "c1": 0.5 + 0.1 * np.sin(2e10 * t), "c2": np.full_like(t, 0.45),
+             "c3": np.full_like(t, 0.8)}
+    found = decks.tail_headroom(t, waves, 0.0, 1e-9, tails)
+    assert found["a"] == pytest.approx((0.5, 0.3), abs=2e-3)
+    assert found["b"] == pytest.approx((0.1, 0.6))
+    swapped = {"a": tails["a"][::-1], "b": tails["b"]}
+    assert decks.tail_headroom(t, waves, 0.0, 1e-9, swapped) == found
+    # only the window counts
+    waves["c2"][t < 0.2e-9] = 0.2
+    assert decks.tail_headroom(t, waves, 0.3e-9, 1e-9, tails)["a"] == pytest.approx((0.5, 0.3), abs=2e-3)
+    assert decks.tail_headroom(t, waves, 0.0, 1e-9, tails)["a"] == pytest.approx((0.7, 0.1))
+
+
+def test_tail_headroom_garbled():
+    t = np.linspace(0, 1e-9, 101)
+    waves = {"vbn": np.full_like(t, 0.9), "c1": np.full_like(t, 0.5)}
+    with pytest.raises(SimulationError):
+        decks.tail_headroom(t, waves, 0.0, 1e-9, {"a": [("c1", "e1")]})
+    waves["e1"] = np.full_like(t, np.nan)
+    with pytest.raises(SimulationError):
+        decks.tail_headroom(t, waves, 0.0, 1e-9, {"a": [("c1", "e1")]})
+    with pytest.raises(SimulationError):
+        decks.tail_headroom(t, waves, 2e-9, 3e-9, {"a": [("c1", "e1")]})
+
+
+def test_headroom_nodes_cover_every_family_once():
+    nodes = decks.headroom_nodes()
+    assert nodes[0] == "vbn" and len(nodes) == len(set(nodes))
+    assert set(decks.HEADROOM_TAILS) == {"slc_master", "t2g_xor", "clk_div2", "pd_latch", "pd_xor", "cp_pump"}
+    assert len(decks.HEADROOM_TAILS["cp_pump"]) == 32 and len(decks.HEADROOM_TAILS["clk_div2"]) == 6
 
 
 # PHASE SHIFTER
@@ -544,19 +634,6 @@ def test_ps_points_put_one_point_on_the_centre(centre):
     # the gain's neighbours stay either side of the centre
     k = points.index(centre)
     assert points[k - 1] < centre < points[k + 1]
-
-
-def test_phased_clock_steps_its_phase():
-    segment = 3.6e-9
-    delays = [30e-12, 45e-12, 60e-12]
-    corners = decks.phased_clock(decks.CLOCK_START, delays, segment, decks.START + 3 * segment)
-    assert all(b[0] > a[0] for a, b in zip(corners, corners[1:]))
-    t, v = corners_wave(corners)
-    rising = decks.edges(t, v)
-    for j, delay in enumerate(delays):
-        inside = rising[(rising > decks.START + j * segment + 0.5e-9) & (rising < decks.START + (j + 1) * segment)]
-        assert len(inside) > 20
-        assert np.allclose((inside - decks.CLOCK_START - delay + UI / 2) % UI - UI / 2, 0, atol=0.01e-12)
 
 
 def test_ramped_source_starts_from_zero():
