@@ -4,8 +4,8 @@ clk_tree: clock input, phase shifter and clock tree, delays and divider start af
 .include ../spice/ps.spice
 .include ../spice/clock.spice
 
-* SLICER AND DEMULTIPLEXER CLOCK STAND-IN
-* one CML pair with its wire, as a slicer latch or a demultiplexer stage presents
+* SLICER AND DETECTOR CLOCK STAND-IN
+* one CML pair with its wire, as a slicer latch or a detector latch presents
 .subckt clk_load inp inn vcc vss vbn
 xq1 vcc inp tail vss npn13G2 Nx=1
 xq2 vcc inn tail vss npn13G2 Nx=1
@@ -67,9 +67,19 @@ xl1 s1p s1n vcc vss vbn clk_load
 xl2 s2p s2n vcc vss vbn clk_load
 xl3 s3p s3n vcc vss vbn clk_load
 xlpd pdp pdn vcc vss vbn clk_load
-xl5 c5p c5n vcc vss vbn clk_load
-xl2g c2p c2n vcc vss vbn clk_load
-xl1g c1p c1n vcc vss vbn clk_load
+* each divided clock drives the first delay stage of both demultiplexers' clock lines
+xd5m c5p c5n d5mp d5mn vcc vss vbn dmx_delay
+xd5l c5p c5n d5lp d5ln vcc vss vbn dmx_delay
+xd2m c2p c2n d2mp d2mn vcc vss vbn dmx_delay
+xd2l c2p c2n d2lp d2ln vcc vss vbn dmx_delay
+xd1m c1p c1n d1mp d1mn vcc vss vbn dmx_delay
+xd1l c1p c1n d1lp d1ln vcc vss vbn dmx_delay
+xwc5p c5p vss cparasitic C=20f
+xwc5n c5n vss cparasitic C=20f
+xwc2p c2p vss cparasitic C=20f
+xwc2n c2n vss cparasitic C=20f
+xwc1p c1p vss cparasitic C=30f
+xwc1n c1n vss cparasitic C=30f
 
 .control
 set noaskquit
