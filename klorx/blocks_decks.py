@@ -726,8 +726,7 @@ CLOCK_NAMES = ["in", "chain", "s1", "s2", "s3", "pd", "data", "o0", "o1", "o2", 
 
 
 def clock_deck(setup, slicer_levels, pam4_levels, data_common, control, chain_delay):
-    """Clock path from the reference to the slicers and the detector, slicer aperture and memory,
-    detector gain and null, and the tail headroom of the gates on that path.
+    """Path delays, slicer aperture and memory, detector gain and null and tail headroom on the real clock.
 
     The reference passes clk_in, the ten-cell shifter at the centred control and the clock tree,
     as in the slice. The slicers take test data and drive therm2gray. The limiter and detector
@@ -746,8 +745,8 @@ def clock_deck(setup, slicer_levels, pam4_levels, data_common, control, chain_de
     segment = len(pattern) * UI
     offsets = detector_offsets(chain_delay)
     symbols = np.tile(pattern, len(offsets))
-    pd_data, pd_corners = pam4_source("pdd", "ctp", "ctn", symbols, START, pam4_levels, data_common,
-                                      np.repeat(offsets, len(pattern)))
+    pd_data, _ = pam4_source("pdd", "ctp", "ctn", symbols, START, pam4_levels, data_common,
+                             np.repeat(offsets, len(pattern)))
     stop = max(slicer_stop, START + len(symbols) * UI + max(offsets) + UI)
 
     low, high = held_levels(setup)
@@ -787,7 +786,8 @@ def clock_deck(setup, slicer_levels, pam4_levels, data_common, control, chain_de
 
     # PATH DELAYS
     # each leg from its own input's rising crossings, then the whole path directly
-    reference = CLOCK_START + UI * np.arange(np.ceil((START - CLOCK_START) / UI), np.floor((aperture_stop - CLOCK_START) / UI) - 2)
+    earliest, latest = np.ceil((START - CLOCK_START) / UI), np.floor((aperture_stop - CLOCK_START) / UI) - 2
+    reference = CLOCK_START + UI * np.arange(earliest, latest)
     clk_in = matched_delay(reference, edges(t, waves["in"]), 0.3 * UI)
     chain_in = reference + clk_in
     chain = matched_delay(chain_in, edges(t, waves["chain"]), chain_delay)
@@ -834,8 +834,8 @@ def clock_deck(setup, slicer_levels, pam4_levels, data_common, control, chain_de
     check_range("slicer_memory_v", memory, -2e-3, 0.04)
 
     # DETECTOR
-    points = detector_points(t, waves["pd_data"], waves["pd"], waves["into_p"], waves["into_n"], START, segment, offsets,
-                             (k0, k1, transitions))
+    points = detector_points(t, waves["pd_data"], waves["pd"], waves["into_p"], waves["into_n"], START, segment,
+                             offsets, (k0, k1, transitions))
     result = detector_result(points)
     result.update({"clk_slicer_delay_s": [delays["s1"], delays["s2"], delays["s3"]], "clk_pd_delay_s": delays["pd"],
                    "pd_clock_duty": duty, "slicer_aperture_s": apertures, "slicer_memory_v": memory,

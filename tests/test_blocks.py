@@ -10,8 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from klorx import blocks  # noqa: E402
 from klorx import blocks_decks as decks  # noqa: E402
 from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
-                                 detector_pattern, duty_cycle, high_share, latch_threshold, matched_delay, mean_chain_delay,
-                                 narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
+                                 detector_pattern, duty_cycle, high_share, latch_threshold, matched_delay,
+                                 mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
                                  quiet_window, transition_density, two_poles, window_charge)
 from klorx.deck import UI, SimulationError  # noqa: E402
 from klorx.prbs import msb_lsb  # noqa: E402
