@@ -7,8 +7,8 @@ from klorx.blocks_reduce import (aperture, check_range, circular_phase, ctle_lev
                                  detector_current, detector_pattern, edges, high_share, latch_threshold,
                                  matched_delay, mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes,
                                  phase_passes, ramp_threshold, slope_at, transition_density, two_poles, wrap_ui)
-from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY, UI, SimulationError, check_corners,
-                        clock_source, code_bits, input_common_mode, on_grid, pwl_source, split_subckts,
+from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY, STEP, UI, SimulationError,
+                        check_corners, clock_source, code_bits, input_common_mode, on_grid, pwl_source, split_subckts,
                         step_ladder_distance, supplies, tie, transient)
 
 TX_STEP_V = 0.4 / 3                     # one PAM4 step at the pads, 800 mVppd into 100 ohm
@@ -94,21 +94,83 @@ def term_search(setup):
 
 
 # FRONT-END AC
+START_STEP = 25e-12                     # largest step of the start-up, which has no fast edges
+
+
+def last_point(raw):
+    """Node voltages at the last point of an ASCII rawfile, by name."""
+    lines = raw.splitlines()
+    try:
+        count = int(next(line.split(":", 1)[1] for line in lines if line.startswith("No. Variables:")))
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as missing:
+        raise SimulationError("rawfile: no variable count, variable list or values") from missing
+    names = []
+    for line in lines[start:start + count]:
+        words = line.split()
+        if len(words) < 3:
+            raise SimulationError(f"rawfile: bad variable line {line!r}")
+        names.append((words[1], words[2]))
+    values = [line.split()[-1] for line in lines[values_at:] if line.strip()]
+    if not values or len(values) % count:
+        raise SimulationError(f"rawfile: {len(values)} values for {count} variables")
+    try:
+        last = [float(value) for value in values[-count:]]
+    except ValueError as garbled:
+        raise SimulationError("rawfile: a value is not a number") from garbled
+    if not np.all(np.isfinite(last)):
+        raise SimulationError("rawfile: a node voltage is not a number")
+    return {name: value for (name, kind), value in zip(names, last) if kind == "voltage"}
+
+
+def nodesets(voltages):
+    """.nodeset lines for the circuit's nodes.
+
+    Device-internal nodes (with '#') take none, and thermal nodes (.t, .dt) get none because a
+    node set on them sends the HBTs' temperature to NaN in gmin stepping.
+    """
+    nodes = {}
+    for name, value in voltages.items():
+        found = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if found and not re.search(r"\.d?t$", found.group(1)):
+            nodes[found.group(1)] = value
+    if not nodes:
+        raise SimulationError("no node voltages to start from")
+    names = sorted(nodes)
+    return "\n".join(".nodeset " + " ".join(f"v({name})={nodes[name]:.6g}" for name in names[k:k + 8])
+                     for k in range(0, len(names), 8)) + "\n"
+
+
 def front_end_ac(setup, term_code):
-    """H(f), Z(f) and output noise of termination and CTLE with their loads."""
-    body = [dc_supplies(setup), ".options noopiter",
-            "vsrcp srcp 0 dc 0 ac 0.5", "vsrcn srcn 0 dc 0 ac 0.5 180",
-            "rsrcp srcp blkp 50", "rsrcn srcn blkn 50", "cblkp blkp rxp 1u", "cblkn blkn rxn 1u",
-            f"xterm rxp rxn {tie(term_bits(term_code))} vcc vdd 0 term",
-            "xctle rxp rxn ctp ctn vcc 0 vbn ctle", front_end_load()]
+    """H(f), Z(f) and output noise of termination and CTLE with their loads.
+
+    The operating point starts from node sets taken at the end of a short start-up transient of
+    the same circuit, because from scratch gmin and source stepping fail in some mismatch samples.
+    """
+    port = ["vsrcp srcp 0 dc 0 ac 0.5", "vsrcn srcn 0 dc 0 ac 0.5 180",
+            "rsrcp srcp blkp 50", "rsrcn srcn blkn 50", "cblkp blkp rxp 1u", "cblkn blkn rxn 1u"]
+    circuit = [f"xterm rxp rxn {tie(term_bits(term_code))} vcc vdd 0 term",
+               "xctle rxp rxn ctp ctn vcc 0 vbn ctle", front_end_load()]
+
+    # Start-up without the port, whose DC blocks are open at the operating point but would hold
+    # the pads near ground for microseconds of the transient.
+    control = [".control", f"tran {10 * STEP} {START} {START - 10 * START_STEP} {START_STEP} uic",
+               "set filetype=ascii", "write fe_start.raw", "quit", ".endc"]
+    run(setup, "fe_start", "front end start-up for the AC operating point",
+        "\n".join([ramped_supplies(setup), ".options klu", *circuit, *control]))
+    start = nodesets(last_point((setup.run_dir / "fe_start.raw").read_text()))
+
+    # AC and noise
     control = [".control", "ac dec 20 10meg 40g",
-                "let h = v(ctp,ctn) / v(rxp,rxn)",
-                "let z = v(rxp,rxn) / ((v(srcp) - v(blkp)) / 50)",
-                "wrdata fe_ac.dat real(h) imag(h) real(z) imag(z)",
-                "noise v(ctp,ctn) vsrcp dec 20 10meg 40g",
-                "setplot noise2", "let total = onoise_total", 'echo "ctle_noise_v_rms = $&total"',
-                "quit", ".endc"]
-    text = run(setup, "fe_ac", "front end AC from the pads", "\n".join(body + control))
+               "let h = v(ctp,ctn) / v(rxp,rxn)",
+               "let z = v(rxp,rxn) / ((v(srcp) - v(blkp)) / 50)",
+               "wrdata fe_ac.dat real(h) imag(h) real(z) imag(z)",
+               "noise v(ctp,ctn) vsrcp dec 20 10meg 40g",
+               "setplot noise2", "let total = onoise_total", 'echo "ctle_noise_v_rms = $&total"',
+               "quit", ".endc"]
+    text = run(setup, "fe_ac", "front end AC from the pads",
+               "\n".join([dc_supplies(setup), ".options noopiter", start, *port, *circuit, *control]))
     figures = parse_echoes(text, ["ctle_noise_v_rms"])
     freq, waves = measure.read_wrdata(setup.run_dir / "fe_ac.dat", ["h_re", "h_im", "z_re", "z_im"])
     if freq[0] > 10.5e6 or freq[-1] < 39e9:

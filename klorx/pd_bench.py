@@ -1,17 +1,21 @@
 import argparse
 import json
 import os
+import re
+import subprocess
 import sys
 
 import numpy as np
 from scipy.optimize import brentq
 
 from klorx import blocks, lane, measure
-from klorx.deck import (POWER_UP, READY, UI, Setup, SimulationError, check_corners, clock_source, code_bits,
-                        input_common_mode, supplies, tie, transient)
+from klorx.deck import (MAX_STEP, POWER_UP, READY, STEP, UI, Setup, SimulationError, check_corners, clock_source,
+                        code_bits, input_common_mode, saved_vectors, supplies, tie)
 
 LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
-SETTLE_UI = 64
+SETTLE_UI = 64              # first check of the drift
+SETTLE_STEP_UI = 32         # further settling between checks
+SETTLE_LIMIT_UI = 320       # a loop still moving after this is refused
 PERIOD_UI = 127             # PAM4 symbols of PRBS7 repeat every 127 UI
 WINDOW_UI = 32              # drift windows
 OFFSETS_UI = {"plus": 0.5, "minus": -0.5}
@@ -117,13 +121,94 @@ def leak_shift_ui(params, int_v):
 
 
 # CLOSED LOOP ON TRANSISTORS
-def loop_deck(setup, settings, stop):
+FAILED = re.compile(r"^\s*(Error|ERROR)\b|simulation interrupted due to error|Timestep too small|"
+                    r"simulation\(s\) aborted|doAnalyses: .*failed", re.M)
+HALTED = "loop_halted"
+
+
+def settle_stops(settings, first_ui=SETTLE_UI, limit_ui=SETTLE_LIMIT_UI, step_ui=SETTLE_STEP_UI):
+    """Stop times at which the drift is checked, from first_ui of settling to limit_ui."""
+    if step_ui <= 0 or first_ui < 0 or limit_ui < first_ui:
+        raise ValueError(f"settling from {first_ui} to {limit_ui} UI in steps of {step_ui} UI")
+    counts = list(range(first_ui, limit_ui, step_ui)) + [limit_ui]
+    return [loop_stop(settings, count) for count in counts]
+
+
+def next_stop(stops, index, drift_ui):
+    """None once the drift is within DRIFT_LIMIT_UI, else the next stop; no next stop is a failure."""
+    if not np.isfinite(drift_ui):
+        raise SimulationError("the drift over a pattern period is not a number")
+    if abs(drift_ui) <= DRIFT_LIMIT_UI:
+        return None
+    if index + 1 >= len(stops):
+        raise SimulationError(f"the loop still moves {drift_ui:+.3f} UI over a pattern period at the "
+                              f"settling limit")
+    return stops[index + 1]
+
+
+def run_until_settled(setup, name, text, stops, probes, judge):
+    """One transient to the last stop, halted at each stop until judge(t, wave, stop) accepts it.
+
+    ngspice runs in pipe mode and resumes the same transient, so a loop that settles early costs no more
+    than one run to its first stop.
+    """
+    path = setup.run_dir / f"{name}.sp"
+    path.write_text(text)
+    log = open(setup.run_dir / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-p", path.name], cwd=setup.run_dir, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+    def halted():
+        seen = []
+        for line in process.stdout:
+            log.write(line)
+            seen.append(line)
+            if line.strip() == HALTED:
+                break
+        else:
+            raise SimulationError(f"{name}: ngspice ended before its stop, see {log.name}")
+        if FAILED.search("".join(seen)):
+            raise SimulationError(f"{name}: ngspice failed, see {log.name}")
+
+    try:
+        for index, stop in enumerate(stops):
+            halted()
+            try:
+                t, wave = measure.read_wrdata(setup.run_dir / "loop.dat", COLUMNS)
+            except ValueError as unread:
+                raise SimulationError(f"{name}: {unread}") from unread
+            if t[-1] < stop - MAX_STEP:
+                raise SimulationError(f"{name}: the run ended at {t[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+            following = next_stop(stops, index, judge(t, wave, stop))
+            if following is None:
+                return t, wave, stop
+            resume = ["delete all"] if following == stops[-1] else ["delete all", f"stop when time > {following}"]
+            resume += ["resume", "wrdata loop.dat " + " ".join(probes), f'echo "{HALTED}"']
+            process.stdin.write("\n".join(resume) + "\n")
+            process.stdin.flush()
+    finally:
+        try:
+            process.stdin.write("quit\n")
+            process.stdin.close()
+        except OSError:
+            pass
+        for line in process.stdout:
+            log.write(line)
+        log.close()
+        # wait4 gives this run's own CPU time while other decks run in other threads
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        setup.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
+
+
+def loop_deck(setup, settings, stops, judge):
     """Front end, slicers, detector, pump and control path, phase shifter and clock tree, the loop closed.
 
     It starts as the lane does: the integrator preset to the model's lock, CP_RST low and CP_HOLD
     asserted until the first symbols reach the detector. The demultiplexers are left out and their
-    clock and data inputs are wire only.
+    clock and data inputs are wire only. The run halts at each of the stops until judge accepts one.
     """
+    stop = stops[-1]
     symbols = np.array(settings["symbols"])
     # the lane's pattern must last the whole run, or the detector idles and the trim walks the loop
     if settings["t_start"] + len(symbols) * UI < stop:
@@ -160,13 +245,15 @@ def loop_deck(setup, settings, stop):
              "c1p": 30, "c1n": 30, "t1p": 10, "t1n": 10, "t2p": 10, "t2n": 10, "t3p": 10, "t3n": 10,
              "s1p": 15, "s1n": 15, "s2p": 15, "s2n": 15, "s3p": 15, "s3n": 15, "pdp": 15, "pdn": 15}
     body += [f"xw{net} {net} 0 cparasitic c={femto}f" for net, femto in wires.items()]
+    probes = ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)", "v(xcp.intp)", "v(xcp.intn)", "v(limp,limn)",
+              "v(pdp,pdn)", "v(vbn)"]
+    first = [f"stop when time > {stops[0]}"] if len(stops) > 1 else []
     # Gear, because with the trapezoidal rule a slicer preamp's npn stopped the loop with a timestep too
     # small in two typical mismatch samples. In a third sample it moved the lock by 0.003 UI at equal cost.
-    body.append(transient(stop, "loop.dat", ["v(ctp,ctn)", "v(s2p,s2n)", "v(ctlp,ctln)", "v(xcp.intp)",
-                                              "v(xcp.intn)", "v(limp,limn)", "v(pdp,pdn)", "v(vbn)"],
-                          method="gear"))
-    setup.run("loop", setup.deck("detector loop", "\n".join(body)))
-    return measure.read_wrdata(setup.run_dir / "loop.dat", COLUMNS)
+    body += [".options klu method=gear", ".save " + " ".join(saved_vectors(probes)), ".control", *first,
+             f"tran {STEP} {stop} 0 {MAX_STEP} uic", "wrdata loop.dat " + " ".join(probes), f'echo "{HALTED}"',
+             ".endc"]
+    return run_until_settled(setup, "loop", setup.deck("detector loop", "\n".join(body)), stops, probes, judge)
 
 
 def vbn_settled(t, vbn, window_start):
@@ -187,7 +274,7 @@ def loop_stop(settings, settle_ui=SETTLE_UI, window_ui=PERIOD_UI):
     return settings["t_start"] + (LEAD_SYMBOLS + settle_ui + window_ui) * UI + settings["centre_delay"]
 
 
-def loop_symbols(settings, settle_ui=SETTLE_UI):
+def loop_symbols(settings, settle_ui=SETTLE_LIMIT_UI):
     """The lane's pattern, continued to the end of the longest loop run."""
     count = int(np.ceil((loop_stop(settings, settle_ui) - settings["t_start"]) / UI)) + 4
     return lane.lane_symbols(max(count, len(settings["symbols"]))).tolist()
@@ -205,41 +292,53 @@ def transistor_eye_centre(t, ctle, symbols, t_start, first):
 def measure_static_phase(setup, settings, params, eye="model", settle_ui=SETTLE_UI):
     """Static phase error at the slicers, locked near the centre and moved by the leak at +-0.5 UI.
 
-    It averages over a whole pattern period and refuses a loop whose phase differs by more than
-    DRIFT_LIMIT_UI between the same symbols a period apart.
+    The loop runs on until its phase over the last WINDOW_UI agrees within DRIFT_LIMIT_UI with the
+    phase over the same symbols a period earlier, checked every SETTLE_STEP_UI from settle_ui to
+    SETTLE_LIMIT_UI, and the error is averaged over the pattern period before that stop.
     """
     from klorx import model
 
-    stop = loop_stop(settings, settle_ui)
-    t, wave = loop_deck(setup, settings, stop)
     t_start = settings["t_start"]
+    aperture = params["slicer_aperture_s"][1]
+    checks = []
+
+    def centre_for(t, ctle, window_start):
+        if eye == "model":
+            return model.eye_centre(params)
+        first = int((window_start - t_start - 2e-9) / UI)
+        return transistor_eye_centre(t, ctle, np.array(settings["symbols"]), t_start, first)
+
+    def judge(t, wave, stop):
+        edges = measure.crossing_times(t, wave["slicer_clock"], 0.0, rising=True)
+        drift = repeat_drift(edges[edges < stop], aperture, t_start,
+                             centre_for(t, wave["ctle"], stop - PERIOD_UI * UI), stop)
+        checks.append({"settle_ui": int(round((stop - loop_stop(settings, 0)) / UI)), "drift_ui": drift})
+        return drift
+
+    stops = settle_stops(settings, settle_ui)
+    t, wave, stop = loop_deck(setup, settings, stops, judge)
     window_start = stop - PERIOD_UI * UI
     all_edges = measure.crossing_times(t, wave["slicer_clock"], 0.0, rising=True)
+    all_edges = all_edges[all_edges < stop]
     edges = all_edges[all_edges >= window_start]
-    if eye == "model":
-        centre = model.eye_centre(params)
-    else:
-        first = int((window_start - t_start - 2e-9) / UI)
-        centre = transistor_eye_centre(t, wave["ctle"], np.array(settings["symbols"]), t_start, first)
-    aperture = params["slicer_aperture_s"][1]
+    centre = centre_for(t, wave["ctle"], window_start)
     error = mean_phase(edges, aperture, t_start, centre)
     vbn_settle = vbn_settled(t, wave["vbn"], window_start)
-    drift = repeat_drift(all_edges, aperture, t_start, centre, stop)
-    if abs(drift) > DRIFT_LIMIT_UI:
-        raise SimulationError(f"the loop still moves {drift:+.3f} UI over a pattern period")
+    drift = checks[-1]["drift_ui"]
 
     # the loop locks at the model's int_v, near the centre, and its leak shift there is taken off
     # before the leak at +-0.5 UI is added
     int_v = settings["int_v"]
     centre_error = error - leak_shift_ui(params, int_v)
     results = {"centre": {"error_ui": error, "drift_ui": drift, "int_v": int_v,
-                          "control_v": measure.time_average(t, wave["control"], window_start, t[-1])}}
+                          "control_v": measure.time_average(t, wave["control"], window_start, stop)}}
     for name, offset in OFFSETS_UI.items():
         shifted = offset_integrator(params, offset)
         results[name] = {"error_ui": centre_error + leak_shift_ui(params, shifted), "int_v": shifted,
                          "control_v": extrapolated(shifted, params["ctl_int_v"], params["ctl_control_v"])}
     return results, {"eye_centre_s": centre, "reference_s": settings["reference_delay"], "t_start_s": t_start,
-                     "vbn_settled_s": vbn_settle, "window_start_s": window_start}
+                     "vbn_settled_s": vbn_settle, "window_start_s": window_start, "checks": checks,
+                     "settled_ui": checks[-1]["settle_ui"]}
 
 
 FIGURES = ("static_err_ui", "static_err_centre_ui", "static_err_plus_ui", "static_err_minus_ui")
@@ -256,7 +355,7 @@ def main(argv=None):
                                          "(testbench use only)")
     parser.add_argument("--pd-trim", type=int, help="PD_TRIM code in place of the logic's (testbench use only)")
     parser.add_argument("--settle-ui", type=int, default=SETTLE_UI,
-                        help="settling symbols before the measured window (testbench use only)")
+                        help="settling symbols before the first drift check (testbench use only)")
     parser.add_argument("--eye", choices=("model", "transistor"), default="model",
                         help="eye centre from the model, or from the run's own CTLE waveform")
     args = parser.parse_args(argv)
@@ -282,7 +381,7 @@ def main(argv=None):
             settings.update(lane.lane_timing(params, args.pd_trim, settings["t_start"]))
             settings["preset"] = lane.integrator_preset(setup, settings["int_v"], args.pd_trim,
                                                         lane.hold_release(settings))
-        settings["symbols"] = loop_symbols(settings, args.settle_ui)
+        settings["symbols"] = loop_symbols(settings)
         (setup.run_dir / "pd_settings.json").write_text(json.dumps(settings, indent=1))
         results, timing = measure_static_phase(setup, settings, params, args.eye, args.settle_ui)
     except (SimulationError, ValueError, KeyError) as failure:
@@ -304,6 +403,7 @@ def main(argv=None):
         print(f"control_{name}_v = {result['control_v']:.6g}")
     print(f"drift_centre_ui = {results['centre']['drift_ui']:.6g}")
     print(f"vbn_settled_ns = {timing['vbn_settled_s'] * 1e9:.6g}")
+    print(f"settled_ui = {timing['settled_ui']}")
     print(f"pd_cpu_s = {sum(setup.cpu_seconds.values()):.4g}")
     return 0
 

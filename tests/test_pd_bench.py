@@ -86,7 +86,7 @@ def test_term_bits():
 def test_pattern_shorter_than_the_loop_fails():
     settings = {"t_start": 4e-9, "symbols": [1, -1] * 20}
     with pytest.raises(SimulationError):
-        pd_bench.loop_deck(None, settings, 4e-9 + 41 * UI)
+        pd_bench.loop_deck(None, settings, [4e-9 + 30 * UI, 4e-9 + 41 * UI], lambda *args: 0.0)
 
 
 def test_leak_shift_sign_and_size():
@@ -185,3 +185,110 @@ def test_drift_needs_the_earlier_window():
     edges = period_edges(lambda x: 0.0, stop, periods=0)
     with pytest.raises(SimulationError, match="edges in the window"):
         pd_bench.repeat_drift(edges, APERTURE, T_START, CENTRE, stop)
+
+
+# SETTLING BY COUNT OF UI
+SETTINGS = {"t_start": 4e-9, "centre_delay": 650e-12}
+
+
+def test_settle_stops_count_the_ui():
+    stops = pd_bench.settle_stops(SETTINGS, 64, 160, 32)
+    assert len(stops) == 4
+    assert stops[0] == pytest.approx(pd_bench.loop_stop(SETTINGS, 64))
+    assert np.diff(stops) == pytest.approx([32 * UI] * 3)
+
+
+def test_settle_stops_end_at_the_limit():
+    stops = pd_bench.settle_stops(SETTINGS, 64, 100, 32)
+    assert stops[-1] == pytest.approx(pd_bench.loop_stop(SETTINGS, 100))
+    assert len(stops) == 3
+
+
+@pytest.mark.parametrize("first, limit, step", [(64, 32, 32), (64, 320, 0), (-1, 320, 32)])
+def test_settle_stops_refuse_a_bad_schedule(first, limit, step):
+    with pytest.raises(ValueError):
+        pd_bench.settle_stops(SETTINGS, first, limit, step)
+
+
+@pytest.mark.parametrize("drift", [0.015, -0.015])
+def test_small_drift_settles(drift):
+    assert pd_bench.next_stop([1.0, 2.0, 3.0], 0, drift) is None
+
+
+@pytest.mark.parametrize("drift", [0.025, -0.025])
+def test_large_drift_runs_on(drift):
+    assert pd_bench.next_stop([1.0, 2.0, 3.0], 0, drift) == 2.0
+    assert pd_bench.next_stop([1.0, 2.0, 3.0], 1, drift) == 3.0
+
+
+def test_drift_at_the_limit_fails():
+    with pytest.raises(SimulationError, match="settling limit"):
+        pd_bench.next_stop([1.0, 2.0, 3.0], 2, 0.03)
+
+
+def test_drift_not_a_number_fails():
+    with pytest.raises(SimulationError):
+        pd_bench.next_stop([1.0, 2.0, 3.0], 0, float("nan"))
+
+
+class PipeSetup:
+    def __init__(self, run_dir):
+        self.run_dir = run_dir
+        self.cpu_seconds = {}
+
+
+RC_DECK = """* rc
+v1 in 0 pulse(0 1 0 10p 10p 0.5n 1n)
+r1 in out 1k
+c1 out 0 1p
+.control
+stop when time > {first}
+tran 1p {last} 0 10p uic
+wrdata loop.dat {probes}
+echo "loop_halted"
+.endc
+.end
+"""
+
+
+def run_rc(tmp_path, stops, drifts):
+    probes = ["v(out)"] * len(pd_bench.COLUMNS)
+    text = RC_DECK.format(first=stops[0], last=stops[-1], probes=" ".join(probes))
+    seen = []
+
+    def judge(t, wave, stop):
+        seen.append((t[-1], stop))
+        return drifts[len(seen) - 1]
+
+    setup = PipeSetup(tmp_path)
+    result = pd_bench.run_until_settled(setup, "loop", text, stops, probes, judge)
+    return result, seen, setup
+
+
+def test_run_continues_until_settled(tmp_path):
+    stops = [3e-9, 5e-9, 7e-9, 9e-9]
+    (t, wave, stop), seen, setup = run_rc(tmp_path, stops, [0.1, -0.05, 0.01, 0.0])
+    assert stop == 7e-9
+    assert [s for _, s in seen] == stops[:3]
+    assert all(end >= s for end, s in seen)
+    assert t[-1] < 8e-9
+    assert setup.cpu_seconds["loop"] > 0
+
+
+def test_run_to_the_last_stop(tmp_path):
+    stops = [3e-9, 5e-9]
+    (t, _, stop), seen, _ = run_rc(tmp_path, stops, [0.1, 0.0])
+    assert stop == 5e-9
+    assert t[-1] == pytest.approx(5e-9)
+
+
+def test_run_that_never_settles_fails(tmp_path):
+    with pytest.raises(SimulationError, match="settling limit"):
+        run_rc(tmp_path, [3e-9, 5e-9], [0.1, 0.1])
+
+
+def test_broken_deck_fails(tmp_path):
+    setup = PipeSetup(tmp_path)
+    text = "* broken\nr1 in out\n.control\ntran 1p 1n uic\necho \"loop_halted\"\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        pd_bench.run_until_settled(setup, "loop", text, [0.5e-9, 1e-9], ["v(out)"], lambda *args: 0.0)
