@@ -10,7 +10,7 @@ from klorx.model_eye import UI, PatternTable, eye_width, waveform
 
 REFERENCE_JITTER = 0.2e-12      # s rms on every reference edge
 RAIL_TRIP = 0.6                 # UI of control delay from the integrator's centre
-TERM_SPAN = 0.6                 # resistance change over the 31 steps of TERM_TRIM, as planned
+TERM_SPAN = 0.79                # resistance change over the 31 steps of TERM_TRIM, 50 ohm times the conductance step at typical
 
 
 def load(path):

@@ -13,7 +13,7 @@ TARGET = re.compile(r"^\+\+\+ b/(\S+)", re.MULTILINE)
 
 # Circuit faults, the cell that each patches and the devices whose netlist lines it changes
 CIRCUIT = {
-    "term_one_copy.patch": ("term_rep", {"XQ4", "XR21"}),
+    "term_one_copy.patch": ("term_rep", {"XQ4", "XR21", "XQ5", "XR22", "XQ6", "XR23"}),
     "ctle_ce_units.patch": ("ctle", {"XC1"}),
     "cp_trim_sign.patch": ("cp_trim", {"XW4N", "XW4P"}),
     "cp_int_cap_size.patch": ("cp_int", {"XC1", "XC2"}),

@@ -78,5 +78,5 @@ def test_flip_code_on_the_circuit_at_typical(tmp_path):
     header = tmp_path / "corner.spice"
     header.write_text(corner_lines("typ"))
     setup = Setup(tmp_path / "run", header, netlist, 2.5, 1.2, "typ")
-    # TERM_CMP falls between codes 11 and 12 in bench/fe_term_trim.sp at typ
-    assert flip_code(setup) == 12
+    # TERM_CMP falls between codes 13 and 14 in bench/fe_term_trim.sp at typ
+    assert flip_code(setup) == 14

@@ -8,10 +8,10 @@ N -600 -660 -600 -630 {}
 N -600 -570 -600 -550 {}
 N -600 -490 -600 -470 {}
 N -600 -410 -600 -390 {}
-N -600 -330 -600 -310 {}
-N -600 -250 -600 -240 {}
-N -600 -240 -540 -240 {}
-N -600 -240 -600 -230 {}
+N -600 -330 -600 -320 {}
+N -600 -320 -540 -320 {}
+N -600 -320 -600 -310 {}
+N -600 -250 -600 -230 {}
 N -600 -170 -600 -160 {}
 N -600 -160 -540 -160 {}
 N -600 -160 -600 -150 {}
@@ -126,17 +126,17 @@ C {iopin.sym} -1100 -740 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -1100 -700 0 0 {name=p6 lab=vss}
 C {ipin.sym} -1100 -660 0 0 {name=p7 lab=vbn}
 T {REFERENCE DIVIDER} -700 -760 0 0 0.3 0.3 {}
-T {28 equal units of about 2 kohm: 5 above refhi, 1 between the taps, 18 below reflo,} -560 -720 0 0 0.2 0.2 {}
-T {and one unit beside three at the foot (0.75 unit). refhi - reflo is vcc / 24.75, 101 mV} -560 -700 0 0 0.2 0.2 {}
-T {at 2.5 V, half a trim step above 100 mV because the logic keeps the first code below target.} -560 -680 0 0 0.2 0.2 {}
+T {28 equal units of about 2 kohm: 4 above refhi, 2 between the taps, 18 below reflo,} -560 -720 0 0 0.2 0.2 {}
+T {and one unit beside three at the foot (0.75 unit). refhi - reflo is 2 vcc / 24.75, 202 mV} -560 -700 0 0 0.2 0.2 {}
+T {at 2.5 V, near half a trim step above 200 mV because the logic keeps the first code below target.} -560 -680 0 0 0.2 0.2 {}
 C {lab_pin.sym} -600 -660 0 0 {name=l1 lab=vcc}
-C {sg13g2_pr/rppd.sym} -600 -600 0 0 {name=R1[4] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -600 -520 0 0 {name=R1[3] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -600 -440 0 0 {name=R1[2] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -600 -360 0 0 {name=R1[1] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -600 -280 0 0 {name=R1[0] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -540 -240 0 1 {name=l2 lab=refhi}
-C {sg13g2_pr/rppd.sym} -600 -200 0 0 {name=R2 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -600 0 0 {name=R1[3] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -520 0 0 {name=R1[2] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -440 0 0 {name=R1[1] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -360 0 0 {name=R1[0] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -280 0 0 {name=R2[1] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -540 -320 0 1 {name=l2 lab=refhi}
+C {sg13g2_pr/rppd.sym} -600 -200 0 0 {name=R2[0] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -540 -160 0 1 {name=l3 lab=reflo}
 C {sg13g2_pr/rppd.sym} -600 -120 0 0 {name=R3[17] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -600 -40 0 0 {name=R3[16] w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

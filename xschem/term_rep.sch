@@ -148,6 +148,14 @@ N 1620 770 1680 770 {}
 N 1620 770 1620 960 {}
 N 1520 800 1520 850 {}
 N 1720 800 1720 850 {}
+N 1720 700 2060 700 {}
+N 1880 700 1880 740 {}
+N 2060 700 2060 740 {}
+N 1620 940 2020 940 {}
+N 1840 940 1840 770 {}
+N 2020 940 2020 770 {}
+N 1880 800 1880 850 {}
+N 2060 800 2060 850 {}
 C {ipin.sym} -1700 -700 0 0 {name=p1 lab=trim0}
 C {ipin.sym} -1700 -660 0 0 {name=p2 lab=trim1}
 C {ipin.sym} -1700 -620 0 0 {name=p3 lab=trim2}
@@ -188,88 +196,88 @@ T {so the replica is 10 x 50 ohm at the trimmed code.} -300 -720 0 0 0.2 0.2 {}
 T {The 0.92 um switch has a tenth of the conductance of the 10 um switch in term within 3 % at every corner,} -300 1000 0 0 0.2 0.2 {}
 T {the narrow-width gain taken out. Ten switches in series would leave floating nodes between them when off,} -300 1020 0 0 0.2 0.2 {}
 T {and the operating point then fails at the slow corner.} -300 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R1 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -200 -600 0 0 {name=R1 w=1e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 -630 0 0 {name=l15 lab=vcc}
-T {2.5 kohm at 200 uA puts rtop near VTT,} -170 -620 0 0 0.2 0.2 {}
-T {so the switches see the gate drive of term} -170 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=R2[9] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -360 0 0 {name=R2[8] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=R2[7] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R2[6] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=R2[5] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R2[4] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R2[3] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=R2[2] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2[1] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R2[0] w=4e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {fixed leg, 650 ohm} 20 -470 0 0 0.2 0.2 {}
+T {1 kohm at 400 uA puts rtop near VTT, so the switches see the gate drive of term,} -170 -620 0 0 0.2 0.2 {}
+T {and near refhi of term_cmp at the trip, so its two input pairs work balanced} -170 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=R2[9] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -360 0 0 {name=R2[8] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -280 0 0 {name=R2[7] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R2[6] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=R2[5] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -40 0 0 {name=R2[4] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 40 0 0 {name=R2[3] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=R2[2] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R2[1] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 280 0 0 {name=R2[0] w=4e-6 l=0.97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {fixed leg, 800 ohm} 20 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 230 -440 0 0 {name=M10 l=0.45u w=0.92u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 250 -360 0 0 {name=R10[9] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 -280 0 0 {name=R10[8] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 -200 0 0 {name=R10[7] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=R10[6] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 -40 0 0 {name=R10[5] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 40 0 0 {name=R10[4] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 120 0 0 {name=R10[3] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 200 0 0 {name=R10[2] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 280 0 0 {name=R10[1] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 250 360 0 0 {name=R10[0] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -360 0 0 {name=R10[9] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -280 0 0 {name=R10[8] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -200 0 0 {name=R10[7] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -120 0 0 {name=R10[6] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 -40 0 0 {name=R10[5] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 40 0 0 {name=R10[4] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 120 0 0 {name=R10[3] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 200 0 0 {name=R10[2] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 280 0 0 {name=R10[1] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 360 0 0 {name=R10[0] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 190 -440 0 0 {name=l16 lab=gate[0]}
 C {lab_pin.sym} 280 -440 0 1 {name=l17 lab=vcc}
 T {bit 0: 1 unit wide} 290 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -440 0 0 {name=M11 l=0.45u w=0.92u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 500 -360 0 0 {name=R11[9] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 -280 0 0 {name=R11[8] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=R11[7] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=R11[6] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 -40 0 0 {name=R11[5] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 40 0 0 {name=R11[4] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 120 0 0 {name=R11[3] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R11[2] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 280 0 0 {name=R11[1] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
-C {sg13g2_pr/rppd.sym} 500 360 0 0 {name=R11[0] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 -360 0 0 {name=R11[9] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 -280 0 0 {name=R11[8] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 -200 0 0 {name=R11[7] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 -120 0 0 {name=R11[6] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 -40 0 0 {name=R11[5] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 40 0 0 {name=R11[4] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 120 0 0 {name=R11[3] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 200 0 0 {name=R11[2] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 280 0 0 {name=R11[1] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
+C {sg13g2_pr/rppd.sym} 500 360 0 0 {name=R11[0] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=2}
 C {lab_pin.sym} 440 -440 0 0 {name=l18 lab=gate[1]}
 C {lab_pin.sym} 530 -440 0 1 {name=l19 lab=vcc}
 T {bit 1: 2 units wide} 540 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 730 -440 0 0 {name=M12 l=0.45u w=0.92u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 750 -360 0 0 {name=R12[9] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 -280 0 0 {name=R12[8] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 -200 0 0 {name=R12[7] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 -120 0 0 {name=R12[6] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 -40 0 0 {name=R12[5] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 40 0 0 {name=R12[4] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 120 0 0 {name=R12[3] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 200 0 0 {name=R12[2] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 280 0 0 {name=R12[1] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
-C {sg13g2_pr/rppd.sym} 750 360 0 0 {name=R12[0] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 -360 0 0 {name=R12[9] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 -280 0 0 {name=R12[8] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 -200 0 0 {name=R12[7] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 -120 0 0 {name=R12[6] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 -40 0 0 {name=R12[5] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 40 0 0 {name=R12[4] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 120 0 0 {name=R12[3] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 200 0 0 {name=R12[2] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 280 0 0 {name=R12[1] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
+C {sg13g2_pr/rppd.sym} 750 360 0 0 {name=R12[0] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 690 -440 0 0 {name=l20 lab=gate[2]}
 C {lab_pin.sym} 780 -440 0 1 {name=l21 lab=vcc}
 T {bit 2: 4 units wide} 790 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 980 -440 0 0 {name=M13 l=0.45u w=0.92u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1000 -360 0 0 {name=R13[9] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 -280 0 0 {name=R13[8] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=R13[7] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 -120 0 0 {name=R13[6] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 -40 0 0 {name=R13[5] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 40 0 0 {name=R13[4] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 120 0 0 {name=R13[3] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=R13[2] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 280 0 0 {name=R13[1] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
-C {sg13g2_pr/rppd.sym} 1000 360 0 0 {name=R13[0] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 -360 0 0 {name=R13[9] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 -280 0 0 {name=R13[8] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=R13[7] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 -120 0 0 {name=R13[6] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 -40 0 0 {name=R13[5] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 40 0 0 {name=R13[4] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 120 0 0 {name=R13[3] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 200 0 0 {name=R13[2] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 280 0 0 {name=R13[1] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
+C {sg13g2_pr/rppd.sym} 1000 360 0 0 {name=R13[0] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=8}
 C {lab_pin.sym} 940 -440 0 0 {name=l22 lab=gate[3]}
 C {lab_pin.sym} 1030 -440 0 1 {name=l23 lab=vcc}
 T {bit 3: 8 units wide} 1040 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1230 -440 0 0 {name=M14 l=0.45u w=0.92u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 1250 -360 0 0 {name=R14[9] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 -280 0 0 {name=R14[8] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 -200 0 0 {name=R14[7] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 -120 0 0 {name=R14[6] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 -40 0 0 {name=R14[5] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 40 0 0 {name=R14[4] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 120 0 0 {name=R14[3] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 200 0 0 {name=R14[2] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 280 0 0 {name=R14[1] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
-C {sg13g2_pr/rppd.sym} 1250 360 0 0 {name=R14[0] w=0.5e-6 l=3.17e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 -360 0 0 {name=R14[9] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 -280 0 0 {name=R14[8] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 -200 0 0 {name=R14[7] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 -120 0 0 {name=R14[6] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 -40 0 0 {name=R14[5] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 40 0 0 {name=R14[4] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 120 0 0 {name=R14[3] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 200 0 0 {name=R14[2] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 280 0 0 {name=R14[1] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
+C {sg13g2_pr/rppd.sym} 1250 360 0 0 {name=R14[0] w=0.5e-6 l=1.73e-6 model=rppd body=vss spiceprefix=X b=0 m=16}
 C {lab_pin.sym} 1190 -440 0 0 {name=l24 lab=gate[4]}
 C {lab_pin.sym} 1280 -440 0 1 {name=l25 lab=vcc}
 T {bit 4: 16 units wide} 1290 -300 0 0 0.2 0.2 {}
@@ -296,5 +304,13 @@ C {sg13g2_pr/rppd.sym} 1520 880 0 0 {name=R20 w=1e-6 l=2e-6 model=rppd body=vss 
 C {sg13g2_pr/rppd.sym} 1720 880 0 0 {name=R21 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1520 910 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1720 910 0 1 {name=l36 lab=vss}
-T {each a copy of the IREF diode in bias (same npn and emitter resistor),} 1760 770 0 0 0.2 0.2 {}
-T {two in parallel give 200 uA and 100 mV across the replica at 50 ohm} 1760 790 0 0 0.2 0.2 {}
+T {each a copy of the IREF diode in bias (same npn and emitter resistor). Four in parallel} 2120 770 0 0 0.2 0.2 {}
+T {give 400 uA and 200 mV across the replica at 50 ohm, and average their Vbe mismatch} 2120 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1860 770 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1880 770 0 1 {name=l37 lab=vss}
+C {sg13g2_pr/rppd.sym} 1880 880 0 0 {name=R22 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1880 910 0 1 {name=l38 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 2040 770 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2060 770 0 1 {name=l39 lab=vss}
+C {sg13g2_pr/rppd.sym} 2060 880 0 0 {name=R23 w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2060 910 0 1 {name=l40 lab=vss}
