@@ -2,20 +2,23 @@ ps_range: delay of the ten-cell phase shifter against control
 .include ../spice/ps.spice
 
 * SUPPLIES AND BIAS
-* The operating point of the chain does not converge, so the run starts from zero
-* with the supply and then the bias ramped and the DC blocks charged to the termination level.
-vcc vcc 0 pwl(0 0 0.15n {vcc})
+* The operating point of the chain does not converge, so the run starts from zero with
+* ramped supplies, and the bias cell settles before the first window.
+vcc vcc 0 pwl(0 0 0.2n {vcc})
 vss vss 0 0
-ibias vcc vbref pwl(0 0 0.15n 0 0.25n 0.5m)
-xqref vbref vbref vbref_e vss npn13G2 Nx=1
-xrref vbref_e vss vss rppd w=1e-6 l=0.5e-6 m=1 b=0
-* the buffer holds vbn at the fixture voltage whatever the tails' base current
-ebias vbn 0 vbref 0 1
+vbench bench 0 pwl(0 0 0.2n {vcc})
+iiref bench iref pwl(0 0 0.2n 100u)
+xbias iref vbn vcc vss bias
+* the chain's own supply, for its current
+vips vcc vccps 0
 
 * REFERENCE CLOCK
-* 600 mVppd into the terminations, 20 ps ramps, through DC blocks and pad capacitance
-vsp srcp 0 pulse(-0.3 0.3 0 20p 20p 30p 100p)
-vsn srcn 0 pulse(0.3 -0.3 0 20p 20p 30p 100p)
+* 600 mVppd into the terminations, 20 ps ramps, through DC blocks and pad capacitance.
+* A pulse source would set a breakpoint at every corner, so the trapezoid is computed from
+* the phase within each period.
+bsp srcp 0 v = -0.3 + 0.6 * max(0, min(1, min(5 * (time * 1e10 - floor(time * 1e10)),
++ 5 * (0.7 - time * 1e10 + floor(time * 1e10)))))
+bsn srcn 0 v = -v(srcp)
 rsp srcp blkp 50
 rsn srcn blkn 50
 cbp blkp padp 10n ic={-0.8*vcc}
@@ -24,19 +27,33 @@ cpp padp 0 200f
 cpn padn 0 200f
 xin padp padn inp inn vcc vss vbn clk_in
 
-* CONTROL AND KICK
-vcm ctlcm vcc -1.1
-* the control steps every 0.9 ns within one transient, since the slowest delay is over 0.4 ns
-vctlp ctlp ctlcm pwl(0.000n -0.175 1.000n -0.175 1.050n -0.125 1.900n -0.125 1.950n -0.075 2.800n -0.075 2.850n -0.025 3.700n -0.025 3.750n 0 4.600n 0 4.650n 0.025 5.500n 0.025 5.550n 0.075 6.400n 0.075 6.450n 0.125 7.300n 0.125 7.350n 0.175 8.200n 0.175 8.250n 0)
-vctln ctlcm ctln pwl(0.000n -0.175 1.000n -0.175 1.050n -0.125 1.900n -0.125 1.950n -0.075 2.800n -0.075 2.850n -0.025 3.700n -0.025 3.750n 0 4.600n 0 4.650n 0.025 5.500n 0.025 5.550n 0.075 6.400n 0.075 6.450n 0.125 7.300n 0.125 7.350n 0.175 8.200n 0.175 8.250n 0)
-* kick driven like a CML output, asserted in the last window with the control at the centre
-vkickp kicksp vcc pwl(0 -0.3 8.2n -0.3 8.25n 0)
-vkickn kicksn vcc pwl(0 0 8.2n 0 8.25n -0.3)
+* CONTROL PATH
+* The bench drives cp_buf's inputs, because the poles pass the integrator's voltage unchanged
+* at DC but take about 2 ns to settle a step. The buffer sets the control's common mode and
+* source impedance as in the slice.
+* integrator common mode, near cp_int's reference
+.param icm={0.629*vcc}
+vicm icm 0 pwl(0 0 0.2n {icm})
+xbuf polep polen ctlp ctln vcc vss vbn cp_buf
+xwctlp ctlp vss cparasitic C=20f
+xwctln ctln vss cparasitic C=20f
+* the integrator's swing, +-0.5 V, in steps every 0.9 ns from 6.2 ns, the kick last
+vpolep polep icm pwl(0 0 0.2n -0.25 6.20n -0.25 6.25n -0.15 7.10n -0.15 7.15n -0.1 8.00n -0.1 8.05n -0.05
++ 8.90n -0.05 8.95n 0 9.80n 0 9.85n 0.05 10.70n 0.05 10.75n 0.1 11.60n 0.1 11.65n 0.15 12.50n 0.15 12.55n 0.25
++ 13.40n 0.25 13.45n 0)
+vpolen polen icm pwl(0 0 0.2n 0.25 6.20n 0.25 6.25n 0.15 7.10n 0.15 7.15n 0.1 8.00n 0.1 8.05n 0.05
++ 8.90n 0.05 8.95n 0 9.80n 0 9.85n -0.05 10.70n -0.05 10.75n -0.1 11.60n -0.1 11.65n -0.15 12.50n -0.15 12.55n -0.25
++ 13.40n -0.25 13.45n 0)
+
+* KICK
+* driven like a CML output, asserted in the last window with the control at the centre
+vkickp kicksp vcc pwl(0 -0.3 13.40n -0.3 13.45n 0)
+vkickn kicksn vcc pwl(0 0 13.40n 0 13.45n -0.3)
 rkickp kicksp kickp 150
 rkickn kicksn kickn 150
 
 * DEVICE UNDER TEST AND ITS LOAD
-xps inp inn outp outn ctlp ctln kickp kickn vcc vss vbn ps
+xps inp inn outp outn ctlp ctln kickp kickn vccps vss vbn ps
 xld1 outp outn ldp ldn vcc vss vbn clk_buf
 xld2 outp outn ldp ldn vcc vss vbn clk_buf
 xwp outp vss cparasitic C=10f
@@ -45,9 +62,10 @@ xwn outn vss cparasitic C=10f
 bin din 0 v=v(inp)-v(inn)
 bout dout 0 v=v(outp)-v(outn)
 
+.options klu
 .control
 set noaskquit
-tran 0.25p 9.300n 0 0.5p uic
+tran 0.5p 14.4n 0 2.5p uic
 let x1 = v(xps.d1p) - v(xps.d1n)
 let x2 = v(xps.d2p) - v(xps.d2n)
 let x3 = v(xps.d3p) - v(xps.d3n)
@@ -58,14 +76,14 @@ let x7 = v(xps.d7p) - v(xps.d7n)
 let x8 = v(xps.d8p) - v(xps.d8n)
 let x9 = v(xps.d9p) - v(xps.d9n)
 let control = v(ctlp) - v(ctln)
+let common = (v(ctlp) + v(ctln)) / 2
 let volts = vector(10)
 let delays = vector(10)
+let moved = vector(10)
 let i = 0
 while i < 10
-  let window = 1.0n + 0.9n * i
+  let window = 6.2n + 0.9n * i
   let settle = window - 0.65n
-  let stop = window - 0.05n
-  meas tran vdiff find control at=$&settle
   meas tran tin when v(din)=0 rise=1 from=$&settle
 
   * cell by cell, so that each step is shorter than one period
@@ -81,17 +99,23 @@ while i < 10
   meas tran t10 when v(dout)=0 rise=1 from=$&t9
   meas tran tfall when v(dout)=0 fall=1 from=$&t10
   meas tran tnext when v(dout)=0 rise=1 from=$&tfall
+
+  * the control as the edge saw it, and how far it moved meanwhile
+  meas tran vdiff avg control from=$&tin to=$&t10
+  meas tran vfirst find control at=$&tin
+  meas tran vlast find control at=$&t10
   let delay = (t10 - tin) * 1e12
   let duty = 100 * (tfall - t10) / (tnext - t10)
   let volts[i] = vdiff
   let delays[i] = delay
+  let moved[i] = abs(vlast - vfirst) * 1000
   echo "control_v_$&i = $&vdiff"
   echo "delay_ps_$&i = $&delay"
   echo "duty_pct_$&i = $&duty"
   if i = 4
     let centreduty = duty
-    meas tran ictl avg i(vctlp) from=$&settle to=$&stop
-    meas tran icc avg i(vcc) from=$&settle to=$&stop
+    meas tran ctlcm avg common from=$&tin to=$&t10
+    meas tran ips avg i(vips) from=$&tin to=$&t10
   end
   let i = i + 1
 end
@@ -102,8 +126,39 @@ let kphi = (delays[5] - delays[3]) / (volts[5] - volts[3]) / 100
 echo "range_ps = $&range"
 echo "kphi_ui_per_v = $&kphi"
 echo "duty_pct = $&centreduty"
-let supply = -icc * 1000
-echo "supply_ma = $&supply"
+echo "control_cm_v = $&ctlcm"
+let drift = vecmax(moved)
+echo "control_drift_mv = $&drift"
+let chain = ips * 1000
+echo "chain_ma = $&chain"
+
+* STEERING PAIR BIAS
+* Highest gate and drain against the grounded bulk, and the lowest source, in the first
+* and last cells over every window, for the devices' ratings and the tail's headroom.
+meas tran vgbp max v(ctlp) from=5.5n to=14.3n
+meas tran vgbn max v(ctln) from=5.5n to=14.3n
+let vgb = vgbp
+if vgbn > vgb
+  let vgb = vgbn
+end
+meas tran vdb1 max v(xps.x1.net12) from=5.5n to=14.3n
+meas tran vdb2 max v(xps.x1.net13) from=5.5n to=14.3n
+meas tran vdb3 max v(xps.x10.net12) from=5.5n to=14.3n
+meas tran vdb4 max v(xps.x10.net13) from=5.5n to=14.3n
+let found = vdb1
+if vdb2 > found
+  let found = vdb2
+end
+if vdb3 > found
+  let found = vdb3
+end
+if vdb4 > found
+  let found = vdb4
+end
+meas tran vsmin min v(xps.x10.net14) from=5.5n to=14.3n
+echo "steer_vgb_max_v = $&vgb"
+echo "steer_vdb_max_v = $&found"
+echo "steer_source_min_v = $&vsmin"
 
 * RANGE ABOUT THE CENTRE
 * The integrator's reset gives control 0, the fifth window.
@@ -139,5 +194,6 @@ while j < 8
   end
   let j = j + 1
 end
+rusage totaltime
 .endc
 .end
