@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from klorx import measure
+from klorx import headroom, measure
 from klorx.blocks_reduce import (aperture, check_range, circular_phase, ctle_levels, dac_step,
                                  detector_current, detector_pattern, edges, high_share, latch_threshold,
                                  matched_delay, mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes,
@@ -363,15 +363,21 @@ def held_levels(setup):
 PS_SETTLE = 0.35e-9                      # the delay still creeps for about 0.3 ns after a control step
 PS_EXIT = 0.5e-9                         # a measured edge has left the chain at the slowest control
 PS_EXIT_LOW = 0.4e-9                     # the same below the centre, where the chain is under 0.35 ns
-PS_SETTLE_BACK = 0.6e-9                  # after the largest step, from the top of the sweep to the centre
 PS_RAMP = 50e-12
+PS_INT_COMMON = 0.629                    # cp_int's reference, as a share of VCC
+PS_DRIVE_SWEEP = (-0.8, 0.8, 0.005)      # differential at the buffer's inputs, V
+PS_CONTROL_ERROR = 2e-3                  # largest miss of a window's control, V
 CLOCK_START = READY - 10 * UI
 PS_CLOCK_START = START - 5 * UI         # five periods settle the chain before the first window
 PS_CELLS = 10
 PS_STAGES = ["ip,in"] + [f"xps.d{k}p,xps.d{k}n" for k in range(1, PS_CELLS)] + ["pp,pn"]
-# Each width moves every later crossing earlier by half a UI less the width. check_corners refuses
-# moves of 0.7 to 1.8 ps past a multiple of 2.5 ps, which put source corners on ngspice's step ladder.
-SHORT_WIDTHS = (49.5e-12, 48e-12, 47e-12, 45e-12, 42.5e-12)
+# Tail devices of ps_cell as (collector, emitter), every base on vbn, probed in the first and last cell
+PS_TAILS = (("net3", "net22"), ("net6", "net23"), ("net9", "net24"), ("net14", "net25"),
+            ("net15", "net26"), ("net20", "net27"), ("net21", "net28"))
+PS_TAIL_CELLS = (1, PS_CELLS)
+# Every width passed at every corner run so far, so the narrowest one is the figure, and the two
+# wider ones catch a chain that starts to lose phases.
+SHORT_WIDTHS = (47e-12, 45e-12, 42.5e-12)
 SHORT_SPACING = 4                        # half periods from one shortened phase to the next of its sense
 SHORT_GAP = 3                            # further half periods between the high and the low series
 
@@ -416,18 +422,67 @@ def running_clock(start, stop, shortened):
     return corners, np.array(times), np.array(rising)
 
 
+def ps_plan(controls, centre):
+    """Windows (control, kick) in run order and the indices of the centre and the kick windows.
+
+    The sweep rises to the centre, takes the kick there, and goes on upwards, so every step
+    is one point of the sweep and none needs the long settling of a jump back to the centre.
+    """
+    controls = sorted(controls)
+    centre = controls[int(np.argmin(np.abs(np.subtract(controls, centre))))]
+    middle = controls.index(centre)
+    plan = [(control, False) for control in controls[:middle + 1]] + [(centre, True)] + \
+           [(control, False) for control in controls[middle + 1:]]
+    return plan, middle, middle + 1
+
+
+def ps_drive(setup, controls, common):
+    """Differential at cp_buf's inputs that gives each control at its outputs, from a DC sweep.
+
+    The chain's control inputs are MOS gates, so the buffer's DC transfer holds under the chain.
+    Its inputs sit at the integrator's common mode, and its output common mode must match the
+    control-path deck's within 20 mV, or the two decks would not see the same control.
+    """
+    body = [dc_supplies(setup), ".options noopiter",
+            f"vicm icm 0 dc {PS_INT_COMMON * setup.vcc:.6g}", "vdrive drive 0 dc 0",
+            "epolep polep icm drive 0 0.5", "epolen icm polen drive 0 0.5",
+            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf"]
+    control = [".control", f"dc vdrive {PS_DRIVE_SWEEP[0]} {PS_DRIVE_SWEEP[1]} {PS_DRIVE_SWEEP[2]}",
+               "wrdata ps_drive.dat v(ctlp,ctln) 0.5*(v(ctlp)+v(ctln))", "quit", ".endc"]
+    run(setup, "ps_drive", "buffer transfer for the phase-shifter deck", "\n".join(body + control))
+    drive, dc = measure.read_wrdata(setup.run_dir / "ps_drive.dat", ["control", "common"])
+    return drive_points(drive, dc["control"], dc["common"], controls, common)
+
+
+def drive_points(drive, control, output_common, controls, common):
+    """Drives for the controls from the buffer's transfer (drive, control, output common mode)."""
+    drive, control = np.asarray(drive, dtype=float), np.asarray(control, dtype=float)
+    if len(drive) < 2 or np.any(np.diff(drive) <= 0) or np.any(np.diff(control) <= 0):
+        raise SimulationError("ps drive: the control does not rise with the buffer's input")
+    if min(controls) < control[0] or max(controls) > control[-1]:
+        raise SimulationError(f"ps drive: the buffer reaches {control[0]:+.3f} to {control[-1]:+.3f} V, "
+                              f"not {min(controls):+.3f} to {max(controls):+.3f} V")
+    at_centre = float(np.interp(0.0, control, np.asarray(output_common, dtype=float)))
+    if abs(at_centre - common) > 0.02:
+        raise SimulationError(f"ps drive: the buffer's common mode {at_centre:.3f} V is not the control "
+                              f"path's {common:.3f} V")
+    return [float(np.interp(target, control, drive)) for target in controls]
+
+
 def ps_deck(setup, controls, centre, common):
     """Chain delay at each control, the kick at the centre, clk_in's delay and the narrowest running phase.
 
     Each window measures one rising edge launched PS_SETTLE after its control step, and the next
-    step waits until that edge has left the chain. The sweep runs upwards, then the centre comes
-    again and the kick is switched on there. After the sweep's edge at the centre the running
+    step waits until that edge has left the chain. After the edge at the centre the running
     reference carries single shortened phases, high ones first, and a phase passes when it leaves
-    the chain's output as a phase of its own.
+    the chain's output as a phase of its own. The kick is switched on for the next window, still
+    at the centre. The control comes from cp_buf as in the slice, its inputs driven around the
+    integrator's common mode, and each window's control is checked at the cells.
     """
     controls = sorted(controls)
-    centre = controls[int(np.argmin(np.abs(np.subtract(controls, centre))))]
-    plan = [(control, False) for control in controls] + [(centre, False), (centre, True)]
+    plan, middle, kicked = ps_plan(controls, centre)
+    centre = plan[middle][0]
+    drives = dict(zip(controls, ps_drive(setup, controls, common)))
 
     # WINDOWS AND SHORTENED PHASES
     shortened = {}
@@ -439,7 +494,7 @@ def ps_deck(setup, controls, centre, common):
     launched, steps = [crossing(index)], []
     for j in range(1, len(plan)):
         clear = launched[-1]
-        if j == controls.index(centre) + 1:
+        if j == kicked:
             # the chain rings for a while after the step into the centre, so the phases wait two periods
             short = index + 4
             for sense in (0, 1):
@@ -448,39 +503,45 @@ def ps_deck(setup, controls, centre, common):
                     short += SHORT_SPACING
                 short += SHORT_GAP
             clear = crossing(max(shortened) + 1)
-        steps.append(clear + (PS_EXIT_LOW if plan[j - 1][0] < centre else PS_EXIT))
-        settle = PS_SETTLE_BACK if j == len(plan) - 2 else PS_SETTLE
-        while crossing(index) < steps[-1] + settle or index % 2:
+        steps.append(on_grid(clear + (PS_EXIT_LOW if plan[j - 1][0] < centre else PS_EXIT)))
+        while crossing(index) < steps[-1] + PS_SETTLE or index % 2:
             index += 1
         launched.append(crossing(index))
     stop = launched[-1] + PS_EXIT
 
     # SOURCES
+    # The reference sets no breakpoints, which saves about a fifth of the time points.
     source, times, rising = running_clock(PS_CLOCK_START, stop + UI, shortened)
     low, high = held_levels(setup)
-    points, kick = [(0.0, plan[0][0])], [(0.0, high)]
+    points, kick = [(0.0, drives[plan[0][0]])], [(0.0, high)]
     for j, step in enumerate(steps, 1):
-        points += [(step, plan[j - 1][0]), (step + PS_RAMP, plan[j][0])]
+        points += [(step, drives[plan[j - 1][0]]), (step + PS_RAMP, drives[plan[j][0]])]
         if plan[j][1] != plan[j - 1][1]:
             kick += [(step, low if plan[j - 1][1] else high), (step + PS_RAMP, low if plan[j][1] else high)]
-    check_corners([t for t, _ in points + source + kick])
+    check_corners([t for t, _ in points + kick])
     common_in = input_common_mode(setup)
     reference = []
     for side, sign, node in (("p", 1, "kp"), ("n", -1, "kn")):
-        reference += [f"vck{side} ck_v{side} 0 {pwl([(t, sign * v) for t, v in source])}",
+        reference += [pwl_source(f"ck{side}", f"ck_v{side}", [(t, sign * v) for t, v in source]),
                       f"rck{side} ck_v{side} ck_r{side} 50", f"cck{side} ck_r{side} {node} 10n ic={-common_in:g}"]
+    tails = [f"v(xps.x{cell}.{node})" for cell in PS_TAIL_CELLS for pair in PS_TAILS for node in pair]
     body = [ramped_supplies(setup), *reference, "xin kp kn ip in vcc 0 vbn clk_in",
-            *control_sources(common, points),
-            # kick driven like a CML latch output through 150 ohm, on for the last window
+            *[f"vpole{side} pole{side} icm {ramped([(t, sign * v / 2) for t, v in points])}"
+              for side, sign in (("p", 1), ("n", -1))],
+            f"vicm icm 0 {ramped([(0, PS_INT_COMMON * setup.vcc)])}",
+            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf",
+            "xwctlp ctlp 0 cparasitic c=20f", "xwctln ctln 0 cparasitic c=20f",
+            # kick driven like a CML latch output through 150 ohm
             f"vkickp kicksp 0 {ramped([(time, low + high - level) for time, level in kick])}",
             f"vkickn kicksn 0 {ramped(kick)}",
             "rkickp kicksp kickp 150", "rkickn kicksn kickn 150",
             "xps ip in pp pn ctlp ctln kickp kickn vcc 0 vbn ps",
             "xld1 pp pn ldp ldn vcc 0 vbn clk_buf", "xld2 pp pn ldp ldn vcc 0 vbn clk_buf",
             "xwpp pp 0 cparasitic c=10f", "xwpn pn 0 cparasitic c=10f",
-            transient(stop, "ps.dat", [f"v({stage})" for stage in PS_STAGES])]
+            transient(stop, "ps.dat", [f"v({stage})" for stage in PS_STAGES] + ["v(ctlp,ctln)", "v(vbn)"] + tails)]
     run(setup, "ps", "phase shifter delay, kick and shortened phases", "\n".join(body))
-    t, waves = measure.read_wrdata(setup.run_dir / "ps.dat", PS_STAGES)
+    tail_names = [f"x{cell}_{node}" for cell in PS_TAIL_CELLS for pair in PS_TAILS for node in pair]
+    t, waves = measure.read_wrdata(setup.run_dir / "ps.dat", PS_STAGES + ["control", "vbn"] + tail_names)
     stages = [waves[stage] for stage in PS_STAGES]
 
     # clk_in from the reference's rising crossings before the first window
@@ -499,13 +560,14 @@ def ps_deck(setup, controls, centre, common):
                                   f"input to the output: {shares})") from None
         if j < len(steps) and edge + clk_in_delay + delay > steps[j]:
             raise SimulationError(f"ps: the edge of window {j} was still in the chain at the next step")
+        seen = measure.time_average(t, waves["control"], edge, edge + clk_in_delay + delay)
+        if abs(seen - plan[j][0]) > PS_CONTROL_ERROR:
+            raise SimulationError(f"ps: window {j} ran at control {seen:+.4f} V, not {plan[j][0]:+.4f} V")
         delays.append(delay)
-    sweep = delays[:len(controls)]
-    kick = delays[-1] - delays[-2]
+    sweep = [delay for j, delay in enumerate(delays) if j != kicked]
+    kick = delays[kicked] - delays[middle]
     check_range("ps_delay_s", sweep, 50e-12, 1e-9)
     check_range("ps_kick_s", kick, 5e-12, 0.2e-9)
-    if abs(delays[-2] - sweep[controls.index(centre)]) > 2e-12:
-        raise SimulationError("ps: the delay at the centre differs between two windows")
     if np.any(np.diff(sweep) <= 0):
         raise SimulationError("ps: the delay does not rise with the control")
     gain = slope_at(controls, sweep, centre) / UI
@@ -514,13 +576,19 @@ def ps_deck(setup, controls, centre, common):
     limits = []
     for sense in (True, False):
         found = [phase_passes(t, waves["ip,in"], waves["pp,pn"], times[k] + clk_in_delay,
-                              times[k + 1] + clk_in_delay, sense, sweep[controls.index(centre)])
+                              times[k + 1] + clk_in_delay, sense, sweep[middle])
                  for k in sorted(shortened) if rising[k] == sense]
         limits.append(narrowest_phase([width for width, _ in found], [passed for _, passed in found]))
     narrowest = max(limits)
     check_range("ps_min_pulse_running_s", narrowest, 10e-12, UI / 2)
+
+    # tails over the windows, from the first launched edge to the end
+    inside = t >= launched[0]
+    tails = [(waves[f"x{cell}_{collector}"][inside], waves["vbn"][inside], waves[f"x{cell}_{emitter}"][inside])
+             for cell in PS_TAIL_CELLS for collector, emitter in PS_TAILS]
     return {"ps_control_v": controls, "ps_delay_s": sweep, "ps_kick_s": kick, "ps_gain_ui_per_v": gain,
-            "ps_min_pulse_running_s": narrowest, "clk_in_delay_s": clk_in_delay}
+            "ps_min_pulse_running_s": narrowest, "clk_in_delay_s": clk_in_delay,
+            "headroom": {"ps_cell": headroom.family_headroom(tails)}}
 
 
 # DETECTOR

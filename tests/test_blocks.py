@@ -536,6 +536,58 @@ def test_running_clock_for_the_deck_meets_no_step_ladder():
     assert [rising[k] for k in sorted(shortened)] == [True] * count + [False] * count
 
 
+def test_ps_plan_takes_the_kick_right_after_the_centre():
+    plan, middle, kicked = decks.ps_plan([0.4, -0.4, 0.08, -0.16, 0.001, -0.08, 0.16], 0.0)
+    assert [control for control, _ in plan] == [-0.4, -0.16, -0.08, 0.001, 0.001, 0.08, 0.16, 0.4]
+    assert [kick for _, kick in plan] == [False] * 4 + [True] + [False] * 3
+    assert (middle, kicked) == (3, 4)
+
+
+def test_ps_plan_moves_the_kick_with_the_centre():
+    plan, middle, kicked = decks.ps_plan([-0.4, -0.2, 0.0, 0.2, 0.4], -0.19)
+    assert plan[middle] == (-0.2, False) and plan[kicked] == (-0.2, True)
+    assert (middle, kicked) == (1, 2)
+
+
+def test_drive_points_invert_the_buffer():
+    drive = np.linspace(-0.8, 0.8, 161)
+    control = 1.1 * drive - 0.2 * drive ** 3
+    common = 1.45 + 0.01 * drive ** 2
+    found = decks.drive_points(drive, control, common, [-0.3, 0.0, 0.25], 1.45)
+    assert np.interp(found, drive, control) == pytest.approx([-0.3, 0.0, 0.25], abs=1e-4)
+    assert found[0] < 0 < found[2] and found[1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drive_points_refuse_a_control_out_of_reach():
+    drive = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(SimulationError, match="reaches"):
+        decks.drive_points(drive, 0.5 * drive, np.full(11, 1.45), [-0.3, 0.0, 0.3], 1.45)
+
+
+def test_drive_points_refuse_another_common_mode():
+    drive = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(SimulationError, match="common mode"):
+        decks.drive_points(drive, drive, np.full(11, 1.40), [0.0], 1.45)
+
+
+def test_drive_points_refuse_a_falling_transfer():
+    drive = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(SimulationError, match="does not rise"):
+        decks.drive_points(drive, -drive, np.full(11, 1.45), [0.0], 1.45)
+    with pytest.raises(SimulationError):
+        decks.drive_points([], [], [], [0.0], 1.45)
+
+
+def test_ps_tails_are_the_cells_tails():
+    netlist = Path(__file__).resolve().parents[1] / "build" / "xschem" / "ps_cell.spice"
+    tails = set()
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[5] == "npn13G2" and words[2] == "vbn":
+            tails.add((words[1], words[3]))
+    assert tails == set(decks.PS_TAILS)
+
+
 @pytest.mark.parametrize("centre", [1e-15, 6.5e-5, -0.013])
 def test_ps_points_put_one_point_on_the_centre(centre):
     points = decks.ps_points(0.4, centre, blocks.PS_POINTS)
