@@ -366,7 +366,7 @@ PS_EXIT_LOW = 0.4e-9                     # the same below the centre, where the 
 PS_RAMP = 50e-12
 PS_INT_COMMON = 0.629                    # cp_int's reference, as a share of VCC
 PS_DRIVE_SWEEP = (-0.8, 0.8, 0.005)      # differential at the buffer's inputs, V
-PS_CONTROL_ERROR = 2e-3                  # largest miss of a window's control, V
+PS_CONTROL_ERROR = 10e-3                 # largest miss of a window's control, V, before it counts as a fault
 CLOCK_START = READY - 10 * UI
 PS_CLOCK_START = START - 5 * UI         # five periods settle the chain before the first window
 PS_CELLS = 10
@@ -477,7 +477,7 @@ def ps_deck(setup, controls, centre, common):
     reference carries single shortened phases, high ones first, and a phase passes when it leaves
     the chain's output as a phase of its own. The kick is switched on for the next window, still
     at the centre. The control comes from cp_buf as in the slice, its inputs driven around the
-    integrator's common mode, and each window's control is checked at the cells.
+    integrator's common mode, and the table gives each window's control as the cells saw it.
     """
     controls = sorted(controls)
     plan, middle, kicked = ps_plan(controls, centre)
@@ -550,7 +550,7 @@ def ps_deck(setup, controls, centre, common):
     check_range("clk_in delay", clk_in_delay, 1e-12, 0.8 * UI)
 
     # delay against control, and the kick
-    delays = []
+    delays, seen = [], []
     for j, edge in enumerate(launched):
         try:
             delay = mean_chain_delay(t, stages, edge, edge + UI)
@@ -560,11 +560,15 @@ def ps_deck(setup, controls, centre, common):
                                   f"input to the output: {shares})") from None
         if j < len(steps) and edge + clk_in_delay + delay > steps[j]:
             raise SimulationError(f"ps: the edge of window {j} was still in the chain at the next step")
-        seen = measure.time_average(t, waves["control"], edge, edge + clk_in_delay + delay)
-        if abs(seen - plan[j][0]) > PS_CONTROL_ERROR:
-            raise SimulationError(f"ps: window {j} ran at control {seen:+.4f} V, not {plan[j][0]:+.4f} V")
+        # the control as the edge saw it, a few mV from the DC sweep's at the ends of the sweep
+        seen.append(float(measure.time_average(t, waves["control"], edge, edge + clk_in_delay + delay)))
+        if abs(seen[-1] - plan[j][0]) > PS_CONTROL_ERROR:
+            raise SimulationError(f"ps: window {j} ran at control {seen[-1]:+.4f} V, not {plan[j][0]:+.4f} V")
         delays.append(delay)
     sweep = [delay for j, delay in enumerate(delays) if j != kicked]
+    controls = [control for j, control in enumerate(seen) if j != kicked]
+    if np.any(np.diff(controls) <= 0):
+        raise SimulationError("ps: the control seen at the cells does not rise")
     kick = delays[kicked] - delays[middle]
     check_range("ps_delay_s", sweep, 50e-12, 1e-9)
     check_range("ps_kick_s", kick, 5e-12, 0.2e-9)

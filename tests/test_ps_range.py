@@ -106,3 +106,47 @@ def test_bench_follows_every_cell():
 
 def test_block_deck_probes_every_cell():
     assert PS_STAGES == ["ip,in"] + [f"xps.{p},xps.{n}" for p, n in chain_nodes()] + ["pp,pn"]
+
+
+# STEERING PAIR BIAS
+def steering(tmp_path, gates, drains, source_low, *, with_cells=True):
+    """Runs the deck's steering section on flat nodes: gates (ctlp, ctln), drains of x1 and x10."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    text = DECK.read_text()
+    section = text[text.index("* STEERING PAIR BIAS"):text.index("* RANGE ABOUT THE CENTRE")]
+    lines = ["ps_range steering figures on fixed nodes",
+             f"vgp ctlp 0 pwl(0 0 8n {gates[0]} 9n 0)", f"vgn ctln 0 pwl(0 0 10n {gates[1]} 11n 0)"]
+    if with_cells:
+        for name, (net12, net13) in zip(("cell1", "cell10"), drains):
+            lines += [f".subckt {name}", f"v12 net12 0 pwl(0 0 7n {net12} 7.5n 0)",
+                      f"v13 net13 0 pwl(0 0 12n {net13} 12.5n 0)", f"v14 net14 0 pwl(0 1 9n {source_low} 10n 1)",
+                      ".ends"]
+        lines += [".subckt chain", "x1 cell1", "x10 cell10", ".ends", "xps chain"]
+    lines += [".control", "tran 10p 15n", section, ".endc", ".end"]
+    deck = tmp_path / "steering.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = {}
+    for line in run.stdout.splitlines():
+        match = re.match(r"^(steer_[a-z_]+) = (\S+)$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+@pytest.mark.parametrize("gates, drains, vgb, vdb", [
+    ((1.7, 1.5), ((1.6, 1.4), (1.3, 1.2)), 1.7, 1.6),
+    ((1.5, 1.7), ((1.2, 1.3), (1.4, 1.8)), 1.7, 1.8),
+    ((1.4, 1.6), ((1.3, 1.75), (1.2, 1.1)), 1.6, 1.75),
+])
+def test_steering_takes_the_highest_gate_and_drain(tmp_path, gates, drains, vgb, vdb):
+    result = steering(tmp_path, gates, drains, 0.25)
+    assert result["steer_vgb_max_v"] == pytest.approx(vgb, abs=1e-3)
+    assert result["steer_vdb_max_v"] == pytest.approx(vdb, abs=1e-3)
+    assert result["steer_source_min_v"] == pytest.approx(0.25, abs=1e-3)
+
+
+def test_steering_without_the_chain_gives_no_figures(tmp_path):
+    result = steering(tmp_path, (1.7, 1.5), (), 0.25, with_cells=False)
+    assert not {"steer_vdb_max_v", "steer_source_min_v"} & set(result)
