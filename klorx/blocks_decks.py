@@ -5,8 +5,9 @@ import numpy as np
 from klorx import headroom, measure
 from klorx.blocks_reduce import (aperture, check_range, circular_phase, ctle_levels, dac_step,
                                  detector_current, detector_pattern, edges, high_share, latch_threshold,
-                                 matched_delay, mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes,
-                                 phase_passes, ramp_threshold, slope_at, transition_density, two_poles, wrap_ui)
+                                 matched_delay, narrowest_phase, null_and_gain, parse_echoes,
+                                 phase_passes, ramp_threshold, slope_at, stage_delay_sum, transition_density, two_poles,
+                                 wrap_ui)
 from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY, UI, SimulationError, check_corners,
                         clock_source, code_bits, input_common_mode, on_grid, pwl_source, split_subckts,
                         step_ladder_distance, supplies, tie, transient)
@@ -361,8 +362,8 @@ def held_levels(setup):
 
 # PHASE SHIFTER: DELAY AGAINST CONTROL, KICK AND SHORTENED PHASES
 PS_SETTLE = 0.35e-9                      # the delay still creeps for about 0.3 ns after a control step
-PS_EXIT = 0.5e-9                         # a measured edge has left the chain at the slowest control
-PS_EXIT_LOW = 0.4e-9                     # the same below the centre, where the chain is under 0.35 ns
+PS_EXIT = 0.5e-9                         # the last shortened phase has left the chain
+PS_WINDOW = 0.2e-9                       # a rising edge at every stage, and its partner at the next
 PS_RAMP = 50e-12
 PS_INT_COMMON = 0.629                    # cp_int's reference, as a share of VCC
 PS_DRIVE_SWEEP = (-0.8, 0.8, 0.02)       # differential at the buffer's inputs, V
@@ -375,9 +376,9 @@ PS_STAGES = ["ip,in"] + [f"xps.d{k}p,xps.d{k}n" for k in range(1, PS_CELLS)] + [
 PS_TAILS = (("net3", "net22"), ("net6", "net23"), ("net9", "net24"), ("net14", "net25"),
             ("net15", "net26"), ("net20", "net27"), ("net21", "net28"))
 PS_TAIL_CELLS = (1, PS_CELLS)
-# Every width passed at every corner run so far, so the narrowest one is the figure, and the two
-# wider ones catch a chain that starts to lose phases.
-SHORT_WIDTHS = (47e-12, 45e-12, 42.5e-12)
+# Both widths passed at the four corners, so the narrower is the figure, and the wider one catches
+# a chain that starts to lose phases.
+SHORT_WIDTHS = (45e-12, 42.5e-12)
 SHORT_SPACING = 4                        # half periods from one shortened phase to the next of its sense
 SHORT_GAP = 3                            # further half periods between the high and the low series
 
@@ -472,10 +473,10 @@ def drive_points(drive, control, output_common, controls, common):
 def ps_deck(setup, controls, centre, common):
     """Chain delay at each control, the kick at the centre, clk_in's delay and the narrowest running phase.
 
-    Each window measures one rising edge launched PS_SETTLE after its control step, and the next
-    step waits until that edge has left the chain. After the edge at the centre the running
-    reference carries single shortened phases, high ones first, and a phase passes when it leaves
-    the chain's output as a phase of its own. The kick is switched on for the next window, still
+    Each window opens PS_SETTLE after its control step and takes every stage's delay on the first
+    rising edge that reaches it. After the window at the centre the running reference carries
+    single shortened phases, high ones first, and a phase passes when it leaves the chain's output
+    as a phase of its own. The kick is switched on for the next window, still
     at the centre. The control comes from cp_buf as in the slice, its inputs driven around the
     integrator's common mode, and the table gives each window's control as the cells saw it.
     """
@@ -490,24 +491,23 @@ def ps_deck(setup, controls, centre, common):
     def crossing(index):
         return PS_CLOCK_START + index * UI / 2 - sum(UI / 2 - w for k, w in shortened.items() if k < index)
 
-    index = int(round((START - PS_CLOCK_START) / (UI / 2)))
-    launched, steps = [crossing(index)], []
+    windows, steps = [START], []
     for j in range(1, len(plan)):
-        clear = launched[-1]
+        clear = windows[-1] + PS_WINDOW
         if j == kicked:
-            # the chain rings for a while after the step into the centre, so the phases wait two periods
-            short = index + 4
+            # the phases run at the centre after its window, and leave the chain before the kick
+            short = 0
+            while crossing(short) < clear or short % 2:
+                short += 1
             for sense in (0, 1):
                 for width in SHORT_WIDTHS:
                     shortened[short] = width
                     short += SHORT_SPACING
                 short += SHORT_GAP
-            clear = crossing(max(shortened) + 1)
-        steps.append(on_grid(clear + (PS_EXIT_LOW if plan[j - 1][0] < centre else PS_EXIT)))
-        while crossing(index) < steps[-1] + PS_SETTLE or index % 2:
-            index += 1
-        launched.append(crossing(index))
-    stop = launched[-1] + PS_EXIT
+            clear = crossing(max(shortened) + 1) + PS_EXIT
+        steps.append(on_grid(clear))
+        windows.append(steps[-1] + PS_RAMP + PS_SETTLE)
+    stop = windows[-1] + PS_WINDOW
 
     # SOURCES
     # The reference sets no breakpoints, which saves about a fifth of the time points.
@@ -551,20 +551,18 @@ def ps_deck(setup, controls, centre, common):
 
     # delay against control, and the kick
     delays, seen = [], []
-    for j, edge in enumerate(launched):
+    for j, start in enumerate(windows):
+        end = min(start + PS_WINDOW, steps[j] if j < len(steps) else stop)
         try:
-            delay = mean_chain_delay(t, stages, edge, edge + UI)
+            delays.append(stage_delay_sum(t, stages, start, end))
         except SimulationError as failure:
-            shares = ", ".join(f"{high_share(t, v, edge, edge + 4 * UI):.2f}" for v in stages)
+            shares = ", ".join(f"{high_share(t, v, start, end):.2f}" for v in stages)
             raise SimulationError(f"ps at control {plan[j][0]:+.4f} V: {failure} (share of time high from the "
                                   f"input to the output: {shares})") from None
-        if j < len(steps) and edge + clk_in_delay + delay > steps[j]:
-            raise SimulationError(f"ps: the edge of window {j} was still in the chain at the next step")
-        # the control as the edge saw it, a few mV from the DC sweep's at the ends of the sweep
-        seen.append(float(measure.time_average(t, waves["control"], edge, edge + clk_in_delay + delay)))
+        # the control as the stages saw it, a few mV from the DC sweep's at the ends of the sweep
+        seen.append(float(measure.time_average(t, waves["control"], start, end)))
         if abs(seen[-1] - plan[j][0]) > PS_CONTROL_ERROR:
             raise SimulationError(f"ps: window {j} ran at control {seen[-1]:+.4f} V, not {plan[j][0]:+.4f} V")
-        delays.append(delay)
     sweep = [delay for j, delay in enumerate(delays) if j != kicked]
     controls = [control for j, control in enumerate(seen) if j != kicked]
     if np.any(np.diff(controls) <= 0):
@@ -586,8 +584,8 @@ def ps_deck(setup, controls, centre, common):
     narrowest = max(limits)
     check_range("ps_min_pulse_running_s", narrowest, 10e-12, UI / 2)
 
-    # tails over the windows, from the first launched edge to the end
-    inside = t >= launched[0]
+    # tails over the windows, from the first to the end
+    inside = t >= windows[0]
     tails = [(waves[f"x{cell}_{collector}"][inside], waves["vbn"][inside], waves[f"x{cell}_{emitter}"][inside])
              for cell in PS_TAIL_CELLS for collector, emitter in PS_TAILS]
     return {"ps_control_v": controls, "ps_delay_s": sweep, "ps_kick_s": kick, "ps_gain_ui_per_v": gain,

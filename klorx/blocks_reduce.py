@@ -238,6 +238,30 @@ def mean_chain_delay(t, stages, start, stop):
     return float(np.mean([chain_delay(t, stages, edge - 1e-15, edge + 1e-15) for edge in launched]))
 
 
+def stage_delay_sum(t, stages, start, stop):
+    """Sum of every stage's own delay, each taken on the first rising edge that reaches it after start.
+
+    After a control step every cell settles at once, so the stages need not see the same edge,
+    and a window lasts one period instead of the chain's delay. Each stage's partner edge at the
+    next stage must come within a UI and before stop.
+    """
+    crossings = [edges(t, v, rising=True) for v in stages]
+    if len(crossings) < 2:
+        raise SimulationError("chain: need two or more stages")
+    total = 0.0
+    for index in range(len(stages) - 1):
+        here = crossings[index][crossings[index] >= start]
+        if len(here) == 0 or here[0] >= stop:
+            raise SimulationError(f"chain: no rising edge at stage {index} in the window")
+        after = crossings[index + 1][crossings[index + 1] > here[0]]
+        if len(after) == 0 or after[0] - here[0] > UI:
+            raise SimulationError(f"chain: stage {index + 1} gave no rising edge within a UI of stage {index}'s")
+        if after[0] > stop:
+            raise SimulationError(f"chain: the edge at stage {index + 1} comes after the window")
+        total += after[0] - here[0]
+    return float(total)
+
+
 def high_share(t, v, start, stop):
     """Share of the time from start to stop in which v is positive."""
     t = np.asarray(t, dtype=float)

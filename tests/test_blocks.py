@@ -12,7 +12,8 @@ from klorx import blocks_decks as decks  # noqa: E402
 from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
                                  detector_pattern, high_share, latch_threshold, matched_delay, mean_chain_delay,
                                  narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
-                                 quiet_window, transition_density, two_poles, window_charge)
+                                 quiet_window, stage_delay_sum, transition_density, two_poles,
+                                 window_charge)
 from klorx.deck import UI, SimulationError  # noqa: E402
 from klorx.prbs import msb_lsb  # noqa: E402
 
@@ -372,6 +373,29 @@ def test_chain_delay_refuses_a_lost_edge():
     stages[4] = np.sin(np.pi * (t - 120e-12) / UI)
     with pytest.raises(SimulationError, match="stage 4"):
         mean_chain_delay(t, stages, 0.49e-9, 0.79e-9)
+
+
+def test_stage_delay_sum_takes_each_stage_on_its_own_edge():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    delays = [12e-12, 30e-12, 21e-12, 45e-12]
+    stages = [square(t, sum(delays[:k])) for k in range(len(delays) + 1)]
+    assert stage_delay_sum(t, stages, 0.505e-9, 0.7e-9) == pytest.approx(sum(delays), abs=0.1e-12)
+    # the same stages in the other order
+    stages = [square(t, sum(delays[::-1][:k])) for k in range(len(delays) + 1)]
+    assert stage_delay_sum(t, stages, 0.505e-9, 0.7e-9) == pytest.approx(sum(delays), abs=0.1e-12)
+
+
+def test_stage_delay_sum_refuses_a_short_window_and_a_lost_edge():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    stages = [square(t, 20e-12 * k) for k in range(5)]
+    assert stage_delay_sum(t, stages, 0.49e-9, 0.6e-9) == pytest.approx(80e-12, abs=0.1e-12)
+    with pytest.raises(SimulationError, match="after the window"):
+        stage_delay_sum(t, stages, 0.49e-9, 0.53e-9)
+    stages[2] = np.zeros_like(t)
+    with pytest.raises(SimulationError, match="stage 2"):
+        stage_delay_sum(t, stages, 0.49e-9, 0.7e-9)
+    with pytest.raises(SimulationError):
+        stage_delay_sum(t, stages[:1], 0.49e-9, 0.7e-9)
 
 
 def test_high_share():
