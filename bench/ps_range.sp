@@ -194,6 +194,6 @@ while j < 8
   end
   let j = j + 1
 end
-rusage totaltime
+rusage time
 .endc
 .end
