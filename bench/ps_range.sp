@@ -194,6 +194,5 @@ while j < 8
   end
   let j = j + 1
 end
-rusage time
 .endc
 .end
