@@ -63,14 +63,14 @@ C {sg13g2_pr/cap_cpara.sym} 1460 -30 0 0 {name=CP7 model=cparasitic C=4f spicepr
 C {sg13g2_pr/cap_cpara.sym} 1600 -120 0 0 {name=CP8 model=cparasitic C=4f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1080 90 0 0 {name=CP10 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1720 90 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 130 0 0 {name=M2 l=0.3u w=2.28u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 130 0 0 {name=M1 l=0.3u w=2.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 130 0 0 {name=M2 l=0.45u w=8.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 130 0 0 {name=M1 l=0.45u w=9.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 1440 250 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=2}
 C {sg13g2_pr/rppd.sym} 1460 310 0 0 {name=R12 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1520 220 0 0 {name=CP11 model=cparasitic C=2f spiceprefix=X}
 T {STEERING} 1560 250 0 0 0.2 0.2 {}
 T {MOS pair, so the control draws no DC current} 1560 280 0 0 0.2 0.2 {}
-T {M1 2.72u against M2 2.28u. At zero control the slow share is W2/(W1+W2),} 1560 310 0 0 0.2 0.2 {}
+T {M1 9.8u against M2 8.2u. At zero control the slow share is W2/(W1+W2),} 1560 310 0 0 0.2 0.2 {}
 T {which puts the middle of the delay range at the integrator centre} 1560 340 0 0 0.2 0.2 {}
 T {steered tail 1 mA} 1480 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1140 380 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
