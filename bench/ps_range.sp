@@ -133,8 +133,8 @@ let chain = ips * 1000
 echo "chain_ma = $&chain"
 
 * STEERING PAIR BIAS
-* Highest gate and drain against the grounded bulk, and the lowest source, in the first
-* and last cells over every window, for the devices' ratings and the tail's headroom.
+* Highest gate and drain against the grounded bulk, the lowest source and the steering
+* tail's lowest Vce, in the first and last cells over every window.
 meas tran vgbp max v(ctlp) from=5.5n to=14.3n
 meas tran vgbn max v(ctln) from=5.5n to=14.3n
 let vgb = vgbp
@@ -156,9 +156,18 @@ if vdb4 > found
   let found = vdb4
 end
 meas tran vsmin min v(xps.x10.net14) from=5.5n to=14.3n
+let vce1 = v(xps.x1.net14) - v(xps.x1.net25)
+let vce10 = v(xps.x10.net14) - v(xps.x10.net25)
+meas tran vcemin1 min vce1 from=5.5n to=14.3n
+meas tran vcemin10 min vce10 from=5.5n to=14.3n
+let vcemin = vcemin1
+if vcemin10 < vcemin
+  let vcemin = vcemin10
+end
 echo "steer_vgb_max_v = $&vgb"
 echo "steer_vdb_max_v = $&found"
 echo "steer_source_min_v = $&vsmin"
+echo "tail_vce_ps_cell_v = $&vcemin"
 
 * RANGE ABOUT THE CENTRE
 * The integrator's reset gives control 0, the fifth window.

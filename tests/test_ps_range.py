@@ -109,8 +109,12 @@ def test_block_deck_probes_every_cell():
 
 
 # STEERING PAIR BIAS
-def steering(tmp_path, gates, drains, source_low, *, with_cells=True):
-    """Runs the deck's steering section on flat nodes: gates (ctlp, ctln), drains of x1 and x10."""
+def steering(tmp_path, gates, drains, source_low, *, with_cells=True, emitters=(0.1, 0.1)):
+    """Runs the deck's steering section on flat nodes: gates (ctlp, ctln), drains of x1 and x10.
+
+    source_low is the lowest common source of both cells, or one value a cell, and emitters
+    the steering tails' emitters of x1 and x10.
+    """
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     text = DECK.read_text()
@@ -118,10 +122,11 @@ def steering(tmp_path, gates, drains, source_low, *, with_cells=True):
     lines = ["ps_range steering figures on fixed nodes",
              f"vgp ctlp 0 pwl(0 0 8n {gates[0]} 9n 0)", f"vgn ctln 0 pwl(0 0 10n {gates[1]} 11n 0)"]
     if with_cells:
-        for name, (net12, net13) in zip(("cell1", "cell10"), drains):
+        lows = source_low if isinstance(source_low, tuple) else (source_low, source_low)
+        for name, (net12, net13), low, emitter in zip(("cell1", "cell10"), drains, lows, emitters):
             lines += [f".subckt {name}", f"v12 net12 0 pwl(0 0 7n {net12} 7.5n 0)",
-                      f"v13 net13 0 pwl(0 0 12n {net13} 12.5n 0)", f"v14 net14 0 pwl(0 1 9n {source_low} 10n 1)",
-                      ".ends"]
+                      f"v13 net13 0 pwl(0 0 12n {net13} 12.5n 0)", f"v14 net14 0 pwl(0 1 9n {low} 10n 1)",
+                      f"v25 net25 0 dc {emitter}", ".ends"]
         lines += [".subckt chain", "x1 cell1", "x10 cell10", ".ends", "xps chain"]
     lines += [".control", "tran 10p 15n", section, ".endc", ".end"]
     deck = tmp_path / "steering.sp"
@@ -129,7 +134,7 @@ def steering(tmp_path, gates, drains, source_low, *, with_cells=True):
     run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     found = {}
     for line in run.stdout.splitlines():
-        match = re.match(r"^(steer_[a-z_]+) = (\S+)$", line.strip())
+        match = re.match(r"^(steer_[a-z_]+|tail_vce_ps_cell_v) = (\S+)$", line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
@@ -147,6 +152,16 @@ def test_steering_takes_the_highest_gate_and_drain(tmp_path, gates, drains, vgb,
     assert result["steer_source_min_v"] == pytest.approx(0.25, abs=1e-3)
 
 
+@pytest.mark.parametrize("lows, emitters, vce", [
+    ((0.25, 0.45), (0.1, 0.12), 0.15),
+    ((0.45, 0.25), (0.12, 0.1), 0.15),
+    ((0.4, 0.4), (0.05, 0.2), 0.2),
+])
+def test_steering_takes_the_lowest_tail_vce(tmp_path, lows, emitters, vce):
+    result = steering(tmp_path, (1.7, 1.5), ((1.6, 1.4), (1.3, 1.2)), lows, emitters=emitters)
+    assert result["tail_vce_ps_cell_v"] == pytest.approx(vce, abs=1e-3)
+
+
 def test_steering_without_the_chain_gives_no_figures(tmp_path):
     result = steering(tmp_path, (1.7, 1.5), (), 0.25, with_cells=False)
-    assert not {"steer_vdb_max_v", "steer_source_min_v"} & set(result)
+    assert not {"steer_vdb_max_v", "steer_source_min_v", "tail_vce_ps_cell_v"} & set(result)
