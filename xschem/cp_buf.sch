@@ -37,16 +37,16 @@ N 580 -100 640 -100 {}
 C {lab_pin.sym} 300 -100 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 540 -100 0 0 {name=l6 lab=vss}
 T {MOS input, no DC current from the poles} 130 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 -220 0 0 {name=R2 w=1e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 540 -220 0 0 {name=R3 w=1e-6 l=2.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -220 0 0 {name=R2 w=1e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 540 -220 0 0 {name=R3 w=1e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -250 0 1 {name=l7 lab=vcc}
 C {lab_pin.sym} 540 -250 0 1 {name=l8 lab=vcc}
 N 300 -190 300 -160 {}
 N 300 -160 300 -130 {}
 N 540 -190 540 -160 {}
 N 540 -160 540 -130 {}
-T {650 ohm on 0.8 to 1.2 mA. The loads drive the ten cells' gates directly, so the control} 620 -330 0 0 0.2 0.2 {}
-T {sits about 0.65 to 0.9 V below vcc, high enough for the tails of the hv steering pairs} 620 -310 0 0 0.2 0.2 {}
+T {570 ohm on 0.8 to 1.4 mA. The loads drive the ten cells' gates directly, so the control} 620 -330 0 0 0.2 0.2 {}
+T {sits 0.5 to 0.7 V below vcc, high enough for the tails of the hv steering pairs} 620 -310 0 0 0.2 0.2 {}
 N 300 -160 360 -160 {}
 N 360 -160 420 -160 {}
 N 420 -160 420 -280 {}
@@ -66,8 +66,8 @@ N 540 -70 540 -40 {}
 N 500 -40 540 -40 {}
 N 450 -40 500 -40 {}
 N 540 -40 540 10 {}
-C {sg13g2_pr/rppd.sym} 420 -40 3 0 {name=R1 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {870 ohm keeps the gain near 1, as with the} 620 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 -40 3 0 {name=R1 w=1e-6 l=1.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {450 ohm keeps the gain near 1.1, as with the} 620 10 0 0 0.2 0.2 {}
 T {earlier 1 k loads and followers} 620 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 340 -10 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 340 20 0 1 {name=l11 lab=vss}
@@ -79,5 +79,5 @@ C {lab_pin.sym} 300 70 0 1 {name=l13 lab=vss}
 C {lab_pin.sym} 300 40 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 540 70 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 540 40 0 0 {name=l16 lab=vss}
-T {six times the bias branch, for a low source impedance. MOS sinks} 620 60 0 0 0.2 0.2 {}
-T {keep working with the sources near 0.5 V at slow_cold} 620 80 0 0 0.2 0.2 {}
+T {six times the bias branch, for a low source impedance} 620 60 0 0 0.2 0.2 {}
+T {MOS sinks need less headroom than npn at slow_cold} 620 80 0 0 0.2 0.2 {}
