@@ -12,7 +12,7 @@ from klorx import blocks_decks as decks  # noqa: E402
 from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
                                  detector_pattern, duty_cycle, high_share, latch_threshold, matched_delay,
                                  mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
-                                 quiet_window, transition_density, two_poles, window_charge)
+                                 quiet_window, stage_delay_sum, transition_density, two_poles, window_charge)
 from klorx.deck import UI, SimulationError  # noqa: E402
 from klorx.prbs import msb_lsb  # noqa: E402
 
@@ -464,6 +464,29 @@ def test_chain_delay_refuses_a_lost_edge():
         mean_chain_delay(t, stages, 0.49e-9, 0.79e-9)
 
 
+def test_stage_delay_sum_takes_each_stage_on_its_own_edge():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    delays = [12e-12, 30e-12, 21e-12, 45e-12]
+    stages = [square(t, sum(delays[:k])) for k in range(len(delays) + 1)]
+    assert stage_delay_sum(t, stages, 0.505e-9, 0.7e-9) == pytest.approx(sum(delays), abs=0.1e-12)
+    # the same stages in the other order
+    stages = [square(t, sum(delays[::-1][:k])) for k in range(len(delays) + 1)]
+    assert stage_delay_sum(t, stages, 0.505e-9, 0.7e-9) == pytest.approx(sum(delays), abs=0.1e-12)
+
+
+def test_stage_delay_sum_refuses_a_short_window_and_a_lost_edge():
+    t = np.arange(0, 2e-9, 0.25e-12)
+    stages = [square(t, 20e-12 * k) for k in range(5)]
+    assert stage_delay_sum(t, stages, 0.49e-9, 0.6e-9) == pytest.approx(80e-12, abs=0.1e-12)
+    with pytest.raises(SimulationError, match="after the window"):
+        stage_delay_sum(t, stages, 0.49e-9, 0.53e-9)
+    stages[2] = np.zeros_like(t)
+    with pytest.raises(SimulationError, match="stage 2"):
+        stage_delay_sum(t, stages, 0.49e-9, 0.7e-9)
+    with pytest.raises(SimulationError):
+        stage_delay_sum(t, stages[:1], 0.49e-9, 0.7e-9)
+
+
 def test_high_share():
     t = np.arange(0, 1e-9, 0.1e-12)
     assert high_share(t, square(t, 0.0), 0.2e-9, 0.6e-9) == pytest.approx(0.5, abs=0.01)
@@ -624,6 +647,58 @@ def test_running_clock_for_the_deck_meets_no_step_ladder():
     decks.check_corners([t for t, _ in corners])
     count = len(decks.SHORT_WIDTHS)
     assert [rising[k] for k in sorted(shortened)] == [True] * count + [False] * count
+
+
+def test_ps_plan_takes_the_kick_right_after_the_centre():
+    plan, middle, kicked = decks.ps_plan([0.4, -0.4, 0.08, -0.16, 0.001, -0.08, 0.16], 0.0)
+    assert [control for control, _ in plan] == [-0.4, -0.16, -0.08, 0.001, 0.001, 0.08, 0.16, 0.4]
+    assert [kick for _, kick in plan] == [False] * 4 + [True] + [False] * 3
+    assert (middle, kicked) == (3, 4)
+
+
+def test_ps_plan_moves_the_kick_with_the_centre():
+    plan, middle, kicked = decks.ps_plan([-0.4, -0.2, 0.0, 0.2, 0.4], -0.19)
+    assert plan[middle] == (-0.2, False) and plan[kicked] == (-0.2, True)
+    assert (middle, kicked) == (1, 2)
+
+
+def test_drive_points_invert_the_buffer():
+    drive = np.linspace(-0.8, 0.8, 161)
+    control = 1.1 * drive - 0.2 * drive ** 3
+    common = 1.45 + 0.01 * drive ** 2
+    found = decks.drive_points(drive, control, common, [-0.3, 0.0, 0.25], 1.45)
+    assert np.interp(found, drive, control) == pytest.approx([-0.3, 0.0, 0.25], abs=1e-4)
+    assert found[0] < 0 < found[2] and found[1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drive_points_refuse_a_control_out_of_reach():
+    drive = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(SimulationError, match="reaches"):
+        decks.drive_points(drive, 0.5 * drive, np.full(11, 1.45), [-0.3, 0.0, 0.3], 1.45)
+
+
+def test_drive_points_refuse_another_common_mode():
+    drive = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(SimulationError, match="common mode"):
+        decks.drive_points(drive, drive, np.full(11, 1.40), [0.0], 1.45)
+
+
+def test_drive_points_refuse_a_falling_transfer():
+    drive = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(SimulationError, match="does not rise"):
+        decks.drive_points(drive, -drive, np.full(11, 1.45), [0.0], 1.45)
+    with pytest.raises(SimulationError):
+        decks.drive_points([], [], [], [0.0], 1.45)
+
+
+def test_ps_tails_are_the_cells_tails():
+    netlist = Path(__file__).resolve().parents[1] / "build" / "xschem" / "ps_cell.spice"
+    tails = set()
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 6 and words[5] == "npn13G2" and words[2] == "vbn":
+            tails.add((words[1], words[3]))
+    assert tails == set(decks.PS_TAILS)
 
 
 @pytest.mark.parametrize("centre", [1e-15, 6.5e-5, -0.013])
