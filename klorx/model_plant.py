@@ -364,7 +364,7 @@ class Plant:
         delay_value = self._delay_value
 
         rows = self._rows
-        row_length = len(rows[0])
+        row_end = len(rows[0]) - 1
         period = self.period
         centre = self.centre
         offset = self.data_offset
@@ -444,27 +444,28 @@ class Plant:
                         break
 
             # SLICERS
+            # Each decision is decide() written out, its input moved by the memory toward the last decision.
             data = offset + drift * time
             position = (time - data - centre) / UI
-            n = int(round(position))
+            n = round(position)
             row = rows[n % period]
             tau = time - data - n * UI
             x_lo = (tau + skew_lo - first_delay) / step
             x_mid = (tau + skew_mid - first_delay) / step
             x_hi = (tau + skew_hi - first_delay) / step
             j_lo, j_mid, j_hi = int(x_lo), int(x_mid), int(x_hi)
-            if min(j_lo, j_mid, j_hi) < 0 or max(j_lo, j_mid, j_hi) + 1 >= row_length:
+            if not (0 <= j_lo < row_end and 0 <= j_mid < row_end and 0 <= j_hi < row_end):
                 raise RuntimeError("sampling instant outside the pattern table")
             value_noise = noise[k]
-            last_lo = decide((row[j_lo] + (row[j_lo + 1] - row[j_lo]) * (x_lo - j_lo)) * gain + value_noise,
-                             thr_lo, memory_lo, last_lo)
-            last_mid = decide((row[j_mid] + (row[j_mid + 1] - row[j_mid]) * (x_mid - j_mid)) * gain + value_noise,
-                              thr_mid, memory_mid, last_mid)
-            last_hi = decide((row[j_hi] + (row[j_hi + 1] - row[j_hi]) * (x_hi - j_hi)) * gain + value_noise,
-                             thr_hi, memory_hi, last_hi)
+            last_lo = (row[j_lo] + (row[j_lo + 1] - row[j_lo]) * (x_lo - j_lo)) * gain + value_noise + \
+                (memory_lo if last_lo else -memory_lo) > thr_lo
+            last_mid = (row[j_mid] + (row[j_mid + 1] - row[j_mid]) * (x_mid - j_mid)) * gain + value_noise + \
+                (memory_mid if last_mid else -memory_mid) > thr_mid
+            last_hi = (row[j_hi] + (row[j_hi + 1] - row[j_hi]) * (x_hi - j_hi)) * gain + value_noise + \
+                (memory_hi if last_hi else -memory_hi) > thr_hi
             phase = (position + 0.5) % 1.0 - 0.5
-            msb.append(1 if last_mid else 0)
-            lsb.append(1 if last_lo != last_hi else 0)
+            msb.append(last_mid)
+            lsb.append(last_lo != last_hi)
 
             # DETECTOR
             # every crossing before this edge's detector clock gives its charge

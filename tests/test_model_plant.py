@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from klorx import blocks, model, model_plant
+from klorx import blocks, model
 from klorx.model_bench import SETTLE, Checker, Recentring, drift_run, kick_calibration, trained_controls
 from klorx.model_eye import PERIOD, UI
 from klorx.model_plant import CELLS, HALF, IDLE, KICK_CODES, KICK_MARGIN, RELEASE, Lookup, Plant, check_controls, \
@@ -103,8 +103,10 @@ def test_memory_zero_decides_as_a_bare_comparison(params, monkeypatch):
     controls = trained_controls(params)
     plant = Plant(without, seed=4, start_phase_ui=0.2)
     kept = [plant.advance(32, controls) for _ in range(20)]
-    monkeypatch.setattr(model_plant, "decide", lambda value, threshold, memory, previous: value > threshold)
-    plant = Plant(without, seed=4, start_phase_ui=0.2)
+    # the plant writes the rule out, so the bare comparison goes into the reference, which calls it
+    monkeypatch.setattr(ReferencePlant, "rule", staticmethod(lambda value, threshold, memory, previous:
+                                                             value > threshold))
+    plant = ReferencePlant(without, seed=4, start_phase_ui=0.2)
     bare = [plant.advance(32, controls) for _ in range(20)]
     for a, b in zip(kept, bare):
         assert np.array_equal(a["msb"], b["msb"]) and np.array_equal(a["lsb"], b["lsb"])
@@ -278,6 +280,8 @@ def test_an_offset_beyond_the_shifter_fails(params):
 class ReferencePlant(Plant):
     """The same slice symbol by symbol with np.interp, a method a step and each draw where it is used."""
 
+    rule = staticmethod(decide)
+
     def delay(self, control):
         return float(np.interp(control, self.ps_control, self.ps_delay))
 
@@ -338,8 +342,8 @@ class ReferencePlant(Plant):
             x = (tau + self.skews[i] - self.table_delays[0]) / self.table_step
             k = int(x)
             value = row[k] + (row[k + 1] - row[k]) * (x - k)
-            decided.append(decide(value * self.term_gain + noise, self.thresholds[i], self.memory[i],
-                                  self.decisions[i]))
+            decided.append(self.rule(value * self.term_gain + noise, self.thresholds[i], self.memory[i],
+                                     self.decisions[i]))
         self.decisions = decided
         self.phase = wrap(position)
 
