@@ -358,6 +358,8 @@ class Plant:
         next_input = self.next_input
         stream = self._stream
         drawn = self._drawn
+        available = len(stream)
+        released = self.last_released
         delay_xs, delay_ys, delay_slopes = self._delay_table.xs, self._delay_table.ys, self._delay_table.slopes
         delay_last = self._delay_table.last
         delay_key = self._delay_key
@@ -408,8 +410,11 @@ class Plant:
             # NEXT RISING OUTPUT EDGE
             if self.kick_change is not None or self.swap_in_edge is not None or self.swap_out_edge is not None:
                 self.next_input, self._drawn, self.control_v = next_input, drawn, control_v
+                self.last_released = released
                 time = self._next_rising()
                 next_input, stream, drawn = self.next_input, self._stream, self._drawn
+                available = len(stream)
+                released = self.last_released
             else:
                 if control_v != delay_key:
                     delay_key = control_v
@@ -426,20 +431,22 @@ class Plant:
                 level = rising != self.swap_out
                 while True:
                     while not queue or queue[-1][0] - queue[0][0] < RELEASE:
-                        if drawn == len(stream):
+                        if drawn == available:
                             self._drawn = drawn
                             self._refill(1)
                             stream, drawn = self._stream, 0
+                            available = len(stream)
                         edge = next_input * HALF + jitter_rms * stream[drawn] + chain + kick
                         drawn += 1
                         next_input += 1
                         if queue and edge - queue[-1][0] >= min_pulse:
                             queue.append((edge, level))
                         else:
+                            self.last_released = released
                             self._append(edge, level)
                         level = not level
-                    self.last_released = queue.popleft()
-                    time, rising = self.last_released
+                    released = queue.popleft()
+                    time, rising = released
                     if rising:
                         break
 
@@ -515,6 +522,7 @@ class Plant:
                 trace.append((time, phase, int_v))
 
         self.next_input, self._drawn = next_input, drawn
+        self.last_released = released
         if delay_key is not None:
             self._delay_key, self._delay_value = delay_key, delay_value
         self.decisions = [last_lo, last_mid, last_hi]
