@@ -144,7 +144,9 @@ class Plant:
         self.centre = self.slice.centre
         self.crossings = self.slice.crossings
         self.crossing_jitter = self._crossing_jitter()
-        self._rows = None              # the pattern as lists, made at the first advance
+        # The pattern is copied into lists at the first advance, so values changed before it still count
+        # and values changed after it do not.
+        self._rows = None
 
         # integrator started at the wanted control offset, poles settled
         self.int_v = self._integrator_for(control_start_ui)
@@ -228,7 +230,6 @@ class Plant:
         self._jitter_list = [float(j) for j in self.crossing_jitter]
         self._skews = [float(skew) for skew in self.skews]
         self._memory = [float(m) for m in self.memory]
-        self._int_low, self._int_high = self._control_table.xs[0], self._control_table.xs[-1]
 
     # RANDOM STREAM
     # Draws come from one buffer in the order the generator makes them, so that block
@@ -392,7 +393,7 @@ class Plant:
         reset = self.controls["cp_rst"]
         hold = self.controls["cp_hold"]
         cap = self.cap
-        int_xs = self._control_table.xs
+        int_xs = self._control_table.xs           # the leak's points too
         int_last = self._control_table.last
         leak_ys, leak_slopes = self._leak_table.ys, self._leak_table.slopes
         control_ys, control_slopes = self._control_table.ys, self._control_table.slopes
