@@ -144,7 +144,9 @@ class Plant:
         self.centre = self.slice.centre
         self.crossings = self.slice.crossings
         self.crossing_jitter = self._crossing_jitter()
-        self._rows = None              # the pattern as lists, made at the first advance
+        # The pattern is copied into lists at the first advance, so values changed before it still count
+        # and values changed after it do not.
+        self._rows = None
 
         # integrator started at the wanted control offset, poles settled
         self.int_v = self._integrator_for(control_start_ui)
@@ -228,7 +230,6 @@ class Plant:
         self._jitter_list = [float(j) for j in self.crossing_jitter]
         self._skews = [float(skew) for skew in self.skews]
         self._memory = [float(m) for m in self.memory]
-        self._int_low, self._int_high = self._control_table.xs[0], self._control_table.xs[-1]
 
     # RANDOM STREAM
     # Draws come from one buffer in the order the generator makes them, so that block
@@ -358,13 +359,15 @@ class Plant:
         next_input = self.next_input
         stream = self._stream
         drawn = self._drawn
+        available = len(stream)
+        released = self.last_released
         delay_xs, delay_ys, delay_slopes = self._delay_table.xs, self._delay_table.ys, self._delay_table.slopes
         delay_last = self._delay_table.last
         delay_key = self._delay_key
         delay_value = self._delay_value
 
         rows = self._rows
-        row_length = len(rows[0])
+        row_end = len(rows[0]) - 1
         period = self.period
         centre = self.centre
         offset = self.data_offset
@@ -390,7 +393,7 @@ class Plant:
         reset = self.controls["cp_rst"]
         hold = self.controls["cp_hold"]
         cap = self.cap
-        int_xs = self._control_table.xs
+        int_xs = self._control_table.xs           # the leak's points too
         int_last = self._control_table.last
         leak_ys, leak_slopes = self._leak_table.ys, self._leak_table.slopes
         control_ys, control_slopes = self._control_table.ys, self._control_table.slopes
@@ -408,8 +411,11 @@ class Plant:
             # NEXT RISING OUTPUT EDGE
             if self.kick_change is not None or self.swap_in_edge is not None or self.swap_out_edge is not None:
                 self.next_input, self._drawn, self.control_v = next_input, drawn, control_v
+                self.last_released = released
                 time = self._next_rising()
                 next_input, stream, drawn = self.next_input, self._stream, self._drawn
+                available = len(stream)
+                released = self.last_released
             else:
                 if control_v != delay_key:
                     delay_key = control_v
@@ -426,45 +432,48 @@ class Plant:
                 level = rising != self.swap_out
                 while True:
                     while not queue or queue[-1][0] - queue[0][0] < RELEASE:
-                        if drawn == len(stream):
+                        if drawn == available:
                             self._drawn = drawn
                             self._refill(1)
                             stream, drawn = self._stream, 0
+                            available = len(stream)
                         edge = next_input * HALF + jitter_rms * stream[drawn] + chain + kick
                         drawn += 1
                         next_input += 1
                         if queue and edge - queue[-1][0] >= min_pulse:
                             queue.append((edge, level))
                         else:
+                            self.last_released = released
                             self._append(edge, level)
                         level = not level
-                    self.last_released = queue.popleft()
-                    time, rising = self.last_released
+                    released = queue.popleft()
+                    time, rising = released
                     if rising:
                         break
 
             # SLICERS
+            # Each decision is decide() written out, its input moved by the memory toward the last decision.
             data = offset + drift * time
             position = (time - data - centre) / UI
-            n = int(round(position))
+            n = round(position)
             row = rows[n % period]
             tau = time - data - n * UI
             x_lo = (tau + skew_lo - first_delay) / step
             x_mid = (tau + skew_mid - first_delay) / step
             x_hi = (tau + skew_hi - first_delay) / step
             j_lo, j_mid, j_hi = int(x_lo), int(x_mid), int(x_hi)
-            if min(j_lo, j_mid, j_hi) < 0 or max(j_lo, j_mid, j_hi) + 1 >= row_length:
+            if not (0 <= j_lo < row_end and 0 <= j_mid < row_end and 0 <= j_hi < row_end):
                 raise RuntimeError("sampling instant outside the pattern table")
             value_noise = noise[k]
-            last_lo = decide((row[j_lo] + (row[j_lo + 1] - row[j_lo]) * (x_lo - j_lo)) * gain + value_noise,
-                             thr_lo, memory_lo, last_lo)
-            last_mid = decide((row[j_mid] + (row[j_mid + 1] - row[j_mid]) * (x_mid - j_mid)) * gain + value_noise,
-                              thr_mid, memory_mid, last_mid)
-            last_hi = decide((row[j_hi] + (row[j_hi + 1] - row[j_hi]) * (x_hi - j_hi)) * gain + value_noise,
-                             thr_hi, memory_hi, last_hi)
+            last_lo = (row[j_lo] + (row[j_lo + 1] - row[j_lo]) * (x_lo - j_lo)) * gain + value_noise + \
+                (memory_lo if last_lo else -memory_lo) > thr_lo
+            last_mid = (row[j_mid] + (row[j_mid + 1] - row[j_mid]) * (x_mid - j_mid)) * gain + value_noise + \
+                (memory_mid if last_mid else -memory_mid) > thr_mid
+            last_hi = (row[j_hi] + (row[j_hi + 1] - row[j_hi]) * (x_hi - j_hi)) * gain + value_noise + \
+                (memory_hi if last_hi else -memory_hi) > thr_hi
             phase = (position + 0.5) % 1.0 - 0.5
-            msb.append(1 if last_mid else 0)
-            lsb.append(1 if last_lo != last_hi else 0)
+            msb.append(last_mid)
+            lsb.append(last_lo != last_hi)
 
             # DETECTOR
             # every crossing before this edge's detector clock gives its charge
@@ -514,6 +523,7 @@ class Plant:
                 trace.append((time, phase, int_v))
 
         self.next_input, self._drawn = next_input, drawn
+        self.last_released = released
         if delay_key is not None:
             self._delay_key, self._delay_value = delay_key, delay_value
         self.decisions = [last_lo, last_mid, last_hi]
