@@ -12,7 +12,7 @@ from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY,
                         step_ladder_distance, supplies, tie, transient)
 
 TX_STEP_V = 0.4 / 3                     # one PAM4 step at the pads, 800 mVppd into 100 ohm
-START = READY + 1e-9                    # tail currents within 1 %, where every transient deck starts measuring
+START = READY + 1e-9                    # vbn within 0.5 %, tails within 1 % at the locked corners; measuring starts
 
 
 # BENCH PIECES

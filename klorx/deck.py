@@ -175,9 +175,9 @@ def supplies(setup, separate_vdd4=True):
 
     Every deck starts from zero with ramped supplies (uic), because the operating
     point of the HBT stacks does not converge: the self-heating node goes to NaN.
-    Under a load like the lane's tails, vbn comes within 5 % by 1.1 to 2.1 ns and within 0.5 % by
-    1.5 to 2.6 ns over the locked and crossed corners (bench/fe_bias.sp), so well before READY.
-    The integrator's common mode and the trim DAC's reference come up more slowly, within 3.1 to
+    Under a load like the lane's tails, vbn comes within 5 % by 1.3 to 2.1 ns and within 0.5 % by
+    1.9 to 2.6 ns over the locked and crossed corners (bench/fe_bias.sp), well before READY.
+    The integrator's common mode and the trim DAC's reference come up later, within 3.1 to
     4.4 ns and 3.6 to 5.0 ns (bench/cp_cm_tran.sp, bench/cp_trim_tran.sp). The detector bench
     checks that vbn has settled before its window, under the loop's load.
     """
