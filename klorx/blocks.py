@@ -286,8 +286,6 @@ def measure_blocks(setup, term_code=None):
                 found[family] = [float(pair[0]), float(pair[1])]
             params.update(result)
 
-    # the clock deck measures the whole path through the chain itself
-    params.pop("clk_in_delay_s", None)
     params["clk_control_v"] = params["ctl_centre_v"]
     notes = {key: params.pop(key) for key in ("ctl_cm_v", "int_cm_v")}
     if params["pd_trim_present"]:

@@ -655,7 +655,7 @@ def ps_deck(setup, controls, centre, common):
     tails = [(waves[f"x{cell}_{collector}"][inside], waves["vbn"][inside], waves[f"x{cell}_{emitter}"][inside])
              for cell in PS_TAIL_CELLS for collector, emitter in PS_TAILS]
     return {"ps_control_v": controls, "ps_delay_s": sweep, "ps_kick_s": kick, "ps_gain_ui_per_v": gain,
-            "ps_min_pulse_running_s": narrowest, "clk_in_delay_s": clk_in_delay,
+            "ps_min_pulse_running_s": narrowest,
             "headroom": {"ps_cell": headroom.family_headroom(tails)}}
 
 

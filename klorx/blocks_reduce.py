@@ -205,39 +205,6 @@ def wrap_ui(value):
 
 
 # PHASE SHIFTER
-def chain_delay(t, stages, start, stop=None):
-    """Delay of the first rising edge after start through a chain, followed stage by stage.
-
-    stages holds the differential voltages of the input, every inner node and the
-    output, so each stage's delay is shorter than one period. A stage with no rising
-    edge within a UI of the stage before has lost the edge, which raises.
-    """
-    time = None
-    first = None
-    for index, v in enumerate(stages):
-        crossings = edges(t, v, rising=True)
-        after = crossings[crossings > (start if time is None else time)]
-        if stop is not None and index == 0:
-            after = after[after < stop]
-        if len(after) == 0:
-            raise SimulationError(f"chain: no rising edge at stage {index}")
-        if time is not None and after[0] - time > UI:
-            raise SimulationError(f"chain: stage {index} gave no rising edge within a UI of stage {index - 1}'s")
-        time = after[0]
-        if first is None:
-            first = time
-    return float(time - first)
-
-
-def mean_chain_delay(t, stages, start, stop):
-    """Mean chain delay of the rising edges that enter the chain between start and stop."""
-    launched = edges(t, stages[0])
-    launched = launched[(launched >= start) & (launched < stop)]
-    if len(launched) == 0:
-        raise SimulationError("chain: no rising edge enters in the window")
-    return float(np.mean([chain_delay(t, stages, edge - 1e-15, edge + 1e-15) for edge in launched]))
-
-
 def stage_delay_sum(t, stages, start, stop):
     """Sum of every stage's own delay, each taken on the first rising edge that reaches it after start.
 

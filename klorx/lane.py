@@ -477,6 +477,7 @@ def main(argv=None):
         print(f"{name} = {result[name]:.6g}")
     for name, value in blocks.headroom_figures(params).items():
         print(f"{name} = {value:.4g}")
+    print(f"pd_clock_duty = {params['pd_clock_duty']:.4g}")
     return 0
 
 

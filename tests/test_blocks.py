@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from klorx import blocks  # noqa: E402
 from klorx import blocks_decks as decks  # noqa: E402
-from klorx.blocks_reduce import (aperture, chain_delay, circular_phase, ctle_levels, dac_step,  # noqa: E402
+from klorx.blocks_reduce import (aperture, circular_phase, ctle_levels, dac_step,  # noqa: E402
                                  detector_pattern, duty_cycle, high_share, latch_threshold, matched_delay,
-                                 mean_chain_delay, narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
+                                 narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
                                  quiet_window, stage_delay_sum, transition_density, two_poles, window_charge)
 from klorx.deck import UI, SimulationError  # noqa: E402
 from klorx.prbs import msb_lsb  # noqa: E402
@@ -442,26 +442,6 @@ def test_headroom_nodes_cover_every_family_once():
 # PHASE SHIFTER
 def square(t, delay):
     return np.sin(2 * np.pi * (t - delay) / UI)
-
-
-def test_chain_delay_beyond_one_period():
-    t = np.arange(0, 2e-9, 0.25e-12)
-    stages = [square(t, 30e-12 * k) for k in range(7)]
-    assert chain_delay(t, stages, 0.49e-9, 0.59e-9) == pytest.approx(180e-12, abs=0.1e-12)
-    with pytest.raises(SimulationError):
-        chain_delay(t, stages[:2] + [np.zeros_like(t)], 0.49e-9, 0.59e-9)
-    assert mean_chain_delay(t, stages, 0.49e-9, 0.79e-9) == pytest.approx(180e-12, abs=0.1e-12)
-    with pytest.raises(SimulationError):
-        mean_chain_delay(t, stages, 0.51e-9, 0.59e-9)
-
-
-def test_chain_delay_refuses_a_lost_edge():
-    # the fourth stage toggles at half the rate, so every other edge is lost there
-    t = np.arange(0, 2e-9, 0.25e-12)
-    stages = [square(t, 30e-12 * k) for k in range(7)]
-    stages[4] = np.sin(np.pi * (t - 120e-12) / UI)
-    with pytest.raises(SimulationError, match="stage 4"):
-        mean_chain_delay(t, stages, 0.49e-9, 0.79e-9)
 
 
 def test_stage_delay_sum_takes_each_stage_on_its_own_edge():
