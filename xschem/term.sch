@@ -89,7 +89,7 @@ C {lab_pin.sym} 400 -270 0 0 {name=l3 lab=vss}
 T {about 8 pF, vtt is only a common-mode node} 420 -300 0 0 0.2 0.2 {}
 T {FIXED AND TRIM LEGS} 700 -520 0 0 0.3 0.3 {}
 T {A trim leg is a unit resistor behind a switch, and bit k has 2^k units in parallel.} 700 -490 0 0 0.2 0.2 {}
-T {Off switches still load the pad through their legs, about 90 fF at 5 GHz at code 12.} 700 -470 0 0 0.2 0.2 {}
+T {Off switches still load the pad through their legs, about 100 fF at 5 GHz at code 14.} 700 -470 0 0 0.2 0.2 {}
 C {lab_wire.sym} 600 -330 0 0 {name=l4 lab=vtt}
 C {lab_pin.sym} 860 -180 0 0 {name=l5 lab=gate0}
 C {lab_pin.sym} 900 -180 0 1 {name=l6 lab=vcc}
