@@ -69,7 +69,11 @@ C {sg13g2_pr/npn13G2.sym} 1440 250 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/rppd.sym} 1460 310 0 0 {name=R12 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1520 220 0 0 {name=CP11 model=cparasitic C=2f spiceprefix=X}
 T {STEERING} 1560 250 0 0 0.2 0.2 {}
-T {MOS pair, so the control draws no DC current} 1560 280 0 0 0.2 0.2 {}
+T {hv MOS pair, so the control draws no DC current} 1560 280 0 0 0.2 0.2 {}
+T {sg13g2_moshv_parm.lib rates it 3.0 V gate to source, drain and bulk and drain to source,} 1560 400 0 0 0.2 0.2 {}
+T {and 1.6 V drain and source to bulk. Gates reach 2.18 V at slow_cold. The drains} 1560 430 0 0 0.2 0.2 {}
+T {are the blend pairs' emitters, 1.55 V at slow_cold to 1.82 V at fast, over the} 1560 460 0 0 0.2 0.2 {}
+T {1.6 V to bulk of either card except at slow_cold (ps bench)} 1560 490 0 0 0.2 0.2 {}
 T {M1 9.8u against M2 8.2u. At zero control the slow share is W2/(W1+W2),} 1560 310 0 0 0.2 0.2 {}
 T {which puts the middle of the delay range at the integrator centre} 1560 340 0 0 0.2 0.2 {}
 T {steered tail 1 mA} 1480 370 0 0 0.2 0.2 {}
