@@ -46,7 +46,7 @@ N 300 -160 300 -130 {}
 N 540 -190 540 -160 {}
 N 540 -160 540 -130 {}
 T {570 ohm on 0.8 to 1.4 mA. The loads drive the ten cells' gates directly, so the control} 620 -330 0 0 0.2 0.2 {}
-T {sits 0.5 to 0.7 V below vcc, high enough for the tails of the hv steering pairs} 620 -310 0 0 0.2 0.2 {}
+T {sits 0.47 to 0.67 V below vcc, high enough for the tails of the hv steering pairs} 620 -310 0 0 0.2 0.2 {}
 N 300 -160 360 -160 {}
 N 360 -160 420 -160 {}
 N 420 -160 420 -280 {}

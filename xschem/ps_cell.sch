@@ -71,7 +71,7 @@ C {sg13g2_pr/cap_cpara.sym} 1520 220 0 0 {name=CP11 model=cparasitic C=2f spicep
 T {STEERING} 1560 250 0 0 0.2 0.2 {}
 T {hv MOS pair, so the control draws no DC current} 1560 280 0 0 0.2 0.2 {}
 T {sg13g2_moshv_parm.lib rates it 3.0 V gate to source, drain and bulk and drain to source,} 1560 400 0 0 0.2 0.2 {}
-T {and 1.6 V drain and source to bulk. Gates reach 2.18 V at slow_cold. The drains} 1560 430 0 0 0.2 0.2 {}
+T {and 1.6 V drain and source to bulk. Gates reach 2.26 V at fast. The drains} 1560 430 0 0 0.2 0.2 {}
 T {are the blend pairs' emitters, 1.55 V at slow_cold to 1.82 V at fast, over the} 1560 460 0 0 0.2 0.2 {}
 T {1.6 V to bulk of either card except at slow_cold (ps bench)} 1560 490 0 0 0.2 0.2 {}
 T {M1 9.8u against M2 8.2u. At zero control the slow share is W2/(W1+W2),} 1560 310 0 0 0.2 0.2 {}
@@ -80,14 +80,14 @@ T {steered tail 1 mA} 1480 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1140 380 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1300 380 0 1 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 1200 500 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1220 560 0 0 {name=R15 w=1e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 560 0 0 {name=R15 w=0.5e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 1000 480 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1020 540 0 0 {name=R13 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 1460 480 0 1 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 1440 540 0 0 {name=R14 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {KICK} 940 320 0 0 0.2 0.2 {}
 T {followers one Vbe down} 940 610 0 0 0.2 0.2 {}
-T {kick tail 0.5 mA into the slow pair, a full-drive kick near 0.8 UI at typical} 1260 610 0 0 0.2 0.2 {}
+T {kick tail 0.2 mA into the slow pair, a full-drive kick of 61 to 77 ps (fast, slow)} 1260 610 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} 1840 -300 0 0 0.2 0.2 {}
 T {300 ohm on 1 mA, restores the swing after the blend} 1840 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 0 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=1}
