@@ -897,3 +897,107 @@ is no longer entered.
 With the trapezoidal rule the loop deck stopped with a timestep too small in a slicer preamp's npn at
 4.9 ns in one typical mismatch sample. It now uses Gear integration. In another sample Gear moved the lock
 by 0.003 UI at the same cost.
+
+Bias that drifted with its own heat
+-----------------------------------
+
+From ramped supplies vbn came within 0.5 % of its final value only 6.7 to 9.4 ns after power-up, and the tail
+currents of a lane-like load (``bench/fe_bias.sp``) came within 1 % only after 16 to 22 ns. Most of that wait
+was heat. The unit tail Q3 sat at about 1.7 V of Vce and warmed by 9.8 K, where a CML tail near 0.9 V warms by
+about 6 K, and the kit's npn13G2 with Nx=1 has a thermal time constant of about 12 ns. With self-heating
+switched off in a scratch copy the cell settled in 3.1 ns at typical and 5.2 ns at slow_cold. The rest was
+the slew of the 2.4 pF compensation capacitor at slow_cold.
+
+We made three changes:
+
+- a 1.6 kohm rppd in Q3's collector puts Q3 near 1 V, so it heats as the tails do, and M2 was trimmed to
+  10.25 um a finger, which keeps the tail currents within -0.2 to +0.5 % of their old values,
+- C1 went from 40 to 17 um square, in series with 0.65 kohm whose zero sits near the vbn pole,
+- C2 went from 50 to 53 um square, which keeps vbn's impedance at 5 and 10 GHz at or below its old value.
+
+vbn now settles within 0.5 % in 1.9 to 2.6 ns and the load current within 1 % in 2.3 to 3.8 ns (5.4 ns at
+fast_devices_slow_passives), so resets are released at 3 ns and block decks measure from 4 ns. The block
+decks' CPU time fell by only 3 %, because the time before the first clock is cheap to simulate.
+
+Divider tails at slow_cold
+--------------------------
+
+clk_div2's clock followers dropped the clock by 0.1 V through 200 ohm so that the reset outweighed it. That
+left its tails 0.186 V of Vce at slow_cold. The shift is gone and the reset follower is Nx=8, which keeps the
+reset 25 mV above the clock's high level at slow_cold (50 mV at fast, 77 mV at slow). The tails keep 0.305 V.
+
+Detector XOR tails at slow_cold
+-------------------------------
+
+With the detector clocked through the ten-cell shifter and the tree, the clock deck gave pd_xor 0.296 V of tail
+Vce at slow_cold. Its followers and lower pair are now Nx=2, each taking VT ln 2 off a Vbe, which gives 0.356 V.
+
+Phase-shifter control too low for its steering tail
+---------------------------------------------------
+
+cp_buf's npn followers put the control at VCC - 1.05 V, and ps_cell's lv steering pair needed about 1.05 V
+of Vgs, which left the steering tail 0.15 V of Vce at slow_cold. The same pair saw up to 1.80 V gate to bulk
+at fast, over the 1.6 V of the lv card. The followers only carried base current for npn steering, which a
+MOS pair does not draw, so cp_buf's loads now drive the gates directly at VCC - 0.47 to 0.67 V, and the
+steering pair is sg13_hv_nmos. The tail keeps 0.385 V at slow_cold and the gates stay within the hv card's
+3.0 V. The drains (the blend pairs' emitters) still reach 1.83 V at fast against the 1.6 V drain-to-bulk
+limit of either card (``review_S7`` in ``signoff/pending``).
+
+Kick too large with the hv steering pair
+----------------------------------------
+
+The hv pair makes the delay steeper around the centre, so the 0.5 mA kick tail gave a 100 ps full-drive kick
+at slow and the logic's kick calibration stopped with error code 3 (it allows at most 95 ps). The kick tail is
+now 0.2 mA, for 61 to 79 ps over the locked and crossed corners.
+
+Phase-shifter bench that rested its clock
+-----------------------------------------
+
+A first version of ``bench/ps_range.sp`` drove the control through cp_poles and gated the reference off while
+the poles settled. Three periods after the restart the duty cycle read 35 to 48 % and the centre delay was
+about 6 ps long, and the control still moved by up to 25 mV during a transit. The bench now drives cp_buf's
+inputs, whose output is the real control, and keeps the clock running.
+
+Larger steps in the phase-shifter and clock decks
+-------------------------------------------------
+
+At a 5 ps largest step the phase-shifter deck's delays moved by up to 10 ps and its kick by 13 ps, and at
+10 ps it stopped with a timestep too small. The clock deck stopped at 5 ps in a pump tail and at 4 ps in the
+bias cell at slow_cold, and at 4 ps its delays moved by 1.5 ps. Both decks keep 2.5 ps.
+
+Clock deck over its CPU budget
+------------------------------
+
+The detector is now clocked as in the slice, through clk_in, the ten-cell shifter at the centred control and
+the tree, in one clock deck with the slicers and therm2gray. That deck takes 207 to 283 CPU s a corner on the
+CI host against 118 s for the two decks it replaced, because the chain is about half the cost of every time
+step. The block decks together are therefore over their budget (``sim_budget`` in ``signoff/pending``).
+
+Termination trim range over mismatch
+------------------------------------
+
+Over five mismatch samples at slow the replica's binary search ended at codes 14 to 26 (sigma 4.6 codes)
+around 21, so three sigma passed the top code. Switching mismatch off one group at a time in a scratch run
+(8 seeds at slow) gave 2.35 codes from the bias cell's IREF diode, 2.57 from the two IREF copies and 2.0 from
+the comparator. The replica now takes four IREF copies at 200 mV, the comparator's divider taps sit two units
+apart, which halves its offset in codes, and the range is widened to about +-39 % and re-centred. The sigma
+is now 1.1 to 2.3 codes over the corners, and every corner's code has more than three sigma on each side. The
+pad load rose from about 102 to 113 fF at typical, and the return loss at slow from -12.07 to -11.43 dB.
+
+Front-end AC deck without an operating point
+--------------------------------------------
+
+With gmin and source stepping from scratch, the HBT self-heating nodes went to NaN in two slow mismatch
+samples and the deck gave nothing after about 3 CPU minutes. The deck now runs a 5.5 ns start-up transient of
+the same circuit first and sets every node except the device-internal and thermal ones from its last point.
+Node sets on the thermal nodes must be left out, because they cause the NaN themselves. It found its point in
+every slow sample, at 15 to 18 CPU s at typical against 10 to 12 before.
+
+Detector loop resumed past its first check
+------------------------------------------
+
+The detector bench now checks its settling at 64 UI and then every 32 UI up to 320 UI, halting ngspice with
+``stop when`` and resuming the same transient. In slow mismatch sample 5 ngspice 45 aborted with heap
+corruption on the second resume. The cause is not known and is not fixed (``pd_settle_resume`` in
+``signoff/pending``). In slow sample 2 the loop deck stopped with a timestep too small in the bias cell at the
+reset edge, which the old fixed settling did too.

@@ -407,7 +407,12 @@ The logic's command bench (``python3 -m klorx.logic_bench``) measures the blocks
 Icarus around ``klorx.model.Plant``, each case in a simulator of its own and all side by side
 (``klorx.logic_run.run_cocotb_cases``, which reads the case names from the module), and runs the reset test ``tests/logic/reset_tb.sv``. It prints
 ``failures``, ``cases`` and ``reset_unknown``. Every limit in the cases is a count of WCLK periods, and every
-plant has a fixed seed. ``klorx.logic_run.run_bringup`` runs the same bring-up for the model and lane
+plant has a fixed seed.
+
+The harness advances the plant by one word (64 symbols) each WCLK period, with the controls of that period.
+The two halves of the word are launched on the two falling edges of CLK312 in the period, and the comparator
+and sampler outputs change with the second half, because the synchronisers sample them only on WCLK.
+Nothing is launched while WCLK is held in reset. The unit stimulus answers a word as two CLK312 periods. ``klorx.logic_run.run_bringup`` runs the same bring-up for the model and lane
 benches and returns the codes found.
 
 .. list-table::

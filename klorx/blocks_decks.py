@@ -55,13 +55,18 @@ def ramped(points):
     return pwl(ramped_corners(points))
 
 
-def front_end_load():
-    """Three slicers at code 0 with their clock held, the limiter and the lane's wires on ctp and ctn."""
+def front_end_load(ramped_hold=False):
+    """Three slicers at code 0 with their clock held, the limiter and the lane's wires on ctp and ctn.
+
+    A transient from ramped supplies needs the hold current ramped with them: at fast a full 0.3 mA
+    from the first step pulls ckn below ground and stops the run in a slicer tail.
+    """
     zero = tie(code_bits(0, 8))
+    hold = f"pwl(0 0 {POWER_UP} 0.3m)" if ramped_hold else "0.3m"
     lines = ["xlim ctp ctn limp limn vcc 0 vbn limiter",
              "xwlimp limp 0 cparasitic c=10f", "xwlimn limn 0 cparasitic c=10f",
              "xwctp ctp 0 cparasitic c=30f", "xwctn ctn 0 cparasitic c=30f",
-             "rhold ckp vcc 1k", "rholdn ckn vcc 1k", "iholdn ckn 0 0.3m"]
+             "rhold ckp vcc 1k", "rholdn ckn vcc 1k", f"iholdn ckn 0 {hold}"]
     for k in range(3):
         lines.append(f"xs{k} ctp ctn ckp ckn {zero} o{k}p o{k}n vcc vdd 0 vbn slicer")
     return "\n".join(lines) + "\n"
@@ -155,15 +160,14 @@ def front_end_ac(setup, term_code):
     """
     port = ["vsrcp srcp 0 dc 0 ac 0.5", "vsrcn srcn 0 dc 0 ac 0.5 180",
             "rsrcp srcp blkp 50", "rsrcn srcn blkn 50", "cblkp blkp rxp 1u", "cblkn blkn rxn 1u"]
-    circuit = [f"xterm rxp rxn {tie(term_bits(term_code))} vcc vdd 0 term",
-               "xctle rxp rxn ctp ctn vcc 0 vbn ctle", front_end_load()]
+    front = [f"xterm rxp rxn {tie(term_bits(term_code))} vcc vdd 0 term", "xctle rxp rxn ctp ctn vcc 0 vbn ctle"]
 
     # Start-up without the port, whose DC blocks are open at the operating point but would hold
     # the pads near ground for microseconds of the transient.
     control = [".control", f"tran {10 * STEP} {START} {START - 10 * START_STEP} {START_STEP} uic",
                "set filetype=ascii", "write fe_start.raw", "quit", ".endc"]
     run(setup, "fe_start", "front end start-up for the AC operating point",
-        "\n".join([ramped_supplies(setup), ".options klu", *circuit, *control]))
+        "\n".join([ramped_supplies(setup), ".options klu", *front, front_end_load(ramped_hold=True), *control]))
     start = nodesets(last_point((setup.run_dir / "fe_start.raw").read_text()))
 
     # AC and noise
@@ -175,7 +179,7 @@ def front_end_ac(setup, term_code):
                "setplot noise2", "let total = onoise_total", 'echo "ctle_noise_v_rms = $&total"',
                "quit", ".endc"]
     text = run(setup, "fe_ac", "front end AC from the pads",
-               "\n".join([dc_supplies(setup), ".options noopiter", start, *port, *circuit, *control]))
+               "\n".join([dc_supplies(setup), ".options noopiter", start, *port, *front, front_end_load(), *control]))
     figures = parse_echoes(text, ["ctle_noise_v_rms"])
     freq, waves = measure.read_wrdata(setup.run_dir / "fe_ac.dat", ["h_re", "h_im", "z_re", "z_im"])
     if freq[0] > 10.5e6 or freq[-1] < 39e9:
