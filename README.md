@@ -142,16 +142,29 @@ at typical, and `make crossed` runs the block decks at the crossed corners (`doc
 ## Benches
 
 Every transient deck starts from zero with ramped supplies, because ngspice finds no operating point for
-the HBT stacks, and runs with KLU and a 2.5 ps largest step. The bias cell's start-up settles it within
-2.5 to 5 ns, so resets are released at 4 ns.
+the HBT stacks, and runs with KLU and a 2.5 ps largest step. The bias cell brings vbn within 0.5 % of its
+value 1.9 to 2.6 ns after power-up at the locked and crossed corners, so resets are released at 3 ns and the
+block decks measure from 4 ns.
 
-**Block decks** (`klorx/blocks.py`). Seven short transistor decks at the bench's own corner give the model
-its parameters: the front end's AC response and input impedance with its noise, the CTLE's levels, each
-slicer's offset, DAC step, aperture and memory of its last decision, the detector's gain and null on PAM4 crossings with the trim step,
-the phase shifter's delay against control, its kick and the narrowest shortened phase of the running clock
-that it passes, the control path's transfer and leak, the clock path's delays, and the termination
-replica's code. They take about 5 CPU minutes a corner in CI (two at a time), and the benches of one
-sign-off share them (`klorx/run_cache.py`). Mismatch samples reach them through the header's seed.
+**Block decks** (`klorx/blocks.py`). Short transistor decks at the bench's own corner give the model its
+parameters, and every bench that needs them runs them itself, two at a time, in its own run folder:
+
+- the front end's AC response, input impedance and noise, from an operating point seeded by a short
+  start-up transient of the same circuit,
+- the CTLE's levels and each slicer's offset and DAC step,
+- the phase shifter's delay against control, its kick and the narrowest shortened phase of the running
+  clock that it passes, with the control taken from cp_buf as in the slice,
+- the control path's transfer and leak, and the pump's currents,
+- the termination replica's code,
+- one clock deck, where the reference passes clk_in, the ten-cell shifter at the centred control and the
+  clock tree with its real loads. The slicers drive therm2gray, and the detector and pump see PAM4 at the
+  CTLE's levels. It gives each slicer's aperture and memory, the detector's gain and null with the trim
+  step, the delays from the reference to the slicer and detector clock ports, the duty cycle at the
+  detector's port (`pd_clock_duty`) and the worst tail Vbc and least tail Vce of each gate family.
+
+The phase-shifter deck adds ps_cell's tail to the families. The lane bench prints the families as
+`tail_vbc_FAMILY_v` and `tail_vce_FAMILY_v`, and at slow_cold each least Vce is a printed row held to 0.3 V
+by a goal. Mismatch samples reach the decks through the header's seed.
 
 **Model** (`klorx/model*.py`, bench `model`). The bit-by-bit model takes the channel from
 `channel/channel.spice` (its own AC run), loads it with the measured front end, and runs the loop symbol by
@@ -165,7 +178,7 @@ where the eyes that the slicers see in this way are largest. It prints
 estimate. It assumes the CTLE's output noise from `.noise` (0.55 to 0.64 mV rms, common to the three
 slicers, with no preamp noise), 0.2 ps rms on the reference, and the detector's pattern jitter as the loop
 passes it. It takes the kick measured at the control's centre as HANDBACK/63 of its full-drive size, the
-termination's resistance as moving 30 % over 31 codes around the replica's code, and merges every clock
+termination's resistance as moving 79 % of 50 ohm over 31 codes around the replica's code, and merges every clock
 phase narrower than the shortened phase that the phase-shifter deck measured.
 
 **Logic** (`rtl/`, bench `logic`). The cocotb bench in Icarus closes the termination and threshold loops
@@ -189,17 +202,21 @@ run proves no low error rate: it compares the stated number of bits, and ngspice
 transient.
 
 **rx** and **ps** are plain decks: `bench/fe_rl.sp` trims the termination by binary search on TERM_CMP, as
-the logic does, and gives the return loss to 5 GHz; `bench/ps_range.sp` gives the phase shifter's delay
-against control, its centre, Kphi at the trips and the kick.
+the logic does, and gives the return loss to 5 GHz. `bench/ps_range.sp` drives the ten-cell shifter from
+cp_buf, with the real bias, over the integrator's +-0.5 V, and gives the delay against control, its centre,
+Kphi at the trips, the kick, the steering pair's highest gate-bulk and drain-bulk voltages and its tail's
+least Vce.
 
 **Detector** (`klorx/pd_bench.py`, bench `pd`). At its corner the bench runs the block decks and the logic's
 bring-up on the model, as the lane does, then closes the loop on transistors from the transmitter through
 channel, front end, slicers, detector, pump, integrator, control path, phase shifter and clock tree, with
 the demultiplexers left out. The integrator starts at the model's locked voltage and CP_HOLD is released
-as in the lane. After 64 UI it averages the middle slicer's sampling instant over one PRBS7 period (127 UI)
-against the model's eye centre, because the detector's pattern moves the lock by a few hundredths of a UI
-within the period. It refuses a loop whose phase over the last 32 UI differs by more than 0.02 UI from the
-phase over the same symbols a period earlier. It prints
+as in the lane. The loop runs until its phase over the last 32 UI agrees within 0.02 UI with the phase over
+the same symbols a period earlier, checked at 64 UI and then every 32 UI up to 320 UI (ngspice resumes the
+same transient between checks), and a loop that has not settled by then gives no value. The bench then
+averages the middle slicer's sampling instant over one PRBS7 period (127 UI) against the model's eye centre,
+because the detector's pattern moves the lock by a few hundredths of a UI within the period. It prints
+`settled_ui`,
 `static_err_ui`, the worst of the locked error and the same error moved by the control path's leak at
 +-0.5 UI of control offset (`static_err_centre_ui`, `static_err_plus_ui`, `static_err_minus_ui`).
 It also refuses a run in which vbn has not settled within 0.5 % before the window (`vbn_settled_ns`).
