@@ -1001,3 +1001,14 @@ The detector bench now checks its settling at 64 UI and then every 32 UI up to 3
 corruption on the second resume. The cause is not known and is not fixed (``pd_settle_resume`` in
 ``signoff/pending``). In slow sample 2 the loop deck stopped with a timestep too small in the bias cell at the
 reset edge, which the old fixed settling did too.
+
+Phase-shifter deck in a mismatch sample
+---------------------------------------
+
+The phase-shifter block deck finds the drive for each control point from a DC sweep of cp_buf in a deck of
+its own, then runs the chain from cp_buf in the transient. A mismatch sample draws cp_buf's offset once in
+each deck, so in five typical samples the windows ran 14 to 32 mV from their planned controls, and the deck
+refused them against a 10 mV tolerance. Every bench with block decks then gave no value in those samples.
+The table already takes the control as the cells saw it, so the tolerance is now 60 mV and catches only a
+drive that did not reach the cells. The centre and kick windows then sit as far from the control path's
+centre as the two draws differ, about 0.06 to 0.14 UI at 4.5 UI/V.
