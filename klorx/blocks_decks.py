@@ -5,7 +5,7 @@ import numpy as np
 from klorx import headroom, measure
 from klorx.blocks_reduce import (aperture, check_range, circular_phase, ctle_levels, dac_step,
                                  detector_current, detector_pattern, duty_cycle, edges, high_share, latch_threshold,
-                                 matched_delay, narrowest_phase, null_and_gain, parse_echoes,
+                                 matched_delay, narrowest_phase, null_and_gain, parse_echoes, bracketing_pair,
                                  phase_passes, ramp_threshold, slope_at, stage_delay_sum, transition_density, two_poles,
                                  wrap_ui)
 from klorx.deck import (CLOCK_RAMP, CLOCK_VPPD, IREF, MAX_STEP, POWER_UP, READY, STEP, UI, SimulationError,
@@ -671,10 +671,12 @@ PD_RAMP = 30e-12
 PD_SYMBOLS = 24
 PD_SOURCE_R = 100
 # The detector's data is placed so that its clock port rises PD_NULL_GUESS after the data
-# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI (0.60 at typical,
-# 0.63 at slow), and the two points accept a null up to 22.5 ps from the guess.
+# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI (0.62 at typical,
+# 0.65 at slow), but the duty-cycle error of the real clock moves it by up to 0.17 UI in typical
+# mismatch samples, so three phases 18 ps apart are run. The third costs no time, because the
+# slicer tests outlast it, and the null is taken between the two that bracket it.
 PD_NULL_GUESS = 0.6 * UI
-PD_STEPS = (-15e-12, 15e-12)
+PD_STEPS = (-12.5e-12, 5e-12, 22.5e-12)
 PATH_BUFFERS = 13e-12                   # clk_in and the tree's root and detector buffers, typical
 
 
@@ -729,7 +731,8 @@ def detector_result(points):
     points = sorted(points)
     phases = [p for p, _ in points]
     currents = [c for _, c in points]
-    null, gain = null_and_gain(phases, currents)
+    pair = list(bracketing_pair(phases, currents))
+    null, gain = null_and_gain([phases[k] for k in pair], [currents[k] for k in pair])
     check_range("pd_null_ui", null, 0.0, 1.0)
     check_range("|pd_gain_a_per_ui|", abs(gain), 1e-6, 1e-2)
     return {"pd_phase_ui": phases, "pd_current_a": currents, "pd_null_ui": wrap_ui(null),

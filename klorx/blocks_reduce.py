@@ -180,6 +180,29 @@ def transition_density(symbols=None):
     return float(np.mean(msb[1:] != msb[:-1]))
 
 
+def bracketing_pair(phases, currents):
+    """Indices of the two neighbouring phases, in phase order, whose currents change sign.
+
+    Without a change of sign, the neighbours with the smallest currents, so that the null is
+    extrapolated from the nearest side. Two changes of sign would mean both nulls were run.
+    """
+    phases = np.asarray(phases, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(phases) < 2 or phases.shape != currents.shape or not np.all(np.isfinite(phases)) \
+            or not np.all(np.isfinite(currents)):
+        raise SimulationError("detector: need two or more finite phases and currents")
+    order = np.argsort(phases)
+    ordered = currents[order]
+    changes = [k for k in range(len(order) - 1) if ordered[k] * ordered[k + 1] <= 0]
+    if len(changes) > 1:
+        raise SimulationError("detector: the current changes sign more than once over the phases run")
+    if changes:
+        k = changes[0]
+    else:
+        k = int(np.argmin([max(abs(ordered[j]), abs(ordered[j + 1])) for j in range(len(order) - 1)]))
+    return int(order[k]), int(order[k + 1])
+
+
 def null_and_gain(phases, currents):
     """Zero and slope of a straight line through the detector's mean currents."""
     phases = np.asarray(phases, dtype=float)

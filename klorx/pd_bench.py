@@ -13,9 +13,11 @@ from klorx.deck import (MAX_STEP, POWER_UP, READY, STEP, UI, Setup, SimulationEr
                         code_bits, input_common_mode, saved_vectors, supplies, tie)
 
 LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
-SETTLE_UI = 64              # first check of the drift
+# One check only: ngspice 45 aborted with heap corruption when a halted loop was resumed (slow, nominal
+# and mismatch sample 5), so the limit is the first check until a resume holds.
+SETTLE_UI = 96              # first check of the drift
 SETTLE_STEP_UI = 32         # further settling between checks
-SETTLE_LIMIT_UI = 320       # a loop still moving after this is refused
+SETTLE_LIMIT_UI = 96        # a loop still moving after this is refused
 PERIOD_UI = 127             # PAM4 symbols of PRBS7 repeat every 127 UI
 WINDOW_UI = 32              # drift windows
 OFFSETS_UI = {"plus": 0.5, "minus": -0.5}

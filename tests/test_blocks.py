@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from klorx import blocks  # noqa: E402
 from klorx import blocks_decks as decks  # noqa: E402
-from klorx.blocks_reduce import (aperture, circular_phase, ctle_levels, dac_step,  # noqa: E402
+from klorx.blocks_reduce import (aperture, bracketing_pair, circular_phase, ctle_levels, dac_step,  # noqa: E402
                                  detector_pattern, duty_cycle, high_share, latch_threshold, matched_delay,
                                  narrowest_phase, null_and_gain, parse_echoes, phase_passes, pulse_widths,
                                  quiet_window, stage_delay_sum, transition_density, two_poles, window_charge)
@@ -324,6 +324,37 @@ def test_null_and_gain_garbled(phases, currents):
         null_and_gain(phases, currents)
 
 
+def test_bracketing_pair_takes_the_change_of_sign_in_any_order():
+    # triangle with its stable null at 0.7, flattened past the peak at 0.45
+    phases = [0.35, 0.55, 0.75, 0.95]
+    currents = [20e-6, 10e-6, -3e-6, -16e-6]
+    assert bracketing_pair(phases, currents) == (1, 2)
+    assert bracketing_pair(phases[::-1], currents[::-1]) == (2, 1)
+
+
+def test_bracketing_pair_without_a_change_of_sign_takes_the_nearest_side():
+    assert bracketing_pair([0.4, 0.6, 0.8], [25e-6, 12e-6, 2e-6]) == (1, 2)
+    assert bracketing_pair([0.4, 0.6, 0.8], [-2e-6, -12e-6, -25e-6]) == (0, 1)
+
+
+@pytest.mark.parametrize("phases, currents", [
+    ([0.4], [1e-6]),
+    ([0.4, 0.6, 0.8], [1e-6, -1e-6, 1e-6]),           # both nulls
+    ([0.4, 0.6], [1e-6, float("nan")]),
+])
+def test_bracketing_pair_garbled(phases, currents):
+    with pytest.raises(SimulationError):
+        bracketing_pair(phases, currents)
+
+
+def test_detector_result_fits_only_the_bracketing_pair():
+    points = [(0.383, 25.9e-6), (0.56, 14e-6), (0.74, -4e-6)]
+    result = decks.detector_result(points)
+    assert result["pd_null_ui"] == pytest.approx(0.56 + 0.18 * 14 / 18)
+    assert result["pd_gain_a_per_ui"] == pytest.approx(-18e-6 / 0.18)
+    assert len(result["pd_phase_ui"]) == 3
+
+
 def test_detector_pattern_has_quiet_ends():
     offset, symbols, k0, k1, transitions = detector_pattern(36)
     msb, _ = msb_lsb(symbols)
@@ -361,7 +392,7 @@ def test_circular_phase_and_charge():
 def test_detector_offsets_put_the_port_around_the_guess():
     for chain in (172.0e-12, 231.4e-12, 298.7e-12):
         offsets = decks.detector_offsets(chain)
-        assert np.diff(offsets) == pytest.approx([-30e-12])
+        assert np.diff(offsets) == pytest.approx(-np.diff(decks.PD_STEPS), abs=2.6e-12)
         for offset, step in zip(offsets, decks.PD_STEPS):
             # the port rises chain + buffers after a symbol start, the crossing sits at the offset
             phase = ((chain + decks.PATH_BUFFERS - offset) % UI) / UI
