@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases
 through it by hand. A second reading of the plan added cases R1 to R5, and a reading of the first lane (its
 leaf netlists, SPICE levels, benches and one typical lane run) added cases L1 to L9. Cases N1 onwards were
-found while the model, the logic and the new cells were built. The last column names the run or test that
+found while the model, the logic and the new cells were built, and a reading of the trained lane added cases S1
+to S10. The last column names the run or test that
 covers each case, or says plainly that nothing covers it yet, in which case the item also stands in
 ``signoff/pending``. Every run named here is a transistor-schematic run in ngspice unless it says model.
 
@@ -314,3 +315,104 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - medium
      - U1 is held off from t = 0 (``doc/failures.rst``, "Integrator leak at fast_hot_low").
      - ``bench/cp_dc.sp`` at the four corners and three crossings (L4).
+   * - S1
+     - The benches of one sign-off shared their block decks and bring-ups through a run cache, so a
+       figure could come from another bench's run and each bench's cost was unknown.
+     - high
+     - The cache and its switch are gone. Every bench runs the block decks and the bring-up that it needs
+       in its own run folder, every time.
+     - The sign-off in CI, with no cache. CPU minutes of every bench in the README.
+   * - S2
+     - Without the cache the benches' own decks add up to far more CPU time than CI can hold.
+     - high
+     - The phase-shifter deck takes one centre window for the sweep, the shortened phases and the kick
+       (114 to 44 CPU s at typical), the bias settles before 4 ns instead of 5.5 ns, the plant runs a
+       word a WCLK period with 4.2 times fewer instructions a symbol (the logic's cases 813 to 318 CPU s,
+       the model bench after its block decks 98 to 48 CPU s). The clock deck with the detector on the real
+       clock (S6) added more than these saved.
+     - README CPU table, from single-bench runs on the CI host. Not met (``sim_budget``).
+   * - S3
+     - At slow_cold clk_div2's tails had 0.19 V of Vce, pd_xor 0.296 V once clocked through the shifter,
+       and ps_cell's steering tail 0.146 V.
+     - high
+     - clk_div2 without the follower shift and with an Nx=8 reset follower, pd_xor with Nx=2 followers and
+       lower pair, cp_buf's loads driving ps_cell's gates (S7). The block decks return each family's worst
+       tail Vbc and least tail Vce, and the lane prints them.
+     - Printed rows ``tail_vce_*`` at slow_cold, each held to 0.3 V by a goal in CI. Single-bench lane run
+       at slow_cold: t2g_xor 0.316, clk_div2 0.321, pd_latch 0.331, slc_master 0.338, pd_xor 0.371,
+       cp_pump 0.383 and ps_cell 0.389 V. ``clk_tree.sp`` at the three crossings.
+   * - S4
+     - The recentring cells have 2.5 pJ/bit left under the energy row.
+     - medium
+     - None yet: the cells are not built (``cell_*`` in ``signoff/pending``). The changes here left the
+       energy at 25.0 pJ/bit at typical.
+     - ``energy`` row in CI.
+   * - S5
+     - The ps bench held the control at VCC - 1.1 V, away from the control that cp_buf gives.
+     - medium
+     - ``bench/ps_range.sp`` drives cp_buf's inputs over the integrator's +-0.5 V with the real bias, and
+       the phase-shifter block deck drives the same buffer, refusing a buffer common mode more than 20 mV
+       from the control path deck's.
+     - ``ps_range`` in CI. Branch runs: 212.5, 242.1, 176.9 and 243.3 ps (typ, slow, fast, slow_cold),
+       180.0 to 225.8 ps at the crossings.
+   * - S6
+     - The detector's null was measured on a clean clock.
+     - medium
+     - The detector sits in the clock deck behind clk_in, the ten-cell shifter and the tree, and the deck
+       prints ``pd_clock_duty``. The duty-cycle error that this shows moves the null far in mismatch
+       samples (N20).
+     - ``pd_clock_duty`` in the lane: 0.505, 0.504, 0.497 and 0.502 (typ, slow, fast, slow_cold).
+       ``static_phase`` in CI.
+   * - S7
+     - ps_cell's lv steering pair saw up to 1.8 V gate to bulk, over the card's 1.6 V.
+     - medium
+     - sg13_hv_nmos steering pair, driven from cp_buf's loads at VCC - 0.47 to 0.67 V, with the rating
+       noted in the cell. The gates stay within 3.0 V, but the drains reach 1.83 V at fast against the
+       1.6 V drain-to-bulk limit of both cards.
+     - ps bench ``steer_vgb_max_v`` and ``steer_vdb_max_v`` at four corners and three crossings. Not met
+       (``review_S7``).
+   * - S8
+     - Over five mismatch samples at slow the termination code spread with sigma 4.6 codes around 21, so
+       three sigma passed the top code.
+     - high
+     - Four IREF copies at 200 mV in the replica, comparator taps two units apart, the range widened to
+       about +-39 % and re-centred (``doc/failures.rst``, "Termination trim range over mismatch").
+     - rx bench over five samples at each corner, outside CI: codes 13 to 16 (sigma 1.41) at typ, 20 to 25
+       (2.3) at slow, 8 to 11 (1.14) at fast, 19 to 22 (1.41) at slow_cold. ``tests/test_term_law.py``.
+   * - S9
+     - The front end's AC deck found no operating point in two slow mismatch samples.
+     - high
+     - Node sets from a start-up transient of the same circuit, with the slicers' clock hold ramped with the
+       supplies (it stopped the start-up at fast).
+     - Model and pd benches over five slow samples, outside CI: every sample found its point. Block decks
+       at the four corners in the lane runs. ``tests/test_front_end_ac.py``.
+   * - S10
+     - The detector loop was judged after a fixed 64 UI and still moved in some samples.
+     - medium
+     - A check at 64 UI and every 32 UI after it, resuming the halted run, was built, but ngspice 45 aborted
+       with heap corruption on a resume. The bench now checks once, after 96 UI, where the nominal slow and
+       slow_cold runs settle.
+     - ``tests/test_pd_bench.py``. Not met (``review_S10``).
+   * - N18
+     - vbn came within 0.5 % only 6.7 to 9.4 ns after power-up, because the unit tail warmed more than the
+       CML tails, so block decks measured while the tails still moved by about 2 %.
+     - medium
+     - The unit tail sits at a CML tail's Vce, with a smaller compensation capacitor and a zero
+       (``doc/failures.rst``, "Bias that drifted with its own heat"). Resets at 3 ns, decks from 4 ns.
+     - ``bench/fe_bias.sp`` at the four corners and three crossings: 1.9 to 2.6 ns.
+   * - N19
+     - In a mismatch sample the phase-shifter deck's control missed its plan by 14 to 32 mV, because its
+       drive sweep draws cp_buf's offset apart, and every bench with block decks gave no value.
+     - high
+     - The table takes the control as the cells saw it, and the deck refuses only a miss over 60 mV.
+     - Model bench over typical samples in CI (``thr_err_mismatch``).
+   * - N20
+     - Through the ten-cell shifter and the tree the detector's clock had a duty cycle of 0.553 in a typical
+       mismatch sample, which moves the triwave null by about 0.16 UI, to 0.77 UI. Two test phases 30 ps
+       apart could not find it.
+     - high
+     - Three test phases 18 ps apart, the null taken between the two that bracket it. The loop's static
+       phase in such a sample still carries the whole shift, which the detector trim (+-0.15 UI) cannot
+       fully take out.
+     - ``test_bracketing_pair_*``. Model bench over typical samples in CI. ``static_phase_mismatch`` stays
+       unmet.

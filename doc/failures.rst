@@ -858,6 +858,7 @@ What this costs and leaves open:
 4 uA at 98 ns, decaying with about 22 ns. The deck now holds U1 off from t = 0. With the redrawn pump and
 cp_int it gives 973 (typ), 1140 (slow), 792 (fast) and 1163 ns (slow_cold), and 685, 823 and 1051 ns at the
 three crossings.
+
 - At fast_hot_low the common mode settles 5.02 ns after power-up, against 3.71 ns. pg's own ringing leaves
   it 5.2 mV below its level at 4.9 ns, where it was 4.5 mV before, so it crosses the bench's 5 mV line once
   more. The locked corners settle within 4.5 ns.
