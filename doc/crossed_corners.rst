@@ -269,6 +269,12 @@ block worked where it ran.
      - 0.032, 29.7
      - 0.041, 27.2
      - 0.025, 26.8
+   * - ``cp_dc``
+     - leak time constant (ns), control common mode below VCC (V)
+     - at least 500
+     - 661, 0.57
+     - 800, 0.48
+     - 1032, 0.68
    * - ``ps_range``
      - range (ps), Kphi at the centre (UI/V), kick (ps)
      - at least 120

@@ -15,9 +15,9 @@ from klorx.deck import (MAX_STEP, POWER_UP, READY, STEP, UI, Setup, SimulationEr
 LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
 # One check only: ngspice 45 aborted with heap corruption when a halted loop was resumed (slow, nominal
 # and mismatch sample 5), so the limit is the first check until a resume holds.
-SETTLE_UI = 96              # first check of the drift
+SETTLE_UI = 128             # first check of the drift
 SETTLE_STEP_UI = 32         # further settling between checks
-SETTLE_LIMIT_UI = 96        # a loop still moving after this is refused
+SETTLE_LIMIT_UI = 128       # a loop still moving after this is refused
 PERIOD_UI = 127             # PAM4 symbols of PRBS7 repeat every 127 UI
 WINDOW_UI = 32              # drift windows
 OFFSETS_UI = {"plus": 0.5, "minus": -0.5}

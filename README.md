@@ -20,48 +20,50 @@ oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the C
 
 Every figure below comes from transistor schematics in ngspice (kit devices, junction areas, estimated wire
 loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
-extracted. The figures come from one whole `bash .ci/run` of commit f04f7d3 in a fresh clone with an empty
-HOME (56 minutes on this 8-core host, over the 45 minutes that CI may take, against 37 minutes for commit
-cc7b118 on an earlier host; see the CPU section). It ended SIGNOFF OPEN: 17 of 23 rows met, the open ones
-(static_phase_mismatch and the five flow rows) all in `signoff/pending`, and the three faults caught. Every
-figure of the lane, model, detector, ps and rx benches is the same as in the run of commit cc7b118, because
-the circuits did not change since.
+extracted. The figures come from single-bench runs of `signoff sim` on the CI host, one bench at a time with
+its corners side by side (the lane at four corners, the detector at its two corners and five samples, the
+model at four corners and five samples, then the logic, then rx and ps), made on the commit that landed with
+this table except where a note says otherwise. The CI run of that commit repeats every one of them.
 
 | Row | Limit | typ | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|
 | bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 116.0 | 121.7 | 100.9 | 117.1 | lane, schematic |
-| energy (pJ/bit) | at most 28 at typ | 25.5 | 23.5 | 27.5 | 22.9 | lane, schematic |
-| model against lane, smallest eye (%) | at most 20 | 0.19 | 5.20 | 0.68 | 1.17 | lane and model |
-| sampling instant after the eye centre (UI) | none of its own | -0.015 | 0.13 | -0.005 | 0.20 | lane, schematic |
-| differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -12.34 | -12.07 | -12.60 | -12.27 | rx, schematic |
-| termination code from TERM_CMP | none | 12 | 21 | 6 | 20 | rx, schematic |
-| phase-shifter range (ps) | at least 120 | 181.1 | 203.0 | 154.6 | 205.7 | ps, schematic |
-| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.034 | | 0.033 | pd, schematic |
-| static phase error, five mismatch samples at typ (UI) | at most 0.08 | none, 0.081, none, none, 0.134 | | | | pd, schematic, not met |
-| lock from the worst start (UI) | at most 400 | 166 | 180 | 158 | 148 | model |
+| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 115.2 | 126.5 | 100.8 | 122.1 | lane, schematic |
+| energy (pJ/bit) | at most 28 at typ | 25.0 | 22.8 | 27.1 | 22.7 | lane, schematic |
+| model against lane, smallest eye (%) | at most 20 | 0.27 | 9.45 | 0.57 | 4.79 | lane and model |
+| sampling instant after the eye centre (UI) | none of its own | -0.07 | 0.03 | -0.045 | 0.18 | lane, schematic |
+| duty cycle at the detector's clock | none of its own | 0.505 | 0.504 | 0.497 | 0.502 | block decks in the lane, schematic |
+| least tail Vce of any gate family (V) | at least 0.3 at slow_cold (goal) | 0.455 | 0.305 | 0.58 | 0.316 | block decks in the lane, schematic |
+| differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -11.98 | -11.43 | -12.46 | -11.65 | rx, schematic |
+| termination code from TERM_CMP | none | 14 | 23 | 9 | 20 | rx, schematic |
+| phase-shifter range (ps) | at least 120 | 213.0 | 243.1 | 177.2 | 244.2 | ps, schematic |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | see notes | | 0.009 | pd, schematic |
+| lock from the worst start (UI) | at most 400 | 104 | 134 | 144 | 115 | model |
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
 | checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
-| threshold error after adaptation (mV) | at most 8 | 3.21 | 4.47 | 3.94 | 1.28 | model and logic |
-| threshold error, five mismatch samples at typ (mV) | at most 8 | 5.35, 2.66, 2.82, 3.49, 2.97 | | | | model and logic |
-| eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.546 | 0.554 | 0.509 | 0.577 | model |
-| logic bench failures, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 4, 0 | | | | logic (cocotb, Icarus) |
+| threshold error after adaptation (mV) | at most 8 | 3.35 | 1.88 | 1.40 | 3.11 | model and logic |
+| threshold error, five mismatch samples at typ (mV) | at most 8 | 1.20, 3.55, 3.63, 4.41, 5.37 | | | | model and logic |
+| eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.545 | 0.550 | 0.516 | 0.575 | model |
+| logic bench failures, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 5, 0 | | | | logic (cocotb, Icarus) |
 
 Notes on the table:
 
-- The mismatch row of the static phase is not met. The logic's detector trim comes from the model, whose
-  block decks cannot see the loop's own mismatch draws (review N7), so each sample locks with its detector
-  and pump offsets untrimmed. Samples 1, 3 and 4 still moved by 0.375, 0.047 and 0.026 UI over a pattern
-  period and gave no value. A bench that trimmed on the transistors gave 0.004 to 0.071 UI in four samples
-  of an earlier CI run, which took 56 minutes (`doc/failures.rst`, "Detector bench over a pattern period").
-- The sampling instant of the lane moves later at slow and slow_cold (0.13 and 0.20 UI) because the model
-  now carries each slicer's memory of its last decision, 15 to 19 mV there, and puts the eye centre where
-  the slicers see it largest. The smallest eye at the slicer inputs stays above 100 mV.
+- The least tail Vce at slow_cold is therm2gray's XOR (0.316 V). The seven families are printed at every
+  corner by the lane (`tail_vce_FAMILY_v`), and at slow_cold each is a printed row held by a goal.
+- The lane at fast and the second mismatch sample of the model ran after two later fixes to the block decks
+  (the front end's start-up at fast and the detector's third test phase). The other lane corners and model
+  samples ran before them, on block decks that gave the same figures where they ran.
+- The static phase error at slow comes from the CI run: in a single-bench run the loop still moved
+  0.025 UI over a pattern period after 96 UI of settling and gave no value, so the bench now settles longer
+  (`review_S10` in `signoff/pending`).
+- The static phase error over mismatch samples is not met. Through the ten-cell shifter and the tree the
+  detector's clock carries a duty-cycle error of up to 5 % in a typical sample, which moves the triwave null
+  by up to 0.17 UI (review N20), more than the detector trim corrects. Sample 3 locked 0.24 UI from the eye
+  centre in a single-bench run.
 - The -13 dB return-loss stretch is missed at every corner. The eye-width stretch is met.
 - The three [[fault]] entries (termination replica fed by one IREF copy, integrator capacitors ten times
-  too large, the logic's termination search reversed) each failed their row in CI. The trim DAC's sign bit
-  drawn like the other bits is not entered, because the detector bench as it now runs does not catch it
-  (`fault_pd` in `signoff/pending`).
+  too large, the logic's termination search reversed) are run by CI. The trim DAC's sign bit drawn like the
+  other bits is not entered (`fault_pd` in `signoff/pending`).
 - The lane proves no low error rate: it compares 128 bits a corner, and ngspice's devices are silent in
   transient. The eye width is a model estimate under the noise and jitter that `klorx/model_eye.py` states.
 
@@ -74,29 +76,31 @@ of a lane run at typical (`make eye`), and `doc/img/channel_loss.png` the channe
 
 ### CPU time of the benches
 
-CPU minutes of one run in the CI run above, as the benches log them: ngspice's own CPU per deck for the
-lane and detector benches, and ngspice, Python and child processes for the model bench. The benches of one
-sign-off share their block decks and the logic's bring-up through a run cache (`klorx/run_cache.py`, keyed
-by the header, the cells, the supplies and the project's code): at each corner or mismatch sample the first
-bench to need them runs them and the others read them. The table charges them to the bench that ran them,
-which was the lane at the four corners and the detector bench at the five mismatch samples. CI runs two jobs
-a core, with the detector, model and logic benches at a lower priority so that the four lanes keep a core
-each. On the host of this run CPU time grows under that load (the phase-shifter block deck took 99 s alone
-and 122 to 165 s in this run), and the host lost 5 to 11 % of its time to steal. The logic bench logs only the
-wall time of its cases. The rx and ps decks log no CPU time; their figures come from runs of the same decks
-outside CI.
+Every bench runs its own block decks and the logic's bring-up, in its own run folder, every time. The table
+gives CPU minutes of one run on the CI host (Xeon at 2.0 GHz, 8 cores), from the single-bench runs above:
+ngspice's own CPU per deck as the benches log it, and for the logic's cases and the model the CPU of their
+processes. Each bench ran alone, with its corners and samples side by side, and the block decks run two
+decks at a time inside each run, so up to 16 ngspice processes shared the 8 cores in the model's and the
+detector's runs and 8 in the lane's. That load raises CPU time: the model's block decks took 6.2 to 6.8
+minutes against 4.5 to 5.1 in the lane's runs of the same decks. No bench was measured alone at one corner
+on an idle machine. The phase-shifter block deck at typical took about 114 s on this host before this work
+and 48 s (0.8 minutes) on the machine where the budgets were set, so this host runs these decks about 2.4
+times slower, and the budgets below are the ones set there.
 
-| Bench | typ | slow | fast | slow_cold | Runs in CI |
-|---|---|---|---|---|---|
-| lane: block decks, shared with every bench at its corner | 5.3 | 5.4 | 6.0 | 5.8 | 4 |
-| lane: preset and transistor lane | 18.4 | 16.1 | 23.1 | 20.7 | 4 |
-| model: Python and child processes, block decks read | 0.6 | 0.6 | 0.6 | 0.6 | 4, and 4 for its fault |
-| model, five mismatch samples at typ: the same, block decks read | 0.7 to 2.9 | | | | 5 |
-| pd: preset and closed loop, block decks read | | 11.3 | | 15.1 | 2 |
-| pd, five mismatch samples at typ: block decks / preset and loop | 5.7 to 6.3 / 12.9 to 13.9 | | | | 5 |
-| logic: five closed-loop cases side by side, wall minutes; block decks read | 10.2 | | | | 1, and 1 for its fault |
-| rx, outside CI | 0.1 | 0.2 | 0.1 | 0.1 | 4, and 4 for its fault |
-| ps, outside CI, about | 2.4 | 2.4 | 2.4 | 2.4 | 4 |
+| Bench | typ | slow | fast | slow_cold | Runs in one sign-off | Budget a run |
+|---|---|---|---|---|---|---|
+| block decks (inside every bench below), lane's runs | 4.6 | 4.5 | 6.8 | 5.1 | 26 | 1.5 |
+| lane: preset and transistor lane, ngspice | 14.1 | 12.5 | 16.8 | 16.8 | 4 | 10, all included |
+| lane: the logic's bring-up and Python, about | 2.8 | 2.8 | 2.8 | 2.8 | 4 | |
+| pd: block decks / preset and loop, ngspice | | 6.3 / 9.2 | | 6.3 / 12.3 | 2, and 5 samples at typ | 10, all included |
+| model: block decks / Python and child processes | 6.5 / 0.8 | 6.2 / 0.8 | 6.8 / 1.0 | 6.3 / 0.8 | 4, 5 samples at typ, and 4 for its fault | 2.5, all included |
+| logic: block decks / five cocotb cases side by side | 6.0 / 6.6 | | | | 1, and 1 for its fault | 4, all included |
+| rx and ps together, user CPU of the bench | 2.1 | 2.1 | 2.1 | 2.1 | 4, and 4 rx for its fault | 3 |
+
+The sum over one sign-off is about 300 CPU minutes on this host (lane 4 x 22, detector 7 x about 17, model
+13 x about 7, logic 2 x 13, rx and ps 9), against 150 set on the faster machine, so the budget is not met
+(`sim_budget` in `signoff/pending`). The clock deck, which now clocks the detector through the ten-cell
+shifter and the tree (review S6), is the largest block deck at 173 to 289 CPU s.
 
 ## Use
 
