@@ -390,8 +390,8 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The detector loop was judged after a fixed 64 UI and still moved in some samples.
      - medium
      - A check at 64 UI and every 32 UI after it, resuming the halted run, was built, but ngspice 45 aborted
-       with heap corruption on a resume. The bench now checks once, after 96 UI, where the nominal slow and
-       slow_cold runs settle.
+       with heap corruption on a resume. The bench now checks once, after 128 UI. The nominal slow run still
+       moved 0.025 UI after 96 UI and settled by 128 UI (0.013 UI).
      - ``tests/test_pd_bench.py``. Not met (``review_S10``).
    * - N18
      - vbn came within 0.5 % only 6.7 to 9.4 ns after power-up, because the unit tail warmed more than the

@@ -1001,7 +1001,9 @@ The detector bench now checks its settling at 64 UI and then every 32 UI up to 3
 ``stop when`` and resuming the same transient. In slow mismatch sample 5 ngspice 45 aborted with heap
 corruption on the second resume. The cause is not known and is not fixed (``pd_settle_resume`` in
 ``signoff/pending``). In slow sample 2 the loop deck stopped with a timestep too small in the bias cell at the
-reset edge, which the old fixed settling did too.
+reset edge, which the old fixed settling did too. The bench now checks once, after 128 UI of settling:
+at slow the nominal loop still moved 0.025 UI over a pattern period after 96 UI, and 0.013 UI from the eye
+centre was measured after 128 UI.
 
 Phase-shifter deck in a mismatch sample
 ---------------------------------------

@@ -37,7 +37,7 @@ this table except where a note says otherwise. The CI run of that commit repeats
 | differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -11.98 | -11.43 | -12.46 | -11.65 | rx, schematic |
 | termination code from TERM_CMP | none | 14 | 23 | 9 | 20 | rx, schematic |
 | phase-shifter range (ps) | at least 120 | 213.0 | 243.1 | 177.2 | 244.2 | ps, schematic |
-| static phase error (UI) | at most 0.08 at slow, slow_cold | | see notes | | 0.009 | pd, schematic |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.013 | | 0.009 | pd, schematic |
 | lock from the worst start (UI) | at most 400 | 104 | 134 | 144 | 115 | model |
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
 | checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
@@ -53,9 +53,9 @@ Notes on the table:
 - The lane at fast and the second mismatch sample of the model ran after two later fixes to the block decks
   (the front end's start-up at fast and the detector's third test phase). The other lane corners and model
   samples ran before them, on block decks that gave the same figures where they ran.
-- The static phase error at slow comes from the CI run: in a single-bench run the loop still moved
-  0.025 UI over a pattern period after 96 UI of settling and gave no value, so the bench now settles longer
-  (`review_S10` in `signoff/pending`).
+- The detector bench now settles for 128 UI before its check. At slow the loop still moved 0.025 UI over a
+  pattern period after 96 UI and gave no value, and the slow figure above comes from a run at 128 UI. The
+  slow_cold figure comes from a run at 96 UI, where it had settled (`review_S10` in `signoff/pending`).
 - The static phase error over mismatch samples is not met. Through the ten-cell shifter and the tree the
   detector's clock carries a duty-cycle error of up to 5 % in a typical sample, which moves the triwave null
   by up to 0.17 UI (review N20), more than the detector trim corrects. Sample 3 locked 0.24 UI from the eye
@@ -113,12 +113,12 @@ make lane          # runs the lane at the typical corner (CORNER=slow, fast or s
 
 `.ci/run` installs make, python3-venv and python3-pip from Debian, builds a virtual environment in
 `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), and runs
-`make check`. That netlists every xschem cell into `build/xschem`, then runs the pytest tests (462, about 13
-minutes beside the sign-off in the run above) and `signoff run` on every configuration in `signoff/` side
-by side. The sign-off ends with the pending list.
-Results land in `build/signoff/klorx/` (`report.json`, `spec/table.md`, `spec/values.csv` and each run's
-decks and logs). The whole of it took 56 minutes on 8 cores in the run above (rows 46, faults 9). `make lane` takes
-about 24 CPU minutes at typical on the host of the run above (block decks 5, lane 18) and leaves its run in `build/signoff/klorx.sim.lane/spec/lane/typ`.
+`make check`. That netlists every xschem cell into `build/xschem`, then runs the pytest tests (about 530,
+2 to 3 minutes) beside `signoff run` on every configuration in `signoff/`, with one sign-off job a core.
+The sign-off ends with the pending list. Results land in `build/signoff/klorx/` (`report.json`,
+`spec/table.md`, `spec/values.csv` and each run's decks and logs). `make lane` runs the lane bench at one
+corner in about 23 CPU minutes on the CI host (block decks 5, bring-up 3, lane 15) and leaves its run in
+`build/signoff/klorx.sim.lane/spec/lane/typ`.
 
 The machine provides the rest, and `.ci/run` does not install it: ngspice 45, xschem, Icarus Verilog 13,
 Yosys, the `signoff` command and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the
@@ -215,10 +215,8 @@ least Vce.
 bring-up on the model, as the lane does, then closes the loop on transistors from the transmitter through
 channel, front end, slicers, detector, pump, integrator, control path, phase shifter and clock tree, with
 the demultiplexers left out. The integrator starts at the model's locked voltage and CP_HOLD is released
-as in the lane. The loop runs until its phase over the last 32 UI agrees within 0.02 UI with the phase over
-the same symbols a period earlier, checked at 64 UI and then every 32 UI up to 320 UI (ngspice resumes the
-same transient between checks), and a loop that has not settled by then gives no value. The bench then
-averages the middle slicer's sampling instant over one PRBS7 period (127 UI) against the model's eye centre,
+as in the lane. After 128 UI of settling the loop's phase over the last 32 UI must agree within 0.02 UI with
+the phase over the same symbols a period earlier, or the run gives no value. The bench then averages the middle slicer's sampling instant over one PRBS7 period (127 UI) against the model's eye centre,
 because the detector's pattern moves the lock by a few hundredths of a UI within the period. It prints
 `settled_ui`,
 `static_err_ui`, the worst of the locked error and the same error moved by the control path's leak at
