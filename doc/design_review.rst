@@ -407,12 +407,12 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The table takes the control as the cells saw it, and the deck refuses only a miss over 60 mV.
      - Model bench over typical samples in CI (``thr_err_mismatch``).
    * - N20
-     - Through the ten-cell shifter and the tree the detector's clock had a duty cycle of 0.553 in one
-       typical mismatch sample and 0.459 in another, which moves the triwave null from about 0.63 UI to
-       0.77 and 0.44 UI. Two test phases 30 ps apart could not find it.
+     - Through the ten-cell shifter and the tree the detector's clock had a duty cycle of 0.553 in a typical
+       mismatch sample, which moves the triwave null by about 0.16 UI, to 0.77 UI. Two test phases 30 ps
+       apart could not find it.
      - high
-     - Three test phases 20 ps apart around the nominal null, the null taken between the two that bracket
-       it. The loop's static phase in such a sample still carries the whole shift, which the detector trim
-       (+-0.15 UI) cannot fully take out.
+     - Three test phases 18 ps apart, the null taken between the two that bracket it. The loop's static
+       phase in such a sample still carries the whole shift, which the detector trim (+-0.15 UI) cannot
+       fully take out.
      - ``test_bracketing_pair_*``. Model bench over typical samples in CI. ``static_phase_mismatch`` stays
        unmet.
