@@ -671,12 +671,12 @@ PD_RAMP = 30e-12
 PD_SYMBOLS = 24
 PD_SOURCE_R = 100
 # The detector's data is placed so that its clock port rises PD_NULL_GUESS after the data
-# crossings, moved by each of PD_STEPS in turn. The null lies near 0.63 UI at the locked corners,
-# but the duty-cycle error of the real clock moves it to 0.44 and 0.77 UI in two typical mismatch
-# samples, so three phases 20 ps apart are run (about 0.43, 0.63 and 0.83 UI). The third costs no
-# time, because the slicer tests outlast it, and the null is taken between the two that bracket it.
+# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI (0.62 at typical,
+# 0.65 at slow), but the duty-cycle error of the real clock moves it by up to 0.17 UI in typical
+# mismatch samples, so three phases 18 ps apart are run. The third costs no time, because the
+# slicer tests outlast it, and the null is taken between the two that bracket it.
 PD_NULL_GUESS = 0.6 * UI
-PD_STEPS = (-20e-12, 0.0, 20e-12)
+PD_STEPS = (-12.5e-12, 5e-12, 22.5e-12)
 PATH_BUFFERS = 13e-12                   # clk_in and the tree's root and detector buffers, typical
 
 
