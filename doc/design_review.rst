@@ -407,12 +407,15 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The table takes the control as the cells saw it, and the deck refuses only a miss over 60 mV.
      - Model bench over typical samples in CI (``thr_err_mismatch``).
    * - N20
-     - Through the ten-cell shifter and the tree the detector's clock had a duty cycle of 0.553 in a typical
-       mismatch sample, which moves the triwave null by about 0.16 UI, to 0.77 UI. Two test phases 30 ps
-       apart could not find it.
+     - Through the ten-cell shifter and the tree the detector's clock had a duty cycle of 0.553 in one
+       typical mismatch sample and 0.459 in another, which moves the triwave null from about 0.63 UI to
+       0.77 and 0.44 UI, and a third sample put it at 0.31 UI. Two test phases 30 ps apart could not find
+       every null.
      - high
-     - Three test phases 18 ps apart, the null taken between the two that bracket it. The loop's static
-       phase in such a sample still carries the whole shift, which the detector trim (+-0.15 UI) cannot
-       fully take out.
-     - ``test_bracketing_pair_*``. Model bench over typical samples in CI. ``static_phase_mismatch`` stays
-       unmet.
+     - Three test phases about 18 ps apart, the null taken between the two that bracket it. They cover the
+       nulls up to 0.77 UI but not the lowest ones, and a trial with phases 20 ps apart around 0.63 UI lost
+       other samples (a slicer aperture, a clock deck that stopped), so the block decks still give no value
+       in some samples. The loop's static phase in such a sample carries the whole shift, which the detector
+       trim (+-0.15 UI) cannot take out.
+     - ``test_bracketing_pair_*``. Not met: ``thr_err_mismatch`` and ``static_phase_mismatch`` in
+       ``signoff/pending``.
