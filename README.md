@@ -42,7 +42,7 @@ this table except where a note says otherwise. The CI run of that commit repeats
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
 | checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
 | threshold error after adaptation (mV) | at most 8 | 3.35 | 1.88 | 1.40 | 3.11 | model and logic |
-| threshold error, five mismatch samples at typ (mV) | at most 8 | 1.20, none, 3.63, 4.41, 5.37 | | | | model and logic, not met |
+| threshold error, five mismatch samples at typ (mV) | at most 8 | none, 3.15, none, none, none | | | | model and logic, not met |
 | eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.545 | 0.550 | 0.516 | 0.575 | model |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 5, 0 | | | | logic (cocotb, Icarus) |
 
@@ -57,7 +57,8 @@ Notes on the table:
 - The threshold error over mismatch samples is not met. With the detector on the real clock (review S6) its
   null moves from about 0.63 UI to between 0.31 and 0.77 UI in typical samples (review N20). Neither two
   test phases nor three bracket every such null, and in those samples the block decks give no value
-  (`signoff/pending`).
+  (`signoff/pending`). The row above comes from a run of the landed code with five samples. With the
+  earlier two phases, samples 1, 3, 4 and 5 gave 1.20, 3.63, 4.41 and 5.37 mV and sample 2 none.
 - The detector bench now settles for 128 UI before its check. At slow the loop still moved 0.025 UI over a
   pattern period after 96 UI and gave no value, and the slow figure above comes from a run at 128 UI. The
   slow_cold figure comes from a run at 96 UI, where it had settled (`review_S10` in `signoff/pending`).
