@@ -37,7 +37,7 @@ this table except where a note says otherwise. The CI run of that commit repeats
 | differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -11.98 | -11.43 | -12.46 | -11.65 | rx, schematic |
 | termination code from TERM_CMP | none | 14 | 23 | 9 | 20 | rx, schematic |
 | phase-shifter range (ps) | at least 120 | 213.0 | 243.1 | 177.2 | 244.2 | ps, schematic |
-| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.013 | | 0.009 | pd, schematic |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.013 | | 0.026 | pd, schematic |
 | lock from the worst start (UI) | at most 400 | 104 | 134 | 144 | 115 | model |
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
 | checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
@@ -60,8 +60,9 @@ Notes on the table:
   (`signoff/pending`). The row above comes from a run of the landed code with five samples. With the
   earlier two phases, samples 1, 3, 4 and 5 gave 1.20, 3.63, 4.41 and 5.37 mV and sample 2 none.
 - The detector bench now settles for 128 UI before its check. At slow the loop still moved 0.025 UI over a
-  pattern period after 96 UI and gave no value, and the slow figure above comes from a run at 128 UI. The
-  slow_cold figure comes from a run at 96 UI, where it had settled (`review_S10` in `signoff/pending`).
+  pattern period after 96 UI and gave no value. Both figures above come from runs at 128 UI on the landed
+  code: slow from a single-bench run, slow_cold from a run of `.ci/run` on commit ea9e667 that was stopped
+  after its detector runs (`review_S10` in `signoff/pending`).
 - The static phase error over mismatch samples is not met. Through the ten-cell shifter and the tree the
   detector's clock carries a duty-cycle error of up to 5 % in a typical sample, which moves the triwave null
   by up to 0.17 UI (review N20), more than the detector trim corrects. Sample 3 locked 0.24 UI from the eye
