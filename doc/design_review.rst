@@ -405,7 +405,8 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
        drive sweep draws cp_buf's offset apart, and every bench with block decks gave no value.
      - high
      - The table takes the control as the cells saw it, and the deck refuses only a miss over 60 mV.
-     - Model bench over typical samples in CI (``thr_err_mismatch``).
+     - Model bench over typical samples in CI (``thr_err_mismatch``), which is not met for the reason of
+       N20.
    * - N20
      - Through the ten-cell shifter and the tree the detector's clock had a duty cycle of 0.553 in one
        typical mismatch sample and 0.459 in another, which moves the triwave null from about 0.63 UI to
