@@ -5,6 +5,9 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref vcc iref 100u
 xbias iref vbn vcc 0 bias
+* From scratch gmin and source stepping fail in the bias cell at fast_devices_slow_passives, so its
+* loop nodes start near their settled values (the search and both AC runs take them).
+.nodeset v(iref)=0.85 v(vbn)=0.9 v(xbias.unit_c)=1.7 v(xbias.copy)={vcc-1.1}
 
 * TRIM CODE
 vbit0 bit0 0 0
