@@ -22,4 +22,10 @@ sed "s|@PDK_ROOT@|${PDK_ROOT:-/opt/pdk}|" "$root/bench/spiceinit" > "$run/.spice
 
 cd "$run"
 ngspice -b run.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+
+# ngspice exits 0 after an aborted analysis, and the control section then runs on without it.
+if grep -q -i -E 'timestep too small|simulation\(s\) aborted' run.log; then
+    grep -i -E 'timestep too small|simulation\(s\) aborted' run.log | head -5
+    exit 1
+fi
 grep -E '^[A-Za-z_][A-Za-z0-9_.]* *= ' run.log || true
