@@ -133,18 +133,20 @@ let chain = ips * 1000
 echo "chain_ma = $&chain"
 
 * STEERING PAIR BIAS
-* Highest gate and drain against the grounded bulk, the lowest source and the steering
-* tail's lowest Vce, in the first and last cells over every window.
+* Highest gate and drain against the grounded bulk, the lowest source, the steering
+* tail's lowest Vce and the cascodes' highest Vbc, in the first and last cells over every window.
+* In ps_cell net12 and net13 are the blend emitters, net21 the cascode base, net22 and net23
+* the steering drains, net24 the common source and net31 the steering tail's emitter.
 meas tran vgbp max v(ctlp) from=5.5n to=14.3n
 meas tran vgbn max v(ctln) from=5.5n to=14.3n
 let vgb = vgbp
 if vgbn > vgb
   let vgb = vgbn
 end
-meas tran vdb1 max v(xps.x1.net12) from=5.5n to=14.3n
-meas tran vdb2 max v(xps.x1.net13) from=5.5n to=14.3n
-meas tran vdb3 max v(xps.x10.net12) from=5.5n to=14.3n
-meas tran vdb4 max v(xps.x10.net13) from=5.5n to=14.3n
+meas tran vdb1 max v(xps.x1.net22) from=5.5n to=14.3n
+meas tran vdb2 max v(xps.x1.net23) from=5.5n to=14.3n
+meas tran vdb3 max v(xps.x10.net22) from=5.5n to=14.3n
+meas tran vdb4 max v(xps.x10.net23) from=5.5n to=14.3n
 let found = vdb1
 if vdb2 > found
   let found = vdb2
@@ -155,19 +157,38 @@ end
 if vdb4 > found
   let found = vdb4
 end
-meas tran vsmin min v(xps.x10.net14) from=5.5n to=14.3n
-let vce1 = v(xps.x1.net14) - v(xps.x1.net25)
-let vce10 = v(xps.x10.net14) - v(xps.x10.net25)
+meas tran vsmin min v(xps.x10.net24) from=5.5n to=14.3n
+let vce1 = v(xps.x1.net24) - v(xps.x1.net31)
+let vce10 = v(xps.x10.net24) - v(xps.x10.net31)
 meas tran vcemin1 min vce1 from=5.5n to=14.3n
 meas tran vcemin10 min vce10 from=5.5n to=14.3n
 let vcemin = vcemin1
 if vcemin10 < vcemin
   let vcemin = vcemin10
 end
+let vbc1 = v(xps.x1.net21) - v(xps.x1.net12)
+let vbc2 = v(xps.x1.net21) - v(xps.x1.net13)
+let vbc3 = v(xps.x10.net21) - v(xps.x10.net12)
+let vbc4 = v(xps.x10.net21) - v(xps.x10.net13)
+meas tran vbcmax1 max vbc1 from=5.5n to=14.3n
+meas tran vbcmax2 max vbc2 from=5.5n to=14.3n
+meas tran vbcmax3 max vbc3 from=5.5n to=14.3n
+meas tran vbcmax4 max vbc4 from=5.5n to=14.3n
+let vbcmax = vbcmax1
+if vbcmax2 > vbcmax
+  let vbcmax = vbcmax2
+end
+if vbcmax3 > vbcmax
+  let vbcmax = vbcmax3
+end
+if vbcmax4 > vbcmax
+  let vbcmax = vbcmax4
+end
 echo "steer_vgb_max_v = $&vgb"
 echo "steer_vdb_max_v = $&found"
 echo "steer_source_min_v = $&vsmin"
 echo "tail_vce_ps_cell_v = $&vcemin"
+echo "cascode_vbc_max_v = $&vbcmax"
 
 * RANGE ABOUT THE CENTRE
 * The integrator's reset gives control 0, the fifth window.

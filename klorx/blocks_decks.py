@@ -446,8 +446,8 @@ PS_CLOCK_START = START - 5 * UI         # five periods settle the chain before t
 PS_CELLS = 10
 PS_STAGES = ["ip,in"] + [f"xps.d{k}p,xps.d{k}n" for k in range(1, PS_CELLS)] + ["pp,pn"]
 # Tail devices of ps_cell as (collector, emitter), every base on vbn, probed in the first and last cell
-PS_TAILS = (("net3", "net22"), ("net6", "net23"), ("net9", "net24"), ("net14", "net25"),
-            ("net15", "net26"), ("net20", "net27"), ("net21", "net28"))
+PS_TAILS = (("net3", "net25"), ("net6", "net26"), ("net9", "net27"), ("net24", "net31"),
+            ("net14", "net28"), ("net19", "net29"), ("net20", "net30"))
 PS_TAIL_CELLS = (1, PS_CELLS)
 # Both widths passed at the four corners, so the narrower is the figure, and the wider one catches
 # a chain that starts to lose phases.

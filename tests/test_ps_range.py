@@ -109,11 +109,13 @@ def test_block_deck_probes_every_cell():
 
 
 # STEERING PAIR BIAS
-def steering(tmp_path, gates, drains, source_low, *, with_cells=True, emitters=(0.1, 0.1)):
+def steering(tmp_path, gates, drains, source_low, *, with_cells=True, emitters=(0.1, 0.1),
+             cascode=((1.9, 1.5, 1.5), (1.9, 1.5, 1.5))):
     """Runs the deck's steering section on flat nodes: gates (ctlp, ctln), drains of x1 and x10.
 
-    source_low is the lowest common source of both cells, or one value a cell, and emitters
-    the steering tails' emitters of x1 and x10.
+    source_low is the lowest common source of both cells, or one value a cell, emitters the
+    steering tails' emitters of x1 and x10, and cascode each cell's cascode base and lowest
+    blend emitters (slow, fast).
     """
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
@@ -123,10 +125,13 @@ def steering(tmp_path, gates, drains, source_low, *, with_cells=True, emitters=(
              f"vgp ctlp 0 pwl(0 0 8n {gates[0]} 9n 0)", f"vgn ctln 0 pwl(0 0 10n {gates[1]} 11n 0)"]
     if with_cells:
         lows = source_low if isinstance(source_low, tuple) else (source_low, source_low)
-        for name, (net12, net13), low, emitter in zip(("cell1", "cell10"), drains, lows, emitters):
-            lines += [f".subckt {name}", f"v12 net12 0 pwl(0 0 7n {net12} 7.5n 0)",
-                      f"v13 net13 0 pwl(0 0 12n {net13} 12.5n 0)", f"v14 net14 0 pwl(0 1 9n {low} 10n 1)",
-                      f"v25 net25 0 dc {emitter}", ".ends"]
+        for name, (slow, fast), low, emitter, (base, slow_emitter, fast_emitter) in zip(
+                ("cell1", "cell10"), drains, lows, emitters, cascode):
+            lines += [f".subckt {name}", f"v22 net22 0 pwl(0 0 7n {slow} 7.5n 0)",
+                      f"v23 net23 0 pwl(0 0 12n {fast} 12.5n 0)", f"v24 net24 0 pwl(0 1 9n {low} 10n 1)",
+                      f"v31 net31 0 dc {emitter}", f"v21 net21 0 dc {base}",
+                      f"v12 net12 0 pwl(0 2.5 8n {slow_emitter} 8.5n 2.5)",
+                      f"v13 net13 0 pwl(0 2.5 11n {fast_emitter} 11.5n 2.5)", ".ends"]
         lines += [".subckt chain", "x1 cell1", "x10 cell10", ".ends", "xps chain"]
     lines += [".control", "tran 10p 15n", section, ".endc", ".end"]
     deck = tmp_path / "steering.sp"
@@ -134,7 +139,7 @@ def steering(tmp_path, gates, drains, source_low, *, with_cells=True, emitters=(
     run = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     found = {}
     for line in run.stdout.splitlines():
-        match = re.match(r"^(steer_[a-z_]+|tail_vce_ps_cell_v) = (\S+)$", line.strip())
+        match = re.match(r"^(steer_[a-z_]+|tail_vce_ps_cell_v|cascode_vbc_max_v) = (\S+)$", line.strip())
         if match:
             found[match.group(1)] = float(match.group(2))
     return found
@@ -162,6 +167,18 @@ def test_steering_takes_the_lowest_tail_vce(tmp_path, lows, emitters, vce):
     assert result["tail_vce_ps_cell_v"] == pytest.approx(vce, abs=1e-3)
 
 
+# base above the lowest blend emitter, in the first or the last cell, on the slow or the fast side
+@pytest.mark.parametrize("cascode, vbc", [
+    (((1.9, 1.3, 1.5), (1.9, 1.5, 1.5)), 0.6),
+    (((1.9, 1.5, 1.5), (1.9, 1.5, 1.3)), 0.6),
+    (((1.9, 1.5, 1.45), (2.1, 1.6, 1.7)), 0.5),
+    (((2.1, 1.6, 1.7), (1.9, 1.45, 1.5)), 0.5),
+])
+def test_steering_takes_the_highest_cascode_vbc(tmp_path, cascode, vbc):
+    result = steering(tmp_path, (1.7, 1.5), ((1.6, 1.4), (1.3, 1.2)), 0.25, cascode=cascode)
+    assert result["cascode_vbc_max_v"] == pytest.approx(vbc, abs=1e-3)
+
+
 def test_steering_without_the_chain_gives_no_figures(tmp_path):
     result = steering(tmp_path, (1.7, 1.5), (), 0.25, with_cells=False)
-    assert not {"steer_vdb_max_v", "steer_source_min_v", "tail_vce_ps_cell_v"} & set(result)
+    assert not {"steer_vdb_max_v", "steer_source_min_v", "tail_vce_ps_cell_v", "cascode_vbc_max_v"} & set(result)

@@ -63,31 +63,17 @@ C {sg13g2_pr/cap_cpara.sym} 1460 -30 0 0 {name=CP7 model=cparasitic C=4f spicepr
 C {sg13g2_pr/cap_cpara.sym} 1600 -120 0 0 {name=CP8 model=cparasitic C=4f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1080 90 0 0 {name=CP10 model=cparasitic C=3f spiceprefix=X}
 C {sg13g2_pr/cap_cpara.sym} 1720 90 0 0 {name=CP9 model=cparasitic C=3f spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 130 0 0 {name=M2 l=0.45u w=8.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1580 130 0 0 {name=M1 l=0.45u w=9.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 1440 250 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=2}
-C {sg13g2_pr/rppd.sym} 1460 310 0 0 {name=R12 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 1520 220 0 0 {name=CP11 model=cparasitic C=2f spiceprefix=X}
-T {STEERING} 1560 250 0 0 0.2 0.2 {}
-T {hv MOS pair, so the control draws no DC current} 1560 280 0 0 0.2 0.2 {}
-T {sg13g2_moshv_parm.lib rates it 3.0 V gate to source, drain and bulk and drain to source,} 1560 400 0 0 0.2 0.2 {}
-T {and 1.6 V drain and source to bulk. Gates reach 2.26 V at fast. The drains} 1560 430 0 0 0.2 0.2 {}
-T {are the blend pairs' emitters, 1.55 V at slow_cold to 1.82 V at fast, over the} 1560 460 0 0 0.2 0.2 {}
-T {1.6 V to bulk of either card except at slow_cold (ps bench)} 1560 490 0 0 0.2 0.2 {}
-T {M1 9.8u against M2 8.2u. At zero control the slow share is W2/(W1+W2),} 1560 310 0 0 0.2 0.2 {}
-T {which puts the middle of the delay range at the integrator centre} 1560 340 0 0 0.2 0.2 {}
-T {steered tail 1 mA} 1480 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1140 380 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1300 380 0 1 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1200 500 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1220 560 0 0 {name=R15 w=0.5e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 1000 480 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1020 540 0 0 {name=R13 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 1460 480 0 1 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1440 540 0 0 {name=R14 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {KICK} 940 320 0 0 0.2 0.2 {}
-T {followers one Vbe down} 940 610 0 0 0.2 0.2 {}
-T {kick tail 0.2 mA into the slow pair, a full-drive kick of 61 to 77 ps (fast, slow)} 1260 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1140 620 0 0 {name=Q17 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 620 0 1 {name=Q18 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1200 740 0 0 {name=Q19 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1220 800 0 0 {name=R15 w=0.5e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1000 720 0 0 {name=Q15 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1020 780 0 0 {name=R13 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1460 720 0 1 {name=Q16 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1440 780 0 0 {name=R14 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {KICK} 940 560 0 0 0.2 0.2 {}
+T {followers one Vbe down} 940 850 0 0 0.2 0.2 {}
+T {kick tail 0.2 mA into the slow pair, a full-drive kick of 61 to 77 ps (fast, slow)} 1260 850 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} 1840 -300 0 0 0.2 0.2 {}
 T {300 ohm on 1 mA, restores the swing after the blend} 1840 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 0 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=1}
@@ -194,24 +180,18 @@ N 1600 60 1660 60 {}
 N 1660 60 1720 60 {}
 N 1320 60 1320 100 {}
 N 1600 60 1600 100 {}
-N 1320 160 1320 190 {}
-N 1320 190 1460 190 {}
-N 1460 190 1520 190 {}
-N 1520 190 1600 190 {}
-N 1600 160 1600 190 {}
-N 1460 190 1460 220 {}
-N 1160 60 1160 350 {}
-N 1160 410 1160 440 {}
-N 1160 440 1220 440 {}
-N 1220 440 1280 440 {}
-N 1280 410 1280 440 {}
-N 1220 440 1220 470 {}
-N 1020 510 1080 510 {}
-N 1080 380 1080 510 {}
-N 1080 380 1120 380 {}
-N 1360 510 1440 510 {}
-N 1360 380 1360 510 {}
-N 1320 380 1360 380 {}
+N 1160 60 1160 590 {}
+N 1160 650 1160 680 {}
+N 1160 680 1220 680 {}
+N 1220 680 1280 680 {}
+N 1280 650 1280 680 {}
+N 1220 680 1220 710 {}
+N 1020 750 1080 750 {}
+N 1080 620 1080 750 {}
+N 1080 620 1120 620 {}
+N 1360 750 1440 750 {}
+N 1360 620 1360 750 {}
+N 1320 620 1360 620 {}
 N 1920 -60 1920 -50 {}
 N 1920 -50 1920 -30 {}
 N 2040 -60 2040 -45 {}
@@ -299,28 +279,20 @@ C {lab_pin.sym} 1460 0 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 1600 -90 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1080 120 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 1720 120 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1320 130 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 1600 130 0 1 {name=l49 lab=vss}
-C {lab_pin.sym} 1280 130 0 0 {name=l50 lab=ctlp}
-C {lab_pin.sym} 1560 130 0 0 {name=l51 lab=ctln}
-C {lab_pin.sym} 1460 250 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 1420 250 0 0 {name=l53 lab=vbn}
-C {lab_pin.sym} 1460 340 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 1520 250 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1160 380 0 1 {name=l56 lab=vss}
-C {lab_pin.sym} 1280 380 0 0 {name=l57 lab=vss}
-C {lab_pin.sym} 1280 350 0 1 {name=l58 lab=vcc}
-C {lab_pin.sym} 1220 500 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1180 500 0 0 {name=l60 lab=vbn}
-C {lab_pin.sym} 1220 590 0 1 {name=l61 lab=vss}
-C {lab_pin.sym} 1020 480 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 1020 450 0 1 {name=l63 lab=vcc}
-C {lab_pin.sym} 980 480 0 0 {name=l64 lab=kickp}
-C {lab_pin.sym} 1020 570 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 1440 480 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 1440 450 0 1 {name=l67 lab=vcc}
-C {lab_pin.sym} 1480 480 0 1 {name=l68 lab=kickn}
-C {lab_pin.sym} 1440 570 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 1160 620 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 1280 620 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 1280 590 0 1 {name=l58 lab=vcc}
+C {lab_pin.sym} 1220 740 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1180 740 0 0 {name=l60 lab=vbn}
+C {lab_pin.sym} 1220 830 0 1 {name=l61 lab=vss}
+C {lab_pin.sym} 1020 720 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 1020 690 0 1 {name=l63 lab=vcc}
+C {lab_pin.sym} 980 720 0 0 {name=l64 lab=kickp}
+C {lab_pin.sym} 1020 810 0 1 {name=l65 lab=vss}
+C {lab_pin.sym} 1440 720 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 1440 690 0 1 {name=l67 lab=vcc}
+C {lab_pin.sym} 1480 720 0 1 {name=l68 lab=kickn}
+C {lab_pin.sym} 1440 810 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 1920 0 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2040 0 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1920 -120 0 1 {name=l72 lab=vcc}
@@ -341,3 +313,60 @@ C {lab_pin.sym} 2380 10 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 2560 15 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 2680 -50 0 1 {name=l88 lab=outp}
 C {lab_pin.sym} 2680 40 0 1 {name=l89 lab=outn}
+N 1360 130 1420 130 {}
+N 1420 130 1460 130 {}
+N 1460 130 1560 130 {}
+N 1420 70 1460 70 {}
+N 1460 130 1460 160 {}
+N 1320 160 1320 220 {}
+N 1320 220 1320 280 {}
+N 1260 220 1320 220 {}
+N 1600 160 1600 220 {}
+N 1600 220 1600 280 {}
+N 1600 220 1660 220 {}
+N 1320 340 1320 370 {}
+N 1600 340 1600 370 {}
+N 1320 370 1460 370 {}
+N 1460 370 1520 370 {}
+N 1520 370 1600 370 {}
+N 1460 370 1460 400 {}
+C {sg13g2_pr/npn13G2.sym} 1340 130 0 1 {name=Q26 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1580 130 0 0 {name=Q27 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/cap_cmim.sym} 1420 100 0 0 {name=C7 model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1460 100 0 0 {name=R22 w=0.5e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1460 190 0 0 {name=R23 w=0.5e-6 l=67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 1260 250 0 0 {name=CP16 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1660 250 0 0 {name=CP17 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 310 0 0 {name=M2 l=0.45u w=9.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1580 310 0 0 {name=M1 l=0.45u w=10.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1520 400 0 0 {name=CP11 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 1440 430 0 0 {name=Q14 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/rppd.sym} 1460 490 0 0 {name=R12 w=2e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1320 130 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1600 130 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 1460 70 0 1 {name=l92 lab=vcc}
+C {lab_pin.sym} 1460 220 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 1260 280 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 1660 280 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 1320 310 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 1600 310 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1280 310 0 0 {name=l50 lab=ctlp}
+C {lab_pin.sym} 1560 310 0 0 {name=l51 lab=ctln}
+C {lab_pin.sym} 1460 430 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1420 430 0 0 {name=l53 lab=vbn}
+C {lab_pin.sym} 1460 520 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1520 430 0 1 {name=l55 lab=vss}
+T {STEERING} 1700 250 0 0 0.2 0.2 {}
+T {hv MOS pair, so the control draws no DC current} 1700 280 0 0 0.2 0.2 {}
+T {M1 10.8u against M2 9.0u. At zero control the slow share is W2/(W1+W2),} 1700 310 0 0 0.2 0.2 {}
+T {which puts the middle of the delay range at the integrator centre. Both are 10 % wider} 1700 340 0 0 0.2 0.2 {}
+T {than without cascodes, which wins back the Vgs that the lower drains cost (tail Vce)} 1700 370 0 0 0.2 0.2 {}
+T {steered tail 1 mA} 1480 550 0 0 0.2 0.2 {}
+T {CASCODES} 1700 430 0 0 0.2 0.2 {}
+T {sg13g2_moshv_parm.lib rates M1 and M2 3.0 V gate to bulk and 1.6 V drain to bulk.} 1700 460 0 0 0.2 0.2 {}
+T {The blend emitters reach 1.93 V, so Q26 and Q27 hold the drains at vcas less a Vbe,} 1700 490 0 0 0.2 0.2 {}
+T {1.10 V at slow_cold to 1.46 V at fast_devices_slow_passives (ps bench)} 1700 520 0 0 0.2 0.2 {}
+T {R22 7.5k over R23 34k puts vcas 0.18 vcc below vcc, so it follows the blend emitters,} 1700 550 0 0 0.2 0.2 {}
+T {on 60 uA. Cascode Vbc peaks at 0.63 V cold and 0.52 V hot, below where its base current} 1700 580 0 0 0.2 0.2 {}
+T {starts to rise (above 0.7 V at -20 C, 0.55 V at 105 C)} 1700 610 0 0 0.2 0.2 {}
+T {C7 holds vcas to vcc against the emitters' ripple} 1700 640 0 0 0.2 0.2 {}
