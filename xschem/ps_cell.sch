@@ -73,7 +73,7 @@ C {sg13g2_pr/npn13G2.sym} 1460 720 0 1 {name=Q16 model=npn13G2 spiceprefix=X Nx=
 C {sg13g2_pr/rppd.sym} 1440 780 0 0 {name=R14 w=0.5e-6 l=14.324e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {KICK} 940 560 0 0 0.2 0.2 {}
 T {followers one Vbe down} 940 850 0 0 0.2 0.2 {}
-T {kick tail 0.2 mA into the slow pair, a full-drive kick of 61 to 77 ps (fast, slow)} 1260 850 0 0 0.2 0.2 {}
+T {kick tail 0.2 mA into the slow pair, a full-drive kick of 57 to 77 ps (fast, slow_cold)} 1260 850 0 0 0.2 0.2 {}
 T {PREAMPLIFIER} 1840 -300 0 0 0.2 0.2 {}
 T {300 ohm on 1 mA, restores the swing after the blend} 1840 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1900 0 0 0 {name=Q20 model=npn13G2 spiceprefix=X Nx=1}
@@ -359,14 +359,14 @@ C {lab_pin.sym} 1520 430 0 1 {name=l55 lab=vss}
 T {STEERING} 1700 250 0 0 0.2 0.2 {}
 T {hv MOS pair, so the control draws no DC current} 1700 280 0 0 0.2 0.2 {}
 T {M1 10.8u against M2 9.0u. At zero control the slow share is W2/(W1+W2),} 1700 310 0 0 0.2 0.2 {}
-T {which puts the middle of the delay range at the integrator centre. Both are 10 % wider} 1700 340 0 0 0.2 0.2 {}
-T {than without cascodes, which wins back the Vgs that the lower drains cost (tail Vce)} 1700 370 0 0 0.2 0.2 {}
+T {which puts the middle of the delay range at the integrator centre. Both are 10 % wider to win} 1700 340 0 0 0.2 0.2 {}
+T {back the Vgs that channel-length modulation costs at the cascoded drains (tail Vce at slow)} 1700 370 0 0 0.2 0.2 {}
 T {steered tail 1 mA} 1480 550 0 0 0.2 0.2 {}
 T {CASCODES} 1700 430 0 0 0.2 0.2 {}
 T {sg13g2_moshv_parm.lib rates M1 and M2 3.0 V gate to bulk and 1.6 V drain to bulk.} 1700 460 0 0 0.2 0.2 {}
 T {The blend emitters reach 1.93 V, so Q26 and Q27 hold the drains at vcas less a Vbe,} 1700 490 0 0 0.2 0.2 {}
-T {1.10 V at slow_cold to 1.46 V at fast_devices_slow_passives (ps bench)} 1700 520 0 0 0.2 0.2 {}
+T {1.10 V at slow_cold to 1.43 V at fast_devices_slow_passives (ps bench)} 1700 520 0 0 0.2 0.2 {}
 T {R22 7.5k over R23 34k puts vcas 0.18 vcc below vcc, so it follows the blend emitters,} 1700 550 0 0 0.2 0.2 {}
-T {on 60 uA. Cascode Vbc peaks at 0.63 V cold and 0.52 V hot, below where its base current} 1700 580 0 0 0.2 0.2 {}
-T {starts to rise (above 0.7 V at -20 C, 0.55 V at 105 C)} 1700 610 0 0 0.2 0.2 {}
+T {on 60 uA. Cascode Vbc peaks at 0.63 V cold and 0.52 V hot, below where the base current} 1700 580 0 0 0.2 0.2 {}
+T {of a lone npn13G2 at 0.5 mA starts to rise (above 0.7 V at -20 C, 0.55 V at 105 C)} 1700 610 0 0 0.2 0.2 {}
 T {C7 holds vcas to vcc against the emitters' ripple} 1700 640 0 0 0.2 0.2 {}
