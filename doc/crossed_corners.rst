@@ -288,14 +288,48 @@ block worked where it ran.
      - 2.17, 1.55, 0.40
      - 2.22, 1.93, 0.49
 
-Three results are not met:
+Three results were not met in these runs. The first two are mended in the next section.
 
 - ``fe_term_trim`` found no operating point at fast_devices_slow_passives (timestep too small in the bias
-  cell's npn after 346 s), where it ran before the bias cell changed. It starts from an operating point from
-  scratch, as the front end's AC block deck did before it took its node sets from a start-up transient.
-  The rx bench's ``fe_rl``, which trims the same replica by the same search, ran at that crossing. It is
-  listed as ``crossed_fe_term_trim`` in ``signoff/pending``.
-- The steering pair's drains reach 1.67 and 1.93 V at fast_hot_low and fast_devices_slow_passives, over the
-  1.6 V drain-to-bulk limit of the kit's cards, as they do at the fast corner (``review_S7``).
+  cell's npn after 346 s), where it ran before the bias cell changed.
+- The steering pair's drains reached 1.67 and 1.93 V at fast_hot_low and fast_devices_slow_passives, over the
+  1.6 V drain-to-bulk limit of the kit's cards, as they did at the fast corner.
 - The c1 period of ``clk_tree`` is measured only at fast_hot_low (800 ps). At the other two crossings its
   second edge falls after the 5 ns run, as before.
+
+Termination trim deck and cascoded steering pair
+------------------------------------------------
+
+We ran ``bench/fe_term_trim.sp`` and ``bench/ps_range.sp`` again at the three crossings (``bench/crossed.sh``,
+one ngspice process at a time, schematics with estimated wire loads) after the trim deck took node sets for
+the bias cell's loop and ps_cell took npn cascodes under its blend pairs. Every run finished.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - fast_hot_low
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - ``fe_term_trim``
+     - code, resistance error (%), pad load (fF)
+     - 14, -4.0, 118
+     - 14, -2.0, 121
+     - 15, +4.9, 107
+   * - ``ps_range``
+     - range (ps), Kphi at the centre (UI/V), kick (ps)
+     - 179.6, 3.63, 58.4
+     - 200.7, 4.35, 58.9
+     - 226.7, 4.80, 78.6
+   * - ``ps_range``
+     - steering drain to bulk (V), cascode Vbc (V), tail Vce (V)
+     - 1.22, 0.48, 0.40
+     - 1.10, 0.61, 0.41
+     - 1.43, 0.48, 0.50
+
+The trim deck had found no operating point because gmin and source stepping from zero fail in the bias
+cell's loop, although a start-up transient of the same deck settles there. With node sets on that loop every
+point converges in the first gmin pass. The steering drains now stay below the hv card's 1.6 V drain to
+bulk at every crossing, and at the locked corners they reach 1.25, 1.18, 1.34 and 1.10 V (typ, slow, fast,
+slow_cold) in the ps bench.

@@ -364,13 +364,15 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - ``pd_clock_duty`` in the lane: 0.505, 0.504, 0.497 and 0.502 (typ, slow, fast, slow_cold).
        ``static_phase`` in CI.
    * - S7
-     - ps_cell's lv steering pair saw up to 1.8 V gate to bulk, over the card's 1.6 V.
+     - ps_cell's lv steering pair saw up to 1.8 V gate to bulk, over the card's 1.6 V. The hv pair that
+       replaced it had its drains on the blend pairs' emitters, up to 1.93 V against 1.6 V drain to bulk.
      - medium
-     - sg13_hv_nmos steering pair, driven from cp_buf's loads at VCC - 0.47 to 0.67 V, with the rating
-       noted in the cell. The gates stay within 3.0 V, but the drains reach 1.83 V at fast against the
-       1.6 V drain-to-bulk limit of both cards.
-     - ps bench ``steer_vgb_max_v`` and ``steer_vdb_max_v`` at four corners and three crossings. Not met
-       (``review_S7``).
+     - sg13_hv_nmos steering pair driven from cp_buf's loads, npn cascodes under the blend pairs on a
+       0.18 VCC divider with a MIM to VCC, and the pair 10 % wider. Ratings and figures are noted in the
+       cell (``doc/failures.rst``, "Steering drains over the drain-to-bulk rating").
+     - ps bench ``steer_vgb_max_v`` (2.26 V at most), ``steer_vdb_max_v`` (1.43 V at most) and
+       ``cascode_vbc_max_v`` (0.63 V at most) at four corners and three crossings, single-bench and
+       ``bench/crossed.sh`` runs. ``tests/test_ps_range.py``.
    * - S8
      - Over five mismatch samples at slow the termination code spread with sigma 4.6 codes around 21, so
        three sigma passed the top code.

@@ -942,7 +942,7 @@ at fast, over the 1.6 V of the lv card. The followers only carried base current 
 MOS pair does not draw, so cp_buf's loads now drive the gates directly at VCC - 0.47 to 0.67 V, and the
 steering pair is sg13_hv_nmos. The tail keeps 0.385 V at slow_cold and the gates stay within the hv card's
 3.0 V. The drains (the blend pairs' emitters) still reach 1.83 V at fast against the 1.6 V drain-to-bulk
-limit of either card (``review_S7`` in ``signoff/pending``).
+limit of either card, which the cascodes of "Steering drains over the drain-to-bulk rating" mend.
 
 Kick too large with the hv steering pair
 ----------------------------------------
@@ -1015,3 +1015,25 @@ refused them against a 10 mV tolerance. Every bench with block decks then gave n
 The table already takes the control as the cells saw it, so the tolerance is now 60 mV and catches only a
 drive that did not reach the cells. The centre and kick windows then sit as far from the control path's
 centre as the two draws differ, about 0.06 to 0.14 UI at 4.5 UI/V.
+
+
+Termination trim deck without an operating point
+------------------------------------------------
+
+After the bias cell changed, ``bench/fe_term_trim.sp`` found no operating point at
+fast_devices_slow_passives for two of its seven codes. Gmin and source stepping failed, and the transient
+operating point stopped in the bias cell's npn. A start-up transient of the same deck settles normally, so
+the solver lost the point from zero. ngspice exits 0 after such an abort, and the search went on with the
+failed step read as low. The deck now sets node sets on the bias cell's loop, and every point at the four
+corners and three crossings converges in 4 to 6 CPU s instead of 300. ``bench/sim.sh`` fails a run whose
+log shows an aborted analysis.
+
+Steering drains over the drain-to-bulk rating
+---------------------------------------------
+
+ps_cell's hv steering pair had its drains on the blend pairs' emitters, which sit a Vbe below the delay
+stages' outputs: 1.83 V at fast and 1.93 V at fast_devices_slow_passives against the card's 1.6 V drain to
+bulk. An npn cascode under each blend pair, its base on a divider 0.18 VCC below VCC, now holds the drains
+at 1.10 to 1.43 V over the corners and crossings. The lower drains cost about 20 mV of gate drive through
+channel-length modulation (tail Vce 0.287 V at slow), so the pair is 10 % wider in the same ratio. Range,
+Kphi and tail Vce are kept, at 60 uA more a cell.
