@@ -1,9 +1,9 @@
-.subckt cp u1p u1n u2p u2n u3p u3n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn
+.subckt cp u1p u1n u2p u2n u3p u3n u4p u4n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn
 * Differential pump after Bulzacchelli, section 5.1, with the idle current dumped
 
 * PUMP
-* U1, U3 high: control down, clock earlier. U2 high: control up.
-xpump u1p u1n u2p u2n u3p u3n hold intp intn vcc vdd vss vbn cp_pump
+* U1, U4 high: control down, clock earlier. U2, U3 high: control up.
+xpump u1p u1n u2p u2n u3p u3n u4p u4n hold intp intn vcc vdd vss vbn cp_pump
 
 * INTEGRATOR
 * intp and intn keep these names because the lane sets them by .ic.

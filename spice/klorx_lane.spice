@@ -22,8 +22,8 @@ xshi ctp ctn s3p s3n thr_hi0 thr_hi1 thr_hi2 thr_hi3 thr_hi4 thr_hi5 thr_hi6 thr
 xt2g t1p t1n t2p t2n t3p t3n msbp msbn lsbp lsbn vcc vss vbn therm2gray
 
 * CLOCK RECOVERY
-xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc vss vbn pd
-xcp u1p u1n u2p u2n u3p u3n cp_rst cp_hold pd_trim0 pd_trim1 pd_trim2 pd_trim3 pd_trim4 ctlp ctln vcc vdd vss vbn cp
+xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n u4p u4n vcc vss vbn pd
+xcp u1p u1n u2p u2n u3p u3n u4p u4n cp_rst cp_hold pd_trim0 pd_trim1 pd_trim2 pd_trim3 pd_trim4 ctlp ctln vcc vdd vss vbn cp
 xclkin clkp clkn cinp cinn vcc vss vbn clk_in
 * kick held off until the kick latches exist
 xps cinp cinn psp psn ctlp ctln vss vcc vcc vss vbn ps

@@ -10,11 +10,13 @@ C {ipin.sym} -80 700 0 0 {name=p3 lab=u2p}
 C {ipin.sym} 180 700 0 0 {name=p4 lab=u2n}
 C {ipin.sym} -80 1400 0 0 {name=p5 lab=u3p}
 C {ipin.sym} 180 1400 0 0 {name=p6 lab=u3n}
-C {ipin.sym} -80 2200 0 0 {name=p7 lab=hold}
+C {ipin.sym} -80 2100 0 0 {name=p14 lab=u4p}
+C {ipin.sym} 180 2100 0 0 {name=p15 lab=u4n}
+C {ipin.sym} -80 2900 0 0 {name=p7 lab=hold}
 C {opin.sym} 3400 -160 0 0 {name=p8 lab=intp}
 C {opin.sym} 3400 -220 0 0 {name=p9 lab=intn}
 C {iopin.sym} -60 -100 0 1 {name=p10 lab=vcc}
-C {iopin.sym} 20 2090 0 1 {name=p11 lab=vdd}
+C {iopin.sym} 20 2790 0 1 {name=p11 lab=vdd}
 C {iopin.sym} 1670 440 0 0 {name=p12 lab=vss}
 C {iopin.sym} 520 230 0 1 {name=p13 lab=vbn}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -103,31 +105,6 @@ C {sg13g2_pr/npn13G2.sym} 1580 1000 0 0 {name=Q46 model=npn13G2 spiceprefix=X Nx
 C {sg13g2_pr/rppd.sym} 1600 1080 0 0 {name=R46 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cpara.sym} 1680 910 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1680 940 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1900 800 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 2100 800 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 2300 800 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 1920 800 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 2120 800 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 2320 800 0 1 {name=l33 lab=vss}
-C {lab_pin.sym} 2280 800 0 0 {name=l34 lab=hold_hi}
-C {sg13g2_pr/npn13G2.sym} 1900 1000 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 1920 1080 0 0 {name=R24 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2040 1000 0 0 {name=Q50 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2060 1080 0 0 {name=R50 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2180 1000 0 0 {name=Q51 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2200 1080 0 0 {name=R51 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2320 1000 0 0 {name=Q52 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2340 1080 0 0 {name=R52 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2460 1000 0 0 {name=Q53 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2480 1080 0 0 {name=R53 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2600 1000 0 0 {name=Q54 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2620 1080 0 0 {name=R54 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2740 1000 0 0 {name=Q55 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2760 1080 0 0 {name=R55 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 2880 1000 0 0 {name=Q56 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 2900 1080 0 0 {name=R56 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cpara.sym} 2980 910 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2980 940 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} -60 600 0 0 {name=l36 lab=vcc}
 C {sg13g2_pr/npn13G2.sym} 0 1400 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 1400 0 1 {name=l37 lab=vss}
@@ -174,22 +151,66 @@ C {sg13g2_pr/cap_cpara.sym} 1680 1610 0 0 {name=C9 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1680 1640 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 520 930 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 1670 1140 0 1 {name=l53 lab=vss}
-C {lab_pin.sym} 1820 930 0 0 {name=l54 lab=vbn}
-C {lab_pin.sym} 2970 1140 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 520 1630 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 1670 1840 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} -60 1300 0 0 {name=l58 lab=vcc}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2150 0 0 {name=M1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2250 0 0 {name=M2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2150 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 20 2250 0 1 {name=l60 lab=vss}
-C {lab_pin.sym} 20 2280 0 1 {name=l61 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2200 0 0 {name=M3 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2200 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 220 2230 0 1 {name=l63 lab=vss}
-C {sg13g2_pr/rhigh.sym} 220 2090 0 0 {name=R20 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 220 2060 0 1 {name=l64 lab=vcc}
-C {lab_pin.sym} 320 2140 0 1 {name=l65 lab=hold_hi}
+C {sg13g2_pr/npn13G2.sym} 0 2100 0 0 {name=Q25 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 2100 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 0 2300 0 0 {name=Q25t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -20 2300 0 0 {name=l67 lab=vbn}
+C {lab_pin.sym} 20 2300 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/rppd.sym} 20 2390 0 0 {name=R25t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 2420 0 1 {name=l69 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 2170 2 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 360 2140 0 1 {name=l70 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 2100 0 0 {name=Q26 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 2100 0 1 {name=l71 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 260 2300 0 0 {name=Q26t model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 240 2300 0 0 {name=l72 lab=vbn}
+C {lab_pin.sym} 280 2300 0 1 {name=l73 lab=vss}
+C {sg13g2_pr/rppd.sym} 280 2390 0 0 {name=R26t w=0.5e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 280 2420 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 2270 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 420 2300 0 1 {name=l75 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 600 2200 0 0 {name=Q21 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 800 2200 0 0 {name=Q22 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1000 2200 0 0 {name=Q23 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 2200 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 820 2200 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 1020 2200 0 1 {name=l78 lab=vss}
+C {lab_pin.sym} 980 2200 0 0 {name=l79 lab=hold_hi}
+C {sg13g2_pr/npn13G2.sym} 600 2400 0 0 {name=Q24 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 620 2480 0 0 {name=R24 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 740 2400 0 0 {name=Q50 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 760 2480 0 0 {name=R50 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 880 2400 0 0 {name=Q51 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 900 2480 0 0 {name=R51 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1020 2400 0 0 {name=Q52 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1040 2480 0 0 {name=R52 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1160 2400 0 0 {name=Q53 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1180 2480 0 0 {name=R53 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1300 2400 0 0 {name=Q54 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1320 2480 0 0 {name=R54 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1440 2400 0 0 {name=Q55 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1460 2480 0 0 {name=R55 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1580 2400 0 0 {name=Q56 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/rppd.sym} 1600 2480 0 0 {name=R56 w=1e-6 l=21.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cpara.sym} 1680 2310 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1680 2340 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 520 2330 0 0 {name=l81 lab=vbn}
+C {lab_pin.sym} 1670 2540 0 1 {name=l82 lab=vss}
+C {lab_pin.sym} -60 2000 0 0 {name=l83 lab=vcc}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2850 0 0 {name=M1 l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2950 0 0 {name=M2 l=0.13e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2850 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 20 2950 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 20 2980 0 1 {name=l61 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 2900 0 0 {name=M3 l=0.45e-6 w=1e-6 ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2900 0 1 {name=l62 lab=vss}
+C {lab_pin.sym} 220 2930 0 1 {name=l63 lab=vss}
+C {sg13g2_pr/rhigh.sym} 220 2790 0 0 {name=R20 w=0.5e-6 l=34e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 220 2760 0 1 {name=l64 lab=vcc}
+C {lab_pin.sym} 320 2840 0 1 {name=l65 lab=hold_hi}
 N 20 -100 20 -30 {}
 N 20 30 20 100 {}
 N 20 100 20 170 {}
@@ -409,126 +430,14 @@ N 1460 1140 1490 1140 {}
 N 1490 1140 1600 1140 {}
 N 1600 1140 1630 1140 {}
 N 1630 1140 1670 1140 {}
-N 1920 660 1920 770 {}
-N 2120 600 2120 770 {}
-N 2320 600 2320 770 {}
-N 1920 830 1920 880 {}
-N 2120 830 2120 880 {}
-N 2320 830 2320 880 {}
-N 1920 880 1920 970 {}
-N 1860 1000 1880 1000 {}
-N 1860 930 1860 1000 {}
-N 1920 1000 1950 1000 {}
-N 1950 1000 1950 1140 {}
-N 1920 1030 1920 1050 {}
-N 1920 1110 1920 1140 {}
-N 2060 880 2060 970 {}
-N 2000 1000 2020 1000 {}
-N 2000 930 2000 1000 {}
-N 2060 1000 2090 1000 {}
-N 2090 1000 2090 1140 {}
-N 2060 1030 2060 1050 {}
-N 2060 1110 2060 1140 {}
-N 2200 880 2200 970 {}
-N 2140 1000 2160 1000 {}
-N 2140 930 2140 1000 {}
-N 2200 1000 2230 1000 {}
-N 2230 1000 2230 1140 {}
-N 2200 1030 2200 1050 {}
-N 2200 1110 2200 1140 {}
-N 2340 880 2340 970 {}
-N 2280 1000 2300 1000 {}
-N 2280 930 2280 1000 {}
-N 2340 1000 2370 1000 {}
-N 2370 1000 2370 1140 {}
-N 2340 1030 2340 1050 {}
-N 2340 1110 2340 1140 {}
-N 2480 880 2480 970 {}
-N 2420 1000 2440 1000 {}
-N 2420 930 2420 1000 {}
-N 2480 1000 2510 1000 {}
-N 2510 1000 2510 1140 {}
-N 2480 1030 2480 1050 {}
-N 2480 1110 2480 1140 {}
-N 2620 880 2620 970 {}
-N 2560 1000 2580 1000 {}
-N 2560 930 2560 1000 {}
-N 2620 1000 2650 1000 {}
-N 2650 1000 2650 1140 {}
-N 2620 1030 2620 1050 {}
-N 2620 1110 2620 1140 {}
-N 2760 880 2760 970 {}
-N 2700 1000 2720 1000 {}
-N 2700 930 2700 1000 {}
-N 2760 1000 2790 1000 {}
-N 2790 1000 2790 1140 {}
-N 2760 1030 2760 1050 {}
-N 2760 1110 2760 1140 {}
-N 2900 880 2900 970 {}
-N 2840 1000 2860 1000 {}
-N 2840 930 2840 1000 {}
-N 2900 1000 2930 1000 {}
-N 2930 1000 2930 1140 {}
-N 2900 1030 2900 1050 {}
-N 2900 1110 2900 1140 {}
-N 1920 880 2060 880 {}
-N 2060 880 2120 880 {}
-N 2120 880 2200 880 {}
-N 2200 880 2320 880 {}
-N 2320 880 2340 880 {}
-N 2340 880 2480 880 {}
-N 2480 880 2620 880 {}
-N 2620 880 2760 880 {}
-N 2760 880 2900 880 {}
-N 2900 880 2980 880 {}
-N 1820 930 1860 930 {}
-N 1860 930 2000 930 {}
-N 2000 930 2140 930 {}
-N 2140 930 2280 930 {}
-N 2280 930 2420 930 {}
-N 2420 930 2560 930 {}
-N 2560 930 2700 930 {}
-N 2700 930 2840 930 {}
-N 1920 1140 1950 1140 {}
-N 1950 1140 2060 1140 {}
-N 2060 1140 2090 1140 {}
-N 2090 1140 2200 1140 {}
-N 2200 1140 2230 1140 {}
-N 2230 1140 2340 1140 {}
-N 2340 1140 2370 1140 {}
-N 2370 1140 2480 1140 {}
-N 2480 1140 2510 1140 {}
-N 2510 1140 2620 1140 {}
-N 2620 1140 2650 1140 {}
-N 2650 1140 2760 1140 {}
-N 2760 1140 2790 1140 {}
-N 2790 1140 2900 1140 {}
-N 2900 1140 2930 1140 {}
-N 2930 1140 2970 1140 {}
 N 20 800 360 800 {}
-N 360 800 500 800 {}
-N 500 800 580 800 {}
-N 500 720 500 800 {}
-N 500 720 1840 720 {}
-N 1840 720 1840 800 {}
-N 1840 800 1880 800 {}
 N 280 840 420 840 {}
-N 420 840 700 840 {}
-N 700 840 740 840 {}
 N 740 800 740 840 {}
 N 740 800 780 800 {}
-N 700 840 700 860 {}
-N 700 860 2040 860 {}
-N 2040 800 2040 860 {}
-N 2040 800 2080 800 {}
 N -60 600 20 600 {}
 N 20 600 280 600 {}
 N 280 600 820 600 {}
 N 820 600 1020 600 {}
-N 1020 600 2120 600 {}
-N 2120 600 2320 600 {}
-N 620 660 1920 660 {}
-N 1920 660 3260 660 {}
 N 20 1300 20 1370 {}
 N 20 1430 20 1500 {}
 N 20 1500 20 1570 {}
@@ -643,44 +552,168 @@ N -60 1300 20 1300 {}
 N 20 1300 280 1300 {}
 N 280 1300 820 1300 {}
 N 820 1300 1020 1300 {}
-N 620 1360 3200 1360 {}
-N 3200 -40 3200 1360 {}
 N 3200 -160 3200 -40 {}
 N 3200 -160 3400 -160 {}
 N 3260 -220 3260 660 {}
 N 3260 -220 3400 -220 {}
-N 20 2090 20 2120 {}
-N -40 2150 -20 2150 {}
-N -40 2150 -40 2200 {}
-N -40 2200 -40 2250 {}
-N -40 2250 -20 2250 {}
-N -80 2200 -40 2200 {}
-N 20 2180 20 2200 {}
-N 20 2200 20 2220 {}
-N 20 2200 180 2200 {}
-N 220 2120 220 2140 {}
-N 220 2140 220 2170 {}
-N 220 2140 320 2140 {}
+N 20 2790 20 2820 {}
+N -40 2850 -20 2850 {}
+N -40 2850 -40 2900 {}
+N -40 2900 -40 2950 {}
+N -40 2950 -20 2950 {}
+N -80 2900 -40 2900 {}
+N 20 2880 20 2900 {}
+N 20 2900 20 2920 {}
+N 20 2900 180 2900 {}
+N 220 2820 220 2840 {}
+N 220 2840 220 2870 {}
+N 220 2840 320 2840 {}
 N -80 0 -20 0 {}
 N 180 0 240 0 {}
 N -80 700 -20 700 {}
 N 180 700 240 700 {}
 N -80 1400 -20 1400 {}
 N 180 1400 240 1400 {}
+N 20 2000 20 2070 {}
+N 20 2130 20 2200 {}
+N 20 2200 20 2270 {}
+N 20 2330 20 2360 {}
+N 280 2000 280 2070 {}
+N 280 2130 280 2240 {}
+N 280 2240 280 2270 {}
+N 280 2330 280 2360 {}
+N 620 2060 620 2170 {}
+N 820 2000 820 2170 {}
+N 1020 2000 1020 2170 {}
+N 620 2230 620 2280 {}
+N 820 2230 820 2280 {}
+N 1020 2230 1020 2280 {}
+N 620 2280 620 2370 {}
+N 560 2400 580 2400 {}
+N 560 2330 560 2400 {}
+N 620 2400 650 2400 {}
+N 650 2400 650 2540 {}
+N 620 2430 620 2450 {}
+N 620 2510 620 2540 {}
+N 760 2280 760 2370 {}
+N 700 2400 720 2400 {}
+N 700 2330 700 2400 {}
+N 760 2400 790 2400 {}
+N 790 2400 790 2540 {}
+N 760 2430 760 2450 {}
+N 760 2510 760 2540 {}
+N 900 2280 900 2370 {}
+N 840 2400 860 2400 {}
+N 840 2330 840 2400 {}
+N 900 2400 930 2400 {}
+N 930 2400 930 2540 {}
+N 900 2430 900 2450 {}
+N 900 2510 900 2540 {}
+N 1040 2280 1040 2370 {}
+N 980 2400 1000 2400 {}
+N 980 2330 980 2400 {}
+N 1040 2400 1070 2400 {}
+N 1070 2400 1070 2540 {}
+N 1040 2430 1040 2450 {}
+N 1040 2510 1040 2540 {}
+N 1180 2280 1180 2370 {}
+N 1120 2400 1140 2400 {}
+N 1120 2330 1120 2400 {}
+N 1180 2400 1210 2400 {}
+N 1210 2400 1210 2540 {}
+N 1180 2430 1180 2450 {}
+N 1180 2510 1180 2540 {}
+N 1320 2280 1320 2370 {}
+N 1260 2400 1280 2400 {}
+N 1260 2330 1260 2400 {}
+N 1320 2400 1350 2400 {}
+N 1350 2400 1350 2540 {}
+N 1320 2430 1320 2450 {}
+N 1320 2510 1320 2540 {}
+N 1460 2280 1460 2370 {}
+N 1400 2400 1420 2400 {}
+N 1400 2330 1400 2400 {}
+N 1460 2400 1490 2400 {}
+N 1490 2400 1490 2540 {}
+N 1460 2430 1460 2450 {}
+N 1460 2510 1460 2540 {}
+N 1600 2280 1600 2370 {}
+N 1540 2400 1560 2400 {}
+N 1540 2330 1540 2400 {}
+N 1600 2400 1630 2400 {}
+N 1630 2400 1630 2540 {}
+N 1600 2430 1600 2450 {}
+N 1600 2510 1600 2540 {}
+N 620 2280 760 2280 {}
+N 760 2280 820 2280 {}
+N 820 2280 900 2280 {}
+N 900 2280 1020 2280 {}
+N 1020 2280 1040 2280 {}
+N 1040 2280 1180 2280 {}
+N 1180 2280 1320 2280 {}
+N 1320 2280 1460 2280 {}
+N 1460 2280 1600 2280 {}
+N 1600 2280 1680 2280 {}
+N 520 2330 560 2330 {}
+N 560 2330 700 2330 {}
+N 700 2330 840 2330 {}
+N 840 2330 980 2330 {}
+N 980 2330 1120 2330 {}
+N 1120 2330 1260 2330 {}
+N 1260 2330 1400 2330 {}
+N 1400 2330 1540 2330 {}
+N 620 2540 650 2540 {}
+N 650 2540 760 2540 {}
+N 760 2540 790 2540 {}
+N 790 2540 900 2540 {}
+N 900 2540 930 2540 {}
+N 930 2540 1040 2540 {}
+N 1040 2540 1070 2540 {}
+N 1070 2540 1180 2540 {}
+N 1180 2540 1210 2540 {}
+N 1210 2540 1320 2540 {}
+N 1320 2540 1350 2540 {}
+N 1350 2540 1460 2540 {}
+N 1460 2540 1490 2540 {}
+N 1490 2540 1600 2540 {}
+N 1600 2540 1630 2540 {}
+N 1630 2540 1670 2540 {}
+N 20 2200 360 2200 {}
+N 360 2200 580 2200 {}
+N 280 2240 420 2240 {}
+N 420 2240 740 2240 {}
+N 740 2200 740 2240 {}
+N 740 2200 780 2200 {}
+N -60 2000 20 2000 {}
+N 20 2000 280 2000 {}
+N 280 2000 820 2000 {}
+N 820 2000 1020 2000 {}
+N -80 2100 -20 2100 {}
+N 180 2100 240 2100 {}
+N 360 800 580 800 {}
+N 420 840 740 840 {}
+N 620 660 3260 660 {}
+N 3260 660 3260 1360 {}
+N 620 1360 3260 1360 {}
+N 3200 -40 3200 2060 {}
+N 620 2060 3200 2060 {}
 T {U1 into intp, else to the dump} -120 -160 0 0 0.2 0.2 {}
-T {U2 into intn on two unit tails, so it weighs as much as U1 and U3 together} -120 540 0 0 0.2 0.2 {}
-T {U3 into intp} -120 1240 0 0 0.2 0.2 {}
-T {U1, U3 high: intp falls, control down, clock earlier. U2 high: intn falls, control up.} -120 -420 0 0 0.3 0.3 {}
-T {Q1 to Q6 shift the switch bases one Vbe down, so the collectors can sit at} -120 380 0 0 0.2 0.2 {}
+T {U2 into intn} -120 540 0 0 0.2 0.2 {}
+T {U3 into intn} -120 1240 0 0 0.2 0.2 {}
+T {U4 into intp} -120 1940 0 0 0.2 0.2 {}
+T {U1, U4 high: intp falls, control down, clock earlier. U2, U3 high: intn falls, control up.} -120 -420 0 0 0.3 0.3 {}
+T {Each leg takes its sign from the side its collector joins. An XOR with its outputs swapped} -120 -380 0 0 0.2 0.2 {}
+T {would steer its leg into the integrator for the whole period, not only during its pulse.} -120 -360 0 0 0.2 0.2 {}
+T {Q1 to Q6, Q25 and Q26 shift the switch bases one Vbe down, so the collectors can sit at} -120 380 0 0 0.2 0.2 {}
 T {the integrator. Their tails need no matching, because the pairs switch fully.} -120 400 0 0 0.2 0.2 {}
 T {Q10, Q30 to Q36: the unit tail, eight legs of 33 uA, each Nx=1 over its own rppd.} 1800 60 0 0 0.2 0.2 {}
 T {The kit draws one emitter area for every instance whatever its Nx (10 % sigma, 2.5 mV of Vbe),} 1800 80 0 0 0.2 0.2 {}
 T {so the tail is split to average eight draws, and 0.18 V across each 1 u x 21.73 u resistor} 1800 100 0 0 0.2 0.2 {}
-T {keeps its own mismatch near 1 %. U2 - U1 - U3 then has about 2.5 uA sigma, against 13 uA} 1800 120 0 0 0.2 0.2 {}
+T {keeps its own mismatch near 1 %. U1 + U4 - U2 - U3 then has about 2.5 uA sigma, against 13 uA} 1800 120 0 0 0.2 0.2 {}
 T {with one leg of 0.5 u x 0.65 u. The other three tails are drawn the same way.} 1800 140 0 0 0.2 0.2 {}
 T {The legs run at a sixteenth of the bias cell's current density, so the unit current} 1800 160 0 0 0.2 0.2 {}
 T {moves more with temperature than before: 5 % lower at slow_cold.} 1800 180 0 0 0.2 0.2 {}
 T {hold takes the tail to the dump} 1040 60 0 0 0.2 0.2 {}
-T {C1 to C10: wiring estimate} -120 1840 0 0 0.2 0.2 {}
-T {hold low: M3 pulls hold_hi near vss} 260 2250 0 0 0.2 0.2 {}
-T {R20: about 100 k, 25 uA while running} 260 2030 0 0 0.2 0.2 {}
+T {C1 to C12: wiring estimate} -120 2540 0 0 0.2 0.2 {}
+T {hold low: M3 pulls hold_hi near vss} 260 2950 0 0 0.2 0.2 {}
+T {R20: about 100 k, 25 uA while running} 260 2730 0 0 0.2 0.2 {}
