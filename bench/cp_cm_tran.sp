@@ -12,8 +12,8 @@ xbias iref vbn vcc vss bias
 * PUMP INPUTS
 * One 50 ps pulse per MSB transition of PRBS7 PAM4, 64 in 127 symbols, repeated. The
 * transitions are those of gray_symbols(prbs7(254)) in klorx/prbs.py.
-* U2 follows U1 by half a UI and U3 follows U2, so U1 and U3 together sink from intp
-* as much charge as U2's double tail sinks from intn, and each node loses rho I.
+* U2 follows U1 by half a UI, U3 follows U2 and U4 follows U3, so U1 and U4 together
+* sink from intp as much charge as U2 and U3 sink from intn, and each node loses rho I.
 .subckt transitions out delay=0
 vpattern out 0 pwl(
 + 0 0 5p 0 25p 1 55p 1 75p 0 305p 0 325p 1 355p 1 375p 0 405p 0 425p 1 455p 1 475p 0 605p 0 625p 1
@@ -43,18 +43,21 @@ vpattern out 0 pwl(
 xpat1 pat1 transitions delay=0
 xpat2 pat2 transitions delay=50p
 xpat3 pat3 transitions delay=100p
+xpat4 pat4 transitions delay=150p
 bu1p u1p 0 v=v(vcc)-0.3+0.3*v(pat1)
 bu1n u1n 0 v=v(vcc)-0.3*v(pat1)
 bu2p u2p 0 v=v(vcc)-0.3+0.3*v(pat2)
 bu2n u2n 0 v=v(vcc)-0.3*v(pat2)
 bu3p u3p 0 v=v(vcc)-0.3+0.3*v(pat3)
 bu3n u3n 0 v=v(vcc)-0.3*v(pat3)
+bu4p u4p 0 v=v(vcc)-0.3+0.3*v(pat4)
+bu4n u4n 0 v=v(vcc)-0.3*v(pat4)
 
 * HOLD, RESET AND TRIM
 * CP_HOLD from power-up to 10 ns, PD_TRIM at code 0, CP_RST never asserted
 vhold hold 0 pwl(0 0 0.2n {vdd} 10n {vdd} 10.02n 0)
 vrst rst 0 0
-xcp u1p u1n u2p u2n u3p u3n rst hold vss vss vss vss vss ctlp ctln vcc vdd vss vbn cp
+xcp u1p u1n u2p u2n u3p u3n u4p u4n rst hold vss vss vss vss vss ctlp ctln vcc vdd vss vbn cp
 xwctlp ctlp vss cparasitic C=20f
 xwctln ctln vss cparasitic C=20f
 

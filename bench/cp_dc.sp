@@ -23,6 +23,8 @@ bu2p u2p 0 v=v(vcc)-0.35
 bu2n u2n 0 v=v(vcc)
 bu3p u3p 0 v=v(vcc)-0.35
 bu3n u3n 0 v=v(vcc)
+bu4p u4p 0 v=v(vcc)-0.35
+bu4n u4n 0 v=v(vcc)
 vhold hold 0 0
 isinkp xcp.intp 0 pwl(0 0 0.5n 130u)
 isinkn xcp.intn 0 pwl(0 0 0.5n 130u)
@@ -46,7 +48,7 @@ vt2 trim2 0 pwl(0 0 208n 0 208.1n {vdd} 216n {vdd} 216.1n 0 224n 0 224.1n {vdd} 
 + 240n 0 240.1n {vdd} 248n {vdd} 248.1n 0 256n 0 256.1n {vdd} 264n {vdd} 264.1n 0)
 vt3 trim3 0 pwl(0 0 216n 0 216.1n {vdd} 232n {vdd} 232.1n 0 248n 0 248.1n {vdd} 264n {vdd} 264.1n 0)
 vt4 trim4 0 pwl(0 0 200n 0 200.1n {vdd} 232n {vdd} 232.1n 0)
-xcp u1p u1n u2p u2n u3p u3n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn cp
+xcp u1p u1n u2p u2n u3p u3n u4p u4n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn cp
 
 * INTEGRATOR DIFFERENCE
 * The current in vint is the differential leak that the pump must supply. After

@@ -4,7 +4,7 @@ cp_tran: pump, integrator slope against phase error, ripple after the poles
 .include ../spice/pd.spice
 .include ../spice/cp.spice
 
-.param tshift=77p
+.param tshift=62p
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vcc}
@@ -39,8 +39,8 @@ xdatdrv datsp datsn dp dn vcc vss vbn pd_buf
 vrst rst 0 0
 vhold hold 0 0
 vtrim trim 0 0
-xpd dp dn clkp clkn u1p u1n u2p u2n u3p u3n vcc vss vbn pd
-xcp u1p u1n u2p u2n u3p u3n rst hold trim trim trim trim trim ctlp ctln vcccp vdd vss vbn cp
+xpd dp dn clkp clkn u1p u1n u2p u2n u3p u3n u4p u4n vcc vss vbn pd
+xcp u1p u1n u2p u2n u3p u3n u4p u4n rst hold trim trim trim trim trim ctlp ctln vcccp vdd vss vbn cp
 
 * PHASE SHIFTER STAND-IN
 * Six steering pairs with 4 mA tails on ctlp and ctln.
@@ -70,8 +70,10 @@ xw7 u2p vss cparasitic C=5f
 xw8 u2n vss cparasitic C=5f
 xw9 u3p vss cparasitic C=5f
 xw10 u3n vss cparasitic C=5f
-xw11 ctlp vss cparasitic C=30f
-xw12 ctln vss cparasitic C=30f
+xw11 u4p vss cparasitic C=5f
+xw12 u4n vss cparasitic C=5f
+xw13 ctlp vss cparasitic C=30f
+xw14 ctln vss cparasitic C=30f
 
 * The integrator starts balanced at its locked common mode. Ripple is taken
 * about the straight line through the window's end points.
@@ -81,7 +83,7 @@ xw12 ctln vss cparasitic C=30f
 .control
 * Same window as pd_tran: bits 17.5 to 66.5, 24 transitions, whole triwaves only.
 * tnull is the null that pd_tran finds.
-let tnull = 77e-12
+let tnull = 62e-12
 let ui = 100e-12
 let density = 24 / 49
 let offsets = vector(3) - 1

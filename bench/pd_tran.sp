@@ -1,4 +1,4 @@
-pd_tran: triwave detector charge per transition against data phase
+pd_tran: modified triwave detector charge per transition against data phase
 .include corner.spice
 .include cells.spice
 .include ../spice/pd.spice
@@ -38,13 +38,13 @@ bdatn datsn 0 v={vcc-0.15-0.15*v(dat)}
 xdatdrv datsp datsn dp dn vcc vss vbn pd_buf
 
 * DETECTOR
-xpd dp dn clkp clkn u1p u1n u2p u2n u3p u3n vccpd vss vbn pd
+xpd dp dn clkp clkn u1p u1n u2p u2n u3p u3n u4p u4n vccpd vss vbn pd
 vccpd vccpd 0 {vcc}
 
 * PUMP LOAD
 * The pump outputs are held at the locked common mode, so the source currents
 * give the charge.
-xpump u1p u1n u2p u2n u3p u3n vss ip in vccpump vdd vss vbn cp_pump
+xpump u1p u1n u2p u2n u3p u3n u4p u4n vss ip in vccpump vdd vss vbn cp_pump
 vccpump vccpump 0 {vcc}
 vip ip 0 {vcc*0.7}
 vin in 0 {vcc*0.7}
@@ -60,12 +60,14 @@ xw7 u2p vss cparasitic C=5f
 xw8 u2n vss cparasitic C=5f
 xw9 u3p vss cparasitic C=5f
 xw10 u3n vss cparasitic C=5f
+xw11 u4p vss cparasitic C=5f
+xw12 u4n vss cparasitic C=5f
 
 .options method=gear reltol=1e-4
 .control
 * The window runs from bit 17.5 to bit 66.5 and so holds whole triwaves only,
 * from the 24 transitions at bits 19 to 63. Phases are data crossings against
-* the falling edge at clkp. Positive charge means U1 + U3 beat 2 U2, which
+* the falling edge at clkp. Positive charge means U1 + U4 beat U2 + U3, which
 * pulls the control down.
 let transitions = 24
 let ui = 100e-12

@@ -112,8 +112,9 @@ with no DC current, so they are left out)
                         poles' capacitors included, so d(intp - intn)/dt = pd_current_a / int_cap_f
     ctl_pole_tau_s      time constants of the two poles from intp - intn to ctlp - ctln,
                         the shorter first
-    pump_currents_a     switched current of U1, U2 and U3, each alone, as a positive number
-    pump_unit_a         unit current of the 1:2:1 pump, (U1 + U2 / 2 + U3) / 3
+    pump_currents_a     switched current of the legs of U1, U2, U3 and U4, each alone, as a
+                        positive number. U1 and U4 sink from intp, U2 and U3 from intn.
+    pump_unit_a         unit current of the pump, the mean of the four legs
 
 Clock path (reference through clk_in, phase shifter at the centred control and clock tree, with
 the slicers, therm2gray, the detector and the demultiplexers' wires as its loads)
@@ -161,7 +162,7 @@ LISTS = {
     "slicer_memory_v": 3,
     "pd_phase_ui": None, "pd_current_a": None, "ps_control_v": None, "ps_delay_s": None,
     "ctl_int_v": None, "ctl_control_v": None, "ctl_leak_a": None, "ctl_pole_tau_s": 2,
-    "pump_currents_a": 3, "clk_slicer_delay_s": 3,
+    "pump_currents_a": 4, "clk_slicer_delay_s": 3,
 }
 INTEGERS = {"term_code", "term_flip_code"}
 TEXT = {"corner": None, "term_flip_source": ("term_replica", "ac_50mhz")}

@@ -312,15 +312,19 @@ def trim_connected(setup):
     return any(re.search(rf"\btrim{b}\b", line) for line in body for b in range(5))
 
 
+# Pump leg of each XOR, and the output that its collector sinks from
+PUMP_OUTPUTS = {1: "p", 2: "n", 3: "n", 4: "p"}
+
+
 def pump_sources(setup):
-    """Three pump copies, each with one switch on and its outputs held."""
+    """Four pump copies, each with one switch on and its outputs held."""
     lines = []
-    for copy, on in (("a", 1), ("b", 2), ("c", 3)):
-        for k in (1, 2, 3):
+    for copy, on in zip("abcd", PUMP_OUTPUTS):
+        for k in PUMP_OUTPUTS:
             high = k == on
             lines += [f"v{copy}{k}p {copy}{k}p 0 dc {setup.vcc if high else setup.vcc - 0.3}",
                       f"v{copy}{k}n {copy}{k}n 0 dc {setup.vcc - 0.3 if high else setup.vcc}"]
-        inputs = " ".join(f"{copy}{k}{side}" for k in (1, 2, 3) for side in "pn")
+        inputs = " ".join(f"{copy}{k}{side}" for k in PUMP_OUTPUTS for side in "pn")
         lines += [f"xpump{copy} {inputs} 0 {copy}op {copy}on vcc vdd 0 vbn cp_pump",
                   f"v{copy}op {copy}op 0 dc {setup.vcc * 0.7}", f"v{copy}on {copy}on 0 dc {setup.vcc * 0.7}"]
     return lines
@@ -329,22 +333,22 @@ def pump_sources(setup):
 def cp_held(setup):
     """cp with its pump held and not reset, and the trim code at zero."""
     low, high = held_levels(setup)
-    return [*[f"vu{k}p u{k}p 0 dc {low}" for k in (1, 2, 3)], *[f"vu{k}n u{k}n 0 dc {high}" for k in (1, 2, 3)],
+    return [*[f"vu{k}p u{k}p 0 dc {low}" for k in PUMP_OUTPUTS], *[f"vu{k}n u{k}n 0 dc {high}" for k in PUMP_OUTPUTS],
             f"vhold hold 0 dc {setup.vdd}", "vrst rst 0 dc 0", *[f"vtrim{b} tr{b} 0 dc 0" for b in range(5)],
-            "xcp u1p u1n u2p u2n u3p u3n rst hold tr0 tr1 tr2 tr3 tr4 ctlp ctln vcc vdd 0 vbn cp",
+            "xcp u1p u1n u2p u2n u3p u3n u4p u4n rst hold tr0 tr1 tr2 tr3 tr4 ctlp ctln vcc vdd 0 vbn cp",
             "xwctlp ctlp 0 cparasitic c=20f", "xwctln ctln 0 cparasitic c=20f"]
 
 
 def pump_currents(setup):
-    """Switched current of U1, U2 and U3, each from its own copy of the pump."""
+    """Switched current of U1 to U4, each from its own copy of the pump."""
     body = [dc_supplies(setup), ".options noopiter", *pump_sources(setup)]
-    control = [".control", "op",
-               "let pump1 = -i(vaop)", "let pump2 = -i(vbon)", "let pump3 = -i(vcop)",
-               'echo "pump_u1_a = $&pump1"', 'echo "pump_u2_a = $&pump2"', 'echo "pump_u3_a = $&pump3"',
-               "quit", ".endc"]
+    control = [".control", "op"]
+    for copy, (k, side) in zip("abcd", PUMP_OUTPUTS.items()):
+        control += [f"let pump{k} = -i(v{copy}o{side})", f'echo "pump_u{k}_a = $&pump{k}"']
+    control += ["quit", ".endc"]
     text = run(setup, "pump", "pump switch currents", "\n".join(body + control))
-    figures = parse_echoes(text, ["pump_u1_a", "pump_u2_a", "pump_u3_a"])
-    return [figures[f"pump_u{k}_a"] for k in (1, 2, 3)]
+    figures = parse_echoes(text, [f"pump_u{k}_a" for k in PUMP_OUTPUTS])
+    return [figures[f"pump_u{k}_a"] for k in PUMP_OUTPUTS]
 
 
 def control_path(setup):
@@ -359,7 +363,7 @@ def control_path(setup):
     trim = trim_connected(setup)
     pumps = pump_currents(setup)
     # the pump's mean current at lock is drawn by sinks, so the integrator's sources carry it
-    sink = rho * (pumps[0] + pumps[1] / 2 + pumps[2]) / 3
+    sink = rho * float(np.mean(pumps))
     body = [dc_supplies(setup), ".options noopiter", *cp_held(setup),
             f"isinkp xcp.intp 0 dc {sink:.9g}", f"isinkn xcp.intn 0 dc {sink:.9g}",
             "vint xcp.intp xcp.intn dc 0 ac 1"]
@@ -391,15 +395,16 @@ def control_path(setup):
     # i(vint) flows from intp through the source into intn, so the circuit's admittance is -i(vint) per volt
     at = int(np.argmin(np.abs(freq - 10e6)))
     capacitance = float(-ac["i_im"][at] / (2 * np.pi * freq[at]))
-    unit = (pumps[0] + pumps[1] / 2 + pumps[2]) / 3
+    unit = float(np.mean(pumps))
     check_range("int_to_control", gain, 0.2, 5.0)
     check_range("ctl_centre_v", centre, -0.2, 0.2)
     check_range("ctl_leak_a", leak, -50e-6, 50e-6)
     check_range("int_cap_f", capacitance, 50e-15, 10e-12)
     check_range("ctl_pole_tau_s", taus, 10e-12, 50e-9)
     check_range("pump_currents_a", pumps, 10e-6, 2e-3)
-    if not 1.5 < pumps[1] / max(pumps[0], pumps[2]) < 2.5:
-        raise SimulationError(f"pump: U2 {pumps[1]:.3g} A is not about twice U1 and U3")
+    if max(pumps) > 1.25 * min(pumps):
+        raise SimulationError("pump: the legs differ by more than 25 % (" +
+                              ", ".join(f"U{k} {i:.3g} A" for k, i in zip(PUMP_OUTPUTS, pumps)) + ")")
     result = {"ctl_int_v": vint.tolist(), "ctl_control_v": control_v.tolist(), "ctl_leak_a": leak.tolist(),
               "ctl_centre_v": centre, "int_to_control": gain, "int_cap_f": capacitance,
               "ctl_pole_tau_s": taus, "pump_currents_a": pumps, "pump_unit_a": unit,
@@ -671,12 +676,13 @@ PD_RAMP = 30e-12
 PD_SYMBOLS = 24
 PD_SOURCE_R = 100
 # The detector's data is placed so that its clock port rises PD_NULL_GUESS after the data
-# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI (0.62 at typical,
-# 0.65 at slow), but the duty-cycle error of the real clock moves it by up to 0.17 UI in typical
-# mismatch samples, so three phases 18 ps apart are run. The third costs no time, because the
-# slicer tests outlast it, and the null is taken between the two that bracket it.
+# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI at typical. The clock's
+# duty-cycle error moves it by -(D - 0.5) UI, up to 0.05 UI in a typical mismatch sample, and the
+# pump's and latches' mismatch move it further, so three phases 17.5 ps apart are run around it.
+# The third costs no time, because the slicer tests outlast it, and the null is taken between the
+# two that bracket it.
 PD_NULL_GUESS = 0.6 * UI
-PD_STEPS = (-12.5e-12, 5e-12, 22.5e-12)
+PD_STEPS = (-17.5e-12, 0.0, 17.5e-12)
 PATH_BUFFERS = 13e-12                   # clk_in and the tree's root and detector buffers, typical
 
 
@@ -742,13 +748,13 @@ def detector_result(points):
 # TAIL HEADROOM
 # Collector and emitter of every tail of each three-level gate family in the clock deck; every
 # base is vbn. The pump's legs each have eight parallel tail units with emitters of their own.
-PUMP_LEGS = (("net5", range(6, 14)), ("net18", range(19, 27)), ("net27", range(28, 36)), ("net40", range(41, 49)))
+PUMP_LEGS = (("net5", range(6, 14)), ("net18", range(19, 27)), ("net31", range(32, 40)), ("net45", range(46, 54)))
 HEADROOM_TAILS = {
     "slc_master": [(f"xs{k}.xff.mc", f"xs{k}.xff.te_tm") for k in range(3)],
     "t2g_xor": [("xt2g.xlsb.lt", "xt2g.xlsb.te_t1")],
     "clk_div2": [(f"xtree.xdiv{k}.{tail}", f"xtree.xdiv{k}.{tail}_e") for k in (1, 2, 3) for tail in ("mc", "sc")],
-    "pd_latch": [(f"xpd.{latch}.tail", f"xpd.{latch}.tail_e") for latch in ("xu4m", "xu4s", "xu5", "xu6")],
-    "pd_xor": [(f"xpd.xu{k}.tail", f"xpd.xu{k}.tail_e") for k in (1, 2, 3)],
+    "pd_latch": [(f"xpd.{latch}.tail", f"xpd.{latch}.tail_e") for latch in ("xu4m", "xu4s", "xu5", "xu6", "xu7")],
+    "pd_xor": [(f"xpd.xu{k}.tail", f"xpd.xu{k}.tail_e") for k in (1, 2, 3, 4)],
     "cp_pump": [(f"xpump.{collector}", f"xpump.net{e}") for collector, emitters in PUMP_LEGS for e in emitters],
 }
 
@@ -918,8 +924,8 @@ def clock_deck(setup, slicer_levels, pam4_levels, data_common, control, chain_de
             # DETECTOR AND PUMP
             *pd_data,
             "xlim ctp ctn limp limn vcc 0 vbn limiter",
-            "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc 0 vbn pd",
-            "xpump u1p u1n u2p u2n u3p u3n 0 intp intn vcc vdd 0 vbn cp_pump",
+            "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n u4p u4n vcc 0 vbn pd",
+            "xpump u1p u1n u2p u2n u3p u3n u4p u4n 0 intp intn vcc vdd 0 vbn cp_pump",
             f"vintp intp 0 {ramped([(0, control['int_cm_v'])])}", f"vintn intn 0 {ramped([(0, control['int_cm_v'])])}",
             transient(stop, "clock.dat", [f"v({wave})" for wave in CLOCK_WAVES] + ["i(vintp)", "i(vintn)"] +
                       [f"v({node})" for node in nodes])]

@@ -91,7 +91,7 @@ def integrator_preset(setup, differential, pd_trim, release):
             f"vlo lo 0 pwl(0 0 {POWER_UP} {setup.vcc - 0.3})"]
     probes = []
     for k, step in enumerate(PRESET_STEPS):
-        body += [f"xcp{k} lo hi lo hi lo hi 0 vdd {tie(code_bits(pd_trim, 5))} c{k}p c{k}n vcc vdd 0 vbn cp",
+        body += [f"xcp{k} lo hi lo hi lo hi lo hi 0 vdd {tie(code_bits(pd_trim, 5))} c{k}p c{k}n vcc vdd 0 vbn cp",
                  f"xload{k} hi lo o{k}p o{k}n c{k}p c{k}n 0 vcc vcc 0 vbn ps",
                  preset_lines(f"xcp{k}", 0.0, differential + step)]
         probes += [f"v(xcp{k}.intp)", f"v(xcp{k}.intn)"]

@@ -74,20 +74,23 @@ Xdemux msbp msbn c5p c5n c2p c2n c1p c1n q0p q0n q1p q1n q2p q2n q3p q3n q4p q4n
 + q7p q7n vcc 0 vbn demux8
 
 * DETECTOR ON THE LIMITED DATA
-Xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc 0 vbn pd
+Xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n u4p u4n vcc 0 vbn pd
 
-* PUMP FROM CML SOURCES: U2 0.5-1.0 NS, U1 1.0-1.4 NS, U3 1.4-1.6 NS, HOLD FROM 1.6 NS, RESET AT 4 NS
+* PUMP FROM CML SOURCES: U2 0.5-1.0 NS, U1 1.0-1.4 NS, U3 1.4-1.6 NS, U4 1.6-1.8 NS, HOLD FROM 1.8 NS,
+* RESET AT 4 NS
 Vu1p pu1p 0 pwl(0 {vcc - 0.3} 1.0n {vcc - 0.3} 1.01n {vcc} 1.4n {vcc} 1.41n {vcc - 0.3})
 Vu2p pu2p 0 pwl(0 {vcc - 0.3} 0.5n {vcc - 0.3} 0.51n {vcc} 1.0n {vcc} 1.01n {vcc - 0.3}
 + 2.0n {vcc - 0.3} 2.01n {vcc} 2.5n {vcc} 2.51n {vcc - 0.3})
 Vu3p pu3p 0 pwl(0 {vcc - 0.3} 1.4n {vcc - 0.3} 1.41n {vcc} 1.6n {vcc} 1.61n {vcc - 0.3})
+Vu4p pu4p 0 pwl(0 {vcc - 0.3} 1.6n {vcc - 0.3} 1.61n {vcc} 1.8n {vcc} 1.81n {vcc - 0.3})
 Vucm pucm 0 {vcc - 0.15}
 Eu1n pu1n pucm pu1p pucm -1
 Eu2n pu2n pucm pu2p pucm -1
 Eu3n pu3n pucm pu3p pucm -1
-Vhold hold 0 pwl(0 0 1.6n 0 1.61n {vdd} 4.0n {vdd} 4.01n 0)
+Eu4n pu4n pucm pu4p pucm -1
+Vhold hold 0 pwl(0 0 1.8n 0 1.81n {vdd} 4.0n {vdd} 4.01n 0)
 Vrstcp rst 0 pwl(0 0 4.0n 0 4.01n {vdd} 4.5n {vdd} 4.51n 0)
-Xcp pu1p pu1n pu2p pu2n pu3p pu3n rst hold 0 0 0 0 0 cpctlp cpctln vcc vdd 0 vbn cp
+Xcp pu1p pu1n pu2p pu2n pu3p pu3n pu4p pu4n rst hold 0 0 0 0 0 cpctlp cpctln vcc vdd 0 vbn cp
 
 * CMOS SIDE
 Xc2c c1p c1n c1cmos vcc vdd 0 vbn cml2cmos
@@ -113,6 +116,7 @@ Elsb probe_lsb 0 lsbp lsbn 1
 Eu1 probe_u1 0 u1p u1n 1
 Eu2 probe_u2 0 u2p u2n 1
 Eu3 probe_u3 0 u3p u3n 1
+Eu4 probe_u4 0 u4p u4n 1
 Eint probe_int 0 xcp.intp xcp.intn 1
 Ectl probe_ctl 0 cpctlp cpctln 1
 Bones probe_ones 0 V = 0.5*(8 + (v(q0p,q0n) + v(q1p,q1n) + v(q2p,q2n) + v(q3p,q3n) + v(q4p,q4n) + v(q5p,q5n)
@@ -189,6 +193,9 @@ Bcslot probe_cslot 0 V = (v(cq1) + 2*v(cq2) + 3*v(cq3))/{vdd}
 .meas tran u3_rise when v(probe_u3)=0 rise=1 td=2.0n
 .meas tran u3_fall when v(probe_u3)=0 fall=1 td=2.0n
 .meas tran u3_width param='u3_fall - u3_rise'
+.meas tran u4_rise when v(probe_u4)=0 rise=1 td=2.0n
+.meas tran u4_fall when v(probe_u4)=0 fall=1 td=2.0n
+.meas tran u4_width param='u4_fall - u4_rise'
 .meas tran u1_rise when v(probe_u1)=0 rise=1 td=2.0n
 .meas tran u1_fall when v(probe_u1)=0 fall=1 td=2.0n
 .meas tran u1_width param='u1_fall - u1_rise'
@@ -196,11 +203,13 @@ Bcslot probe_cslot 0 V = (v(cq1) + 2*v(cq2) + 3*v(cq3))/{vdd}
 .meas tran int_b find v(probe_int) at=1.0n
 .meas tran int_c find v(probe_int) at=1.4n
 .meas tran int_d find v(probe_int) at=1.6n
+.meas tran int_g find v(probe_int) at=1.8n
 .meas tran int_e find v(probe_int) at=3.9n
 .meas tran int_f find v(probe_int) at=4.6n
 .meas tran pump_u2 param='(int_b - int_a)/0.5n'
 .meas tran pump_u1 param='(int_c - int_b)/0.4n'
 .meas tran pump_u3 param='(int_d - int_c)/0.2n'
+.meas tran pump_u4 param='(int_g - int_d)/0.2n'
 .meas tran probe_ctl find v(probe_ctl) at=3.9n
 .meas tran ctl_cm find par('0.5*(v(cpctlp) + v(cpctln)) - v(vcc)') at=3.9n
 

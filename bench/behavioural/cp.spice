@@ -1,9 +1,9 @@
 * cp: behavioural stand-in for testbenches, never part of the signed-off lane
 
-* U1 and U3 high pull ctlp - ctln down (clock earlier), U2 high pushes it up at twice the rate.
+* U1 and U4 high pull ctlp - ctln down (clock earlier), U2 and U3 high push it up at the same rate.
 * The trim adds itrim per code step, two's complement on trim4..trim0, positive code pushing the control up.
 * Hold stops the trim current as well as the pump, so the integrator stays put during kick calibration.
-.subckt cp u1p u1n u2p u2n u3p u3n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn
+.subckt cp u1p u1n u2p u2n u3p u3n u4p u4n rst hold trim0 trim1 trim2 trim3 trim4 ctlp ctln vcc vdd vss vbn
 + ipump=250u itrim=2.5u cint=1p tpole=560p vrail=0.8
 Cu1p u1p vss 10f
 Cu1n u1n vss 10f
@@ -11,6 +11,8 @@ Cu2p u2p vss 10f
 Cu2n u2n vss 10f
 Cu3p u3p vss 10f
 Cu3n u3n vss 10f
+Cu4p u4p vss 10f
+Cu4n u4n vss 10f
 
 * CMOS CONTROLS
 Brun run vss V = 0.5*(1 - tanh(20*(v(hold,vss) - 0.5*v(vdd,vss))))
@@ -23,10 +25,11 @@ Bcode code vss V =
 + - 8*(1 + tanh(20*(v(trim4,vss) - 0.5*v(vdd,vss))))
 
 * PUMP
-Bpump pump vss V = v(run,vss)*({ipump}*(
+Bpump pump vss V = v(run,vss)*({ipump}*0.5*(
 +   (1 + tanh(20*v(u2p,u2n)))
-+ - 0.5*(1 + tanh(20*v(u1p,u1n)))
-+ - 0.5*(1 + tanh(20*v(u3p,u3n)))) + {itrim}*v(code,vss))
++ + (1 + tanh(20*v(u3p,u3n)))
++ - (1 + tanh(20*v(u1p,u1n)))
++ - (1 + tanh(20*v(u4p,u4n)))) + {itrim}*v(code,vss))
 
 * The pump current fades out near vrail, as the real pump saturates at its rails.
 Bcharge intn intp I = max(v(pump,vss), 0)*0.5*(1 - tanh(20*(v(intp,intn) - {vrail})))
