@@ -330,6 +330,17 @@ def pump_sources(setup):
     return lines
 
 
+def pump_unit(pumps):
+    """Unit current of the pump, the mean of its four legs, which must agree within a quarter."""
+    pumps = np.asarray(pumps, dtype=float)
+    if pumps.shape != (len(PUMP_OUTPUTS),) or not np.all(np.isfinite(pumps)) or np.any(pumps <= 0):
+        raise SimulationError(f"pump: {len(PUMP_OUTPUTS)} positive leg currents expected, got {pumps.tolist()}")
+    if pumps.max() > 1.25 * pumps.min():
+        raise SimulationError("pump: the legs differ by more than 25 % (" +
+                              ", ".join(f"U{k} {i:.3g} A" for k, i in zip(PUMP_OUTPUTS, pumps)) + ")")
+    return float(pumps.mean())
+
+
 def cp_held(setup):
     """cp with its pump held and not reset, and the trim code at zero."""
     low, high = held_levels(setup)
@@ -362,8 +373,9 @@ def control_path(setup):
     rho = transition_density()
     trim = trim_connected(setup)
     pumps = pump_currents(setup)
+    unit = pump_unit(pumps)
     # the pump's mean current at lock is drawn by sinks, so the integrator's sources carry it
-    sink = rho * float(np.mean(pumps))
+    sink = rho * unit
     body = [dc_supplies(setup), ".options noopiter", *cp_held(setup),
             f"isinkp xcp.intp 0 dc {sink:.9g}", f"isinkn xcp.intn 0 dc {sink:.9g}",
             "vint xcp.intp xcp.intn dc 0 ac 1"]
@@ -395,16 +407,12 @@ def control_path(setup):
     # i(vint) flows from intp through the source into intn, so the circuit's admittance is -i(vint) per volt
     at = int(np.argmin(np.abs(freq - 10e6)))
     capacitance = float(-ac["i_im"][at] / (2 * np.pi * freq[at]))
-    unit = float(np.mean(pumps))
     check_range("int_to_control", gain, 0.2, 5.0)
     check_range("ctl_centre_v", centre, -0.2, 0.2)
     check_range("ctl_leak_a", leak, -50e-6, 50e-6)
     check_range("int_cap_f", capacitance, 50e-15, 10e-12)
     check_range("ctl_pole_tau_s", taus, 10e-12, 50e-9)
     check_range("pump_currents_a", pumps, 10e-6, 2e-3)
-    if max(pumps) > 1.25 * min(pumps):
-        raise SimulationError("pump: the legs differ by more than 25 % (" +
-                              ", ".join(f"U{k} {i:.3g} A" for k, i in zip(PUMP_OUTPUTS, pumps)) + ")")
     result = {"ctl_int_v": vint.tolist(), "ctl_control_v": control_v.tolist(), "ctl_leak_a": leak.tolist(),
               "ctl_centre_v": centre, "int_to_control": gain, "int_cap_f": capacitance,
               "ctl_pole_tau_s": taus, "pump_currents_a": pumps, "pump_unit_a": unit,

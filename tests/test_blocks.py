@@ -726,3 +726,90 @@ def test_ramped_source_starts_from_zero():
     assert decks.ramped([(0, 2.2), (5e-9, 2.2), (5.05e-9, 2.5)]) == "pwl(0 0 2e-10 2.2 5e-09 2.2 5.05e-09 2.5)"
     with pytest.raises(ValueError):
         decks.ramped([(0, 2.2), (0.1e-9, 2.5)])
+
+
+# PUMP
+def pump_netlist():
+    return (Path(__file__).resolve().parents[1] / "build" / "xschem" / "cp_pump.spice").read_text()
+
+
+def test_pump_legs_take_their_sign_from_their_collectors():
+    devices = [line.split() for line in pump_netlist().splitlines()
+               if len(line.split()) >= 6 and line.split()[5] == "npn13G2"]
+    followers = {emitter: base for _, collector, base, emitter, *_ in devices if collector == "vcc"}
+    switches = {emitter: (collector, followers[base]) for _, collector, base, emitter, *_ in devices
+                if collector in ("intp", "intn")}
+    sides = {int(leg[1]): collector[-1] for collector, leg in switches.values()}
+    assert sides == decks.PUMP_OUTPUTS == {1: "p", 2: "n", 3: "n", 4: "p"}
+    tails = {}
+    for _, collector, base, emitter, *_ in devices:
+        if base == "vbn" and collector in switches:
+            tails.setdefault(collector, set()).add(emitter)
+    assert tails == {collector: {f"net{e}" for e in emitters} for collector, emitters in decks.PUMP_LEGS}
+    assert all(len(emitters) == 8 for emitters in tails.values())
+
+
+def test_pump_sources_turn_on_one_leg_a_copy():
+    class Corner:
+        vcc = 2.5
+    lines = decks.pump_sources(Corner)
+    for copy, on in zip("abcd", decks.PUMP_OUTPUTS):
+        for k in decks.PUMP_OUTPUTS:
+            p = float(next(line for line in lines if line.startswith(f"v{copy}{k}p ")).split()[-1])
+            n = float(next(line for line in lines if line.startswith(f"v{copy}{k}n ")).split()[-1])
+            assert (p - n == pytest.approx(0.3)) if k == on else (n - p == pytest.approx(0.3))
+        pump = next(line for line in lines if line.startswith(f"xpump{copy} ")).split()
+        assert pump[1:9] == [f"{copy}{k}{side}" for k in (1, 2, 3, 4) for side in "pn"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pump_unit_is_the_mean_of_four_legs(order):
+    legs = [250e-6, 262e-6, 270e-6, 258e-6][::order]
+    assert decks.pump_unit(legs) == pytest.approx(260e-6)
+    uneven = [200e-6, 262e-6, 262e-6, 262e-6][::order]
+    with pytest.raises(SimulationError, match="differ"):
+        decks.pump_unit(uneven)
+    # the standard detector's 1:2:1 pump is refused
+    with pytest.raises(SimulationError):
+        decks.pump_unit([131e-6, 262e-6, 131e-6, 131e-6][::order])
+
+
+@pytest.mark.parametrize("legs", [[262e-6, 524e-6, 262e-6], [262e-6] * 5, [262e-6, -262e-6, 262e-6, 262e-6],
+                                  [262e-6, float("nan"), 262e-6, 262e-6], []])
+def test_pump_unit_garbled(legs):
+    with pytest.raises(SimulationError):
+        decks.pump_unit(legs)
+
+
+def fake_pump_run(monkeypatch, log):
+    decks_seen = []
+
+    def run(setup, name, title, body):
+        decks_seen.append(body)
+        return log
+
+    monkeypatch.setattr(decks, "run", run)
+    monkeypatch.setattr(decks, "dc_supplies", lambda setup: "")
+    return decks_seen
+
+
+def test_pump_currents_read_each_leg_at_its_own_output(monkeypatch):
+    log = "pump_u4_a = 4e-4\npump_u2_a = 2e-4\npump_u1_a = 1e-4\npump_u3_a = 3e-4\n"
+    seen = fake_pump_run(monkeypatch, log)
+
+    class Corner:
+        vcc = 2.5
+    assert decks.pump_currents(Corner) == [1e-4, 2e-4, 3e-4, 4e-4]
+    for line in ("let pump1 = -i(vaop)", "let pump2 = -i(vbon)", "let pump3 = -i(vcon)", "let pump4 = -i(vdop)"):
+        assert line in seen[0]
+
+
+@pytest.mark.parametrize("log", ["pump_u1_a = 1e-4\npump_u2_a = 2e-4\npump_u3_a = 3e-4\n",
+                                 "pump_u1_a = 1e-4\npump_u2_a = 2e-4\npump_u3_a = 3e-4\npump_u4_a = x\n", ""])
+def test_pump_currents_garbled(monkeypatch, log):
+    fake_pump_run(monkeypatch, log)
+
+    class Corner:
+        vcc = 2.5
+    with pytest.raises(SimulationError):
+        decks.pump_currents(Corner)
