@@ -268,7 +268,8 @@ def measure_blocks(setup, term_code=None):
         control = control_job.result()
         reach = float(np.max(np.abs(control["ctl_control_v"])))
         points = decks.ps_points(reach, control["ctl_centre_v"], PS_POINTS)
-        ps_job = pool.submit(decks.ps_deck, setup, points, control["ctl_centre_v"], control["ctl_cm_v"])
+        ps_job = pool.submit(decks.ps_deck, setup, points, control["ctl_centre_v"], control["ctl_cm_v"],
+                             control["int_cm_v"])
 
         slicer = slicer_job.result()
         levels = slicer["ctle_level_out_v"]

@@ -448,8 +448,6 @@ PS_SETTLE = 0.35e-9                      # the delay still creeps for about 0.3 
 PS_EXIT = 0.5e-9                         # the last shortened phase has left the chain
 PS_WINDOW = 0.2e-9                       # a rising edge at every stage, and its partner at the next
 PS_RAMP = 50e-12
-PS_INT_COMMON = 0.629                    # cp_int's reference, as a share of VCC
-PS_COMMON_SWEEP = (-0.1, 0.1, 0.01)      # buffer input common mode around PS_INT_COMMON, V
 PS_DRIVE_SWEEP = (-0.8, 0.8, 0.04)       # differential at the buffer's inputs, V; every point is a gmin search
 # Largest miss of a window's control before it counts as a fault (V). The table takes the control as
 # the cells saw it, so a miss only moves its points.
@@ -526,50 +524,27 @@ def ps_plan(controls, centre):
 def ps_buffer(common):
     """cp_buf driven from icm and drive, placed first after the bias cell.
 
-    ps_drive and ps_deck both place it there, so that a mismatch sample draws the same buffer in
-    both decks and the drive found here gives the planned control in the chain's deck.
+    cp places its buffer first too, so a mismatch sample draws the same buffer in the control
+    path's deck, in ps_drive and in ps_deck, and all three see the same control.
     """
     return [f"vicm icm 0 dc {common:.6g}", "vdrive drive 0 dc 0",
             "epolep polep icm drive 0 0.5", "epolen icm polen drive 0 0.5",
             "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf"]
 
 
-def ps_drive(setup, controls, common):
-    """Buffer input common mode, and the differential at cp_buf's inputs that gives each control.
+def ps_drive(setup, controls, common, input_common):
+    """Differential at cp_buf's inputs that gives each control at its outputs, from a DC sweep.
 
     The chain's control inputs are MOS gates, so the buffer's DC transfer holds under the chain.
-    The input common mode is set where the buffer's output common mode at zero drive equals the
-    control-path deck's, because in a mismatch sample the two decks draw cp_buf's offset apart
-    (34 mV in one typical sample). The output common mode must then match within 20 mV at the
-    centred control, or the two decks would not see the same control.
+    Its inputs sit at the integrator's common mode from the control-path deck, and its output
+    common mode must match that deck's within 20 mV, or the two decks would not see the same control.
     """
-    nominal = PS_INT_COMMON * setup.vcc
-    body = [dc_supplies(setup), ".options noopiter", *ps_buffer(nominal)]
-    control = [".control", f"dc vicm {nominal + PS_COMMON_SWEEP[0]:.6g} {nominal + PS_COMMON_SWEEP[1]:.6g} "
-               f"{PS_COMMON_SWEEP[2]}", "wrdata ps_common.dat 0.5*(v(ctlp)+v(ctln))", "quit", ".endc"]
-    run(setup, "ps_common", "buffer common mode for the phase-shifter deck", "\n".join(body + control))
-    inputs, dc = measure.read_wrdata(setup.run_dir / "ps_common.dat", ["common"])
-    input_common = common_for(inputs, dc["common"], common)
-
     body = [dc_supplies(setup), ".options noopiter", *ps_buffer(input_common)]
     control = [".control", f"dc vdrive {PS_DRIVE_SWEEP[0]} {PS_DRIVE_SWEEP[1]} {PS_DRIVE_SWEEP[2]}",
                "wrdata ps_drive.dat v(ctlp,ctln) 0.5*(v(ctlp)+v(ctln))", "quit", ".endc"]
     run(setup, "ps_drive", "buffer transfer for the phase-shifter deck", "\n".join(body + control))
     drive, dc = measure.read_wrdata(setup.run_dir / "ps_drive.dat", ["control", "common"])
-    return input_common, drive_points(drive, dc["control"], dc["common"], controls, common)
-
-
-def common_for(inputs, outputs, wanted):
-    """Buffer input common mode that gives the wanted output common mode, from a rising sweep."""
-    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
-    if len(inputs) < 2 or len(inputs) != len(outputs) or not np.all(np.isfinite(outputs)):
-        raise SimulationError("ps drive: no common-mode sweep of the buffer")
-    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
-        raise SimulationError("ps drive: the buffer's output common mode does not rise with its input's")
-    if not outputs[0] <= wanted <= outputs[-1]:
-        raise SimulationError(f"ps drive: the buffer's common mode spans {outputs[0]:.3f} to {outputs[-1]:.3f} V, "
-                              f"not the control path's {wanted:.3f} V")
-    return float(np.interp(wanted, outputs, inputs))
+    return drive_points(drive, dc["control"], dc["common"], controls, common)
 
 
 def drive_points(drive, control, output_common, controls, common):
@@ -587,7 +562,7 @@ def drive_points(drive, control, output_common, controls, common):
     return [float(np.interp(target, control, drive)) for target in controls]
 
 
-def ps_deck(setup, controls, centre, common):
+def ps_deck(setup, controls, centre, common, input_common):
     """Chain delay at each control, the kick at the centre, clk_in's delay and the narrowest running phase.
 
     Each window opens PS_SETTLE after its control step and takes every stage's delay on the first
@@ -600,8 +575,7 @@ def ps_deck(setup, controls, centre, common):
     controls = sorted(controls)
     plan, middle, kicked = ps_plan(controls, centre)
     centre = plan[middle][0]
-    input_common, drives = ps_drive(setup, controls, common)
-    drives = dict(zip(controls, drives))
+    drives = dict(zip(controls, ps_drive(setup, controls, common, input_common)))
 
     # WINDOWS AND SHORTENED PHASES
     shortened = {}
@@ -644,7 +618,7 @@ def ps_deck(setup, controls, centre, common):
                       f"rck{side} ck_v{side} ck_r{side} 50", f"cck{side} ck_r{side} {node} 10n ic={-common_in:g}"]
     tails = [f"v(xps.x{cell}.{node})" for cell in PS_TAIL_CELLS for pair in PS_TAILS for node in pair]
     body = [ramped_supplies(setup),
-            # the buffer first after the bias cell, as in ps_drive
+            # the buffer first after the bias cell, as in ps_drive and cp
             "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf",
             *[f"vpole{side} pole{side} icm {ramped([(t, sign * v / 2) for t, v in points])}"
               for side, sign in (("p", 1), ("n", -1))],

@@ -816,27 +816,14 @@ def test_pump_currents_garbled(monkeypatch, log):
 
 
 # PHASE-SHIFTER DRIVE
-def test_common_for_inverts_the_buffer():
-    inputs = 1.5725 + np.arange(-0.1, 0.1001, 0.01)
-    outputs = 0.97 * inputs + 0.397
-    found = decks.common_for(inputs, outputs, 0.97 * 1.5589 + 0.397)
-    assert found == pytest.approx(1.5589, abs=1e-6)
-
-
-@pytest.mark.parametrize("inputs, outputs, wanted", [
-    ([1.5, 1.6, 1.7], [1.9, 2.0, 2.1], 2.2),            # out of reach
-    ([1.5, 1.6, 1.7], [2.1, 2.0, 1.9], 2.0),            # falling
-    ([1.5, 1.6, 1.7], [1.9, float("nan"), 2.1], 2.0),
-    ([1.5, 1.6], [1.9, 2.0, 2.1], 2.0),
-    ([], [], 2.0),
-])
-def test_common_for_garbled(inputs, outputs, wanted):
-    with pytest.raises(SimulationError):
-        decks.common_for(inputs, outputs, wanted)
-
-
 def test_ps_buffer_is_the_first_instance_after_the_bias_cell():
     lines = decks.ps_buffer(1.57)
     instances = [line for line in lines if line.lower().startswith("x")]
     assert instances == ["xbuf polep polen ctlp ctln vcc 0 vbn cp_buf"]
     assert "vicm icm 0 dc 1.57" in lines
+
+
+def test_cp_draws_its_buffer_first():
+    cp = (Path(__file__).resolve().parents[1] / "spice" / "cp.spice").read_text()
+    instances = [line.split() for line in cp.splitlines() if line[:1].lower() == "x"]
+    assert instances[0][0] == "xbuf" and instances[0][-1] == "cp_buf"
