@@ -312,39 +312,54 @@ def trim_connected(setup):
     return any(re.search(rf"\btrim{b}\b", line) for line in body for b in range(5))
 
 
+# Pump leg of each XOR, and the output that its collector sinks from
+PUMP_OUTPUTS = {1: "p", 2: "n", 3: "n", 4: "p"}
+
+
 def pump_sources(setup):
-    """Three pump copies, each with one switch on and its outputs held."""
+    """Four pump copies, each with one switch on and its outputs held."""
     lines = []
-    for copy, on in (("a", 1), ("b", 2), ("c", 3)):
-        for k in (1, 2, 3):
+    for copy, on in zip("abcd", PUMP_OUTPUTS):
+        for k in PUMP_OUTPUTS:
             high = k == on
             lines += [f"v{copy}{k}p {copy}{k}p 0 dc {setup.vcc if high else setup.vcc - 0.3}",
                       f"v{copy}{k}n {copy}{k}n 0 dc {setup.vcc - 0.3 if high else setup.vcc}"]
-        inputs = " ".join(f"{copy}{k}{side}" for k in (1, 2, 3) for side in "pn")
+        inputs = " ".join(f"{copy}{k}{side}" for k in PUMP_OUTPUTS for side in "pn")
         lines += [f"xpump{copy} {inputs} 0 {copy}op {copy}on vcc vdd 0 vbn cp_pump",
                   f"v{copy}op {copy}op 0 dc {setup.vcc * 0.7}", f"v{copy}on {copy}on 0 dc {setup.vcc * 0.7}"]
     return lines
 
 
+def pump_unit(pumps):
+    """Unit current of the pump, the mean of its four legs, which must agree within a quarter."""
+    pumps = np.asarray(pumps, dtype=float)
+    if pumps.shape != (len(PUMP_OUTPUTS),) or not np.all(np.isfinite(pumps)) or np.any(pumps <= 0):
+        raise SimulationError(f"pump: {len(PUMP_OUTPUTS)} positive leg currents expected, got {pumps.tolist()}")
+    if pumps.max() > 1.25 * pumps.min():
+        raise SimulationError("pump: the legs differ by more than 25 % (" +
+                              ", ".join(f"U{k} {i:.3g} A" for k, i in zip(PUMP_OUTPUTS, pumps)) + ")")
+    return float(pumps.mean())
+
+
 def cp_held(setup):
     """cp with its pump held and not reset, and the trim code at zero."""
     low, high = held_levels(setup)
-    return [*[f"vu{k}p u{k}p 0 dc {low}" for k in (1, 2, 3)], *[f"vu{k}n u{k}n 0 dc {high}" for k in (1, 2, 3)],
+    return [*[f"vu{k}p u{k}p 0 dc {low}" for k in PUMP_OUTPUTS], *[f"vu{k}n u{k}n 0 dc {high}" for k in PUMP_OUTPUTS],
             f"vhold hold 0 dc {setup.vdd}", "vrst rst 0 dc 0", *[f"vtrim{b} tr{b} 0 dc 0" for b in range(5)],
-            "xcp u1p u1n u2p u2n u3p u3n rst hold tr0 tr1 tr2 tr3 tr4 ctlp ctln vcc vdd 0 vbn cp",
+            "xcp u1p u1n u2p u2n u3p u3n u4p u4n rst hold tr0 tr1 tr2 tr3 tr4 ctlp ctln vcc vdd 0 vbn cp",
             "xwctlp ctlp 0 cparasitic c=20f", "xwctln ctln 0 cparasitic c=20f"]
 
 
 def pump_currents(setup):
-    """Switched current of U1, U2 and U3, each from its own copy of the pump."""
+    """Switched current of U1 to U4, each from its own copy of the pump."""
     body = [dc_supplies(setup), ".options noopiter", *pump_sources(setup)]
-    control = [".control", "op",
-               "let pump1 = -i(vaop)", "let pump2 = -i(vbon)", "let pump3 = -i(vcop)",
-               'echo "pump_u1_a = $&pump1"', 'echo "pump_u2_a = $&pump2"', 'echo "pump_u3_a = $&pump3"',
-               "quit", ".endc"]
+    control = [".control", "op"]
+    for copy, (k, side) in zip("abcd", PUMP_OUTPUTS.items()):
+        control += [f"let pump{k} = -i(v{copy}o{side})", f'echo "pump_u{k}_a = $&pump{k}"']
+    control += ["quit", ".endc"]
     text = run(setup, "pump", "pump switch currents", "\n".join(body + control))
-    figures = parse_echoes(text, ["pump_u1_a", "pump_u2_a", "pump_u3_a"])
-    return [figures[f"pump_u{k}_a"] for k in (1, 2, 3)]
+    figures = parse_echoes(text, [f"pump_u{k}_a" for k in PUMP_OUTPUTS])
+    return [figures[f"pump_u{k}_a"] for k in PUMP_OUTPUTS]
 
 
 def control_path(setup):
@@ -358,8 +373,9 @@ def control_path(setup):
     rho = transition_density()
     trim = trim_connected(setup)
     pumps = pump_currents(setup)
+    unit = pump_unit(pumps)
     # the pump's mean current at lock is drawn by sinks, so the integrator's sources carry it
-    sink = rho * (pumps[0] + pumps[1] / 2 + pumps[2]) / 3
+    sink = rho * unit
     body = [dc_supplies(setup), ".options noopiter", *cp_held(setup),
             f"isinkp xcp.intp 0 dc {sink:.9g}", f"isinkn xcp.intn 0 dc {sink:.9g}",
             "vint xcp.intp xcp.intn dc 0 ac 1"]
@@ -391,15 +407,12 @@ def control_path(setup):
     # i(vint) flows from intp through the source into intn, so the circuit's admittance is -i(vint) per volt
     at = int(np.argmin(np.abs(freq - 10e6)))
     capacitance = float(-ac["i_im"][at] / (2 * np.pi * freq[at]))
-    unit = (pumps[0] + pumps[1] / 2 + pumps[2]) / 3
     check_range("int_to_control", gain, 0.2, 5.0)
     check_range("ctl_centre_v", centre, -0.2, 0.2)
     check_range("ctl_leak_a", leak, -50e-6, 50e-6)
     check_range("int_cap_f", capacitance, 50e-15, 10e-12)
     check_range("ctl_pole_tau_s", taus, 10e-12, 50e-9)
     check_range("pump_currents_a", pumps, 10e-6, 2e-3)
-    if not 1.5 < pumps[1] / max(pumps[0], pumps[2]) < 2.5:
-        raise SimulationError(f"pump: U2 {pumps[1]:.3g} A is not about twice U1 and U3")
     result = {"ctl_int_v": vint.tolist(), "ctl_control_v": control_v.tolist(), "ctl_leak_a": leak.tolist(),
               "ctl_centre_v": centre, "int_to_control": gain, "int_cap_f": capacitance,
               "ctl_pole_tau_s": taus, "pump_currents_a": pumps, "pump_unit_a": unit,
@@ -435,11 +448,9 @@ PS_SETTLE = 0.35e-9                      # the delay still creeps for about 0.3 
 PS_EXIT = 0.5e-9                         # the last shortened phase has left the chain
 PS_WINDOW = 0.2e-9                       # a rising edge at every stage, and its partner at the next
 PS_RAMP = 50e-12
-PS_INT_COMMON = 0.629                    # cp_int's reference, as a share of VCC
 PS_DRIVE_SWEEP = (-0.8, 0.8, 0.04)       # differential at the buffer's inputs, V; every point is a gmin search
-# Largest miss of a window's control before it counts as a fault (V). A mismatch sample draws cp_buf's
-# offset once in ps_drive and again here, and five typical samples missed by 14 to 32 mV. The table
-# takes the control as the cells saw it, so a miss only moves its points.
+# Largest miss of a window's control before it counts as a fault (V). The table takes the control as
+# the cells saw it, so a miss only moves its points.
 PS_CONTROL_ERROR = 60e-3
 CLOCK_START = READY - 10 * UI
 PS_CLOCK_START = START - 5 * UI         # five periods settle the chain before the first window
@@ -510,17 +521,25 @@ def ps_plan(controls, centre):
     return plan, middle, middle + 1
 
 
-def ps_drive(setup, controls, common):
+def ps_buffer(common):
+    """cp_buf driven from icm and drive, placed first after the bias cell.
+
+    cp places its buffer first too, so a mismatch sample draws the same buffer in the control
+    path's deck, in ps_drive and in ps_deck, and all three see the same control.
+    """
+    return [f"vicm icm 0 dc {common:.6g}", "vdrive drive 0 dc 0",
+            "epolep polep icm drive 0 0.5", "epolen icm polen drive 0 0.5",
+            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf"]
+
+
+def ps_drive(setup, controls, common, input_common):
     """Differential at cp_buf's inputs that gives each control at its outputs, from a DC sweep.
 
     The chain's control inputs are MOS gates, so the buffer's DC transfer holds under the chain.
-    Its inputs sit at the integrator's common mode, and its output common mode must match the
-    control-path deck's within 20 mV, or the two decks would not see the same control.
+    Its inputs sit at the integrator's common mode from the control-path deck, and its output
+    common mode must match that deck's within 20 mV, or the two decks would not see the same control.
     """
-    body = [dc_supplies(setup), ".options noopiter",
-            f"vicm icm 0 dc {PS_INT_COMMON * setup.vcc:.6g}", "vdrive drive 0 dc 0",
-            "epolep polep icm drive 0 0.5", "epolen icm polen drive 0 0.5",
-            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf"]
+    body = [dc_supplies(setup), ".options noopiter", *ps_buffer(input_common)]
     control = [".control", f"dc vdrive {PS_DRIVE_SWEEP[0]} {PS_DRIVE_SWEEP[1]} {PS_DRIVE_SWEEP[2]}",
                "wrdata ps_drive.dat v(ctlp,ctln) 0.5*(v(ctlp)+v(ctln))", "quit", ".endc"]
     run(setup, "ps_drive", "buffer transfer for the phase-shifter deck", "\n".join(body + control))
@@ -543,7 +562,7 @@ def drive_points(drive, control, output_common, controls, common):
     return [float(np.interp(target, control, drive)) for target in controls]
 
 
-def ps_deck(setup, controls, centre, common):
+def ps_deck(setup, controls, centre, common, input_common):
     """Chain delay at each control, the kick at the centre, clk_in's delay and the narrowest running phase.
 
     Each window opens PS_SETTLE after its control step and takes every stage's delay on the first
@@ -556,7 +575,7 @@ def ps_deck(setup, controls, centre, common):
     controls = sorted(controls)
     plan, middle, kicked = ps_plan(controls, centre)
     centre = plan[middle][0]
-    drives = dict(zip(controls, ps_drive(setup, controls, common)))
+    drives = dict(zip(controls, ps_drive(setup, controls, common, input_common)))
 
     # WINDOWS AND SHORTENED PHASES
     shortened = {}
@@ -598,11 +617,13 @@ def ps_deck(setup, controls, centre, common):
         reference += [pwl_source(f"ck{side}", f"ck_v{side}", [(t, sign * v) for t, v in source]),
                       f"rck{side} ck_v{side} ck_r{side} 50", f"cck{side} ck_r{side} {node} 10n ic={-common_in:g}"]
     tails = [f"v(xps.x{cell}.{node})" for cell in PS_TAIL_CELLS for pair in PS_TAILS for node in pair]
-    body = [ramped_supplies(setup), *reference, "xin kp kn ip in vcc 0 vbn clk_in",
+    body = [ramped_supplies(setup),
+            # the buffer first after the bias cell, as in ps_drive and cp
+            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf",
             *[f"vpole{side} pole{side} icm {ramped([(t, sign * v / 2) for t, v in points])}"
               for side, sign in (("p", 1), ("n", -1))],
-            f"vicm icm 0 {ramped([(0, PS_INT_COMMON * setup.vcc)])}",
-            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf",
+            f"vicm icm 0 {ramped([(0, input_common)])}",
+            *reference, "xin kp kn ip in vcc 0 vbn clk_in",
             "xwctlp ctlp 0 cparasitic c=20f", "xwctln ctln 0 cparasitic c=20f",
             # kick driven like a CML latch output through 150 ohm
             f"vkickp kicksp 0 {ramped([(time, low + high - level) for time, level in kick])}",
@@ -671,12 +692,13 @@ PD_RAMP = 30e-12
 PD_SYMBOLS = 24
 PD_SOURCE_R = 100
 # The detector's data is placed so that its clock port rises PD_NULL_GUESS after the data
-# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI (0.62 at typical,
-# 0.65 at slow), but the duty-cycle error of the real clock moves it by up to 0.17 UI in typical
-# mismatch samples, so three phases 18 ps apart are run. The third costs no time, because the
-# slicer tests outlast it, and the null is taken between the two that bracket it.
+# crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI at typical. The clock's
+# duty cycle (0.46 to 0.56 in typical mismatch samples) moves it by -(D - 0.5) UI, and the pump's
+# and latches' mismatch move it further, so three phases 17.5 ps apart are run around it.
+# The third costs no time, because the slicer tests outlast it, and the null is taken between the
+# two that bracket it.
 PD_NULL_GUESS = 0.6 * UI
-PD_STEPS = (-12.5e-12, 5e-12, 22.5e-12)
+PD_STEPS = (-17.5e-12, 0.0, 17.5e-12)
 PATH_BUFFERS = 13e-12                   # clk_in and the tree's root and detector buffers, typical
 
 
@@ -742,13 +764,13 @@ def detector_result(points):
 # TAIL HEADROOM
 # Collector and emitter of every tail of each three-level gate family in the clock deck; every
 # base is vbn. The pump's legs each have eight parallel tail units with emitters of their own.
-PUMP_LEGS = (("net5", range(6, 14)), ("net18", range(19, 27)), ("net27", range(28, 36)), ("net40", range(41, 49)))
+PUMP_LEGS = (("net5", range(6, 14)), ("net18", range(19, 27)), ("net31", range(32, 40)), ("net45", range(46, 54)))
 HEADROOM_TAILS = {
     "slc_master": [(f"xs{k}.xff.mc", f"xs{k}.xff.te_tm") for k in range(3)],
     "t2g_xor": [("xt2g.xlsb.lt", "xt2g.xlsb.te_t1")],
     "clk_div2": [(f"xtree.xdiv{k}.{tail}", f"xtree.xdiv{k}.{tail}_e") for k in (1, 2, 3) for tail in ("mc", "sc")],
-    "pd_latch": [(f"xpd.{latch}.tail", f"xpd.{latch}.tail_e") for latch in ("xu4m", "xu4s", "xu5", "xu6")],
-    "pd_xor": [(f"xpd.xu{k}.tail", f"xpd.xu{k}.tail_e") for k in (1, 2, 3)],
+    "pd_latch": [(f"xpd.{latch}.tail", f"xpd.{latch}.tail_e") for latch in ("xu4m", "xu4s", "xu5", "xu6", "xu7")],
+    "pd_xor": [(f"xpd.xu{k}.tail", f"xpd.xu{k}.tail_e") for k in (1, 2, 3, 4)],
     "cp_pump": [(f"xpump.{collector}", f"xpump.net{e}") for collector, emitters in PUMP_LEGS for e in emitters],
 }
 
@@ -918,8 +940,8 @@ def clock_deck(setup, slicer_levels, pam4_levels, data_common, control, chain_de
             # DETECTOR AND PUMP
             *pd_data,
             "xlim ctp ctn limp limn vcc 0 vbn limiter",
-            "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n vcc 0 vbn pd",
-            "xpump u1p u1n u2p u2n u3p u3n 0 intp intn vcc vdd 0 vbn cp_pump",
+            "xpd limp limn pdp pdn u1p u1n u2p u2n u3p u3n u4p u4n vcc 0 vbn pd",
+            "xpump u1p u1n u2p u2n u3p u3n u4p u4n 0 intp intn vcc vdd 0 vbn cp_pump",
             f"vintp intp 0 {ramped([(0, control['int_cm_v'])])}", f"vintn intn 0 {ramped([(0, control['int_cm_v'])])}",
             transient(stop, "clock.dat", [f"v({wave})" for wave in CLOCK_WAVES] + ["i(vintp)", "i(vintn)"] +
                       [f"v({node})" for node in nodes])]
