@@ -359,10 +359,12 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The detector's null was measured on a clean clock.
      - medium
      - The detector sits in the clock deck behind clk_in, the ten-cell shifter and the tree, and the deck
-       prints ``pd_clock_duty``. The duty-cycle error that this shows moves the null far in mismatch
-       samples (N20).
-     - ``pd_clock_duty`` in the lane: 0.505, 0.504, 0.497 and 0.502 (typ, slow, fast, slow_cold).
-       ``static_phase`` in CI.
+       prints ``pd_clock_duty``. The duty-cycle error that this shows moved the standard triwave null far in
+       mismatch samples (N20), so the detector is now the modified triwave detector, whose null moves by
+       -(D - 0.5) UI.
+     - ``pd_clock_duty`` in the lane: 0.501 at typ and 0.502 at slow_cold on the modified detector. Model
+       bench over five typical samples: duty 0.459 to 0.558, nulls 0.540 to 0.625 UI. ``static_phase`` in
+       CI.
    * - S7
      - ps_cell's lv steering pair saw up to 1.8 V gate to bulk, over the card's 1.6 V. The hv pair that
        replaced it had its drains on the blend pairs' emitters, up to 1.93 V against 1.6 V drain to bulk.
@@ -406,19 +408,38 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - In a mismatch sample the phase-shifter deck's control missed its plan by 14 to 32 mV, because its
        drive sweep draws cp_buf's offset apart, and every bench with block decks gave no value.
      - high
-     - The table takes the control as the cells saw it, and the deck refuses only a miss over 60 mV.
-     - Model bench over typical samples in CI (``thr_err_mismatch``), which is not met for the reason of
-       N20.
+     - The table takes the control as the cells saw it, and the deck refuses only a miss over 60 mV. N21
+       then removed the cause.
+     - Model bench over typical samples (``thr_err_mismatch``), met since N20 and N21.
    * - N20
      - Through the ten-cell shifter and the tree the detector's clock had a duty cycle of 0.553 in one
-       typical mismatch sample and 0.459 in another, which moves the triwave null from about 0.63 UI to
-       0.77 and 0.44 UI, and a third sample put it at 0.31 UI. Two test phases 30 ps apart could not find
-       every null.
+       typical mismatch sample and 0.459 in another, which moved the standard triwave null from about 0.61
+       UI to 0.77 and 0.44 UI, and a third sample put it at 0.31 UI. Neither two nor three test phases
+       found every null.
      - high
-     - Three test phases about 18 ps apart, the null taken between the two that bracket it. They cover the
-       nulls up to 0.77 UI but not the lowest ones, and a trial with phases 20 ps apart around 0.63 UI lost
-       other samples (a slicer aperture, a clock deck that stopped), so the block decks still give no value
-       in some samples. The loop's static phase in such a sample carries the whole shift, which the detector
-       trim (+-0.15 UI) cannot take out.
-     - ``test_bracketing_pair_*``. Not met: ``thr_err_mismatch`` and ``static_phase_mismatch`` in
-       ``signoff/pending``.
+     - The modified triwave detector of Bulzacchelli's thesis, appendix A, section A.4: latch U7, XOR U4 and
+       pump legs weighted +1, -1, -1, +1, so that the null moves by -(D - 0.5) UI instead of 3(D - 0.5) UI
+       (``doc/failures.rst``, "Detector null moved by the clock's duty cycle"). Three test phases 17.5 ps
+       apart around the new nominal null, 0.60 UI at typical.
+     - Model bench at typ over five samples: nulls 0.540, 0.562, 0.565, 0.625 and 0.566 UI, all bracketed,
+       ``thr_err_mismatch`` 3.41, 3.41, 1.47, 4.45 and 5.23 mV. Nulls 0.623 (slow), 0.578 (fast) and
+       0.611 UI (slow_cold). ``test_pump_legs_take_their_sign_from_their_collectors``,
+       ``test_pump_unit_*``.
+   * - N21
+     - The control-path deck and the phase-shifter drive deck drew cp_buf's mismatch apart, because ngspice
+       draws it in netlist order. In one typical sample their output common modes lay 34 mV apart, so the
+       block decks gave no value.
+     - medium
+     - cp places its buffer first, and the drive and phase-shifter decks place theirs first after the bias
+       cell, with the drive deck's inputs at the integrator's common mode (``doc/failures.rst``, "Control
+       path and phase-shifter decks on different buffers").
+     - Model bench over five typical samples: common modes within 0.1 mV, shifter windows within 4.4 mV of
+       their planned controls. ``test_cp_draws_its_buffer_first``,
+       ``test_ps_buffer_is_the_first_instance_after_the_bias_cell``.
+   * - N22
+     - The front end's AC deck has a second operating point at slow_cold, which spice3 gmin stepping
+       (``gminsteps=10``) reached in a trial, with a CTLE output noise of 0.187 mV against 0.550 mV.
+     - low
+     - None: the deck keeps ngspice's default stepping, which reached the right point at every corner and
+       sample tried, and its own range checks refused the other point in that trial.
+     - Block decks of every bench in CI.

@@ -1037,3 +1037,34 @@ bulk. An npn cascode under each blend pair, its base on a divider 0.18 VCC below
 at 1.10 to 1.43 V over the corners and crossings. The lower drains cost about 20 mV of gate drive through
 channel-length modulation (tail Vce 0.287 V at slow), so the pair is 10 % wider in the same ratio. Range,
 Kphi and tail Vce are kept, at 60 uA more a cell.
+
+
+Detector null moved by the clock's duty cycle
+---------------------------------------------
+
+Once the clock deck clocked the detector through clk_in, the ten-cell shifter and the tree, the detector's
+clock had a duty cycle of 0.553 in one typical mismatch sample and 0.459 in another. The standard triwave
+detector weighs its XOR pulses +1, -2, +1, so its null moves by 3(D - 0.5) UI (Bulzacchelli, "Delay-locked
+loop clock recovery", appendix A, section A.3). The nulls went from about 0.61 UI to 0.77, 0.44 and 0.31 UI,
+past the deck's test phases, and the block decks gave no value in most samples.
+
+The detector is now the modified triwave detector of appendix A, section A.4. A falling-edge latch U7 follows
+U6, and a fourth XOR U4 takes q6 and q7, so it repeats U2's pulse one period later. The pump weighs the four
+pulses +1, -1, -1, +1 on four legs of eight tail units, U1 and U4 into intp and U2 and U3 into intn, and the
+null moves by -(D - 0.5) UI. Each leg takes its sign from the side its collector joins, because an XOR with
+swapped outputs would steer its leg into the integrator for the whole period. The nominal null at typical is
+0.60 UI, and the clock deck's three test phases sit 17.5 ps apart around it. In five typical samples with
+duty cycles of 0.459 to 0.558 the nulls lay between 0.540 and 0.625 UI, each within 0.04 UI of -(D - 0.5).
+The added latch and XOR raise the lane's energy at typical from 25.0 to 25.6 pJ/bit.
+
+Control path and phase-shifter decks on different buffers
+---------------------------------------------------------
+
+ngspice draws mismatch in netlist order, so each block deck drew its own cp_buf. With the detector's new
+devices ahead of it in cp, one typical sample put the control-path deck's buffer output common mode 34 mV
+from the phase-shifter drive deck's, past the drive deck's 20 mV check. Moving the drive deck's input common
+mode could not close the gap, because the buffer's output common mode moves only -0.2 V per volt of input.
+cp now places its buffer first, and the drive and phase-shifter decks place theirs first after the bias
+cell, so a sample draws the same buffer in all three. The drive deck's inputs sit at the control path's
+integrator common mode. In six typical runs the two common modes agree within 0.1 mV, and the shifter's
+windows miss their planned controls by at most 4.4 mV instead of 14 to 32 mV.

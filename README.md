@@ -84,30 +84,30 @@ of a lane run at typical (`make eye`), and `doc/img/channel_loss.png` the channe
 ### CPU time of the benches
 
 Every bench runs its own block decks and the logic's bring-up, in its own run folder, every time. The table
-gives CPU minutes of one run on the CI host (Xeon at 2.0 GHz, 8 cores), from the single-bench runs above:
-ngspice's own CPU per deck as the benches log it, and for the logic's cases and the model the CPU of their
-processes. Each bench ran alone, with its corners and samples side by side, and the block decks run two
-decks at a time inside each run, so up to 16 ngspice processes shared the 8 cores in the model's and the
-detector's runs and 8 in the lane's. That load raises CPU time: the model's block decks took 6.2 to 6.8
-minutes against 4.5 to 5.1 in the lane's runs of the same decks. No bench was measured alone at one corner
-on an idle machine. The phase-shifter block deck at typical took about 114 s on this host before this work
-and 48 s (0.8 minutes) on the machine where the budgets were set, so this host runs these decks about 2.4
-times slower, and the budgets below are the ones set there.
+gives CPU minutes of single-bench runs at one corner on the CI host (Xeon at 2.0 GHz, 8 cores) on commit
+3695957, the standard triwave detector, from `time -v`, with ngspice's own CPU per deck as the benches log
+it (`signoff sim ... -j 1`, `--samples 0`). Other runs shared the host, and the same deck's CPU moves by up
+to about 15 % with that load. No bench was measured on an idle machine.
 
-| Bench | typ | slow | fast | slow_cold | Runs in one sign-off | Budget a run |
+| Bench and corner | Block decks (clock deck) | Own transistor runs | Bring-up, cocotb and Python | Whole bench | Runs in one sign-off | Budget a run |
 |---|---|---|---|---|---|---|
-| block decks (inside every bench below), lane's runs | 4.6 | 4.5 | 6.8 | 5.1 | 26 | 1.5 |
-| lane: preset and transistor lane, ngspice | 14.1 | 12.5 | 16.8 | 16.8 | 4 | 10, all included |
-| lane: the logic's bring-up and Python, about | 2.8 | 2.8 | 2.8 | 2.8 | 4 | |
-| pd: block decks / preset and loop, ngspice | | 6.3 / 9.2 | | 6.3 / 12.3 | 2, and 5 samples at typ | 10, all included |
-| model: block decks / Python and child processes | 6.5 / 0.8 | 6.2 / 0.8 | 6.8 / 1.0 | 6.3 / 0.8 | 4, 5 samples at typ, and 4 for its fault | 2.5, all included |
-| logic: block decks / five cocotb cases side by side | 6.0 / 6.6 | | | | 1, and 1 for its fault | 4, all included |
-| rx and ps together, user CPU of the bench | 2.1 | 2.1 | 2.1 | 2.1 | 4, and 4 rx for its fault | 3 |
+| lane, typ | 5.4 (3.3) | preset 0.3, lane 12.3 | 0.8 | 18.8 | 4 | 10 |
+| pd, slow | 6.0 (3.4) | preset 0.3, loop 9.5 | 0.9 | 16.7 | 2, and 5 samples at typ | 10 |
+| model, typ | 5.7 (3.4) | | 0.8 | 6.6 | 4, 5 samples at typ, and 4 for its fault | 2.5 |
+| logic, typ | 5.6 (3.6) | | five cocotb cases 5.9 | 11.7 | 1, and 1 for its fault | 4 |
+| rx and ps, typ | | 2.2 | | 2.2 | 4, and 4 rx for its fault | 3 |
 
-The sum over one sign-off is about 300 CPU minutes on this host (lane 4 x 22, detector 7 x about 17, model
-13 x about 7, logic 2 x 13, rx and ps 9), against 150 set on the faster machine, so the budget is not met
-(`sim_budget` in `signoff/pending`). The clock deck, which now clocks the detector through the ten-cell
-shifter and the tree (review S6), is the largest block deck at 173 to 289 CPU s.
+The modified triwave detector and the cascoded phase shifter came after these runs. In their own runs the
+clock deck took 204 to 277 CPU s over the four corners (206 s on the standard detector at typ under similar
+load), the lane's transient 809 s at typ and 1141 s at slow_cold, and the detector loop 573 s at slow and
+846 s at slow_cold.
+
+The lane's transient at typ takes 6659 time points, all but 0.8 % at the 2.5 ps largest step, with about 4.5
+Newton iterations a point. A 5 ps step stops the lane and the detector loop with a timestep too small, and
+the 2 ns before the reference starts cost 71 of the lane's 738 s. One sign-off comes to about 310 CPU
+minutes on this host, against the 150 set on a faster machine, where the phase-shifter deck at typ took
+48 s against 52 to 64 s here. The budget is not met (`sim_budget` in `signoff/pending`). The largest part,
+about 150 CPU minutes, is the block decks that each of the 26 bench runs makes for itself.
 
 ## Use
 
