@@ -1,9 +1,22 @@
 .subckt clktree ckp ckn rst_n s1p s1n s2p s2n s3p s3n pdp pdn c5p c5n c2p c2n c1p c1n vcc vdd vss vbn
 
+* DUTY-CYCLE RESTORER
+* The ten-cell shifter's offsets leave several percent of duty-cycle error at its output in mismatch, and
+* the detector aligns the data to its clock's falling edge. The root takes the clock through MIM capacitors,
+* both sides returned to the shifter's own common mode, so the tree sees a clock with no mean and crosses
+* at half periods. 200 fF and 1 kohm put the corner near 0.8 GHz, which costs 10 % of the amplitude and
+* about 1 ps of phase lead at 10 GHz and settles within 1 ns of the clock's start.
+xccp ckp acp cap_cmim w=11.5e-6 l=11.5e-6 m=1
+xccn ckn acn cap_cmim w=11.5e-6 l=11.5e-6 m=1
+xrap acp accm vss rppd w=1e-6 l=3.7e-6 m=1 b=0
+xran acn accm vss rppd w=1e-6 l=3.7e-6 m=1 b=0
+xrtp ckp accm vss rppd w=1e-6 l=19e-6 m=1 b=0
+xrtn ckn accm vss rppd w=1e-6 l=19e-6 m=1 b=0
+
 * ROOT BUFFER
 * two cells in parallel, 4 mA into 75 ohm, for the five buffers it drives
-xroot1 ckp ckn rp rn vcc vss vbn clk_buf
-xroot2 ckp ckn rp rn vcc vss vbn clk_buf
+xroot1 acp acn rp rn vcc vss vbn clk_buf
+xroot2 acp acn rp rn vcc vss vbn clk_buf
 * about 200 um of Metal3 to the five buffers
 xwrp rp vss cparasitic C=20f
 xwrn rn vss cparasitic C=20f
