@@ -443,3 +443,12 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - None: the deck keeps ngspice's default stepping, which reached the right point at every corner and
        sample tried, and its own range checks refused the other point in that trial.
      - Block decks of every bench in CI.
+   * - N23
+     - The ten-cell shifter's output duty cycle spread from 0.43 to 0.66 over five typical mismatch samples,
+       against the plan's 50 +- 0.5 %, and the clock deck refused a detector clock at 0.651.
+     - high
+     - The tree's root takes the clock through MIM capacitors to the shifter's common mode
+       (``doc/failures.rst``, "Duty-cycle error of the ten-cell shifter"). It halves the error only. A
+       correction inside the shifter is not built (``ps_duty_cycle``).
+     - Model bench at typ over five samples: detector clock 0.546, 0.463, 0.444, 0.497 and 0.584, and
+       ``thr_err_mismatch`` 1.6 to 3.9 mV. ``bench/clk_tree.sp`` at the three crossings.

@@ -1068,3 +1068,17 @@ cp now places its buffer first, and the drive and phase-shifter decks place thei
 cell, so a sample draws the same buffer in all three. The drive deck's inputs sit at the control path's
 integrator common mode. In six typical runs the two common modes agree within 0.1 mV, and the shifter's
 windows miss their planned controls by at most 4.4 mV instead of 14 to 32 mV.
+
+
+Duty-cycle error of the ten-cell shifter
+----------------------------------------
+
+In five typical mismatch samples the shifter's output had duty cycles of 0.43 to 0.66 for a reference at
+0.50 to 0.51 at its input, because the offsets of its forty-odd DC-coupled stages add up and its delay
+stages have more gain at DC than at 10 GHz. Even the modified detector moved its null by up to 0.15 UI, and
+the clock deck refused a detector clock at 0.651. The clock tree's root now takes the shifter's output
+through 200 fF MIM capacitors, with both sides returned through 1 kohm to the shifter's own common mode,
+so the tree's clock has no mean. The shifter's edges are fast, so taking out the mean moves its crossings
+only about half way. The detector's clock then spread from 0.44 to 0.58 in the same samples, and every
+sample gave its figures. The plan's 50 +- 0.5 % for the shifter is not met (``ps_duty_cycle`` in
+``signoff/pending``).
