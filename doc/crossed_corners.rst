@@ -333,3 +333,43 @@ cell's loop, although a start-up transient of the same deck settles there. With 
 point converges in the first gmin pass. The steering drains now stay below the hv card's 1.6 V drain to
 bulk at every crossing, and at the locked corners they reach 1.25, 1.18, 1.34 and 1.10 V (typ, slow, fast,
 slow_cold) in the ps bench.
+
+Modified detector, four-leg pump and the tree's duty-cycle restorer
+-------------------------------------------------------------------
+
+After the detector gained a latch and an XOR, the pump went to four legs weighted +1, -1, -1, +1, and the
+clock tree's root took the shifter's clock through MIM capacitors, we ran the decks of those cells at the
+three crossings (``bench/crossed.sh``, one ngspice process at a time, schematics with estimated wire loads).
+Every run finished and every block worked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - fast_hot_low
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - ``pd_tran``
+     - null against the input clock (UI), gain (fC/UI)
+     - 0.018, 29.6
+     - 0.027, 27.3
+     - 0.013, 27.0
+   * - ``cp_dc``
+     - leak time constant (ns), trim (UI/code)
+     - 661, 0.0178
+     - 800, 0.0156
+     - 1030, 0.0183
+   * - ``clk_tree``
+     - duty cycle at the detector's port and at the shifter's output (%), tree delay to the detector (ps)
+     - 50.18, 49.87, 6.5
+     - 50.16, 49.85, 7.4
+     - 50.57, 49.69, 7.6
+   * - ``clk_tree``
+     - divided periods c5, c2 (ps), least divider tail Vce (V)
+     - 200.0, 400.0, 0.600
+     - 200.0, 400.0, 0.334
+     - 200.0, 400.0, 0.813
+
+As before, the c1 period is measured only at fast_hot_low (800 ps), because at the other two crossings its
+second edge falls after the 5 ns run.

@@ -3,8 +3,9 @@
 klorx is a 10 GBd PAM4 receiver slice (20 Gb/s) in IHP SG13G2 for mesochronous chip-to-chip links, where
 both chips take their clock from one board reference and only phase and slow wander are unknown. The slice
 runs from the pad to sixteen 1.25 Gb/s CML outputs and a CMOS 1:4, and SystemVerilog logic trains it. A
-delay-locked loop around a triwave phase detector moves the 10 GHz reference clock onto the data, so nothing
-oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the CMOS is sg13_lv at 1.2 V.
+delay-locked loop around a modified triwave phase detector moves the 10 GHz reference clock onto the data,
+so nothing oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the CMOS is sg13_lv at
+1.2 V.
 
 ```
  bench TX - channel - RXP/RXN - term - CTLE -+- slicer x3 - therm2gray - CML 1:8 x2 - cml2cmos x16 - CMOS 1:4
@@ -20,53 +21,45 @@ oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 V and the C
 
 Every figure below comes from transistor schematics in ngspice (kit devices, junction areas, estimated wire
 loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
-extracted. The figures come from single-bench runs of `signoff sim` on the CI host, one bench at a time with
-its corners side by side (the lane at four corners, the detector at its two corners and five samples, the
-model at four corners and five samples, then the logic, then rx and ps), made on the commit that landed with
-this table except where a note says otherwise. The CI run of that commit repeats every one of them.
+extracted. The figures come from one run of `.ci/run` on the CI host, in a fresh clone with an empty HOME,
+on commit 453be79. Later commits change only the documents.
 
 | Row | Limit | typ | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|
 | bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 115.2 | 126.5 | 100.8 | 122.1 | lane, schematic |
-| energy (pJ/bit) | at most 28 at typ | 25.0 | 22.8 | 27.1 | 22.7 | lane, schematic |
-| model against lane, smallest eye (%) | at most 20 | 0.27 | 9.45 | 0.57 | 4.79 | lane and model |
-| sampling instant after the eye centre (UI) | none of its own | -0.07 | 0.03 | -0.045 | 0.18 | lane, schematic |
-| duty cycle at the detector's clock | none of its own | 0.505 | 0.504 | 0.497 | 0.502 | block decks in the lane, schematic |
-| least tail Vce of any gate family (V) | at least 0.3 at slow_cold (goal) | 0.455 | 0.305 | 0.58 | 0.316 | block decks in the lane, schematic |
+| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 115.9 | 126.7 | 101.2 | 121.6 | lane, schematic |
+| energy (pJ/bit) | at most 28 at typ | 25.7 | 23.4 | 27.8 | 23.0 | lane, schematic |
+| model against lane, smallest eye (%) | at most 20 | 0.29 | 9.22 | 0.66 | 4.78 | lane and model |
+| sampling instant after the eye centre (UI) | none of its own | -0.04 | 0.02 | -0.025 | 0.19 | lane, schematic |
+| duty cycle at the detector's clock | none of its own | 0.503 | 0.501 | 0.503 | 0.501 | block decks in the lane, schematic |
+| least tail Vce of any gate family (V) | at least 0.3 at slow_cold (goal) | 0.469 | 0.319 | 0.600 | 0.316 | block decks in the lane, schematic |
 | differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -11.98 | -11.43 | -12.46 | -11.65 | rx, schematic |
 | termination code from TERM_CMP | none | 14 | 23 | 9 | 20 | rx, schematic |
-| phase-shifter range (ps) | at least 120 | 213.0 | 243.1 | 177.2 | 244.2 | ps, schematic |
-| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.013 | | 0.026 | pd, schematic |
-| lock from the worst start (UI) | at most 400 | 104 | 134 | 144 | 115 | model |
+| phase-shifter range (ps) | at least 120 | 213.4 | 242.9 | 177.8 | 244.6 | ps, schematic |
+| steering drain to bulk in the shifter (V) | at most 1.6 (kit rating) | 1.25 | 1.18 | 1.34 | 1.10 | ps, schematic |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.025 | | 0.005 | pd, schematic |
+| static phase error, five mismatch samples at typ (UI) | at most 0.08 | 0.076, 0.156, 0.074, 0.039, 0.094 | | | | pd, schematic, not met |
+| lock from the worst start (UI) | at most 400 | 118 | 144 | 117 | 127 | model |
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
 | checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
-| threshold error after adaptation (mV) | at most 8 | 3.35 | 1.88 | 1.40 | 3.11 | model and logic |
-| threshold error, five mismatch samples at typ (mV) | at most 8 | none, 3.15, none, none, none | | | | model and logic, not met |
-| eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.545 | 0.550 | 0.516 | 0.575 | model |
+| threshold error after adaptation (mV) | at most 8 | 3.34 | 0.63 | 1.70 | 0.80 | model and logic |
+| threshold error, five mismatch samples at typ (mV) | at most 8 | 1.63, 3.86, 2.52, 3.54, 2.55 | | | | model and logic |
+| eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.547 | 0.548 | 0.514 | 0.576 | model |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 5, 0 | | | | logic (cocotb, Icarus) |
 
 Notes on the table:
 
+- The detector is the modified triwave detector (Bulzacchelli, "Delay-locked loop clock recovery", appendix
+  A, section A.4), whose null moves by -(D - 0.5) UI with the duty cycle D of its clock, against 3(D - 0.5)
+  for the standard one (review N20). The clock tree's root takes the shifter's clock through MIM capacitors,
+  which halves the shifter's duty-cycle error in mismatch (review N23). In the five typical samples the
+  detector's clock ran at 0.44 to 0.58 and every sample gave its figures.
+- The static phase error over mismatch samples is not met. In samples 2 and 5 the loop locks 0.156 and
+  0.094 UI from the model's eye centre at the logic's code, which comes from block decks that draw their
+  mismatch apart from the loop's own (review N7, `signoff/pending`).
 - The least tail Vce at slow_cold is therm2gray's XOR (0.316 V). The seven families are printed at every
   corner by the lane (`tail_vce_FAMILY_v`), and at slow_cold each is a printed row held by a goal.
-- The lane at fast ran after a later fix to the front end's start-up, which stopped the block decks at fast.
-  The other lane corners ran before it, on block decks that gave the same figures where they ran. The
-  detector's test phases changed from two to three after the model's runs, so the model figures above come
-  from the two-phase deck; the detector figures at slow and slow_cold come from the three-phase deck.
-- The threshold error over mismatch samples is not met. With the detector on the real clock (review S6) its
-  null moves from about 0.63 UI to between 0.31 and 0.77 UI in typical samples (review N20). Neither two
-  test phases nor three bracket every such null, and in those samples the block decks give no value
-  (`signoff/pending`). The row above comes from a run of the landed code with five samples. With the
-  earlier two phases, samples 1, 3, 4 and 5 gave 1.20, 3.63, 4.41 and 5.37 mV and sample 2 none.
-- The detector bench now settles for 128 UI before its check. At slow the loop still moved 0.025 UI over a
-  pattern period after 96 UI and gave no value. Both figures above come from runs at 128 UI on the landed
-  code: slow from a single-bench run, slow_cold from a run of `.ci/run` on commit ea9e667 that was stopped
-  after its detector runs (`review_S10` in `signoff/pending`).
-- The static phase error over mismatch samples is not met. Through the ten-cell shifter and the tree the
-  detector's clock carries a duty-cycle error of up to 5 % in a typical sample, which moves the triwave null
-  by up to 0.17 UI (review N20), more than the detector trim corrects. Sample 3 locked 0.24 UI from the eye
-  centre in a single-bench run.
+- The detector bench settles for 128 UI before its check (`review_S10` in `signoff/pending`).
 - The -13 dB return-loss stretch is missed at every corner. The eye-width stretch is met.
 - The three [[fault]] entries (termination replica fed by one IREF copy, integrator capacitors ten times
   too large, the logic's termination search reversed) are run by CI. The trim DAC's sign bit drawn like the
@@ -108,6 +101,12 @@ the 2 ns before the reference starts cost 71 of the lane's 738 s. One sign-off c
 minutes on this host, against the 150 set on a faster machine, where the phase-shifter deck at typ took
 48 s against 52 to 64 s here. The budget is not met (`sim_budget` in `signoff/pending`). The largest part,
 about 150 CPU minutes, is the block decks that each of the 26 bench runs makes for itself.
+
+The run of `.ci/run` that gave the results above took 4040 s (67 minutes) on the CI host, with the pytest
+tests (4.4 minutes) beside the sign-off, whose spec runs took 3106 s and fault runs 876 s. One further
+ngspice process (the crossed-corner decks of `doc/crossed_corners.rst`) shared the host for its first
+55 minutes. The last landing's CI run, on the standard detector, took 2926 s. Both are over the 45
+minutes that CI must keep.
 
 ## Use
 
@@ -179,7 +178,7 @@ by a goal. Mismatch samples reach the decks through the header's seed.
 
 **Model** (`klorx/model*.py`, bench `model`). The bit-by-bit model takes the channel from
 `channel/channel.spice` (its own AC run), loads it with the measured front end, and runs the loop symbol by
-symbol: triwave detector with its pattern jitter, pump, leaking integrator, two poles, the phase shifter's
+symbol: modified triwave detector with its pattern jitter, pump, leaking integrator, two poles, the phase shifter's
 measured delay table, drift and recentring in two half-UI steps with the clock edges kept in order. Each
 slicer decides with its input moved by its measured memory toward its last decision, and the eye centre is
 where the eyes that the slicers see in this way are largest. It prints
