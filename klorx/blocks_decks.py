@@ -693,7 +693,7 @@ PD_SYMBOLS = 24
 PD_SOURCE_R = 100
 # The detector's data is placed so that its clock port rises PD_NULL_GUESS after the data
 # crossings, moved by each of PD_STEPS in turn. The null lies near 0.6 UI at typical. The clock's
-# duty cycle (0.46 to 0.56 in typical mismatch samples) moves it by -(D - 0.5) UI, and the pump's
+# duty cycle (0.44 to 0.58 in typical mismatch samples, after the tree's restorer) moves it by -(D - 0.5) UI, and the pump's
 # and latches' mismatch move it further, so three phases 17.5 ps apart are run around it.
 # The third costs no time, because the slicer tests outlast it, and the null is taken between the
 # two that bracket it.

@@ -90,10 +90,9 @@ to about 15 % with that load. No bench was measured on an idle machine.
 | logic, typ | 5.6 (3.6) | | five cocotb cases 5.9 | 11.7 | 1, and 1 for its fault | 4 |
 | rx and ps, typ | | 2.2 | | 2.2 | 4, and 4 rx for its fault | 3 |
 
-The modified triwave detector and the cascoded phase shifter came after these runs. In their own runs the
-clock deck took 204 to 277 CPU s over the four corners (206 s on the standard detector at typ under similar
-load), the lane's transient 809 s at typ and 1141 s at slow_cold, and the detector loop 573 s at slow and
-846 s at slow_cold.
+The modified triwave detector, the cascoded phase shifter and the tree's restorer came after these runs.
+In the CI run of 453be79, with every bench's jobs sharing the 8 cores, the block decks took 6.3 to 7.4
+CPU minutes a run over its 21 bench runs that log them (clock deck 212 to 318 s), against 5.4 to 6.0 above.
 
 The lane's transient at typ takes 6659 time points, all but 0.8 % at the 2.5 ps largest step, with about 4.5
 Newton iterations a point. A 5 ps step stops the lane and the detector loop with a timestep too small, and
