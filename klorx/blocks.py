@@ -260,16 +260,17 @@ def measure_blocks(setup, term_code=None):
     with ThreadPoolExecutor(max_workers=2) as pool:
         flip_job = pool.submit(term_flip, setup)
         control_job = pool.submit(decks.control_path, setup)
-        flip, source = flip_job.result()
-        code = flip if term_code is None else term_code
-        slicer_job = pool.submit(decks.slicer_thresholds, setup, code)
-        front_job = pool.submit(decks.front_end_ac, setup, code)
-
+        # The shifter deck and then the clock deck are the longest chain, so the shifter goes first
         control = control_job.result()
         reach = float(np.max(np.abs(control["ctl_control_v"])))
         points = decks.ps_points(reach, control["ctl_centre_v"], PS_POINTS)
         ps_job = pool.submit(decks.ps_deck, setup, points, control["ctl_centre_v"], control["ctl_cm_v"],
                              control["int_cm_v"])
+
+        flip, source = flip_job.result()
+        code = flip if term_code is None else term_code
+        slicer_job = pool.submit(decks.slicer_thresholds, setup, code)
+        front_job = pool.submit(decks.front_end_ac, setup, code)
 
         slicer = slicer_job.result()
         levels = slicer["ctle_level_out_v"]

@@ -13,11 +13,12 @@ from klorx.deck import (MAX_STEP, POWER_UP, READY, STEP, UI, Setup, SimulationEr
                         code_bits, input_common_mode, saved_vectors, supplies, tie)
 
 LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
-# One check only: ngspice 45 aborted with heap corruption when a halted loop was resumed (slow, nominal
-# and mismatch sample 5), so the limit is the first check until a resume holds.
-SETTLE_UI = 128             # first check of the drift
+# The loop settles until its phase over the last WINDOW_UI agrees with the same symbols a period earlier,
+# checked at SETTLE_UI and every SETTLE_STEP_UI after it. At slow the nominal loop still moved 0.025 UI
+# after 96 UI and settled by 128 UI.
+SETTLE_UI = 64              # first check of the drift
 SETTLE_STEP_UI = 32         # further settling between checks
-SETTLE_LIMIT_UI = 128       # a loop still moving after this is refused
+SETTLE_LIMIT_UI = 192       # a loop still moving after this is refused
 PERIOD_UI = 127             # PAM4 symbols of PRBS7 repeat every 127 UI
 WINDOW_UI = 32              # drift windows
 OFFSETS_UI = {"plus": 0.5, "minus": -0.5}
@@ -126,6 +127,16 @@ def leak_shift_ui(params, int_v):
 FAILED = re.compile(r"^\s*(Error|ERROR)\b|simulation interrupted due to error|Timestep too small|"
                     r"simulation\(s\) aborted|doAnalyses: .*failed", re.M)
 HALTED = "loop_halted"
+LISTED = "loop_listed"
+STOP_LINE = re.compile(r"^\s*(\d+)\s+stop\s+when\b")
+
+
+def stop_numbers(lines):
+    """Numbers of the stop breakpoints in the lines that ngspice's status command printed."""
+    numbers = [found.group(1) for found in map(STOP_LINE.match, lines) if found]
+    if not numbers:
+        raise SimulationError("ngspice's status lists no stop breakpoint")
+    return numbers
 
 
 def settle_stops(settings, first_ui=SETTLE_UI, limit_ui=SETTLE_LIMIT_UI, step_ui=SETTLE_STEP_UI):
@@ -160,17 +171,21 @@ def run_until_settled(setup, name, text, stops, probes, judge):
     process = subprocess.Popen(["ngspice", "-p", path.name], cwd=setup.run_dir, stdin=subprocess.PIPE,
                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
-    def halted():
+    def until(marker, what):
         seen = []
         for line in process.stdout:
             log.write(line)
             seen.append(line)
-            if line.strip() == HALTED:
+            if line.strip() == marker:
                 break
         else:
-            raise SimulationError(f"{name}: ngspice ended before its stop, see {log.name}")
+            raise SimulationError(f"{name}: ngspice ended before {what}, see {log.name}")
         if FAILED.search("".join(seen)):
             raise SimulationError(f"{name}: ngspice failed, see {log.name}")
+        return seen
+
+    def halted():
+        until(HALTED, "its stop")
 
     try:
         for index, stop in enumerate(stops):
@@ -184,7 +199,13 @@ def run_until_settled(setup, name, text, stops, probes, judge):
             following = next_stop(stops, index, judge(t, wave, stop))
             if following is None:
                 return t, wave, stop
-            resume = ["delete all"] if following == stops[-1] else ["delete all", f"stop when time > {following}"]
+            # only the stop is deleted: 'delete all' took the saves with it, and the second resume after
+            # that aborted with heap corruption
+            process.stdin.write(f'status\necho "{LISTED}"\n')
+            process.stdin.flush()
+            numbers = stop_numbers(until(LISTED, "its status"))
+            resume = [f"delete {' '.join(numbers)}"]
+            resume += [] if following == stops[-1] else [f"stop when time > {following}"]
             resume += ["resume", "wrdata loop.dat " + " ".join(probes), f'echo "{HALTED}"']
             process.stdin.write("\n".join(resume) + "\n")
             process.stdin.flush()

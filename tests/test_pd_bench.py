@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -241,6 +243,7 @@ RC_DECK = """* rc
 v1 in 0 pulse(0 1 0 10p 10p 0.5n 1n)
 r1 in out 1k
 c1 out 0 1p
+.save v(out)
 .control
 stop when time > {first}
 tran 1p {last} 0 10p uic
@@ -273,6 +276,20 @@ def test_run_continues_until_settled(tmp_path):
     assert all(end >= s for end, s in seen)
     assert t[-1] < 8e-9
     assert setup.cpu_seconds["loop"] > 0
+    # each resume deleted its stop only, so the save is still listed at the second one
+    listed = [line for line in (tmp_path / "loop.log").read_text().splitlines() if re.match(r"\s*\d+\s+save\b", line)]
+    assert len(listed) == 2
+
+
+def test_stop_numbers_leave_the_saves():
+    lines = ["ngspice 303 -> status\n", "1    save out\n", "2    save in\n", "3    stop when time > 3e-09\n",
+             "3 : condition met: stop  when time > 3e-09\n"]
+    assert pd_bench.stop_numbers(lines) == ["3"]
+
+
+def test_status_without_a_stop_fails():
+    with pytest.raises(SimulationError, match="no stop"):
+        pd_bench.stop_numbers(["1    save out\n", "loop_listed\n"])
 
 
 def test_run_to_the_last_stop(tmp_path):
