@@ -328,9 +328,12 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - The phase-shifter deck takes one centre window for the sweep, the shortened phases and the kick
        (114 to 44 CPU s at typical), the bias settles before 4 ns instead of 5.5 ns, the plant runs a
        word a WCLK period with 4.2 times fewer instructions a symbol (the logic's cases 813 to 318 CPU s,
-       the model bench after its block decks 98 to 48 CPU s). The clock deck with the detector on the real
-       clock (S6) added more than these saved.
-     - README CPU table, from single-bench runs on the CI host. Not met (``sim_budget``).
+       the model bench after its block decks 98 to 48 CPU s), and the detector bench ends at the first
+       check at which its loop has settled (S10). The clock deck with the detector on the real clock (S6)
+       added more than these saved, and the trials of ``doc/failures.rst`` ("Where the clock deck's time
+       goes") found no cut of it that keeps its checks.
+     - README CPU table, from single-bench runs of commit a5cd13c, one at a time on the quiet CI host. Not
+       met (``sim_budget``).
    * - S3
      - At slow_cold clk_div2's tails had 0.19 V of Vce, pd_xor 0.296 V once clocked through the shifter,
        and ps_cell's steering tail 0.146 V.
@@ -393,10 +396,13 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
    * - S10
      - The detector loop was judged after a fixed 64 UI and still moved in some samples.
      - medium
-     - A check at 64 UI and every 32 UI after it, resuming the halted run, was built, but ngspice 45 aborted
-       with heap corruption on a resume. The bench now checks once, after 128 UI. The nominal slow run still
-       moved 0.025 UI after 96 UI and settled by 128 UI (0.013 UI).
-     - ``tests/test_pd_bench.py``. Not met (``review_S10``).
+     - A check at 64 UI and every 32 UI after it up to 192 UI, resuming the halted run. ngspice 45 had
+       aborted with heap corruption on a second resume, after ``delete all`` had also deleted the deck's
+       saves. The bench now deletes only its stop, by the number that ``status`` lists
+       (``doc/failures.rst``, "Detector loop resumed past its first check").
+     - ``tests/test_pd_bench.py`` (a deck halted three times keeps its save). The nominal slow loop deck of
+       the CI run of 453be79, halted at 64, 96 and 128 UI: aborted with ``delete all``, ran through with the
+       stop deleted alone. Single-bench pd run at slow on commit a5cd13c (README, CPU time).
    * - N18
      - vbn came within 0.5 % only 6.7 to 9.4 ns after power-up, because the unit tail warmed more than the
        CML tails, so block decks measured while the tails still moved by about 2 %.

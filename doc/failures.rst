@@ -974,6 +974,53 @@ the tree, in one clock deck with the slicers and therm2gray. That deck takes 207
 CI host against 118 s for the two decks it replaced, because the chain is about half the cost of every time
 step. The block decks together are therefore over their budget (``sim_budget`` in ``signoff/pending``).
 
+Where the clock deck's time goes
+--------------------------------
+
+The clock deck of a model bench run at typical on commit 18e0e1c took 232 CPU s. Copies of it, changed one
+way each, ran on the CI host six at a time beside that bench, so their figures compare with each other and not
+with a quiet run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy of the clock deck
+     - CPU s
+     - What it shows
+   * - as run, to 11.45 ns
+     - 218
+     - the reference for the rows below
+   * - stopped at 4 ns, where measuring starts
+     - 75 (65 with fewer runs beside it)
+     - a third of the deck comes before the first measurement
+   * - stopped at 2 ns, before the reference starts
+     - 25
+     - 821 time points at 3.3 Newton iterations each, 67 % of it device evaluation
+   * - without the shifter, the reference straight into the tree
+     - 129
+     - the ten-cell shifter is 40 % of every time step
+   * - without the slicers and therm2gray
+     - 170
+     - 22 %
+   * - without the limiter, detector and pump
+     - 205
+     - 6 %
+   * - Gear at a 5 ps largest step
+     - stopped
+     - timestep too small at 4.65 ns in a pump npn, whose temperature went to NaN
+   * - reltol 2e-3, stopped at 4 ns
+     - 65
+     - no gain: the steps are Newton-bound at the largest step, not tolerance-bound
+
+A start from a settled point would skip the first 3 ns. A start-up of the same deck at a 25 ps largest step
+to 1.9 ns, whose last point would give the node sets, took 19 CPU s (111 time points at 17 Newton iterations
+each over the supply ramp) against 25 CPU s for the first 2 ns at 2.5 ps, and an operating point from node
+sets takes gmin stepping (the front end's AC deck spends 3 to 50 CPU s on it). So it would save at most the
+clocked 2 ns before measuring, about 20 % of this deck, against the risk of an operating point that is not
+found in some sample. Shortening the measurement gains little too: the detector's three phases (7.2 ns) and
+the slicers' aperture and memory tests (7.45 ns) run side by side, so both would have to shrink. Nothing of
+this was built.
+
 Termination trim range over mismatch
 ------------------------------------
 
@@ -997,13 +1044,20 @@ every slow sample, at 15 to 18 CPU s at typical against 10 to 12 before.
 Detector loop resumed past its first check
 ------------------------------------------
 
-The detector bench now checks its settling at 64 UI and then every 32 UI up to 320 UI, halting ngspice with
-``stop when`` and resuming the same transient. In slow mismatch sample 5 ngspice 45 aborted with heap
-corruption on the second resume. The cause is not known and is not fixed (``pd_settle_resume`` in
-``signoff/pending``). In slow sample 2 the loop deck stopped with a timestep too small in the bias cell at the
-reset edge, which the old fixed settling did too. The bench now checks once, after 128 UI of settling:
-at slow the nominal loop still moved 0.025 UI over a pattern period after 96 UI, and 0.013 UI from the eye
-centre was measured after 128 UI.
+The detector bench checked its settling at 64 UI and then every 32 UI up to 320 UI, halting ngspice with
+``stop when`` and resuming the same transient. Before each resume it sent ``delete all`` to drop the stop it
+had just passed. In slow mismatch sample 5 ngspice 45 aborted with heap corruption on the second resume, and
+the bench was cut to one check after 128 UI. In slow sample 2 the loop deck stopped with a timestep too small
+in the bias cell at the reset edge, which the old fixed settling did too.
+
+ngspice keeps ``save`` and ``stop`` entries in one numbered list (``status`` prints it), so ``delete all``
+also took the deck's thirteen saves while the transient held their vectors open. The nominal slow loop deck
+of the CI run of 453be79, halted at 64, 96 and 128 UI with ``delete all``, aborted on the second resume with
+'malloc(): unsorted double linked list corrupted'. The same deck with only the stop deleted, by the number
+that ``status`` gives it, ran through both resumes to 128 UI (644 CPU s). Under valgrind a small RC deck
+showed no invalid access with either command, so that the saves are the cause is likely but not proven. The
+bench now deletes only its stop, checks at 64 UI and every 32 UI after it, and refuses a loop that still moves
+at 192 UI.
 
 Phase-shifter deck in a mismatch sample
 ---------------------------------------

@@ -59,7 +59,8 @@ Notes on the table:
   mismatch apart from the loop's own (review N7, `signoff/pending`).
 - The least tail Vce at slow_cold is therm2gray's XOR (0.316 V). The seven families are printed at every
   corner by the lane (`tail_vce_FAMILY_v`), and at slow_cold each is a printed row held by a goal.
-- The detector bench settles for 128 UI before its check (`review_S10` in `signoff/pending`).
+- The detector bench lets its loop settle from 64 UI, checked every 32 UI, and refuses a loop that still moves
+  at 192 UI (review S10).
 - The -13 dB return-loss stretch is missed at every corner. The eye-width stretch is met.
 - The three [[fault]] entries (termination replica fed by one IREF copy, integrator capacitors ten times
   too large, the logic's termination search reversed) are run by CI. The trim DAC's sign bit drawn like the
@@ -77,35 +78,36 @@ of a lane run at typical (`make eye`), and `doc/img/channel_loss.png` the channe
 ### CPU time of the benches
 
 Every bench runs its own block decks and the logic's bring-up, in its own run folder, every time. The table
-gives CPU minutes of single-bench runs at one corner on the CI host (Xeon at 2.0 GHz, 8 cores) on commit
-3695957, the standard triwave detector, from `time -v`, with ngspice's own CPU per deck as the benches log
-it (`signoff sim ... -j 1`, `--samples 0`). Other runs shared the host, and the same deck's CPU moves by up
-to about 15 % with that load. No bench was measured on an idle machine.
+gives CPU minutes of single-bench runs at one corner on commit a5cd13c, one bench at a time on the CI host
+(Xeon at 2.0 GHz, 8 cores) with nothing else running, from `time -v` around `signoff sim ... --samples 0
+-j 1`, with ngspice's own CPU per deck as the benches log it. The same block decks at typical took 341 and
+344 CPU s in two of these runs, with single decks 10 to 20 % apart, so a figure holds to about 10 %.
 
-| Bench and corner | Block decks (clock deck) | Own transistor runs | Bring-up, cocotb and Python | Whole bench | Runs in one sign-off | Budget a run |
+| Bench and corner | Block decks (clock deck) | Own transistor runs | Model, cocotb and Python | Whole bench | Runs in one sign-off | Budget a run |
 |---|---|---|---|---|---|---|
-| lane, typ | 5.4 (3.3) | preset 0.3, lane 12.3 | 0.8 | 18.8 | 4 | 10 |
-| pd, slow | 6.0 (3.4) | preset 0.3, loop 9.5 | 0.9 | 16.7 | 2, and 5 samples at typ | 10 |
-| model, typ | 5.7 (3.4) | | 0.8 | 6.6 | 4, 5 samples at typ, and 4 for its fault | 2.5 |
-| logic, typ | 5.6 (3.6) | | five cocotb cases 5.9 | 11.7 | 1, and 1 for its fault | 4 |
-| rx and ps, typ | | 2.2 | | 2.2 | 4, and 4 rx for its fault | 3 |
+| lane, typ | 5.7 (3.6) | preset 0.3, lane 13.2 | 1.1 | 20.3 | 4 | 10 |
+| pd, slow | 4.5 (2.8) | preset 0.3, loop 8.0 (settled at the first check, 64 UI) | 1.0 | 13.8 | 2, and 5 samples at typ | 10 |
+| model, typ | 5.7 (3.6) | | 1.0 | 6.8 | 4, 5 samples at typ, and 4 for its fault | 2.5 |
+| logic, typ | 5.7 (3.4) | | five cocotb cases 4.0 | 9.9 | 1, and 1 for its fault | 4 |
+| ps, typ | | 2.1 | | 2.1 | 4 | 3 with rx |
+| rx, typ | | 0.1 | | 0.1 | 4, and 4 for its fault | |
 
-The modified triwave detector, the cascoded phase shifter and the tree's restorer came after these runs.
-In the CI run of 453be79, with every bench's jobs sharing the 8 cores, the block decks took 6.3 to 7.4
-CPU minutes a run over its 21 bench runs that log them (clock deck 212 to 318 s), against 5.4 to 6.0 above.
+Taking each bench's figure for all its runs, one sign-off comes to about 296 CPU minutes against the 150 that
+the sign-off may take. The budget is not met (`sim_budget` in `signoff/pending`). The block decks are about
+half of it: each of the 26 bench runs that need the model makes them for itself, at 4.5 to 5.7 CPU minutes
+against 1.5, and the clock deck alone takes 2.8 to 3.6. That deck clocks the detector as the slice does,
+through clk_in, the ten-cell shifter and the tree (review S6), and the shifter is 40 % of each of its time
+steps. Where its time goes, and what was tried, is in `doc/failures.rst` ("Where the clock deck's time goes").
+The transistor transients are Newton-bound at the 2.5 ps largest step: the lane's transient at typ takes 6659
+time points (the run above), all but 0.8 % at that step in an earlier count, with about 4.5 Newton iterations
+a point. A 5 ps step stops the lane, the detector loop and the clock deck with a timestep too small, and moves
+the shifter deck's delays by up to 10 ps.
 
-The lane's transient at typ takes 6659 time points, all but 0.8 % at the 2.5 ps largest step, with about 4.5
-Newton iterations a point. A 5 ps step stops the lane and the detector loop with a timestep too small, and
-the 2 ns before the reference starts cost 71 of the lane's 738 s. One sign-off comes to about 310 CPU
-minutes on this host, against the 150 set on a faster machine, where the phase-shifter deck at typ took
-48 s against 52 to 64 s here. The budget is not met (`sim_budget` in `signoff/pending`). The largest part,
-about 150 CPU minutes, is the block decks that each of the 26 bench runs makes for itself.
-
-The run of `.ci/run` that gave the results above took 4040 s (67 minutes) on the CI host, with the pytest
-tests (4.4 minutes) beside the sign-off, whose spec runs took 3106 s and fault runs 876 s. One further
-ngspice process (the crossed-corner decks of `doc/crossed_corners.rst`) shared the host for its first
-55 minutes. The last landing's CI run, on the standard detector, took 2926 s. Both are over the 45
-minutes that CI must keep.
+The last landing's run of `.ci/run` (commit 18e0e1c, on the CI host) took 3709 s, over the 45 minutes that
+CI must keep. In the run of commit 453be79 on the same host, with the pytest tests (4.4 minutes) beside the
+sign-off, the spec runs took 3106 s and the fault runs 876 s. The spec runs cannot take less than two waves
+of the longest jobs: the eleven lane and detector runs take 1300 to 2100 s each under CI's load, and only
+eight run at once.
 
 ## Use
 
@@ -122,8 +124,8 @@ make lane          # runs the lane at the typical corner (CORNER=slow, fast or s
 2 to 3 minutes) beside `signoff run` on every configuration in `signoff/`, with one sign-off job a core.
 The sign-off ends with the pending list. Results land in `build/signoff/klorx/` (`report.json`,
 `spec/table.md`, `spec/values.csv` and each run's decks and logs). `make lane` runs the lane bench at one
-corner in about 23 CPU minutes on the CI host (block decks 5, bring-up 3, lane 15) and leaves its run in
-`build/signoff/klorx.sim.lane/spec/lane/typ`.
+corner in about 20 CPU minutes on the CI host (block decks 5.7, the logic's bring-up and the preset 1.4,
+lane 13.2) and leaves its run in `build/signoff/klorx.sim.lane/spec/lane/typ`.
 
 The machine provides the rest, and `.ci/run` does not install it: ngspice 45, xschem, Icarus Verilog 13,
 Yosys, the `signoff` command and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the
@@ -220,11 +222,12 @@ least Vce.
 bring-up on the model, as the lane does, then closes the loop on transistors from the transmitter through
 channel, front end, slicers, detector, pump, integrator, control path, phase shifter and clock tree, with
 the demultiplexers left out. The integrator starts at the model's locked voltage and CP_HOLD is released
-as in the lane. After 128 UI of settling the loop's phase over the last 32 UI must agree within 0.02 UI with
-the phase over the same symbols a period earlier, or the run gives no value. The bench then averages the middle slicer's sampling instant over one PRBS7 period (127 UI) against the model's eye centre,
-because the detector's pattern moves the lock by a few hundredths of a UI within the period. It prints
-`settled_ui`,
-`static_err_ui`, the worst of the locked error and the same error moved by the control path's leak at
+as in the lane. From 64 UI of settling, and every 32 UI after it, ngspice halts and the loop's phase over
+the last 32 UI is compared with the phase over the same symbols a period earlier. Once they agree within
+0.02 UI the run ends there; a loop that still moves at 192 UI gives no value. The bench then averages the
+middle slicer's sampling instant over the PRBS7 period (127 UI) before that stop against the model's eye
+centre, because the detector's pattern moves the lock by a few hundredths of a UI within the period. It
+prints `settled_ui`, `static_err_ui`, the worst of the locked error and the same error moved by the control path's leak at
 +-0.5 UI of control offset (`static_err_centre_ui`, `static_err_plus_ui`, `static_err_minus_ui`).
 It also refuses a run in which vbn has not settled within 0.5 % before the window (`vbn_settled_ns`).
 In a mismatch sample the loop runs at the logic's code, which comes from block decks that draw their
