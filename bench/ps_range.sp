@@ -135,18 +135,16 @@ echo "chain_ma = $&chain"
 * STEERING PAIR BIAS
 * Highest gate and drain against the grounded bulk, the lowest source, the steering
 * tail's lowest Vce and the cascodes' highest Vbc, in the first and last cells over every window.
-* In ps_cell net12 and net13 are the blend emitters, net21 the cascode base, net22 and net23
-* the steering drains, net24 the common source and net31 the steering tail's emitter.
 meas tran vgbp max v(ctlp) from=5.5n to=14.3n
 meas tran vgbn max v(ctln) from=5.5n to=14.3n
 let vgb = vgbp
 if vgbn > vgb
   let vgb = vgbn
 end
-meas tran vdb1 max v(xps.x1.net22) from=5.5n to=14.3n
-meas tran vdb2 max v(xps.x1.net23) from=5.5n to=14.3n
-meas tran vdb3 max v(xps.x10.net22) from=5.5n to=14.3n
-meas tran vdb4 max v(xps.x10.net23) from=5.5n to=14.3n
+meas tran vdb1 max v(xps.x1.slow_d) from=5.5n to=14.3n
+meas tran vdb2 max v(xps.x1.fast_d) from=5.5n to=14.3n
+meas tran vdb3 max v(xps.x10.slow_d) from=5.5n to=14.3n
+meas tran vdb4 max v(xps.x10.fast_d) from=5.5n to=14.3n
 let found = vdb1
 if vdb2 > found
   let found = vdb2
@@ -157,19 +155,19 @@ end
 if vdb4 > found
   let found = vdb4
 end
-meas tran vsmin min v(xps.x10.net24) from=5.5n to=14.3n
-let vce1 = v(xps.x1.net24) - v(xps.x1.net31)
-let vce10 = v(xps.x10.net24) - v(xps.x10.net31)
+meas tran vsmin min v(xps.x10.steer_t) from=5.5n to=14.3n
+let vce1 = v(xps.x1.steer_t) - v(xps.x1.steer_te)
+let vce10 = v(xps.x10.steer_t) - v(xps.x10.steer_te)
 meas tran vcemin1 min vce1 from=5.5n to=14.3n
 meas tran vcemin10 min vce10 from=5.5n to=14.3n
 let vcemin = vcemin1
 if vcemin10 < vcemin
   let vcemin = vcemin10
 end
-let vbc1 = v(xps.x1.net21) - v(xps.x1.net12)
-let vbc2 = v(xps.x1.net21) - v(xps.x1.net13)
-let vbc3 = v(xps.x10.net21) - v(xps.x10.net12)
-let vbc4 = v(xps.x10.net21) - v(xps.x10.net13)
+let vbc1 = v(xps.x1.vcas) - v(xps.x1.slow_e)
+let vbc2 = v(xps.x1.vcas) - v(xps.x1.fast_e)
+let vbc3 = v(xps.x10.vcas) - v(xps.x10.slow_e)
+let vbc4 = v(xps.x10.vcas) - v(xps.x10.fast_e)
 meas tran vbcmax1 max vbc1 from=5.5n to=14.3n
 meas tran vbcmax2 max vbc2 from=5.5n to=14.3n
 meas tran vbcmax3 max vbc3 from=5.5n to=14.3n

@@ -457,8 +457,8 @@ PS_CLOCK_START = START - 5 * UI         # five periods settle the chain before t
 PS_CELLS = 10
 PS_STAGES = ["ip,in"] + [f"xps.d{k}p,xps.d{k}n" for k in range(1, PS_CELLS)] + ["pp,pn"]
 # Tail devices of ps_cell as (collector, emitter), every base on vbn, probed in the first and last cell
-PS_TAILS = (("net3", "net25"), ("net6", "net26"), ("net9", "net27"), ("net24", "net31"),
-            ("net14", "net28"), ("net19", "net29"), ("net20", "net30"))
+PS_TAILS = (("slow1_t", "slow1_te"), ("slow2_t", "slow2_te"), ("slow3_t", "slow3_te"), ("steer_t", "steer_te"),
+            ("kick_t", "kick_te"), ("pre_t", "pre_te"), ("out_t", "out_te"))
 PS_TAIL_CELLS = (1, PS_CELLS)
 # Both widths passed at the four corners, so the narrower is the figure, and the wider one catches
 # a chain that starts to lose phases.
@@ -521,6 +521,9 @@ def ps_plan(controls, centre):
     return plan, middle, middle + 1
 
 
+CONTROL_BUFFER = "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf"
+
+
 def ps_buffer(common):
     """cp_buf driven from icm and drive, placed first after the bias cell.
 
@@ -528,8 +531,7 @@ def ps_buffer(common):
     path's deck, in ps_drive and in ps_deck, and all three see the same control.
     """
     return [f"vicm icm 0 dc {common:.6g}", "vdrive drive 0 dc 0",
-            "epolep polep icm drive 0 0.5", "epolen icm polen drive 0 0.5",
-            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf"]
+            "epolep polep icm drive 0 0.5", "epolen icm polen drive 0 0.5", CONTROL_BUFFER]
 
 
 def ps_drive(setup, controls, common, input_common):
@@ -619,7 +621,7 @@ def ps_deck(setup, controls, centre, common, input_common):
     tails = [f"v(xps.x{cell}.{node})" for cell in PS_TAIL_CELLS for pair in PS_TAILS for node in pair]
     body = [ramped_supplies(setup),
             # the buffer first after the bias cell, as in ps_drive and cp
-            "xbuf polep polen ctlp ctln vcc 0 vbn cp_buf",
+            CONTROL_BUFFER,
             *[f"vpole{side} pole{side} icm {ramped([(t, sign * v / 2) for t, v in points])}"
               for side, sign in (("p", 1), ("n", -1))],
             f"vicm icm 0 {ramped([(0, input_common)])}",
@@ -764,14 +766,15 @@ def detector_result(points):
 # TAIL HEADROOM
 # Collector and emitter of every tail of each three-level gate family in the clock deck; every
 # base is vbn. The pump's legs each have eight parallel tail units with emitters of their own.
-PUMP_LEGS = (("net5", range(6, 14)), ("net18", range(19, 27)), ("net31", range(32, 40)), ("net45", range(46, 54)))
+PUMP_LEGS = {leg: (f"leg{leg}_t", [f"leg{leg}_te{unit}" for unit in range(1, 9)]) for leg in (1, 2, 3, 4)}
 HEADROOM_TAILS = {
     "slc_master": [(f"xs{k}.xff.mc", f"xs{k}.xff.te_tm") for k in range(3)],
     "t2g_xor": [("xt2g.xlsb.lt", "xt2g.xlsb.te_t1")],
     "clk_div2": [(f"xtree.xdiv{k}.{tail}", f"xtree.xdiv{k}.{tail}_e") for k in (1, 2, 3) for tail in ("mc", "sc")],
     "pd_latch": [(f"xpd.{latch}.tail", f"xpd.{latch}.tail_e") for latch in ("xu4m", "xu4s", "xu5", "xu6", "xu7")],
     "pd_xor": [(f"xpd.xu{k}.tail", f"xpd.xu{k}.tail_e") for k in (1, 2, 3, 4)],
-    "cp_pump": [(f"xpump.{collector}", f"xpump.net{e}") for collector, emitters in PUMP_LEGS for e in emitters],
+    "cp_pump": [(f"xpump.{collector}", f"xpump.{emitter}") for collector, emitters in PUMP_LEGS.values()
+                for emitter in emitters],
 }
 
 

@@ -745,7 +745,9 @@ def test_pump_legs_take_their_sign_from_their_collectors():
     for _, collector, base, emitter, *_ in devices:
         if base == "vbn" and collector in switches:
             tails.setdefault(collector, set()).add(emitter)
-    assert tails == {collector: {f"net{e}" for e in emitters} for collector, emitters in decks.PUMP_LEGS}
+    assert tails == {collector: set(emitters) for collector, emitters in decks.PUMP_LEGS.values()}
+    assert {leg: switches[collector][1] for leg, (collector, _) in decks.PUMP_LEGS.items()} == \
+        {leg: f"u{leg}p" for leg in (1, 2, 3, 4)}
     assert all(len(emitters) == 8 for emitters in tails.values())
 
 

@@ -717,3 +717,39 @@ T {hold takes the tail to the dump} 1040 60 0 0 0.2 0.2 {}
 T {C1 to C12: wiring estimate} -120 2540 0 0 0.2 0.2 {}
 T {hold low: M3 pulls hold_hi near vss} 260 2950 0 0 0.2 0.2 {}
 T {R20: about 100 k, 25 uA while running} 260 2730 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 270 0 1 {name=l_leg1_t lab=leg1_t}
+C {lab_pin.sym} 620 330 0 1 {name=l_leg1_te1 lab=leg1_te1}
+C {lab_pin.sym} 760 330 0 1 {name=l_leg1_te2 lab=leg1_te2}
+C {lab_pin.sym} 900 330 0 1 {name=l_leg1_te3 lab=leg1_te3}
+C {lab_pin.sym} 1040 330 0 1 {name=l_leg1_te4 lab=leg1_te4}
+C {lab_pin.sym} 1180 330 0 1 {name=l_leg1_te5 lab=leg1_te5}
+C {lab_pin.sym} 1320 330 0 1 {name=l_leg1_te6 lab=leg1_te6}
+C {lab_pin.sym} 1460 330 0 1 {name=l_leg1_te7 lab=leg1_te7}
+C {lab_pin.sym} 1600 330 0 1 {name=l_leg1_te8 lab=leg1_te8}
+C {lab_pin.sym} 620 970 0 1 {name=l_leg2_t lab=leg2_t}
+C {lab_pin.sym} 620 1030 0 1 {name=l_leg2_te1 lab=leg2_te1}
+C {lab_pin.sym} 760 1030 0 1 {name=l_leg2_te2 lab=leg2_te2}
+C {lab_pin.sym} 900 1030 0 1 {name=l_leg2_te3 lab=leg2_te3}
+C {lab_pin.sym} 1040 1030 0 1 {name=l_leg2_te4 lab=leg2_te4}
+C {lab_pin.sym} 1180 1030 0 1 {name=l_leg2_te5 lab=leg2_te5}
+C {lab_pin.sym} 1320 1030 0 1 {name=l_leg2_te6 lab=leg2_te6}
+C {lab_pin.sym} 1460 1030 0 1 {name=l_leg2_te7 lab=leg2_te7}
+C {lab_pin.sym} 1600 1030 0 1 {name=l_leg2_te8 lab=leg2_te8}
+C {lab_pin.sym} 620 1670 0 1 {name=l_leg3_t lab=leg3_t}
+C {lab_pin.sym} 620 1730 0 1 {name=l_leg3_te1 lab=leg3_te1}
+C {lab_pin.sym} 760 1730 0 1 {name=l_leg3_te2 lab=leg3_te2}
+C {lab_pin.sym} 900 1730 0 1 {name=l_leg3_te3 lab=leg3_te3}
+C {lab_pin.sym} 1040 1730 0 1 {name=l_leg3_te4 lab=leg3_te4}
+C {lab_pin.sym} 1180 1730 0 1 {name=l_leg3_te5 lab=leg3_te5}
+C {lab_pin.sym} 1320 1730 0 1 {name=l_leg3_te6 lab=leg3_te6}
+C {lab_pin.sym} 1460 1730 0 1 {name=l_leg3_te7 lab=leg3_te7}
+C {lab_pin.sym} 1600 1730 0 1 {name=l_leg3_te8 lab=leg3_te8}
+C {lab_pin.sym} 620 2370 0 1 {name=l_leg4_t lab=leg4_t}
+C {lab_pin.sym} 620 2430 0 1 {name=l_leg4_te1 lab=leg4_te1}
+C {lab_pin.sym} 760 2430 0 1 {name=l_leg4_te2 lab=leg4_te2}
+C {lab_pin.sym} 900 2430 0 1 {name=l_leg4_te3 lab=leg4_te3}
+C {lab_pin.sym} 1040 2430 0 1 {name=l_leg4_te4 lab=leg4_te4}
+C {lab_pin.sym} 1180 2430 0 1 {name=l_leg4_te5 lab=leg4_te5}
+C {lab_pin.sym} 1320 2430 0 1 {name=l_leg4_te6 lab=leg4_te6}
+C {lab_pin.sym} 1460 2430 0 1 {name=l_leg4_te7 lab=leg4_te7}
+C {lab_pin.sym} 1600 2430 0 1 {name=l_leg4_te8 lab=leg4_te8}

@@ -370,3 +370,22 @@ T {R22 7.5k over R23 34k puts vcas 0.18 vcc below vcc, so it follows the blend e
 T {on 60 uA. Cascode Vbc peaks at 0.63 V cold and 0.52 V hot, below where the base current} 1700 580 0 0 0.2 0.2 {}
 T {of a lone npn13G2 at 0.5 mA starts to rise (above 0.7 V at -20 C, 0.55 V at 105 C)} 1700 610 0 0 0.2 0.2 {}
 T {C7 holds vcas to vcc against the emitters' ripple} 1700 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 80 90 0 1 {name=l_slow1_t lab=slow1_t}
+C {lab_pin.sym} 80 150 0 1 {name=l_slow1_te lab=slow1_te}
+C {lab_pin.sym} 480 90 0 1 {name=l_slow2_t lab=slow2_t}
+C {lab_pin.sym} 480 150 0 1 {name=l_slow2_te lab=slow2_te}
+C {lab_pin.sym} 880 90 0 1 {name=l_slow3_t lab=slow3_t}
+C {lab_pin.sym} 880 150 0 1 {name=l_slow3_te lab=slow3_te}
+C {lab_pin.sym} 1460 400 0 1 {name=l_steer_t lab=steer_t}
+C {lab_pin.sym} 1460 460 0 1 {name=l_steer_te lab=steer_te}
+C {lab_pin.sym} 1220 710 0 1 {name=l_kick_t lab=kick_t}
+C {lab_pin.sym} 1220 770 0 1 {name=l_kick_te lab=kick_te}
+C {lab_pin.sym} 1980 90 0 1 {name=l_pre_t lab=pre_t}
+C {lab_pin.sym} 1980 150 0 1 {name=l_pre_te lab=pre_te}
+C {lab_pin.sym} 2380 90 0 1 {name=l_out_t lab=out_t}
+C {lab_pin.sym} 2380 150 0 1 {name=l_out_te lab=out_te}
+C {lab_pin.sym} 1220 30 0 1 {name=l_slow_e lab=slow_e}
+C {lab_pin.sym} 1540 30 0 1 {name=l_fast_e lab=fast_e}
+C {lab_pin.sym} 1320 160 0 0 {name=l_slow_d lab=slow_d}
+C {lab_pin.sym} 1600 160 0 1 {name=l_fast_d lab=fast_d}
+C {lab_pin.sym} 1560 130 0 0 {name=l_vcas lab=vcas}

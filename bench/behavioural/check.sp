@@ -97,7 +97,7 @@ Xc2c c1p c1n c1cmos vcc vdd 0 vbn cml2cmos
 Xload c1cmos vdd 0 cmos_demux4_load
 Vck ck 0 pulse(0 {vdd} 0 20p 20p 180p 400p)
 Vbits d 0 pulse(0 {vdd} 0.1n 20p 20p 380p 1.6n)
-Xcdm d ck cq0 cq1 cq2 cq3 vdd 0 cmos_demux4
+Xcdm d ck 0 cq0 cq1 cq2 cq3 vdd 0 cmos_demux4
 
 * PROBES
 Epad probe_pad 0 rxp rxn 1
