@@ -170,8 +170,11 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
      - Leaf cells drawn as grids of devices joined only by labels.
      - medium
      - Cells redrawn with their topology when touched: bias, ctle, cp_int, ps_cell, and the new cp_trim,
-       term_rep and term_cmp.
-     - Reading the schematics. The other cells are still grids (``review_L9`` in ``signoff/pending``).
+       term_rep and term_cmp. The detector's and pump's leaf cells pd_latch, pd_delay, pd_buf and cp_poles
+       were redrawn with their devices in the same netlist order, so a mismatch sample draws as before.
+     - Reading the schematics, and a comparison of each redrawn cell's netlist with the old one (same
+       devices, order, parameters and connections). The other cells are still grids (``review_L9`` in
+       ``signoff/pending``).
    * - N1
      - The phase shifter's range sat off the integrator's centre: 0.495 UI above it and 1.08 UI below at
        typical, so the late trip could never be reached and lock from the unstable null took 442 UI.
