@@ -405,7 +405,9 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
        (``doc/failures.rst``, "Detector loop resumed past its first check").
      - ``tests/test_pd_bench.py`` (a deck halted three times keeps its save). The nominal slow loop deck of
        the CI run of 453be79, halted at 64, 96 and 128 UI: aborted with ``delete all``, ran through with the
-       stop deleted alone. Single-bench pd run at slow on commit a5cd13c (README, CPU time).
+       stop deleted alone. Single-bench pd run at slow on commit a5cd13c (README, CPU time). CI run of
+       commit 3c73da4: the loop settled at 64 UI in six of its seven runs and at 96 UI, after one resume,
+       in typical sample 1.
    * - N18
      - vbn came within 0.5 % only 6.7 to 9.4 ns after power-up, because the unit tail warmed more than the
        CML tails, so block decks measured while the tails still moved by about 2 %.

@@ -22,7 +22,7 @@ so nothing oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 
 Every figure below comes from transistor schematics in ngspice (kit devices, junction areas, estimated wire
 loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
 extracted. The figures come from one run of `.ci/run` on the CI host, in a fresh clone with an empty HOME,
-on commit 453be79. Later commits change only the documents.
+on commit b69c742. Later commits change only the documents.
 
 | Row | Limit | typ | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|
@@ -37,8 +37,8 @@ on commit 453be79. Later commits change only the documents.
 | termination code from TERM_CMP | none | 14 | 23 | 9 | 20 | rx, schematic |
 | phase-shifter range (ps) | at least 120 | 213.4 | 242.9 | 177.8 | 244.6 | ps, schematic |
 | steering drain to bulk in the shifter (V) | at most 1.6 (kit rating) | 1.25 | 1.18 | 1.34 | 1.10 | ps, schematic |
-| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.025 | | 0.005 | pd, schematic |
-| static phase error, five mismatch samples at typ (UI) | at most 0.08 | 0.076, 0.156, 0.074, 0.039, 0.094 | | | | pd, schematic, not met |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.018 | | 0.002 | pd, schematic |
+| static phase error, five mismatch samples at typ (UI) | at most 0.08 | 0.077, 0.157, 0.074, 0.042, 0.096 | | | | pd, schematic, not met |
 | lock from the worst start (UI) | at most 400 | 118 | 144 | 117 | 127 | model |
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
 | checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
@@ -54,13 +54,13 @@ Notes on the table:
   for the standard one (review N20). The clock tree's root takes the shifter's clock through MIM capacitors,
   which halves the shifter's duty-cycle error in mismatch (review N23). In the five typical samples the
   detector's clock ran at 0.44 to 0.58 and every sample gave its figures.
-- The static phase error over mismatch samples is not met. In samples 2 and 5 the loop locks 0.156 and
-  0.094 UI from the model's eye centre at the logic's code, which comes from block decks that draw their
+- The static phase error over mismatch samples is not met. In samples 2 and 5 the loop locks 0.157 and
+  0.096 UI from the model's eye centre at the logic's code, which comes from block decks that draw their
   mismatch apart from the loop's own (review N7, `signoff/pending`).
 - The least tail Vce at slow_cold is therm2gray's XOR (0.316 V). The seven families are printed at every
   corner by the lane (`tail_vce_FAMILY_v`), and at slow_cold each is a printed row held by a goal.
 - The detector bench lets its loop settle from 64 UI, checked every 32 UI, and refuses a loop that still moves
-  at 192 UI (review S10).
+  at 192 UI (review S10). Six of its seven runs settled at 64 UI, and typical sample 1 at 96 UI.
 - The -13 dB return-loss stretch is missed at every corner. The eye-width stretch is met.
 - The three [[fault]] entries (termination replica fed by one IREF copy, integrator capacitors ten times
   too large, the logic's termination search reversed) are run by CI. The trim DAC's sign bit drawn like the
@@ -103,11 +103,12 @@ time points (the run above), all but 0.8 % at that step in an earlier count, wit
 a point. A 5 ps step stops the lane, the detector loop and the clock deck with a timestep too small, and moves
 the shifter deck's delays by up to 10 ps.
 
-The last landing's run of `.ci/run` (commit 18e0e1c, on the CI host) took 3709 s, over the 45 minutes that
-CI must keep. In the run of commit 453be79 on the same host, with the pytest tests (4.4 minutes) beside the
-sign-off, the spec runs took 3106 s and the fault runs 876 s. The spec runs cannot take less than two waves
-of the longest jobs: the eleven lane and detector runs take 1300 to 2100 s each under CI's load, and only
-eight run at once.
+The run of `.ci/run` that gave the results above took 3398 s on the CI host (commit b69c742), over the 45
+minutes that CI must keep. The pytest tests (3.3 minutes) ran beside the sign-off, whose spec runs took 2633 s
+and fault runs 710 s. The run of commit 3c73da4, with the same benches, took 3605 s, and the last landing's
+run (commit 18e0e1c), whose detector bench settled for a fixed 128 UI, took 3709 s. The spec runs cannot take
+less than two waves of the longest jobs: the eleven lane and detector runs take 950 to 1750 s each under CI's
+load, and only eight run at once.
 
 ## Use
 
@@ -120,8 +121,8 @@ make lane          # runs the lane at the typical corner (CORNER=slow, fast or s
 
 `.ci/run` installs make, python3-venv and python3-pip from Debian, builds a virtual environment in
 `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), and runs
-`make check`. That netlists every xschem cell into `build/xschem`, then runs the pytest tests (about 530,
-2 to 3 minutes) beside `signoff run` on every configuration in `signoff/`, with one sign-off job a core.
+`make check`. That netlists every xschem cell into `build/xschem`, then runs the pytest tests (557,
+3 to 4 minutes) beside `signoff run` on every configuration in `signoff/`, with one sign-off job a core.
 The sign-off ends with the pending list. Results land in `build/signoff/klorx/` (`report.json`,
 `spec/table.md`, `spec/values.csv` and each run's decks and logs). `make lane` runs the lane bench at one
 corner in about 20 CPU minutes on the CI host (block decks 5.7, the logic's bring-up and the preset 1.4,
