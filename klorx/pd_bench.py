@@ -13,9 +13,6 @@ from klorx.deck import (MAX_STEP, POWER_UP, READY, STEP, UI, Setup, SimulationEr
                         code_bits, input_common_mode, saved_vectors, supplies, tie)
 
 LEAD_SYMBOLS = 12           # channel delay and the first symbols' tail
-# The loop settles until its phase over the last WINDOW_UI agrees with the same symbols a period earlier,
-# checked at SETTLE_UI and every SETTLE_STEP_UI after it. At slow the nominal loop still moved 0.025 UI
-# after 96 UI and settled by 128 UI.
 SETTLE_UI = 64              # first check of the drift
 SETTLE_STEP_UI = 32         # further settling between checks
 SETTLE_LIMIT_UI = 192       # a loop still moving after this is refused

@@ -127,11 +127,11 @@ def steering(tmp_path, gates, drains, source_low, *, with_cells=True, emitters=(
         lows = source_low if isinstance(source_low, tuple) else (source_low, source_low)
         for name, (slow, fast), low, emitter, (base, slow_emitter, fast_emitter) in zip(
                 ("cell1", "cell10"), drains, lows, emitters, cascode):
-            lines += [f".subckt {name}", f"v22 slow_d 0 pwl(0 0 7n {slow} 7.5n 0)",
-                      f"v23 fast_d 0 pwl(0 0 12n {fast} 12.5n 0)", f"v24 steer_t 0 pwl(0 1 9n {low} 10n 1)",
-                      f"v31 steer_te 0 dc {emitter}", f"v21 vcas 0 dc {base}",
-                      f"v12 slow_e 0 pwl(0 2.5 8n {slow_emitter} 8.5n 2.5)",
-                      f"v13 fast_e 0 pwl(0 2.5 11n {fast_emitter} 11.5n 2.5)", ".ends"]
+            lines += [f".subckt {name}", f"vslowd slow_d 0 pwl(0 0 7n {slow} 7.5n 0)",
+                      f"vfastd fast_d 0 pwl(0 0 12n {fast} 12.5n 0)", f"vsteer steer_t 0 pwl(0 1 9n {low} 10n 1)",
+                      f"vsteere steer_te 0 dc {emitter}", f"vvcas vcas 0 dc {base}",
+                      f"vslowe slow_e 0 pwl(0 2.5 8n {slow_emitter} 8.5n 2.5)",
+                      f"vfaste fast_e 0 pwl(0 2.5 11n {fast_emitter} 11.5n 2.5)", ".ends"]
         lines += [".subckt chain", "x1 cell1", "x10 cell10", ".ends", "xps chain"]
     lines += [".control", "tran 10p 15n", section, ".endc", ".end"]
     deck = tmp_path / "steering.sp"
