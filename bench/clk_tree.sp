@@ -128,11 +128,19 @@ foreach out c5 c2 c1
   echo "edge_{$out} = $&edges"
   echo "delay_{$out}_ps = $&delay"
 end
+* periods from the second and third rising edges after the release, so that the
+* 800 ps of c1 fits in the run at every corner; a missing edge prints none
 foreach out c5 c2 c1
-  meas tran ta when $out=0 rise=1 from=3.5n
-  meas tran tb when $out=0 rise=1 from=$&ta
-  let period = (tb - ta) * 1e12
-  echo "period_{$out}_ps = $&period"
+  let ta = -1
+  let tb = -1
+  meas tran ta when $out=0 rise=2 from=$&trel
+  meas tran tb when $out=0 rise=3 from=$&trel
+  if ta > 0 and tb > ta
+    let period = (tb - ta) * 1e12
+    echo "period_{$out}_ps = $&period"
+  else
+    echo "period_{$out}_ps = none"
+  end
 end
 
 * divider tails, master and slave, over the running part after the release

@@ -77,6 +77,10 @@ let vbn_v = v(vbn)
 let unit_c_v = v(xbias.unit_c)
 let copy_v = v(xbias.copy)
 print vbn_v i_unit_ma i_load_ma i_bias_ma unit_c_v copy_v
+* Start-up once started: Q7 active, Q5 off
+let startup_q7_vce_v = v(xbias.su_c) - v(xbias.su_e)
+let startup_q5_vbe_v = v(xbias.su) - v(xbias.unit_c)
+print startup_q7_vce_v startup_q5_vbe_v
 
 * IMPEDANCE
 * vbn against a current into it, with every tail of the load on

@@ -12,6 +12,9 @@ schematics with estimated wire loads):
 - ``fast_devices_slow_passives``: fast MOS and HBT with slow resistors and capacitors at 105 C on the high
   supplies.
 
+The last section, "Every deck at the corners and the crossings", holds the newest run of every deck and of
+the lane. The sections before it are kept as they were run.
+
 Every one of the 54 runs finished, and every block worked. One budget of the plan was missed: the
 integrator's leak time constant fell below 500 ns when fast devices run hot. It was mended by moving the
 integrator's reference to 0.62 vcc, and the leak is now 685 ns or more at the three crossings (see
@@ -373,3 +376,282 @@ Every run finished and every block worked.
 
 As before, the c1 period is measured only at fast_hot_low (800 ps), because at the other two crossings its
 second edge falls after the 5 ns run.
+
+Every deck at the corners and the crossings
+-------------------------------------------
+
+We ran every deck in ``bench/`` (22 decks) at the three crossings, and at the four locked corners for
+comparison: ``bench/sim.sh DECK CORNER`` for each pair, eight runs side by side, one ngspice thread a run,
+each in its own folder, on transistor schematics with estimated wire loads.
+
+A first pass at the crossings, on the cells of commit 29ad1b3, finished 64 of its 66 runs.
+``bench/fe_limiter.sp`` and ``bench/fe_channel.sp`` stopped at their first time step at
+slow_devices_fast_passives, in the bias cell's start-up transistor, and the same two decks stopped at
+slow_cold. The start-up transistor was saturated at every corner. R5 is now rppd at 5.5 times R6
+(``doc/failures.rst``, "Bias start-up transistor in saturation", review N24). The same pass showed
+``bench/clk_tree.sp`` printing a negative c1 period at two crossings; it now reads the second and third edges
+after the reset is released (``doc/failures.rst``, "Divided-clock period read past the run").
+
+The second pass ran all 154 pairs on the mended cells and benches, the cells committed with this section.
+153 finished. ``bench/cp_tran.sp`` stops at fast, a locked corner, with a timestep too small in a pump switch
+at 2 ns under Gear integration; it runs through with trapezoidal integration. That deck also starts the
+integrator at an older common mode (VCC - 0.75 V), so its common-mode swing is the settling from that start,
+and its figures are not used elsewhere; it is listed in ``signoff/pending`` (``block_decks_corners``). Every
+other deck ran at every corner and crossing, and every block worked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Figure
+     - Plan or row
+     - fast_hot_low
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+     - typ, slow, fast, slow_cold
+   * - ``fe_bias``
+     - vbn within 0.5 % (ns), Q7 Vce (V), Q5 Vbe (V)
+     - settles before the 4 ns start
+     - 2.06, 0.56, -0.21
+     - 2.00, 0.55, -0.35
+     - 2.44, 0.68, -0.08
+     - 2.15, 0.61, -0.23; 2.60, 0.42, -0.40; 1.89, 0.81, -0.06; 2.50, 0.45, -0.45
+   * - ``fe_rl``
+     - code, return loss after trim (dB)
+     - at most -10
+     - 14, -12.59
+     - 14, -12.44
+     - 15, -11.53
+     - 14, -11.98; 23, -11.43; 9, -12.46; 20, -11.65
+   * - ``fe_term_trim``
+     - code, resistance error (%), pad load (fF)
+     - within 7 %
+     - 14, -4.0, 118
+     - 14, -2.0, 121
+     - 15, +4.9, 107
+     - 14, +2.2, 113; 23, -5.0, 120; 9, +5.7, 111; 20, -3.3, 113
+   * - ``fe_ctle_ac``
+     - peaking (dB), CTLE current (mA)
+     - 
+     - 3.75, 8.16
+     - 3.69, 7.67
+     - 5.25, 8.43
+     - 4.47, 8.06; 5.09, 7.93; 3.78, 8.19; 5.11, 7.69
+   * - ``fe_ctle_slowcold``
+     - compression (%), least tail Vce (V)
+     - under 5 %
+     - 0.14, 0.81
+     - -0.08, 0.68
+     - -0.04, 0.98
+     - -0.06, 0.82; -0.58, 0.73; 0.18, 0.91; -0.22, 0.66
+   * - ``fe_limiter``
+     - slowest crossing delay (ps), swing (mV)
+     - 
+     - 15.3, 283
+     - 17.0, 265
+     - 16.3, 352
+     - 16.5, 307; 20.0, 328; 13.9, 286; 18.1, 317
+   * - ``fe_channel``
+     - smallest eye at the CTLE output (mV)
+     - 
+     - 95.6
+     - 92.1
+     - 137.3
+     - 117.6; 135.0; 95.6; 135.1
+   * - ``fe_pulse``
+     - code, CTLE current (mA)
+     - 
+     - 12, 8.16
+     - 13, 7.73
+     - 17, 8.39
+     - 15, 8.09; 20, 7.93; 11, 8.23; 19, 7.73
+   * - ``slc_thr``
+     - DAC step (mV)
+     - ratiometric
+     - 2.32
+     - 2.22
+     - 2.83
+     - 2.50; 2.73; 2.23; 2.68
+   * - ``slc_tran``
+     - clock-to-Q (ps), tail Vce (mV), least input resolved at codes 0 and 107 (mV)
+     - 
+     - 11.1, 611, 5, 5
+     - 11.9, 356, 5, 5
+     - 12.5, 846, 5, 10
+     - 12.0, 572, 5, 5; 15.4, 557, 10, 10; 9.6, 642, 5, 5; 13.4, 344, 10, 10
+   * - ``slc_t2g``
+     - supply (mA), Gray errors
+     - 4 mA, 0
+     - 3.91, 0
+     - 3.80, 0
+     - 4.00, 0
+     - 3.86, 0; 3.58, 0; 3.99, 0; 3.79, 0
+   * - ``pd_tran``
+     - null against the input clock (UI), gain (fC/UI)
+     - 
+     - 0.018, 29.6
+     - 0.027, 27.3
+     - 0.013, 27.0
+     - 0.022, 26.5; 0.020, 29.5; 0.010, 26.9; 0.018, 25.1
+   * - ``cp_dc``
+     - leak time constant (ns), lock shift at the trip (UI)
+     - at least 500 ns, 0.005 UI
+     - 661, 0.0061
+     - 800, 0.0054
+     - 1030, 0.0047
+     - 961, 0.0048; 1051, 0.0051; 788, 0.0050; 1133, 0.0049
+   * - ``cp_cm_tran``
+     - common mode settled after power-up (ns)
+     - within 5 ns
+     - 5.01
+     - 3.42
+     - 3.31
+     - 2.86; 4.13; 2.96; 3.61
+   * - ``cp_match``
+     - unit (uA), held (nA)
+     - 
+     - 296, 0.03
+     - 263, 0.00
+     - 269, 0.04
+     - 262, 0.00; 267, 51.40; 263, 0.00; 236, 0.00
+   * - ``cp_trim_tran``
+     - trim reference within 0.5 % (ns)
+     - 
+     - 4.29
+     - 4.34
+     - 4.55
+     - 4.21; 4.96; 3.65; 4.87
+   * - ``cp_tran``
+     - integrator capacitance seen by the pump (pF)
+     - 
+     - 1.80
+     - 1.95
+     - 2.34
+     - 2.19; 2.17; stops; 2.50
+   * - ``ps_range``
+     - range (ps), Kphi at the centre (UI/V), cascode Vbc (V)
+     - at least 120 ps
+     - 179.6, 3.63, 0.48
+     - 200.7, 4.35, 0.61
+     - 226.7, 4.80, 0.48
+     - 213.4, 4.68, 0.56; 242.8, 4.63, 0.52; 177.8, 4.20, 0.56; 244.5, 5.47, 0.63
+   * - ``clk_tree``
+     - detector clock duty (%), c1 period (ps), least divider tail Vce (V)
+     - 50 +- 0.5 %, 0.3 V
+     - 50.18, 800, 0.600
+     - 50.16, 800, 0.334
+     - 50.57, 800, 0.813
+     - 50.33, 800, 0.544; 50.83, 800, 0.511; 50.10, 800, 0.629; 49.94, 800, 0.299
+   * - ``dmx_tran``
+     - errors in 104 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0; 0; 0; 0
+   * - ``c2c_tran``
+     - rise and fall delay at 200 uA (ps)
+     - 
+     - 252, 185
+     - 317, 290
+     - 240, 179
+     - 246, 220; 405, 283; 171, 171; 328, 310
+   * - ``cdm_tran``
+     - errors in 36 bits, setup and hold (ps)
+     - 0
+     - 0, 273, 522
+     - 0, 230, 544
+     - 0, 268, 516
+     - 0, 247, 526; 0, 244, 552; 0, 257, 513; 0, 217, 546
+
+Notes on the second pass:
+
+- The integrator leak's time constant is at least 661 ns against the plan's 500 ns, but the lock shift at the
+  rail trip exceeds the plan's 0.005 UI line at fast_hot_low (0.0061 UI), slow_devices_fast_passives
+  (0.0054), slow (0.0051) and fast (0.0050, 0.00504 unrounded). The static phase rows are met at slow and
+  slow_cold with this leak. Listed in ``signoff/pending`` (``block_decks_corners``).
+- cp_int's common mode settles 5.01 ns after the supply ramp at fast_hot_low, 0.01 ns past the plan's 5 ns,
+  as before (listed).
+- ``bench/clk_tree.sp`` gives its second divider 0.299 V of tail Vce at slow_cold, against the 0.3 V that
+  the lane's goal holds, and its detector clock a duty cycle of 50.57 % at fast_devices_slow_passives and
+  50.83 % at slow, against the plan's 50 +- 0.5 %. The old bias cell gave the same 0.299 V. This deck takes
+  vbn from a diode through an E source and holds the shifter's control at VCC - 1.1 V, an older common mode,
+  so it does not bias the tree as the slice does; the lane's clock deck, with the bias cell and cp_buf, gave
+  0.321 V at slow_cold in a single-bench run and 0.499 to 0.503 duty in CI and at the crossings below.
+  Listed.
+- cp_match's held pump passes 51 nA into the integrator at slow, against 0.04 nA or less elsewhere. At slow
+  the legs' base currents pull the hold node 0.44 V below VCC, which leaves it only 0.32 V above the switch
+  bases. Nothing was changed: the logic asserts CP_RST whenever it asserts CP_HOLD (``doc/logic.rst``), and the
+  reset switch holds the control then.
+- The slicer resolves 10 mV but not 5 mV at code 107 at fast_devices_slow_passives, as it does at both codes
+  at slow and slow_cold; 5 mV elsewhere. The smallest eye in the lane is 92 mV or more.
+
+The lane at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The lane bench ran outside CI at each crossing, through ``signoff sim`` on a copy of ``signoff/klorx.toml``
+with the three crossings added as corners (not committed), one crossing a run, three runs side by side. It
+runs the block decks, the model, the logic's bring-up and the transistor lane, as CI does at the locked
+corners. At fast_hot_low its CTLE and slicer threshold deck stopped at a threshold code's edge, so the lane
+gave no value. That deck now integrates with Gear (``doc/failures.rst``, "Slicer threshold deck stopped at
+fast_hot_low", review N25), and the three lanes below ran on the committed cells and benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row at the locked corners
+     - fast_hot_low
+     - slow_devices_fast_passives
+     - fast_devices_slow_passives
+   * - bit errors, 128 bits compared
+     - 0
+     - 0
+     - 0
+     - 0
+   * - smallest eye at the slicer inputs (mV)
+     - at least 60 at slow, slow_cold
+     - 94.6
+     - 92.6
+     - 123.2
+   * - energy (pJ/bit)
+     - at most 28 at typ
+     - 24.9
+     - 23.3
+     - **28.2**
+   * - model against lane, smallest eye (%)
+     - at most 20
+     - 0.39
+     - 0.53
+     - 1.58
+   * - sampling instant after the eye centre (UI)
+     - none of its own
+     - -0.04
+     - -0.03
+     - 0.245
+   * - duty cycle at the detector's clock
+     - none of its own
+     - 0.499
+     - 0.499
+     - 0.500
+   * - least tail Vce of any gate family (V)
+     - at least 0.3 at slow_cold (goal)
+     - 0.407 (ps_cell)
+     - 0.354 (t2g_xor)
+     - 0.506 (ps_cell)
+   * - CPU time of the run, user (s), beside the other runs
+     -
+     - 553
+     - 637
+     - 540
+
+The lane carried its PRBS without error at every crossing. Two figures stand out, though neither is a row
+there:
+
+- The energy at fast_devices_slow_passives, 28.2 pJ/bit on the high supplies at 105 C, is over the 28 pJ/bit
+  that the specification sets at typical; the locked fast corner, on the same supplies at -20 C, gives 27.8. Listed
+  (``block_decks_corners``).
+- At fast_devices_slow_passives the slicers sample 0.245 UI after the model's eye centre, where the smallest
+  eye is still 123 mV. A run of the same crossing made before the slicer deck moved to Gear gave 0.19 UI
+  (the other figures within 0.5 mV and 0.04 pJ/bit), so this figure moves with small changes in the block
+  decks that set the logic's codes. slow_cold gave 0.19 UI in CI.

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before design work by readers who had no part in it and who worked concrete cases
 through it by hand. A second reading of the plan added cases R1 to R5, and a reading of the first lane (its
 leaf netlists, SPICE levels, benches and one typical lane run) added cases L1 to L9. Cases N1 onwards were
-found while the model, the logic and the new cells were built, and a reading of the trained lane added cases S1
-to S10. The last column names the run or test that
-covers each case, or says plainly that nothing covers it yet, in which case the item also stands in
-``signoff/pending``. Every run named here is a transistor-schematic run in ngspice unless it says model.
+found while the model, the logic and the new cells were built (N24 and N25 by a run of every block deck and of
+the lane at the crossed corners), and a reading of the trained lane added cases S1 to S10. The last column
+names the run or test that covers each case, or says plainly that nothing covers it yet, in which case the
+item also stands in ``signoff/pending``. Every run named here is a transistor-schematic run in ngspice unless
+it says model.
 
 .. list-table::
    :header-rows: 1
@@ -463,3 +464,22 @@ covers each case, or says plainly that nothing covers it yet, in which case the 
        correction inside the shifter is not built (``ps_duty_cycle``).
      - Model bench at typ over five samples: detector clock 0.546, 0.463, 0.444, 0.497 and 0.584, and
        ``thr_err_mismatch`` 1.6 to 3.9 mV. ``bench/clk_tree.sp`` at the three crossings.
+   * - N24
+     - The bias cell's start-up transistor Q7 was saturated at every corner (12 to 26 mV of Vce, substrate
+       junction on), because its 27 kohm rhigh pull-up could not carry the current it copies from vbn.
+       ``bench/fe_limiter.sp`` and ``bench/fe_channel.sp`` stopped at their first time step at slow_cold
+       and slow_devices_fast_passives.
+     - medium
+     - R5 in rppd at 5.5 times R6, so that its drop tracks Q7's current (``doc/failures.rst``, "Bias start-up
+       transistor in saturation").
+     - ``bench/fe_bias.sp`` at four corners and three crossings: Q7 Vce 0.42 to 0.81 V, Q5 Vbe -0.06 to
+       -0.45 V. Every block deck at four corners and three crossings (``doc/crossed_corners.rst``).
+       ``tests/test_bias_start.py``.
+   * - N25
+     - The lane's CTLE and slicer threshold deck stopped at fast_hot_low with a timestep too small on the
+       edge of a threshold code, so the lane gave no value at that crossing.
+     - medium
+     - The deck integrates with Gear (``doc/failures.rst``, "Slicer threshold deck stopped at
+       fast_hot_low"). Thresholds within 7 uV of a 5 ps largest step.
+     - The lane at the three crossings, outside CI (``doc/crossed_corners.rst``). The locked corners'
+       lanes in CI.

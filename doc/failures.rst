@@ -1136,3 +1136,44 @@ so the tree's clock has no mean. The shifter's edges are fast, so taking out the
 only about half way. The detector's clock then spread from 0.44 to 0.58 in the same samples, and every
 sample gave its figures. The plan's 50 +- 0.5 % for the shifter is not met (``ps_duty_cycle`` in
 ``signoff/pending``).
+
+Bias start-up transistor in saturation
+--------------------------------------
+
+A run of every block deck at the three crossings and the four corners found ``bench/fe_limiter.sp`` and
+``bench/fe_channel.sp`` stopped at their first time step ("Timestep too small; initial timepoint" in
+``xbias.xq7``) at slow_cold and slow_devices_fast_passives. Their operating point had converged through gmin
+stepping. Q7, the start-up transistor that pulls Q5's base down once ``vbn`` is up, was saturated at every
+corner, with 12 to 26 mV of Vce and its substrate junction forward biased: Q7 copies about 90 uA from ``vbn``
+through its 1.7 kohm emitter resistor, and the 27 kohm rhigh pull-up R5 could carry only 55 uA. Two notes
+above ("Source corner on the step ladder in the fast lane", "Termination trim deck without an operating
+point") also name the bias cell's npn as the device where a run stopped.
+
+Making R5 smaller in rhigh did not work: Q7's current follows rppd and R5 follows rhigh, which spread apart
+over the resistor corners, so no length kept Q7 out of saturation at slow_cold (30 mV at 4 um) and Q5 off at
+fast. R5 is now rppd like R6, at 5.5 times R6 (72 um against 13 um), so the drop across it tracks Q7's
+current. At the four corners and three crossings, in ``bench/fe_bias.sp``, Q7 keeps 0.42 to 0.81 V of Vce
+and Q5's base sits 0.06 to 0.45 V below its emitter. In a run of the cell alone at the same seven corners the
+start-up draws 46 to 58 uA, against 55 uA before. ``vbn`` settles within 0.5 % in 1.9 to 2.6 ns after the
+supply ramp, and at the three crossings it moved by less than 0.01 mV. Both decks
+now run at every corner. ``tests/test_bias_start.py`` runs the limiter deck at the two corners where it
+stopped, and the bias deck at slow and fast, where Q7's Vce and Q5's Vbe have their least margins.
+
+Divided-clock period read past the run
+--------------------------------------
+
+``bench/clk_tree.sp`` measured each divided clock's period from the first two rising edges after 3.5 ns of a
+5 ns run. At slow_devices_fast_passives and fast_devices_slow_passives the 1.25 GHz clock's second edge fell
+after the run, and ngspice's failed measurement left the earlier clock's value in place, so the deck printed
+-17.7 and -19.7 ps. It now measures from the second and third rising edges after the reset is released and
+prints ``none`` when an edge is missing. The three periods are 200, 400 and 800 ps at every corner and crossing.
+
+Slicer threshold deck stopped at fast_hot_low
+---------------------------------------------
+
+The lane at fast_hot_low (``signoff sim`` of the lane bench with the crossings added to a copy of the
+configuration, outside CI) gave no value: its CTLE and slicer threshold deck stopped at 10.225 ns with
+"Timestep too small" in a slicer flip-flop tail (``xs2.xff.xqts``), half way up the 50 ps edge of the first
+threshold code, after ngspice reported a NaN in the transistors' self-heating. The same deck run again with
+Gear integration, with a 5 ps largest step, or with reltol 5e-4 ran through, and the nine thresholds of the
+three runs agree within 7 uV. The deck now uses Gear, which took 7.2 CPU s against 11.3 s for the 5 ps step.

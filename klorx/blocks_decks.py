@@ -230,7 +230,8 @@ def slicer_thresholds(setup, term_code):
     ramps = {}
     code_changes = []
     for code, (low, high) in THRESHOLD_RAMPS.items():
-        # the pads move first and the code follows, since both at once stop the run at slow
+        # the pads move first and the code follows, since both at once stop the run at slow; and
+        # with trapezoidal steps the code's own edge stopped it at fast_hot_low, so the deck uses Gear
         corners += [(t, thevenin(previous)), (t + MOVE_TIME, thevenin(low))]
         code_changes.append((t + MOVE_TIME, code))
         t += 2 * MOVE_TIME
@@ -267,7 +268,7 @@ def slicer_thresholds(setup, term_code):
             f"vckp ckp 0 {ramped([(0, low)])}", f"vckn ckn 0 {ramped([(0, high)])}", *codes, *slicers,
             transient(stop, "slicer.dat", ["v(rxp,rxn)", "v(ctp,ctn)", "v(ctp)", "v(ctn)"] +
                       [f"v(xs{k}.xff.mp,xs{k}.xff.mn)" for k in range(3)],
-                      step=SLOW_STEP / 4, max_step=SLOW_STEP)]
+                      step=SLOW_STEP / 4, max_step=SLOW_STEP, method="gear")]
     run(setup, "slicer", "CTLE transfer and slicer thresholds", "\n".join(body))
     time, waves = measure.read_wrdata(setup.run_dir / "slicer.dat", ["pads", "out", "ctp", "ctn", "m0", "m1", "m2"])
 

@@ -94,10 +94,10 @@ C {sg13g2_pr/npn13G2.sym} 780 100 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R4 w=1e-6 l=11e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 980 300 0 0 {name=C2 model=cap_cmim w=53e-6 l=53e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 580 -20 0 1 {name=Q5 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rhigh.sym} 700 -70 0 0 {name=R5 w=0.5e-6 l=10e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -70 0 0 {name=R5 w=1e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 680 40 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1}
 C {sg13g2_pr/npn13G2.sym} 680 170 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/rppd.sym} 700 330 0 0 {name=R6 w=1e-6 l=6.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 330 0 0 {name=R6 w=1e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 200 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} 220 200 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l3 lab=vcc}
@@ -109,6 +109,9 @@ C {lab_pin.sym} 700 40 0 1 {name=l8 lab=vss}
 C {lab_pin.sym} 700 170 0 1 {name=l9 lab=vss}
 C {lab_wire.sym} 300 60 0 0 {name=w1 lab=copy}
 C {lab_wire.sym} 340 100 0 0 {name=w2 lab=unit_c}
+C {lab_wire.sym} 640 -20 0 0 {name=w3 lab=su}
+C {lab_wire.sym} 700 100 0 0 {name=w4 lab=su_c}
+C {lab_wire.sym} 700 250 0 0 {name=w5 lab=su_e}
 C {ipin.sym} -100 140 0 0 {name=p1 lab=iref}
 C {opin.sym} 1060 260 0 0 {name=p2 lab=vbn}
 C {iopin.sym} -60 -120 0 1 {name=p3 lab=vcc}
@@ -129,8 +132,9 @@ T {vbn decoupling, about 4.2 pF:
 T {REFERENCE MIRROR AND PMOS GAIN OF FIVE} -60 -200 0 0 0.3 0.3 {}
 T {UNIT TAIL, BETA HELPER AND COMPENSATION} 440 440 0 0 0.3 0.3 {}
 T {START-UP} 560 -170 0 0 0.3 0.3 {}
-T {27 kohm, 55 uA once started} 720 -90 0 0 0.2 0.2 {}
+T {about 19 kohm of rppd, 5.5 times R6: Q7's current times R5 then tracks over corners,
+so Q7 stays active (Vce at least 0.4 V) and Q5 reverse biased} 720 -110 0 0 0.2 0.2 {}
 T {lifts unit_c to VCC - Vbe at power-up, off once started} 600 -60 0 0 0.2 0.2 {}
 T {floor on su, keeps Q5's reverse Vbe under 1 V} 720 30 0 0 0.2 0.2 {}
 T {pulls su down as vbn nears its value} 720 160 0 0 0.2 0.2 {}
-T {1.7 kohm} 720 330 0 0 0.2 0.2 {}
+T {about 3.4 kohm, 46 to 58 uA once started} 720 330 0 0 0.2 0.2 {}

@@ -65,13 +65,19 @@ Notes on the table:
 - The three [[fault]] entries (termination replica fed by one IREF copy, integrator capacitors ten times
   too large, the logic's termination search reversed) are run by CI. The trim DAC's sign bit drawn like the
   other bits is not entered (`fault_pd` in `signoff/pending`).
+- Outside CI, every deck in `bench/` ran at the four corners and the three crossings of
+  `bench/crossed_corners.toml`, and the lane ran at the three crossings through `signoff sim` (last section
+  of `doc/crossed_corners.rst`). The lane compared 128 bits without error at each crossing, with a smallest
+  eye of 92.6 mV or more. At fast_devices_slow_passives it drew 28.2 pJ/bit, over the 28 that the
+  specification sets at typical, and what else the crossings missed is in `block_decks_corners` in
+  `signoff/pending`.
 - The lane proves no low error rate: it compares 128 bits a corner, and ngspice's devices are silent in
   transient. The eye width is a model estimate under the noise and jitter that `klorx/model_eye.py` states.
 
 Every row that is not met, and every part not built yet, is in `signoff/pending` with its reason, and CI
 prints that list. `doc/design_review.rst` keeps the review's cases with the run that covers each,
-`doc/failures.rst` the design failures with cause and fix, `doc/crossed_corners.rst` the block decks at
-crossed corners, and `doc/logic.rst` the logic. `doc/img/lane_eye_typ.png` is the eye at the slicer inputs
+`doc/failures.rst` the design failures with cause and fix, `doc/crossed_corners.rst` every block deck
+and the lane at the crossed corners, and `doc/logic.rst` the logic. `doc/img/lane_eye_typ.png` is the eye at the slicer inputs
 of a lane run at typical (`make eye`), and `doc/img/channel_loss.png` the channel's loss
 (`channel/plot_channel.py`).
 
@@ -134,7 +140,8 @@ project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. 
 everything that failed is on the pending list.
 
 Other targets: `make sim DECK=bench/X.sp CORNER=typ` runs one block deck, `make eye` draws the lane's eye
-at typical, and `make crossed` runs the block decks at the crossed corners (`doc/crossed_corners.rst`).
+at typical, and `make crossed` runs the block decks at the crossed corners (`doc/crossed_corners.rst`);
+`bench/sim.sh` takes a crossing's name as its corner too.
 
 ## Layout of the project
 
