@@ -110,7 +110,7 @@ C {lab_pin.sym} 700 170 0 1 {name=l9 lab=vss}
 C {lab_wire.sym} 300 60 0 0 {name=w1 lab=copy}
 C {lab_wire.sym} 340 100 0 0 {name=w2 lab=unit_c}
 C {lab_wire.sym} 640 -20 0 0 {name=w3 lab=su}
-C {lab_wire.sym} 700 100 0 0 {name=w4 lab=su_c}
+C {lab_wire.sym} 700 120 0 0 {name=w4 lab=su_c}
 C {lab_wire.sym} 700 250 0 0 {name=w5 lab=su_e}
 C {ipin.sym} -100 140 0 0 {name=p1 lab=iref}
 C {opin.sym} 1060 260 0 0 {name=p2 lab=vbn}
