@@ -577,8 +577,8 @@ Notes on the second pass:
   50.83 % at slow, against the plan's 50 +- 0.5 %. The old bias cell gave the same 0.299 V. This deck takes
   vbn from a diode through an E source and holds the shifter's control at VCC - 1.1 V, an older common mode,
   so it does not bias the tree as the slice does; the lane's clock deck, with the bias cell and cp_buf, gave
-  0.321 V at slow_cold in a single-bench run and 0.499 to 0.503 duty in CI and at the crossings below.
-  Listed.
+  0.320 V at slow_cold and 0.501 to 0.503 duty in the CI run of commit 4317480, and 0.499 to 0.500 at the
+  crossings below. Listed.
 - cp_match's held pump passes 51 nA into the integrator at slow, against 0.04 nA or less elsewhere. At slow
   the legs' base currents pull the hold node 0.44 V below VCC, which leaves it only 0.32 V above the switch
   bases. Nothing was changed: the logic asserts CP_RST whenever it asserts CP_HOLD (``doc/logic.rst``), and the

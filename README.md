@@ -22,28 +22,28 @@ so nothing oscillates and jitter does not accumulate. The CML is npn13G2 at 2.5 
 Every figure below comes from transistor schematics in ngspice (kit devices, junction areas, estimated wire
 loads) or from the model built on block decks of those schematics. No block is drawn yet, so nothing is
 extracted. The figures come from one run of `.ci/run` on the CI host, in a fresh clone with an empty HOME,
-on commit b69c742. Later commits change only the documents.
+on commit 4317480. The commit after it changes only the documents.
 
 | Row | Limit | typ | slow | fast | slow_cold | Source |
 |---|---|---|---|---|---|---|
 | bit errors, 128 bits compared | 0 | 0 | 0 | 0 | 0 | lane, schematic |
-| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 115.9 | 126.7 | 101.2 | 121.6 | lane, schematic |
+| smallest eye at the slicer inputs (mV) | at least 60 at slow, slow_cold | 115.9 | 126.7 | 101.2 | 120.9 | lane, schematic |
 | energy (pJ/bit) | at most 28 at typ | 25.7 | 23.4 | 27.8 | 23.0 | lane, schematic |
-| model against lane, smallest eye (%) | at most 20 | 0.29 | 9.22 | 0.66 | 4.78 | lane and model |
-| sampling instant after the eye centre (UI) | none of its own | -0.04 | 0.02 | -0.025 | 0.19 | lane, schematic |
-| duty cycle at the detector's clock | none of its own | 0.503 | 0.501 | 0.503 | 0.501 | block decks in the lane, schematic |
-| least tail Vce of any gate family (V) | at least 0.3 at slow_cold (goal) | 0.469 | 0.319 | 0.600 | 0.316 | block decks in the lane, schematic |
+| model against lane, smallest eye (%) | at most 20 | 0.29 | 9.23 | 0.66 | 4.75 | lane and model |
+| sampling instant after the eye centre (UI) | none of its own | -0.04 | 0.02 | -0.025 | 0.205 | lane, schematic |
+| duty cycle at the detector's clock | none of its own | 0.503 | 0.502 | 0.503 | 0.501 | block decks in the lane, schematic |
+| least tail Vce of any gate family (V) | at least 0.3 at slow_cold (goal) | 0.468 | 0.319 | 0.600 | 0.316 | block decks in the lane, schematic |
 | differential return loss to 5 GHz (dB) | at most -10 (stretch -13) | -11.98 | -11.43 | -12.46 | -11.65 | rx, schematic |
 | termination code from TERM_CMP | none | 14 | 23 | 9 | 20 | rx, schematic |
-| phase-shifter range (ps) | at least 120 | 213.4 | 242.9 | 177.8 | 244.6 | ps, schematic |
+| phase-shifter range (ps) | at least 120 | 213.4 | 242.8 | 177.8 | 244.5 | ps, schematic |
 | steering drain to bulk in the shifter (V) | at most 1.6 (kit rating) | 1.25 | 1.18 | 1.34 | 1.10 | ps, schematic |
-| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.018 | | 0.002 | pd, schematic |
-| static phase error, five mismatch samples at typ (UI) | at most 0.08 | 0.077, 0.157, 0.074, 0.042, 0.096 | | | | pd, schematic, not met |
+| static phase error (UI) | at most 0.08 at slow, slow_cold | | 0.017 | | 0.016 | pd, schematic |
+| static phase error, five mismatch samples at typ (UI) | at most 0.08 | 0.077, 0.156, 0.088, 0.026, 0.109 | | | | pd, schematic, not met |
 | lock from the worst start (UI) | at most 400 | 118 | 144 | 117 | 127 | model |
 | checker errors, drift toward later data | 0 | 0 | 0 | 0 | 0 | model |
 | checker errors, drift toward earlier data | 0 | 0 | 0 | 0 | 0 | model |
-| threshold error after adaptation (mV) | at most 8 | 3.34 | 0.63 | 1.70 | 0.80 | model and logic |
-| threshold error, five mismatch samples at typ (mV) | at most 8 | 1.63, 3.86, 2.52, 3.54, 2.55 | | | | model and logic |
+| threshold error after adaptation (mV) | at most 8 | 3.33 | 0.62 | 1.70 | 1.14 | model and logic |
+| threshold error, five mismatch samples at typ (mV) | at most 8 | 1.64, 3.62, 2.50, 3.53, 2.55 | | | | model and logic |
 | eye width at 1e-12, estimate (UI) | stretch, at least 0.35 | 0.547 | 0.548 | 0.514 | 0.576 | model |
 | logic bench failures, cases, unknown outputs after reset | 0, at least 4, 0 | 0, 5, 0 | | | | logic (cocotb, Icarus) |
 
@@ -54,8 +54,8 @@ Notes on the table:
   for the standard one (review N20). The clock tree's root takes the shifter's clock through MIM capacitors,
   which halves the shifter's duty-cycle error in mismatch (review N23). In the five typical samples the
   detector's clock ran at 0.44 to 0.58 and every sample gave its figures.
-- The static phase error over mismatch samples is not met. In samples 2 and 5 the loop locks 0.157 and
-  0.096 UI from the model's eye centre at the logic's code, which comes from block decks that draw their
+- The static phase error over mismatch samples is not met. In samples 2, 3 and 5 the loop locks 0.156,
+  0.088 and 0.109 UI from the model's eye centre at the logic's code, which comes from block decks that draw their
   mismatch apart from the loop's own (review N7, `signoff/pending`).
 - The least tail Vce at slow_cold is therm2gray's XOR (0.316 V). The seven families are printed at every
   corner by the lane (`tail_vce_FAMILY_v`), and at slow_cold each is a printed row held by a goal.
@@ -109,12 +109,14 @@ time points (the run above), all but 0.8 % at that step in an earlier count, wit
 a point. A 5 ps step stops the lane, the detector loop and the clock deck with a timestep too small, and moves
 the shifter deck's delays by up to 10 ps.
 
-The run of `.ci/run` that gave the results above took 3398 s on the CI host (commit b69c742), over the 45
-minutes that CI must keep. The pytest tests (3.3 minutes) ran beside the sign-off, whose spec runs took 2633 s
-and fault runs 710 s. The run of commit 3c73da4, with the same benches, took 3605 s, and the last landing's
-run (commit 18e0e1c), whose detector bench settled for a fixed 128 UI, took 3709 s. The spec runs cannot take
-less than two waves of the longest jobs: the eleven lane and detector runs take 950 to 1750 s each under CI's
-load, and only eight run at once.
+The run of `.ci/run` that gave the results above (commit 4317480, in a fresh clone with an empty HOME) took
+1469 s on an 8-core AMD EPYC host: spec runs 1119 s and fault runs 323 s, with the pytest tests (103 s) beside
+them. That is within the 45 minutes that CI must keep. The CPU table above comes from the earlier CI host, a
+Xeon at 2.0 GHz, and was not measured again on this one. On that host the run of commit b69c742 took 3398 s
+(spec runs 2633 s, fault runs 710 s, pytest 3.3 minutes beside them), the run of commit 3c73da4 3605 s, and
+the run of commit 18e0e1c, whose detector bench settled for a fixed 128 UI, 3709 s. The spec runs cannot take
+less than two waves of the longest jobs: there the eleven lane and detector runs took 950 to 1750 s each under
+CI's load, and only eight run at once.
 
 ## Use
 
@@ -127,8 +129,8 @@ make lane          # runs the lane at the typical corner (CORNER=slow, fast or s
 
 `.ci/run` installs make, python3-venv and python3-pip from Debian, builds a virtual environment in
 `build/venv` from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb), and runs
-`make check`. That netlists every xschem cell into `build/xschem`, then runs the pytest tests (557,
-3 to 4 minutes) beside `signoff run` on every configuration in `signoff/`, with one sign-off job a core.
+`make check`. That netlists every xschem cell into `build/xschem`, then runs the pytest tests (561,
+2 to 4 minutes) beside `signoff run` on every configuration in `signoff/`, with one sign-off job a core.
 The sign-off ends with the pending list. Results land in `build/signoff/klorx/` (`report.json`,
 `spec/table.md`, `spec/values.csv` and each run's decks and logs). `make lane` runs the lane bench at one
 corner in about 20 CPU minutes on the CI host (block decks 5.7, the logic's bring-up and the preset 1.4,
