@@ -1177,3 +1177,11 @@ configuration, outside CI) gave no value: its CTLE and slicer threshold deck sto
 threshold code, after ngspice reported a NaN in the transistors' self-heating. The same deck run again with
 Gear integration, with a 5 ps largest step, or with reltol 5e-4 ran through, and the nine thresholds of the
 three runs agree within 7 uV. The deck now uses Gear, which took 7.2 CPU s against 11.3 s for the 5 ps step.
+
+Net label on a crossing
+-----------------------
+
+A label added to name the bias start-up's nets for ``bench/fe_bias.sp`` sat where the Q6-Q7 wire crosses the
+``unit_c`` wire. xschem wrote the same netlist but exited with status 10, so ``make netlist`` stopped in a
+fresh clone, which the CI run caught before anything was simulated. The label now sits 20 units below the
+crossing, and xschem exits 0.
