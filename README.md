@@ -67,7 +67,7 @@ Notes on the table:
   other bits is not entered (`fault_pd` in `signoff/pending`).
 - Outside CI, every deck in `bench/` ran at the four corners and the three crossings of
   `bench/crossed_corners.toml`, and the lane ran at the three crossings through `signoff sim` (last section
-  of `doc/crossed_corners.rst`). The lane compared 128 bits without error at each crossing, with a smallest
+  of `doc/crossed_corners.rst`), all on transistor schematics, on commit 4cf0c71's cells. The lane compared 128 bits without error at each crossing, with a smallest
   eye of 92.6 mV or more. At fast_devices_slow_passives it drew 28.2 pJ/bit, over the 28 that the
   specification sets at typical, and what else the crossings missed is in `block_decks_corners` in
   `signoff/pending`.
